@@ -13,7 +13,7 @@
 
 * REFCLK through a kit buffer into the IP (its input capacitance is what the source sees)
 xrefbuf refclk ref_in vddd vss sg13g2_buf_2
-crefw refclk vss cparasitic c=30f
+xcrefw refclk vss cparasitic c=30f
 
 * bias, regulator
 xbias vdda vss vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
@@ -23,14 +23,14 @@ xldo vdda vss vbg ib_ldo en vreg vmid ldo
 xdac vreg vddd vss b8 b7 b6 b5 b4 b3 b2 b1 b0 ib_dac itune banddac
 xv2i vreg vss vctrl vmid ib_v2i itune v2i
 xring vreg vss itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
-citw itune vss cparasitic c=10f
+xcitw itune vss cparasitic c=10f
 
 * detector, pump, filter, window comparators
 xpfd vddd vss refclk divclk wsel up upb dn dnb pe_ok pfd
 xcp vdda vddd vss up upb dn dnb icp3 icp2 icp1 icp0 bleed1 bleed0 hold vmid ib_cp vctrl cp
 xlpf vctrl vss lpf
 xvwin vdda vddd vss vctrl ib_vwin vc_hi vc_lo vwin
-cvcw vctrl vss cparasitic c=20f
+xcvcw vctrl vss cparasitic c=20f
 
 * divider: phase buffers, prescaler, counters, retiming and the phase multiplexer
 xmux vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2 p1 p0 ib_phmux
@@ -38,13 +38,13 @@ xmux vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n t
 xpresc vdda vddd vss ck0_p ck0_n mc ib_presc pck_p pck_n presc
 xcnt vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ib_cnt mc tc counters
 xdivc vdda vddd vss div_p div_n ib_div divclk cml2cmos
-cpckp pck_p vss cparasitic c=10f
-cpckn pck_n vss cparasitic c=10f
-cdivp div_p vss cparasitic c=5f
-cdivn div_n vss cparasitic c=5f
-ctcw tc vss cparasitic c=10f
-cmcw mc vss cparasitic c=10f
-cdivclk divclk vss cparasitic c=30f
+xcpckp pck_p vss cparasitic c=10f
+xcpckn pck_n vss cparasitic c=10f
+xcdivp div_p vss cparasitic c=5f
+xcdivn div_n vss cparasitic c=5f
+xctcw tc vss cparasitic c=10f
+xcmcw mc vss cparasitic c=10f
+xcdivclk divclk vss cparasitic c=30f
 
 * output
 xob vdda vddd vss ck2_p ck2_n ib_ob clkout outbuf

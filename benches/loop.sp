@@ -1,0 +1,43 @@
+* loop: the whole synthesizer loop at one corner, the logic in the loop through d_cosim
+*
+* The measuring script (benches/measure loop) writes three files into the run folder before it
+* runs this deck: top.inc (top/fracn_top.sp, or in a swap run the same with some blocks
+* replaced by their behavioural stand-ins of benches/behav/), refclk.inc (the reference source
+* with its start error and its phase step) and presets.txt (the logic's preset registers), and
+* links the logic's d_cosim library there. It sets tstop, tmax and vctrl0.
+.include benches/logic.inc
+.include top.inc
+.include refclk.inc
+
+.param tstop=4u tmax=6.25p vctrl0=1.4
+
+* supplies: the bench's sources with the package's resistance; the logic's bridge buffers have
+* a supply of their own, so that the IP's power is read from VDDA and VDDD alone
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s vdda 0.1
+Vddd vddd_s 0 {vddd}
+Rddd vddd_s vddd 0.1
+Vddl vddl 0 {vddd}
+* the logic starts configured (presets.txt: start = 1): its reset input rises at once and stays
+* released (d_cosim passes an input only when it changes, so it must rise rather than start high)
+Vrst rst_n 0 PWL(0 0 20p 0 70p {vddd})
+
+xtop vdda vddd 0 ref_in clkout divclk refclk pe_ok vc_hi vc_lo c5 c4 c3 c2 c1 c0 p2 p1 p0
++ b8 b7 b6 b5 b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel fracn_top
+xlog vddl 0 divclk refclk rst_n c5 c4 c3 c2 c1 c0 p2 p1 p0 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel logic_cosim
+* the output's load: the clock tree input of the core cluster, as the specification's 100 fF
+Cload clkout 0 100f
+
+* the preset control voltage (the measuring script writes the filter's start state here)
+.ic v(xtop.vctrl)={vctrl0}
+
+.option method=trap
+.tran {tmax} {tstop} 0 {tmax}
+.save v(divclk) v(refclk) v(xtop.ph0_p) v(xtop.ph0_n) v(xtop.vctrl) v(xtop.xlpf.vc1) i(Vdda) i(Vddd)
++ v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(p2) v(p1) v(p0) v(xtop.up) v(xtop.dn)
+.control
+set filetype=binary
+run
+write loop.raw
+.endc

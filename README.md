@@ -1,0 +1,87 @@
+# aucoresynth: a fractional-N clock synthesizer on IHP SG13G2
+
+aucoresynth is the clock synthesizer IP of the core clusters of a many-core accelerator, on IHP
+SG13G2. From a 125 MHz reference it makes any clock from 2.0 to 3.2 GHz (N.F from 16.0 to 25.6
+in 24-bit fractional steps), from a 3.3 V analog supply (VDDA) and a 1.2 V logic supply (VDDD),
+over −40 to 125 °C.
+
+Its fractional division switches phases: a four-stage differential npn13G2 CML ring gives eight
+phases π/4 apart, and each reference cycle a MASH 1-1-1 modulator moves a phase pointer by −3 to
++4 eighths of a VCO period around N.F; a pointer wrap swallows or adds one cycle in the
+pulse-swallow counters. The steps of the divider are eighths of a VCO period rather than whole
+periods, so the modulator's quantisation noise is eight times smaller than a pulse-swallow
+divider's. A register selects a fallback mode that drives the same counters from the modulator
+in whole periods. The technique follows the M.Sc. thesis "A Delta-Sigma Fractional-N frequency
+synthesizer" (Ain Shams University, 2012), chapter 3.
+
+The blocks are hand-written ngspice subcircuits on the kit's devices (blocks/), sized from the
+project's own device tables (`make tables`); the logic is synthesisable SystemVerilog (rtl/).
+
+## Block diagram
+
+```
+ REFCLK ─► kit buffer ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌─────┐ itune ┌──────────────────┐ 8 phases
+ 125 MHz                │ PFD ├──────►│ CP+bleed ├───┬──►│ V2I ├──────►│ 4-stage npn13G2  ├─────┐
+                   ┌───►│     │       └────▲─────┘  ┌┴──┐ └─────┘   ┌──►│ CML ring on VREG │     │
+                   │    └──┬──┘     icp,   │ hold   │LPF│  ┌──────┐ │   └──────────────────┘     ▼
+                   │     pe_ok      bleed  │        └───┘  │band  ├─┘      ┌─────┐ ┌──────┐  ┌──────────────┐
+                   │       ▼               │               │DAC+RC│        │ LDO │ │ bias │  │ phmux: 12    │
+                   │  ┌────────────────────┴─────────┐     └──▲───┘        └─────┘ └──────┘  │ phase buffers│
+                   │  │ logic (rtl/, DIVCLK/REFCLK): │ band<8:0>                            │ TC retimer,  │
+                   │  │ MASH 1-1-1, pointer, mode,   ├─────────┘                            │ ladder r4 r6 │
+                   │  │ preset registers             ├── C<5:0> ─► counters ◄─ pck ─ presc ◄─┤ r0 r2, 8:1   │
+                   │  └──────────────▲───────────────┘            (TSPC)    ─ mc ─►  (2/3)  │ mux, select  │
+                   │                 │ DIVCLK          P<2:0> ───────────────── tc ─────────►│ register,    │
+                   └────── cml2cmos ◄┴──────────────────── DIV ◄─────────────────────────────┤ final flop   │
+                                                                                             └──────┬───────┘
+                                            CLKOUT 2.0–3.2 GHz ◄── outbuf ◄── φ2 (buffered) ◄───────┘
+```
+
+## Results at the typical corner
+
+Every figure names the run that made it and says whether it comes from the model, the
+schematic or an extracted layout. Nothing here is from an extracted layout yet, and the loop
+model is a later issue.
+
+RESULTS_TABLE
+
+The whole transistor loop takes hours a corner in ngspice on this machine (R10; the wall time
+of the one run is recorded in docs/failures.md), so the loop bench takes the specification's
+two-run form: run A settles the loop with the oscillator and the dividers behavioural (fitted at
+the corner to the ring bench), every other block on transistors; run B starts every block on
+transistors, the logic in the loop, in lock from run A's state, for twelve reference cycles.
+ngspice has no periodic noise analysis and its devices are silent in transient: no figure here
+is random jitter.
+
+## Set-up
+
+Two commands, from the project's root, after `.ci/run`'s installs (or on this machine as it is):
+
+    make loop     # the main job: the typical-corner loop (runs A and B), figures on stdout
+    make test     # the tests: the logic's lint, synthesis check, reset and sequence tests
+
+`.ci/run` builds everything from source, runs `make test`, then `signoff run` on each
+configuration in signoff/, and prints signoff/pending.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (installed on the machine; `signoff help`).
+`signoff run signoff/fracn.toml` runs the benches of the specification at the typical, slow and
+fast corners and holds every figure to the locked limits (signoff/fracn.limits.toml, a copy of
+the locked file). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF
+OPEN means that everything that failed is listed, with its reason, in signoff/pending, which
+`.ci/run` prints: the rows not met yet and the parts of the specification not built yet.
+
+## Layout of the project
+
+| folder | holds |
+|---|---|
+| blocks/ | one SPICE subcircuit a leaf block (docs/interfaces.md gives their ports) |
+| top/ | fracn_top.sp, the IP's analog part wiring the blocks |
+| benches/ | ngspice decks, the one measuring script (benches/measure), behavioural stand-ins (benches/behav/), the device tables' script |
+| rtl/ | the logic in SystemVerilog, and rtl.mk (its build and tests) |
+| model/ | the C++ loop model (a later issue) |
+| layout/, flow/ | the phmux layout script and the OpenROAD configuration (later issues) |
+| signoff/ | fracn.toml, the limits copy, pending |
+| tests/ | cases (tests/cases), fixtures, fault patches, the logic's testbenches |
+| docs/ | interfaces, review table, failures, plots |
