@@ -29,12 +29,13 @@ xlog vddl 0 divclk refclk rst_n c5 c4 c3 c2 c1 c0 p2 p1 p0 b8 b7 b6 b5 b4 b3 b2 
 * the output's load: the clock tree input of the core cluster, as the specification's 100 fF
 Cload clkout 0 100f
 
-* the preset control voltage (the measuring script writes the filter's start state here)
-.ic v(xtop.vctrl)={vctrl0}
+* the start: the DC part's operating point at the preset codes (benches/loop_op.sp), the
+* filter's preset state and the ring's kick, as initial conditions written by the script
+.include ics.inc
 
 .option method=trap
-.tran {tmax} {tstop} 0 {tmax}
-.save v(divclk) v(refclk) v(xtop.ph0_p) v(xtop.ph0_n) v(xtop.vctrl) v(xtop.xlpf.vc1) i(Vdda) i(Vddd)
+.tran {tmax} {tstop} 0 {tmax} uic
+.save v(divclk) v(refclk) v(xtop.ph0_p) v(xtop.ph0_n) v(xtop.vctrl) v(xtop.xlpf.nz) i(Vdda) i(Vddd)
 + v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(p2) v(p1) v(p0) v(xtop.up) v(xtop.dn)
 .control
 set filetype=binary

@@ -1,6 +1,6 @@
 * ring_fit: the ring's frequency and the voltage of its itune node at four tune currents, loaded
 * as in the loop (the phase multiplexer's buffers, through them the prescaler and the output
-* buffer), on the regulator and bias of the IP. The loop's settling run (benches/measure loop,
+* buffer), on the regulator and bias of the IP, started from the loop's operating point. The loop's settling run (benches/measure loop,
 * run A) fits its behavioural oscillator to these four points at the corner.
 *
 * itune comes from a bench current source from VREG (the band DAC and the V-to-I in the loop):
@@ -37,9 +37,12 @@ xsink3 ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=2u
 xsink4 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
 xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 
-.ic v(ph0_p)=2.2 v(ph0_n)=1.9
+* the start: the loop's operating point (bias, regulator, ring) and a kick that starts the ring,
+* as initial conditions written by the measuring script (ngspice finds no operating point with
+* the multiplexer's latches in the deck)
+.include ics.inc
 .option method=trap
-.tran 6.25p 18n 0 6.25p
+.tran 6.25p 18n 0 6.25p uic
 .control
 let k = 0
 foreach cur 320e-6 380e-6 440e-6 500e-6

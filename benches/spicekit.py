@@ -74,7 +74,7 @@ def _used(text, names):
     return found
 
 
-def netlist(body=None):
+def netlist(body=None, folder=None):
     """The blocks' subcircuits: signoff's netlist of the listed cells, or the files in blocks/ that
     the deck body needs (with the blocks those instantiate, and top/fracn_top.sp where used)."""
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -82,9 +82,11 @@ def netlist(body=None):
     files = {path.stem.lower(): path for path in sorted((ROOT / "blocks").glob("*.sp"))}
     if body is None:
         return "\n".join(path.read_text() for path in files.values())
-    for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", body):  # project files the deck includes
-        if (ROOT / name).is_file():
-            body += "\n" + (ROOT / name).read_text()
+    for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", body):  # files the deck includes
+        for place in (ROOT / name, Path(folder or ROOT) / name):
+            if place.is_file():
+                body += "\n" + place.read_text()
+                break
     need, todo = set(), _used(body, set(files))
     while todo:
         name = todo.pop()
@@ -108,10 +110,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname")
 FAILED = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+FAILED_PARAM = re.compile(r"(?m)^\s*(\w+)\s*=\s*failed\b", re.I)  # a .meas param whose expression failed
 
 
 def failed_measures(text):
-    return [a or b for a, b in FAILED.findall(text)]
+    return [a or b for a, b in FAILED.findall(text)] + FAILED_PARAM.findall(text)
 
 
 def run(body, folder, name="bench", corner=None, seed=None, temp=None, timeout_min=60, may_fail=()):
@@ -122,7 +125,7 @@ def run(body, folder, name="bench", corner=None, seed=None, temp=None, timeout_m
     corner = corner or corner_name()
     spiceinit(folder)
     (folder / "header.inc").write_text(header(corner, seed, temp))
-    (folder / "cells.inc").write_text(netlist(body))
+    (folder / "cells.inc").write_text(netlist(body, folder))
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner}\n.include header.inc\n.include cells.inc\n{body}\n.end\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
@@ -133,7 +136,8 @@ def run(body, folder, name="bench", corner=None, seed=None, temp=None, timeout_m
         raise SimError(f"{name}: ngspice ran past {timeout_min} min") from None
     text = done.stdout
     (folder / f"{name}.log").write_text(text)
-    errors = [line.strip() for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line)]
+    errors = [line.strip() for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line)
+              and not FAILED_PARAM.match(line)]
     failed = [m for m in failed_measures(text) if m.lower() not in {x.lower() for x in may_fail}]
     if errors or done.returncode != 0:
         raise SimError(f"{name}: ngspice failed ({(errors or ['exit code %d' % done.returncode])[0][:160]}); see {folder}/{name}.log")

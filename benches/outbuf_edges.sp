@@ -1,0 +1,73 @@
+* outbuf_edges: CLKOUT edges (20-80 %), duty and supply currents at 2.0, 2.6 and 3.2 GHz
+* in from a stand-in of phmux's auxiliary buffer of stage 2 (npn CML pair of kit devices, driven by
+* pulse sources with finite edges behind 100 ohm); clkout into 100 fF (the core clock tree's input,
+* a kit cparasitic as its stand-in).
+.param fck=3.2e9 tck={1/fck} tr={0.12/fck}
+.csparam vddv={vdd}
+.csparam vdddv={vddd}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+* stand-in of the bias block's ib_ob output
+iib vdda ib 20u
+* stand-in of phmux's auxiliary buffer of stage 2
+vinp inp 0 pulse({vdd-0.9} {vdd-0.3} 0 {tr} {tr} {tck/2-tr} {tck})
+vinn inn 0 pulse({vdd-0.3} {vdd-0.9} 0 {tr} {tr} {tck/2-tr} {tck})
+rinp inp bp 100
+rinn inn bn 100
+xsd1 ck2_n bp esd vss npn13G2 Nx=2
+xsd2 ck2_p bn esd vss npn13G2 Nx=2
+xrsd1 vdda ck2_p vss rppd w=1u l=3.6u
+xrsd2 vdda ck2_n vss rppd w=1u l=3.6u
+xrsd esd vss vss rppd w=2u l=41.5u
+xwck1 ck2_p vss cparasitic c=10f
+xwck2 ck2_n vss cparasitic c=10f
+* the block's own VDDA source, so that its current is read apart from the stand-in's
+vda vddad 0 {vdd}
+xdut vddad vddd vss ck2_p ck2_n ib clkout outbuf
+* stand-in of the clock tree's input: 100 fF
+xld clkout vss cparasitic c=100f
+.options method=trap
+.control
+foreach fm 2000 2600 3200
+  let f = $fm*1e6
+  let t = 1/f
+  let trr = 0.12*t
+  let pw = t/2 - trr
+  let lo = vddv - 0.9
+  let hi = vddv - 0.3
+  alter @vinp[pulse] = [ $&lo $&hi 0 $&trr $&trr $&pw $&t ]
+  alter @vinn[pulse] = [ $&hi $&lo 0 $&trr $&trr $&pw $&t ]
+  let tstep = t/200
+  let tstop = 24*t
+  let tmx = 16*t
+  tran $&tstep $&tstop
+  meas tran vhi max v(clkout) from=$&tmx to=$&tstop
+  meas tran vlo min v(clkout) from=$&tmx to=$&tstop
+  let v20 = 0.2*vdddv
+  let v80 = 0.8*vdddv
+  let v50 = 0.5*vdddv
+  let t16 = 16*t
+  meas tran r1 when v(clkout)=$&v20 rise=1 td=$&t16
+  meas tran r2 when v(clkout)=$&v80 rise=1 td=$&r1
+  meas tran f1 when v(clkout)=$&v80 fall=1 td=$&r2
+  meas tran f2 when v(clkout)=$&v20 fall=1 td=$&f1
+  meas tran c1 when v(clkout)=$&v50 rise=1 td=$&t16
+  meas tran c2 when v(clkout)=$&v50 fall=1 td=$&c1
+  meas tran c3 when v(clkout)=$&v50 rise=1 td=$&c2
+  let ta = 16*t
+  let tb = 20*t
+  meas tran ia avg i(vda) from=$&ta to=$&tb
+  meas tran id avg i(vddd) from=$&ta to=$&tb
+  let rise_ps = (r2-r1)*1e12
+  let fall_ps = (f2-f1)*1e12
+  let duty_pct = 100*(c2-c1)/(c3-c1)
+  let p_mw = -(ia*vddv + id*vdddv)*1e3
+  echo rise_ps_f$fm = $&rise_ps
+  echo fall_ps_f$fm = $&fall_ps
+  echo duty_pct_f$fm = $&duty_pct
+  echo power_mw_f$fm = $&p_mw
+  destroy all
+  reset
+end
+.endc

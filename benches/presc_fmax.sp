@@ -1,0 +1,118 @@
+* presc_fmax: the CML 2/3 prescaler's division over clock frequency, divide by 2 (mc low) and by 3
+* (mc high from 2 ns), 2 to 8 GHz. At each frequency 12 periods of pck after 3 ns must all be 2T
+* (or 3T) within 0.05 T; fmax_div2_ghz / fmax_div3_ghz is the highest frequency of the list up to
+* which every one passes. Also the block's VDDA current (its own source) at 3.2 GHz, divide by 3.
+* Above a mode's fmax the output may stop, so tnow and tprev can fail: run it with
+* --may-fail tnow,tprev (signoff: may_fail). Each point is checked through "let tnow = -1" first.
+* ck from a stand-in of phmux's auxiliary phase buffer (an npn CML pair of kit devices, ~400 uA
+* through an rppd tail, rppd loads, driven by pulse sources with finite edges behind 100 ohm); mc from a kit buffer; pck loaded by stand-ins
+* of phmux's TC retimer clock input and of the counters' converter input (npn emitter followers),
+* plus 10 fF of wire each side.
+.param fck=4.6e9 tck={1/fck} tr={0.12/fck} mcv=0
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+* stand-in of the bias block's ib_presc output
+iib vdda ib 20u
+* stand-in of phmux's auxiliary buffer of stage 0: npn pair, rppd tail (~400 uA) and loads
+vinp inp vdda pulse(-0.9 -0.3 0 {tr} {tr} {tck/2-tr} {tck})
+vinn inn vdda pulse(-0.3 -0.9 0 {tr} {tr} {tck/2-tr} {tck})
+rinp inp bp 100
+rinn inn bn 100
+xsd1 ck_n bp esd vss npn13G2 Nx=2
+xsd2 ck_p bn esd vss npn13G2 Nx=2
+xrsd1 vdda ck_p vss rppd w=1u l=3.6u
+xrsd2 vdda ck_n vss rppd w=1u l=3.6u
+xrsd esd vss vss rppd w=2u l=41.5u
+xwck1 ck_p vss cparasitic c=10f
+xwck2 ck_n vss cparasitic c=10f
+* mc: a kit buffer on VDDD (as the counters' output stage)
+* mc steps up at 2 ns in the divide-by-3 runs, so every run starts from the divide-by-2 operating
+* point (the powered latches' operating point with mc high does not converge at the slow corner)
+vmcin mcin 0 pwl(0 0 1n 0)
+rmc mcin mci 1k
+xmcb mc mci vddd vss sg13g2_buf_1
+* the block's own VDDA source, so that its current is read apart from the stand-ins'
+vda vddad 0 {vdd}
+xdut vddad vddd vss ck_p ck_n mc ib pck_p pck_n presc
+* stand-ins of the pck loads: phmux TC retimer clock input, counters' converter input (npn
+* followers, ~200 uA each through rppd)
+xl1 vdda pck_p lp1 vss npn13G2 Nx=1
+xl2 vdda pck_n ln1 vss npn13G2 Nx=1
+xrl1 lp1 vss vss rppd w=1u l=47u
+xrl2 ln1 vss vss rppd w=1u l=47u
+xl3 vdda pck_p lp2 vss npn13G2 Nx=1
+xl4 vdda pck_n ln2 vss npn13G2 Nx=1
+xrl3 lp2 vss vss rppd w=1u l=47u
+xrl4 ln2 vss vss rppd w=1u l=47u
+xw1 pck_p vss cparasitic c=10f
+xw2 pck_n vss cparasitic c=10f
+.options method=trap
+* operating-point guide for the mirror gates (held during the operating point only, then released)
+.ic v(ib)=0.92
+.csparam vddv={vdd}
+.control
+foreach mode 0 1
+  set ok = 1
+  set fmax = 0
+  foreach fg 2.0 3.2 3.5 4.0 4.6 5.0 6.0 7.0 8.0
+    let f = $fg*1e9
+    let t = 1/f
+    let trr = 0.12*t
+    let pw = t/2 - trr
+    alter @vinp[pulse] = [ -0.9 -0.3 0 $&trr $&trr $&pw $&t ]
+    alter @vinn[pulse] = [ -0.3 -0.9 0 $&trr $&trr $&pw $&t ]
+    if $mode = 1
+      alter @vmcin[pwl] = [ 0 0 2n 0 2.1n 1.2 ]
+    end
+    let ratio = 2 + $mode
+    let tstop = 3e-9 + (8 + 14*ratio)*t
+    let tstep = t/100
+    tran $&tstep $&tstop
+    let vd = v(pck_p) - v(pck_n)
+    let bad = 0
+    let tprev = -1
+    meas tran tprev when vd=0 rise=2 td=3n
+    if tprev < 0
+      let bad = 1
+    end
+    let k = 2
+    while k < 14
+      let k = k + 1
+      let tnow = -1
+      meas tran tnow when vd=0 rise=$&k td=3n
+      if tnow < 0
+        let bad = 1
+      else
+        let p = (tnow - tprev)*f
+        if abs(p - ratio) > 0.05
+          let bad = 1
+        end
+        let tprev = tnow
+      end
+    end
+    if bad = 0
+      if $ok = 1
+        set fmax = $fg
+      end
+    else
+      set ok = 0
+    end
+    if $mode = 1
+      if $fg = 3.2
+        let ta = 3e-9 + 8*t
+        meas tran ia avg i(vda) from=$&ta to=$&tstop
+        let idd_ma_3p2 = -ia*1e3
+        echo idd_vdda_ma = $&idd_ma_3p2
+      end
+    end
+    destroy all
+    reset
+  end
+  if $mode = 0
+    echo fmax_div2_ghz = $fmax
+  else
+    echo fmax_div3_ghz = $fmax
+  end
+end
+.endc

@@ -51,8 +51,18 @@ bench drives a block through these levels and loads it with its real next stage.
 `b*`, `icp*`, `bleed*`, `hold`, `en`, `wsel`) and its inputs (`divclk`, `refclk`, `pe_ok`,
 `vc_hi`, `vc_lo`) as ports of the IP.
 
-## Division timing (architecture section 2)
+## Division timing (architecture section 2, R2, R3)
 
-DIVCLK rising edge n registers C[n+2] and P[n+2] in the logic. The counters take C at the reload
-that ends cycle n+1 (the terminal count that makes edge n+1); the select register takes P after
-edge n+1, once every ladder rung is low again, so C and P act on the same edge n+2.
+Edge n is the n-th rising edge of DIV (and of DIVCLK, its CMOS copy). C[n] and P[n] act on the
+same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
+
+- **The logic** registers, at DIVCLK rising edge m, `c<5:0>` ← C[m+2] and `p<2:0>` ← P[m+1]
+  (P passes one more register than C). Both settle within 0.5 ns of the edge.
+- **The counters** load `c<5:0>` at the reload that starts a cycle: the terminal count of cycle
+  m+1, which makes edge m+1 arrive at DIVCLK 1.5–2.5 ns later. They take C[m+2] there.
+- **tc** (counters to phmux) changes only after a rising edge of `pck` (through the counters'
+  own converter and flops); it is high for one `pck` period, and phmux samples it on the next
+  rising edge of `pck` (CML). So it must settle within one `pck` period (625 ps at 3.2 GHz).
+- **The select register** in phmux takes `p<2:0>` after edge m+1 once every ladder rung is low
+  again (at least T/2 after the last rung, r2, has fallen; issue 4, case 2) and well before the
+  next terminal count. It takes P[m+2] there, which shapes edge m+2.

@@ -1,0 +1,154 @@
+# Design failures
+
+Each design failure met while building the IP: what failed, its cause, its fix. Newest at the
+end of each part.
+
+## Loop and benches
+
+- **The whole transistor loop is far over 30 minutes a corner (R10).** Measured: the kit's PSP103
+  MOS model (OSDI) costs about 13 µs an evaluation on this machine and the npn13G2 (VBIC with
+  self-heating) about 5.5 µs (benches: one device swept 120 000 times, .dc, tt); the loop holds
+  several hundred of each, so a time step costs tens of milliseconds, and 4 µs of loop at 50
+  steps a VCO cycle at 3.2 GHz is 640 000 steps. The wall time of the one whole run is recorded
+  under "Run time" below. Fix: the loop bench takes the specification's two-run form
+  (benches/measure loop: run A settles with the oscillator and dividers behavioural, fitted to
+  the ring bench at the corner; run B runs every block on transistors, started in lock, for
+  twelve reference cycles). The settling is not shortened: run A runs 2 µs before the step and 2
+  µs after it.
+- **The behavioural oscillator's phase started at 10¹² V.** The operating point solved the phase
+  integrator's capacitor as open, so its node sat at the current times the 1e15 Ω leak, and the
+  loop ran on garbage phases (and ngspice crawled). Cause: an initial condition given with `ic=`
+  on the capacitor, which acts only under `uic`. Fix: the integrator's current is zero at the
+  operating point (`time > 0`) and the leak returns to the starting phase.
+- **Hard comparisons and kinks in behavioural sources stalled ngspice.** The band DAC's and the
+  pump's code decoding (`v(b8) > 0.6`) and the V-to-I's `max()` made the Newton iterations cycle
+  as a code line ramped, down to a hang. Fix: smooth thresholds (tanh over 20 mV) and a smooth
+  positive part; the pump's behavioural output fades near its rails as a real one does.
+- **A probe run must stop at a rising edge.** Stopping once DIVCLK is high stopped at once where
+  DIVCLK started high. Fix: pause when it is low after 2 ns, then resume to the first high.
+- **The logic's presets did not reach the operating point.** d_cosim reports its outputs only
+  after its delay, so the operating point saw every code at zero (regulator off, band 0). Fix:
+  a configured start of the logic (benches/logic_cosim.sv) and the reset input made to rise at
+  20–70 ps, since d_cosim passes an input only when it changes; the codes still read zero for
+  the first 0.3 ns of each run, which the loop's start absorbs.
+- **Two d_cosim libraries in one deck crash ngspice** (segmentation fault, two Verilator
+  libraries with the same class names). So each deck holds one d_cosim instance: the logic; the
+  behavioural dividers are XSPICE gates.
+
+## Device tables (benches/tables.py)
+
+- `wrdata` with negated names (`-i(vc0) -i(vc1)`) is read as one subtraction, giving a single
+  column. Fix: write `i(vc)` and negate in Python.
+- The operating point of the 48-stage bias run failed at 3.3 V ("Transient op failed", NaN in
+  the npn temperature limit): many self-heating npn13G2 with no starting guess. Fix: a
+  `.nodeset` per stage and the KLU solver (DC and transient only; never .noise).
+- Delay runs took about 30 s each: six chains shared a deck, so the fastest set the time step
+  and the slowest the length. Fix: m = units, two chains per deck grouped by load, one edge.
+- Leaving the stage after the measured one unloaded moved the delay by 4% (through Cbc). Fix:
+  every load of the measured stage is itself loaded.
+- A time step taken from an RC estimate four times too large shifted delays by 3%. Fix: a step
+  fitted to the measured delays, checked against one four times finer.
+- 103 of 288 slow-corner decks had not settled in their window. Fix: a 1.4 times longer window
+  at slow.
+- A 1:1 hv mirror with the diode at Vds = Vgs gives tails 4% high at 2.2 V and 15% high at 3.3 V
+  (channel-length modulation). The table bench trims its reference; blocks match Vds or cascode.
+
+## Logic (rtl/)
+
+- A 24-bit ripple accumulator arrived at 5.3 ns against DIVCLK's 3.0 ns (trial synthesis, slow
+  Liberty). Fix: registered stage inputs and 8-bit segments with pipelined carries (1.9 ns).
+- The N.F decode in the count path (F[23] → Nr → Nr±1 → C) missed by 0.38 ns. Fix: register the
+  decode.
+- Three adders in the pointer path (y → k+y → ptr+s → C) missed by 0.8 ns. Fix: a step register.
+- Icarus took about 80 µs a DIVCLK edge, too slow for 2^16-cycle windows. Fix: the same
+  testbench also runs built with Verilator for the long windows.
+- Verilator 5.046 lost counters zeroed in an `initial` block after a task call. Fix: initialise
+  them at declaration; a tally check stops the run if the counts don't add up.
+- Icarus 13's `if ($isunknown(x))` is true for known values. Fix: `(^x) === 1'bx`.
+- A comment beginning "Verilator…" is read as a pragma (BADVLTPRAGMA). Fix: reworded.
+- vlnggen names its output after the first `*.v` argument; with only `.sv` sources it writes
+  `.so`. Fix: build in a folder of its own and rename the library.
+- With rst_n low from time 0 the asynchronous-reset flops see no edge and stay unknown (Icarus)
+  or zero (Verilator) until their first clock. Fix: the testbenches assert rst_n with an edge.
+
+## Wire loads
+
+- `C… a b cparasitic c=…` fails in ngspice ("unknown parameter"): the kit's cparasitic is a
+  subcircuit. Fix: an X line, as the kit's schematic symbol writes it.
+
+## Bias, regulator, window comparators
+
+- A two-loop bandgap (PTAT core and a scaler op-amp) gave 36–40 dB of output-current PSRR at
+  1 MHz: the scaler loop answered coupling into its 120 kΩ node by moving every mirror gate. Fix:
+  a single-loop Banba core (vbg = I·R3 outside any loop) and mirror gates decoupled to VDDA.
+- The bias stuck at zero current: the cascode bias came from a branch cascoded by itself. Fix: an
+  uncascoded bias branch and start-up followers that lift both nodes.
+- The start-up sense npn first saturated, then at Vce ≈ 2.3 V passed the kit's vce_max of 1.6 V,
+  and weak avalanche made vbg follow VDDA (35 dB at 1 kHz). Fix: an NMOS cascode holding Vce
+  near 1 V (≥ 55 dB from 1 kHz to 1 MHz).
+- Temperature trims taken from a `dc temp` sweep zig-zagged by ±3 mV (not converged). Fix: trim
+  on separate operating points at −40, 27 and 125 °C.
+- A regulator with a single pass device gave 33 dB at 1 MHz. Fix: a cascoded pass device with
+  its gate referred to VDDA, a buffer cascode and a PI network to VDDA.
+- VREG went to VDDA for 3 µs at enable: the amplifier's output sat at its tail while disabled.
+  Fix: a PMOS holds it at VDDA while off.
+- The regulator lost 8 dB of PSRR with the real bias: nodes that follow VDDA kicked ripple back
+  into vbg's 120 kΩ. Fix: a cascoded input pair with its cascode gates on the ib node.
+- The window comparator's two-gate hysteresis switch let the reference float while both gates
+  were half on (release at 1.736 V, not 1.77 V). Fix: an rhigh keeper and one gate.
+- Operating points of decks holding bias and regulator failed gmin and source stepping, or the
+  fallback ended unsettled (VREG 0.08 V). Fix: `.nodeset` guesses in the blocks; benches use
+  `optran 1 1 1 10n 100u 0` with DC supplies for the operating point.
+
+## Prescaler, counters, converters, output buffer
+
+- cml2cmos with one mirror-loaded comparator: duty 54% at 2.3 GHz (tt); the mirror gives unequal
+  rise and fall delays. Fix: two comparators of opposite sense with cross-coupled keepers.
+- cml2cmos with inverters straight on the level-shifted nodes: duty 62/44/76% (tt/slow/fast); the
+  follower's shift rises fast but falls at its sink current, and the inverter's threshold moves
+  with the corner. Fix: differential comparators after the shift.
+- Cross-coupled dynamic sinks on the level shift latched the stage (2.4 ns delay). Dropped.
+- A binary down counter of kit nor4/xor/mux2 cells stuck its bit 2 at 4.6 GHz (tt): about 440 ps
+  of clock-to-q and logic in a 435 ps period. Fix: a 5-bit LFSR with a NAND-NAND reload mux and
+  a reload ROM.
+- Modulus loop, first cut (mc straight into the prescaler's second flop): mb arrived 33–40 ps after
+  the sampling edge at 4.6 GHz (tt), moving the swallow a period later, later double swallows.
+  Cause: the prescaler's clock-to-pck (63 ps) and a slow level shifter (108 ps). Fix: a retiming
+  flop in the prescaler, a single hv switch at 200 µA into 1.74 kΩ, the mc pulse rescheduled.
+- The retiming flop clocked by the internal pck still double-swallowed at tt (mb 39 ps before
+  its edge against a setup over 40 ps). Fix: its clock through a CML buffer, about 40 ps later.
+- An hv pair at 300 µA for mc went into triode (source at 0.14 V): no swallow. Fix: a single
+  switch at 10 µA/µm.
+- tc through a buf_2 after the reload flop on the delayed clock arrived about 435 ps after its
+  pck edge at 4.6 GHz, racing phmux's sampling edge. Fix: a tc flop of its own on the first clock.
+- outbuf built from cml2cmos and a driver: duty 45% at 3.2 GHz (tt), and at slow the converter
+  stopped toggling at 3.2 GHz. Replaced by an AC-coupled design (followers, cap_cmim, self-biased
+  inverters); its slow corner is still not met (open, signoff/pending).
+- Benches: ideal current-source tails in stand-ins made operating points go NaN through the
+  kit's HBT self-heating model. Fix: rppd tails or kit mirrors in stand-ins.
+
+## Detector, pump, filter
+
+- A cross-coupled hv level shifter could not pass a 300 ps UP pulse (rise up to about 1 ns):
+  1.2 V barely drives an hv NMOS. Fix: lv switches under hv cascodes, the UP gates driven by
+  capacitive coupling into a latch referred to VDDA.
+- The coupled UP latch first reached only Vsg 0.43 V, so the UP current ramped for about 40 ns
+  (96 fF of coupling against about 60 fF on the node). Fix: an 8 µm switch, 183 fF coupling,
+  inv_8 drivers.
+- +20 fC a cycle of charge at zero phase error: make-before-break drives took charge from
+  floating cascode sources. Fix: each switch pair driven by one signal and its inverse a stage
+  later, keep-alive currents, shorter PMOS fingers, a NOR2 stretch on DN (1.5 fC at tt).
+- The pulse charge depended on earlier pulses: the vctrl-side cascode sources floated between
+  pulses. Fix: a 2% keep-alive.
+- Cascode gate biases bounced ±50 mV. Fix: 0.6 pF of decoupling.
+- −3 to −5% mismatch at code 15 once the UP switch shrank: the PMOS source left saturation. Fix:
+  0.63 V of headroom and wider PMOS cascodes.
+- A bench with an ideal source alone on vctrl stalled at slow ("timestep too small"). Fix: 10 Ω
+  in series with the bench's ammeter.
+- A large jump of the div edge in the window bench left the tri-state detector in the "ref leads
+  by T − Δ" state. The stimulus now steps gradually.
+
+## Runner
+
+- A failed `.meas … param=` prints "name = failed": the runner did not count it as a failed
+  measure, so a figure could silently vanish. Fix: benches/spicekit.py counts it.
