@@ -1,40 +1,20 @@
-* tuning: the oscillator's tuning range, band overlap, fine LSB and Kvco. Schematic: ring, banddac
-* and v2i as in the loop, the ring loaded by phmux's twelve phase buffers.
+*------------------------------------------------------------------------------------------
+* tuning.sp: ring tuning range, band overlap, fine LSB and Kvco
+*------------------------------------------------------------------------------------------
+* Schematic: ring, banddac and v2i as in the loop, the ring loaded by phmux's twelve phase
+* buffers. A DC sweep gives itune for every coarse band at three Vctrl values, six transients
+* give f against itune, and every band's f is read on the polynomial through those points.
 *
-* Stand-ins, named so: VREG, vmid and the 20 uA references from bench sources (blocks/ldo.sp and
-* blocks/bias.sp exist, but with them no operating point is found once the ring is in the deck:
-* their own operating point needs ngspice's transient op, which cannot settle while the ring
-* oscillates; build/work/vco/conv/f). vctrl through 6 k (the loop filter's R1). vim is a 0 V
-* ammeter in the itune wire (it reads the current the ring's mirror gets).
-*
-* Method (one thread): the ring's frequency is a function of the current it sinks at itune.
-* 1) One DC sweep (every band, fine at mid, Vctrl 0.9, 1.4 and 1.9 V; the bands in Gray order so
-*    that each step flips one coarse bit) gives that current for every band at both window edges
-*    and, by the V-to-I's line, at vmid.
-* 2) Six transients of the whole circuit, each 5 ns to settle and 6 periods measured at T/50, give
-*    f directly at band 0 (0.9 V), band 8 (vmid), band 23 (vmid), band 31 (1.9 V), and at the band
-*    nearest 3.2 GHz at 0.9 and 1.9 V; each is also a point (average itune, f) of the ring's curve.
-* 3) f of every band point is read on that curve: the Lagrange polynomial through the six points
-*    (they sit 50-150 uA apart over 150-650 uA of a smooth curve).
-* Prints f_min_ghz (band 0, 0.9 V) and f_max_ghz (band 31, 1.9 V), both from transients;
-* f_vmid_low_ghz, f_vmid_high_ghz (bands 0 and 31, fine 8, vmid; from the curve);
-* band_overlap_min_pct (least (f_hi(c) - f_lo(c+1)) / (f_hi(c) - f_lo(c)) * 100 over c = 0-30);
-* fine_lsb_pct (largest mean fine LSB of a band, (f(c+1) - f(c))/16 at vmid, as % of f(c), over
-* all bands) and fine_lsb_op_pct (the same over the bands whose vmid frequency lies in
-* 1.85-3.35 GHz, those that serve 2.0-3.2 GHz); kvco_mhz_v ((f(1.9 V) - f(0.9 V))/1 V at the band
-* nearest 3.2 GHz, from transients); kvco_lo_mhz_v and kvco_hi_mhz_v (that band's slope over the
-* lower and upper half of the window, from the curve); band_3g2 and f_band_3g2_ghz; settle_pct
-* (largest change of f between the first and last 3 measured periods of a transient); the itune
-* range. Writes tuning_bands.dat (f at 0.9 V, at vmid, at 1.9 V, by band) and tuning_curve.dat
-* (the six points: itune, f).
-* Run time at tt on one thread: 3.4 min on a loaded machine (the DC sweep needs ngspice's gmin
-* stepping at about a third of the band steps).
+* VREG, vmid and the 20 uA references are bench sources, and vim reads the ring's itune. With
+* blocks/ldo.sp and blocks/bias.sp in the deck no operating point is found once the ring is in
+* it, because their own operating point needs ngspice's transient op, which cannot settle while
+* the ring oscillates.
 
 vvdda vdda_s 0 {vdd}
 rvdda vdda_s vdda 0.5
 vvddd vddd 0 {vddd}
-* stand-ins, named so: VREG 2.2 V through 1 ohm (ldo), vmid 1.4 V through 20 k (the ldo's
-* divider), the 20 uA references from bench sources (bias)
+* stand-ins: VREG 2.2 V through 1 ohm (ldo), vmid 1.4 V through 20 k (the ldo's divider),
+* the 20 uA references (bias)
 vreg vreg_s 0 2.2
 rvreg vreg_s vreg 1
 vmids vmid_s 0 1.4
@@ -42,24 +22,30 @@ rmid vmid_s vmid 20k
 iibd vdda ibd 20u
 iibv vdda ibv 20u
 iibm vdda phmux 20u
-* vctrl through 6 k (the loop filter's R1)
-vctl vctl_s 0 1.4
+
+* sweep step
+* vstep holds the coarse code in its integer part and the place in the band in its fraction f.
+* The DC sweep climbs by a quarter band. The code changes at f = 1/8, under the hold below,
+* and f = 3/8, 5/8 and 7/8 are the measured points. Each transient sits at f = 5/8, where
+* vctrl is 1.4 V plus the offset held by vctl.
+vstep vstep 0 0.625
+
+* Vctrl through 6 k (the loop filter's R1)
+* Vctrl is a serpentine (0.9, 1.4, 1.9 V in even bands, back down in odd bands), so that no step
+* of the one sweep moves both the code and Vctrl.
+bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
++ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))
+vctl vctl_s vctl_w 0
 rctl vctl_s vctrl 6k
-* codes: the coarse bits from the bench's band source vband through smooth bench sources, in
-* Gray order (at vband = n + 0.5 the band is n xor n/2, so each step of a sweep flips one coarse
-* bit: the operating point follows it without stepping), the fine bits at mid (8) from DC
-* sources; each through 1 k into a kit buffer on VDDD
-vband vband 0 0.5
-bb4 b4s 0 v = {vddd}*(0.5 - 0.5*tanh(10*sin(3.14159265358979*v(vband)/1))
-+ *tanh(20*sin(3.14159265358979*v(vband)/2)))
-bb5 b5s 0 v = {vddd}*(0.5 - 0.5*tanh(20*sin(3.14159265358979*v(vband)/2))
-+ *tanh(40*sin(3.14159265358979*v(vband)/4)))
-bb6 b6s 0 v = {vddd}*(0.5 - 0.5*tanh(40*sin(3.14159265358979*v(vband)/4))
-+ *tanh(80*sin(3.14159265358979*v(vband)/8)))
-bb7 b7s 0 v = {vddd}*(0.5 - 0.5*tanh(80*sin(3.14159265358979*v(vband)/8))
-+ *tanh(160*sin(3.14159265358979*v(vband)/16)))
-bb8 b8s 0 v = {vddd}*(0.5 - 0.5*tanh(160*sin(3.14159265358979*v(vband)/16))
-+ *tanh(320*sin(3.14159265358979*v(vband)/32)))
+
+* codes
+* Coarse bits are the binary digits of the integer part of vstep, fine bits hold mid code (8).
+* Each bit reaches the DAC through 1 k and a kit buffer on VDDD.
+bb8 b8s 0 v = {vddd}*(floor(v(vstep)/16) - 2*floor(v(vstep)/32))
+bb7 b7s 0 v = {vddd}*(floor(v(vstep)/8) - 2*floor(v(vstep)/16))
+bb6 b6s 0 v = {vddd}*(floor(v(vstep)/4) - 2*floor(v(vstep)/8))
+bb5 b5s 0 v = {vddd}*(floor(v(vstep)/2) - 2*floor(v(vstep)/4))
+bb4 b4s 0 v = {vddd}*(floor(v(vstep)) - 2*floor(v(vstep)/2))
 vb3 b3s 0 {vddd}
 vb2 b2s 0 0
 vb1 b1s 0 0
@@ -141,53 +127,85 @@ xwa2n a2_n 0 cparasitic c=10f
 xwa3p a3_p 0 cparasitic c=10f
 xwa3n a3_n 0 cparasitic c=10f
 
-* nodeset: the ring's outputs near their DC level (1.95-2.04 V over the range and the corners),
-* so that each operating point, also one after an alter that ngspice would start from the last
-* transient's snapshot, begins near the ring's DC point (a nodeset on its inner nodes too, at
-* fixed values, made the operating point at 100 uA fail)
+* hold
+* Hold itr at 1.0 V and VREG at its source through 1e6 S at f = 1/8, the sweep step in which
+* the code changes. A code change swings the DAC's level shifters and steering switches
+* through volts in the first Newton iterations, and itune and VREG carry that swing into the
+* ring, whose npn13G2 junctions and self-heating then do not recover within the iteration
+* limit. With both held, the DAC settles alone and the ring then takes the new current as one
+* small step. Both holds carry exactly zero current and conductance at every measured point.
+bhold itr 0 i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(itr) - 1.0)
+bholdr vreg vreg_s i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(vreg) - v(vreg_s))
+
+* ring outputs near their DC level
+* The outputs sit at 1.95-2.04 V over the range and the corners. A nodeset on the inner nodes
+* too, at fixed values, made the operating point at 100 uA fail.
 .nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
 + v(ph3_p)=2.0 v(ph3_n)=2.0
 
 .option method=trap itl1=40 itl2=20
 .control
 set noaskquit
-* ------------------------------------------------ 1) DC: 32 bands (Gray order) x 3 Vctrl
-dc vctl 0.9 1.9 0.5 vband 0.5 31.5 1
+* ------------------------------------------------ 1) DC: 32 bands x 3 Vctrl
+* One sweep of 127 steps, four a band, the code change under the hold and then the three
+* Vctrl values. It starts at band 0, 0.9 V, outside the hold, because a first operating point
+* under the hold failed gmin stepping at -40 C. A nested sweep would restart each inner sweep
+* from a junction initialisation, which needed gmin stepping at every band and failed at 125 C.
+setplot const
+let npoints = 0
+dc vstep 0.375 31.875 0.25
 let itn = i(vim)
 let vmn = v(vmid)
+let vcn = v(vctrl)
+let code = (16*v(b8s) + 8*v(b7s) + 4*v(b6s) + 2*v(b5s) + v(b4s))/v(vddd)
 setplot const
+let npoints = length(dc1.itn)
+if npoints <> 127
+  echo "Error: tuning: the DC sweep stopped before its end"
+  quit 1
+end
 let ilo = vector(32)
 let i14 = vector(32)
 let ihi = vector(32)
 let imd = vector(32)
 let vmd = vector(32)
-let gstep = vector(32)
-let n = 0
-while n < 32
-* band c = n xor floor(n/2)
-  let c = 0
-  let k = 0
-  while k < 5
-    let bk = floor(n/2^k) - 2*floor(n/2^(k+1))
-    let bk1 = floor(n/2^(k+1)) - 2*floor(n/2^(k+2))
-    let x = bk + bk1 - 2*floor((bk + bk1)/2)
-    let c = c + x*2^k
-    let k = k + 1
+let bad = 0
+let c = 0
+while c < 32
+  let odd = c - 2*floor(c/2)
+  let slo = 4*c + 2*odd
+  let smd = 4*c + 1
+  let shi = 4*c + 2 - 2*odd
+  let ilo[c] = dc1.itn[slo]
+  let i14[c] = dc1.itn[smd]
+  let ihi[c] = dc1.itn[shi]
+  let vmd[c] = dc1.vmn[smd]
+  if abs(dc1.vcn[slo] - 0.9) > 1e-6
+    let bad = bad + 1
   end
-  let ilo[c] = dc1.itn[3*n]
-  let i14[c] = dc1.itn[3*n+1]
-  let ihi[c] = dc1.itn[3*n+2]
-  let vmd[c] = dc1.vmn[3*n+1]
-  let gstep[c] = n
-  let n = n + 1
+  if abs(dc1.vcn[smd] - 1.4) > 1e-6
+    let bad = bad + 1
+  end
+  if abs(dc1.vcn[shi] - 1.9) > 1e-6
+    let bad = bad + 1
+  end
+  if abs(dc1.code[slo] - c) + abs(dc1.code[smd] - c) + abs(dc1.code[shi] - c) > 1e-6
+    let bad = bad + 1
+  end
+  let c = c + 1
 end
+if bad > 0
+  echo "Error: tuning: $&bad DC points are not at the code or Vctrl they stand for"
+  quit 1
+end
+
 * itune at vmid: the V-to-I is a line over the window
 let c = 0
 while c < 32
   let imd[c] = i14[c] + (ihi[c] - ilo[c])*(vmd[c] - 1.4)
   let c = c + 1
 end
-destroy dc1
+
 * ------------------------------------------------ 2) transients
 * points: band, Vctrl (0 = vmid); the last two are set once the first four give a curve
 compose tband values 0 8 23 31 0 0
@@ -229,8 +247,8 @@ while p < 6
     let tband[5] = bsel
   end
   let bnd = tband[p]
-  let vb = gstep[bnd] + 0.5
-  alter vband dc = $&vb
+  let vb = bnd + 0.625
+  alter vstep dc = $&vb
   if tvc[p] = 0
     let vc = vmd[bnd]
     let iguess = imd[bnd]
@@ -242,7 +260,9 @@ while p < 6
       let iguess = ihi[bnd]
     end
   end
-  alter vctl dc = $&vc
+  let voff = vc - 1.4
+  alter vctl dc = $&voff
+
 * step: T/50 of a generous guess of f (10 GHz/mA); length: 5 ns to settle, then 8 periods of a
 * low guess of f (kdur: 5 GHz/mA at first, then 0.8x the last point's f/I)
   let test = 1/(1e13*iguess)
@@ -250,10 +270,35 @@ while p < 6
   let tstp = 5e-9 + 8/(kdur*iguess)
   tran $&tmx $&tstp 0 $&tmx
   let d0 = v(ph0_p) - v(ph0_n)
+
+* measures
+* A failed measure leaves the value set before it, so each starts from -1 and is checked.
+  let ta = -1
+  let tm = -1
+  let tb = -1
   meas tran ta when d0=0 td=5n rise=1
   meas tran tm when d0=0 td=5n rise=4
   meas tran tb when d0=0 td=5n rise=7
+  if ta < 0 or tm < 0 or tb < 0
+    echo "Error: tuning: transient $&p gave no 7 rising edges after 5 ns"
+    quit 1
+  end
+  let iav = -1
   meas tran iav avg i(vim) from=$&ta to=$&tb
+  if iav < 0
+    echo "Error: tuning: transient $&p gave no average itune"
+    quit 1
+  end
+
+* operating point check
+* The transient must average the itune of the sweep's point, to 0.5 %. An operating point that
+* ngspice's last fallback (its transient op, a fixed span of coarse time steps) returns need
+* not be settled, and the band DAC's 27 us reference filter would then start elsewhere.
+  let ioff = abs(iav/iguess - 1)*100
+  if ioff > 0.5
+    echo "Error: tuning: transient $&p averages itune $&ioff % off the DC sweep's"
+    quit 1
+  end
   let const.tf[const.p] = 6/(tb - ta)
   let const.ti[const.p] = iav
   let const.tset[const.p] = abs(3/(tb - tm) - 3/(tm - ta))/(6/(tb - ta))*100
@@ -262,8 +307,24 @@ while p < 6
   let kdur = 0.8*tf[p]/ti[p]
   let p = p + 1
 end
+
 * ------------------------------------------------ 3) the curve: Lagrange polynomial through
 * the six points, evaluated at every band's itune at 0.9 V, vmid and 1.9 V
+* Stop if two points share an itune (the band nearest 3.2 GHz on band 0 or 31), as the
+* polynomial then has no value.
+let q = 0
+while q < 6
+  let r = q + 1
+  while r < 6
+    if abs(ti[q] - ti[r]) < 1e-6
+      echo "Error: tuning: transients $&q and $&r sit at the same itune"
+      quit 1
+    end
+    let r = r + 1
+  end
+  let q = q + 1
+end
+
 let ev = vector(96)
 let c = 0
 while c < 32
@@ -303,8 +364,7 @@ while c < 32
   let fhi[c] = fe[3*c+2]
   let c = c + 1
 end
-* check of the curve: its value at each transient's own point against the measured f is exact
-* by construction; the spread of the six points' f/I is printed as curve_f_per_ma_min/max
+
 * overlap of adjacent bands, fine LSB (a band's mean fine step: f(c+1) - f(c) at vmid over 16)
 let ovmin = 1e3
 let lsbmax = 0
