@@ -1,11 +1,12 @@
 * loop: the whole synthesizer loop at one corner, the logic in the loop through d_cosim
 *
-* The measuring script (benches/measure loop) writes three files into the run folder before it
-* runs this deck: top.inc (top/fracn_top.sp, or in a swap run the same with some blocks
-* replaced by their behavioural stand-ins of benches/behav/), refclk.inc (the reference source
-* with its start error and its phase step) and presets.txt (the logic's preset registers), and
-* links the logic's d_cosim library there. It sets tstop, tmax and vctrl0.
-.include benches/logic.inc
+* The measuring script (benches/measure loop) writes four files into the run folder before it
+* runs this deck: logic.inc (benches/logic.inc, or in run A the preset codes of
+* benches/behav/logic_set.sp), top.inc (top/fracn_top.sp, or the same with some blocks replaced
+* by their behavioural stand-ins of benches/behav/), refclk.inc (the reference source with its
+* start error and its phase step) and presets.txt (the logic's preset registers), and links the
+* logic's d_cosim library there. It sets tstop, tmax and vctrl0.
+.include logic.inc
 .include top.inc
 .include refclk.inc
 
@@ -33,8 +34,12 @@ Cload clkout 0 100f
 * filter's preset state and the ring's kick, as initial conditions written by the script
 .include ics.inc
 
-.option method=trap
-.tran {tmax} {tstop} 0 {tmax} uic
+* the initial conditions hold through the operating point (no uic): under uic the npn13G2's
+* internal nodes start at zero and the first time point stalls
+* gmin 1e-11 and rshunt 1e12: without them run A stalls at a divider edge (timestep 1e-22 at
+* 118 ns, tt); 1 pA at 1 V moves no node of the loop
+.option method=trap gmin=1e-11 rshunt=1e12
+.tran {tmax} {tstop} 0 {tmax}
 .save v(divclk) v(refclk) v(xtop.ph0_p) v(xtop.ph0_n) v(xtop.vctrl) v(xtop.xlpf.nz) i(Vdda) i(Vddd)
 + v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(p2) v(p1) v(p0) v(xtop.up) v(xtop.dn)
 .control

@@ -1,12 +1,8 @@
-* ring_fit: the ring's frequency and the voltage of its itune node at four tune currents, loaded
-* as in the loop (the phase multiplexer's buffers, through them the prescaler and the output
-* buffer), on the regulator and bias of the IP, started from the loop's operating point. The loop's settling run (benches/measure loop,
-* run A) fits its behavioural oscillator to these four points at the corner.
+* ring_fit: ring frequency against tune current, loaded as in the loop
 *
 * itune comes from a bench current source from VREG (the band DAC and the V-to-I in the loop):
 * a stimulus of the bench, with 1 Mohm beside it for the source's own resistance.
 
-.param iit=400u
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.1
 Vddd vddd_s 0 {vddd}
@@ -16,7 +12,8 @@ xben en en_s vddd 0 sg13g2_buf_1
 
 xbias vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
 xldo vdda 0 vbg ib_ldo en vreg vmid ldo
-Iit vreg itune {iit}
+* four tune currents in one transient, 12 ns each: one operating point serves all four
+Iit vreg itune PWL(0 320u 14n 320u 14.1n 380u 26n 380u 26.1n 440u 38n 440u 38.1n 500u)
 Rit vreg itune 1meg
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xcitw itune 0 cparasitic c=10f
@@ -38,24 +35,25 @@ xsink4 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
 xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 
 * the start: the loop's operating point (bias, regulator, ring) and a kick that starts the ring,
-* as initial conditions written by the measuring script (ngspice finds no operating point with
-* the multiplexer's latches in the deck)
+* written by the measuring script. Hold them as .ic through the operating point, without uic: the
+* nodes left at zero under uic stalled the bias's npn at the first time point
 .include ics.inc
 .option method=trap
-.tran 6.25p 18n 0 6.25p uic
+.tran 6.25p 50n 0 6.25p
 .control
+run
 let k = 0
-foreach cur 320e-6 380e-6 440e-6 500e-6
-  alterparam iit = $cur
-  reset
-  run
-  meas tran ta when v(ph0_p)=v(ph0_n) rise=20
-  meas tran tb when v(ph0_p)=v(ph0_n) rise=40
-  meas tran vitm avg v(itune) from=8n to=18n
+foreach start 6n 19n 31n 43n
+  meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=$start
+  meas tran tb when v(ph0_p)=v(ph0_n) rise=21 td=$start
+  meas tran vitm avg v(itune) from=$&ta to=$&tb
   let fk = 20/(tb - ta)
   echo "f$&k = $&fk"
   echo "vit$&k = $&vitm"
-  echo "it$&k = $cur"
   let k = k + 1
 end
+echo "it0 = 320e-6"
+echo "it1 = 380e-6"
+echo "it2 = 440e-6"
+echo "it3 = 500e-6"
 .endc

@@ -17,7 +17,7 @@
 *    the select register; the final flop on phi_P takes the rung launched half a period ahead
 *    (P = 0,1: r4; 2,3: r6; 4,5: r0; 6,7: r2, a 4:1 select by P<2:1>), so DIV rises at
 *    t0 + P*T/8, t0 being the phi0 edge that launches r0;
-*  - select timing (R2, issue 4 case 2): r2 walks on through s1, s2, s3 (flops on phi2, one
+*  - select timing (R2, second review case 2): r2 walks on through s1, s2, s3 (flops on phi2, one
 *    period each); the select register (CML flops, p<2:0> level-shifted) takes P on the falling
 *    edge of s3, three periods after r2 has fallen: every rung and the final flop's data are low
 *    then, so a glitch of the multiplexer cannot make a divider edge, and the logic's P (settled

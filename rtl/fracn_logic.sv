@@ -20,7 +20,7 @@
 // the REFCLK side holds the word and toggles a request, the DIVCLK side takes the word two flops
 // after the toggle and toggles the acknowledge back.
 //
-// Places left for the later issues are marked [LATER]: the APB register block (it replaces the
+// Places left for later parts are marked [LATER]: the APB register block (it replaces the
 // preset ports), the start-up sequencer, band search (it counts DIVCLK against 256 REFCLK
 // cycles), lock and loss-of-lock detection on pe_ok, and drift tracking on vc_hi / vc_lo. Their
 // inputs (pe_ok, vc_hi, vc_lo) cross into REFCLK through two flops when they arrive.

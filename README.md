@@ -39,29 +39,35 @@ project's own device tables (`make tables`); the logic is synthesisable SystemVe
 
 ## Results at the typical corner
 
-Every figure names the run that made it and says whether it comes from the model, the
-schematic or an extracted layout. Nothing here is from an extracted layout yet, and the loop
-model is a later issue.
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or an extracted layout. All are schematic figures: no block is drawn yet and the loop
+model is not built yet. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so no figure here is random jitter.
+
+The loop bench takes the specification's two-run form, because the whole transistor loop would
+take many hours a corner on this machine (R10, recorded in docs/failures.md under "Run time").
+Run A settles the loop with the oscillator and the dividers behavioural, fitted at the corner to
+the ring bench, and every other block on transistors. It starts from preset codes and a preset
+control voltage with a 500 ps reference phase error, runs 1.2 µs, takes a 300 ps reference phase
+step and runs 1.2 µs more. Run B, every block on transistors with the logic in the loop for ten
+reference cycles from run A's state, does not run yet: its deck finds no operating point. The
+figures that only run B gives (count and sign errors, power at lock) are therefore not measured
+and stand in signoff/pending.
+
+The results at tt are listed in the following table.
 
 RESULTS_TABLE
-
-The whole transistor loop takes hours a corner in ngspice on this machine (R10; the wall time
-of the one run is recorded in docs/failures.md), so the loop bench takes the specification's
-two-run form: run A settles the loop with the oscillator and the dividers behavioural (fitted at
-the corner to the ring bench), every other block on transistors; run B starts every block on
-transistors, the logic in the loop, in lock from run A's state, for twelve reference cycles.
-ngspice has no periodic noise analysis and its devices are silent in transient: no figure here
-is random jitter.
 
 ## Set-up
 
 Two commands, from the project's root, after `.ci/run`'s installs (or on this machine as it is):
 
-    make loop     # the main job: the typical-corner loop (runs A and B), figures on stdout
+    make loop     # the main job: the typical-corner loop, settling run A, figures on stdout
     make test     # the tests: the logic's lint, synthesis check, reset and sequence tests
 
-`.ci/run` builds everything from source, runs `make test`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending.
+`make loop-locked` goes on to run B, and `make loop-whole` tries the whole transistor loop in
+one run. Neither finishes yet (docs/failures.md). `.ci/run` builds everything from source, runs
+`make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Sign-off
 
@@ -80,8 +86,8 @@ OPEN means that everything that failed is listed, with its reason, in signoff/pe
 | top/ | fracn_top.sp, the IP's analog part wiring the blocks |
 | benches/ | ngspice decks, the one measuring script (benches/measure), behavioural stand-ins (benches/behav/), the device tables' script |
 | rtl/ | the logic in SystemVerilog, and rtl.mk (its build and tests) |
-| model/ | the C++ loop model (a later issue) |
-| layout/, flow/ | the phmux layout script and the OpenROAD configuration (later issues) |
+| model/ | the C++ loop model (not built yet) |
+| layout/, flow/ | the phmux layout script and the OpenROAD configuration (not built yet) |
 | signoff/ | fracn.toml, the limits copy, pending |
 | tests/ | cases (tests/cases), fixtures, fault patches, the logic's testbenches |
 | docs/ | interfaces, review table, failures, plots |

@@ -5,16 +5,12 @@ end of each part.
 
 ## Loop and benches
 
-- **The whole transistor loop is far over 30 minutes a corner (R10).** Measured: the kit's PSP103
-  MOS model (OSDI) costs about 13 µs an evaluation on this machine and the npn13G2 (VBIC with
-  self-heating) about 5.5 µs (benches: one device swept 120 000 times, .dc, tt); the loop holds
-  several hundred of each, so a time step costs tens of milliseconds, and 4 µs of loop at 50
-  steps a VCO cycle at 3.2 GHz is 640 000 steps. The wall time of the one whole run is recorded
-  under "Run time" below. Fix: the loop bench takes the specification's two-run form
-  (benches/measure loop: run A settles with the oscillator and dividers behavioural, fitted to
-  the ring bench at the corner; run B runs every block on transistors, started in lock, for
-  twelve reference cycles). The settling is not shortened: run A runs 2 µs before the step and 2
-  µs after it.
+- **The whole transistor loop is far over 30 minutes a corner (R10).** The kit's PSP103 MOS
+  model (OSDI) costs about 13 µs an evaluation on this machine and the npn13G2 (VBIC with
+  self-heating) about 5.5 µs (one device swept 120 000 times, .dc, tt). The loop holds several
+  hundred of each, and 4 µs of loop at 50 steps a VCO cycle at 3.2 GHz is 640 000 time points.
+  The record is under "Run time" below. Fix: the loop bench takes the specification's two-run
+  form (benches/measure loop).
 - **The behavioural oscillator's phase started at 10¹² V.** The operating point solved the phase
   integrator's capacitor as open, so its node sat at the current times the 1e15 Ω leak, and the
   loop ran on garbage phases (and ngspice crawled). Cause: an initial condition given with `ic=`
@@ -31,6 +27,15 @@ end of each part.
   a configured start of the logic (benches/logic_cosim.sv) and the reset input made to rise at
   20–70 ps, since d_cosim passes an input only when it changes; the codes still read zero for
   the first 0.3 ns of each run, which the loop's start absorbs.
+- **The loop's runs stalled at their first time point under uic.** "Timestep too small, initial
+  timepoint" on the bias's npn13G2, in run A's probe and in the ring bench: the operating point
+  written as initial conditions holds the circuit nodes, but under uic the npn13G2's internal
+  nodes start at zero. Fix: the same values as .ic without uic, so that ngspice solves the
+  operating point with those nodes held and the internal nodes follow.
+- **The ring bench took 4.4 minutes a tune current.** Each of its four points solved the
+  operating point again (2600 Newton iterations, 165 s) before an 18 ns transient (95 s). Fix:
+  the four currents as a staircase in one transient of 50 ns (8 minutes in all at tt); the
+  frequency at 380 µA agrees with the separate run to 0.15%.
 - **Two d_cosim libraries in one deck crash ngspice** (segmentation fault, two Verilator
   libraries with the same class names). So each deck holds one d_cosim instance: the logic; the
   behavioural dividers are XSPICE gates.
@@ -152,3 +157,43 @@ end of each part.
 
 - A failed `.meas … param=` prints "name = failed": the runner did not count it as a failed
   measure, so a figure could silently vanish. Fix: benches/spicekit.py counts it.
+
+## Run time (R10)
+
+The whole transistor loop at tt was not run to its end. Its deck finds no operating point: run
+B's probe (benches/measure, every block on transistors, the logic through d_cosim, started from
+Vctrl 1.4 V rather than from a run A) ended twice in "Transient op failed, timestep too small" after about
+25 minutes of gmin, source and transient stepping, the second time with gmin 1e-11 and rshunt
+1e12. The same blocks without the counters (the ring bench) and without the dividers (run A)
+find one, and so do the counters alone (2 s), so the cause lies where the divider's blocks meet
+and is not found yet. The cost of a whole run is therefore estimated from the measured cost of
+its parts, one thread each, tt:
+
+- the ring bench (bias, regulator, ring, phmux, prescaler, converter, output buffer on
+  transistors): 2891 time points in 94 s of transient, 33 ms a point at a 6.25 ps step;
+- run A (every other block on transistors, the ring and dividers behavioural): 5859 points in
+  558 s for 400 ns, 95 ms a point.
+
+A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, each costing about the
+sum of these (the two share only the bias and the regulator), so on the order of 20 hours. This
+is far over 30 minutes a corner, so the two-run form is the plan of record. Run A in the loop
+bench takes about 50 minutes at tt for 2.4 µs of loop. Run B stays pending until its deck has an
+operating point.
+
+## Loop runs
+
+- **Run A stalled at divider edges.** "Timestep too small" blamed on the bias's npn13G2 at 118
+  and 264 ns, each time on a falling edge of the behavioural DIV: a 100 ps step crossed the 60 ps
+  edge whole and the converter's keepers could not converge. Fix: a 0.6 ns edge in phmux_set (at
+  200 ps steps the probe still stalled, so the step stays at 100 ps).
+- **VREG rose to 2.52 V in run A.** The behavioural ring drew no supply current, so the
+  regulator, settled at the ring's load in the operating point, overshot. Fix: ring_set draws
+  13 times itune from VREG, as ring_hold does.
+- **Run A took four times the steps it needed.** With any XSPICE device in a deck ngspice sets
+  trtol to 1. Run A reads no C or P, so its logic is the preset codes through kit buffers
+  (benches/behav/logic_set.sp): 1466 points for 100 ns against 3900.
+- **Band 262 ran 5.6% low in run A at vmid**, against the tuning bench, which put 3.2 GHz there
+  with it. The loop pulled Vctrl to 2.0 V, outside its window, and the start error grew to 3.3 ns
+  before it turned. The start band is now 272 (ten fine steps up). The difference between the
+  tuning bench and the loop is not yet explained.
+

@@ -64,5 +64,5 @@ same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
   own converter and flops); it is high for one `pck` period, and phmux samples it on the next
   rising edge of `pck` (CML). So it must settle within one `pck` period (625 ps at 3.2 GHz).
 - **The select register** in phmux takes `p<2:0>` after edge m+1 once every ladder rung is low
-  again (at least T/2 after the last rung, r2, has fallen; issue 4, case 2) and well before the
+  again (at least T/2 after the last rung, r2, has fallen; second review, case 2) and well before the
   next terminal count. It takes P[m+2] there, which shapes edge m+2.
