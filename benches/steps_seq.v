@@ -1,44 +1,33 @@
-// steps_seq: the bench sequencer of benches/spur_steps.sp (a bench part, not IP).
+//==============================================================================================
+// steps_seq.v  Pointer sequencer of the spur_steps bench
+//==============================================================================================
 //
-// Runs in ngspice through d_cosim (Icarus, simulation="ivlng"), clocked by DIVCLK, and follows
-// the logic's protocol of docs/interfaces.md exactly: at DIVCLK rising edge m it registers
-//     c<5:0> <- C[m+2]      p<2:0> <- P[m+1]
-// so that C[n] and P[n] act on the same divider edge n:
-//     period[n] = C[n] T + (P[n] - P[n-1]) T/8.
+// At DIVCLK rising edge m it registers c <- C[m+2] and p <- P[m+1], as the logic does, so that
+// C[n] and P[n] act on the same divider edge n. P walks a de Bruijn sequence of order 2 over
+// 0..7 after W warm-up edges. mark is high from edge W-1 to edge W+63, and done rises 1.5 ns
+// after edge W+64, when the bench has every edge it needs.
 //
-// The pointer walks a de Bruijn sequence of order 2 over 0..7 (x[0..63], x[64] = x[0]), so the
-// 64 transitions (a, b) = (x[i-1], x[i]), i = 1..64, are every ordered pair once; for each
-//     s = ((b - a + 3) mod 8) - 3          (-3..4, the modulator's step)
-//     C = Nr + floor((a + s) / 8)          (a wrap adds or swallows a cycle: 10 and 6 of them)
-// Edge numbering: m counts DIVCLK rising edges from the start of a phase. Edges 0 .. W-1 are a
-// warm-up at P = 0, C = Nr; P[W + i] = x[i] for i = 0..64; after that P = 0, C = Nr again.
-// `mark` rises after edge W-1, so the first DIV edge after it is edge W (E_0 of the bench).
-//
-// Ports (one input and one output vector, as d_cosim wants):
-//   in[0]  divclk (through an adc_bridge)
-//   in[1]  fsel: 0 -> Nr = 16 (2.0 GHz), 1 -> Nr = 26 (3.2 GHz); a change starts a new phase
-//   out[5:0] c, out[8:6] p, out[9] mark
-// Outputs change TQ = 0.40 ns after the DIVCLK edge; with the bench's 50 ps digital buffer,
-// its bridge and the kit buffer behind it they settle 0.5 ns after the edge, as the logic's
-// do (docs/interfaces.md).
+// in[0] is DIVCLK and in[1] selects Nr (0: 16 at 2.0 GHz, 1: 26 at 3.2 GHz). out[5:0] is c,
+// out[8:6] is p, out[9] is mark and out[10] is done.
 `timescale 1ps/1ps
-module steps_seq (input [1:0] in, output [9:0] out);
-  parameter integer W = 10;
-  parameter integer TQ = 400;
+module steps_seq (input [1:0] in, output [10:0] out);
+  parameter integer W = 4;
+  parameter integer TQ = 490;
 
   wire divclk = in[0];
-  wire fsel = in[1];
+  wire fast = in[1];
 
   reg [5:0] c;
   reg [2:0] p;
   reg mark;
-  assign out = {mark, p, c};
+  reg done;
+  assign out = {done, mark, p, c};
 
   reg [2:0] x [0:63];
   integer m;
-  reg phase;
   integer nr;
 
+  // sequence and reset state
   initial begin
     x[ 0]=0; x[ 1]=0; x[ 2]=1; x[ 3]=0; x[ 4]=2; x[ 5]=0; x[ 6]=3; x[ 7]=0;
     x[ 8]=4; x[ 9]=0; x[10]=5; x[11]=0; x[12]=6; x[13]=0; x[14]=7; x[15]=1;
@@ -49,20 +38,20 @@ module steps_seq (input [1:0] in, output [9:0] out);
     x[48]=4; x[49]=4; x[50]=5; x[51]=4; x[52]=6; x[53]=4; x[54]=7; x[55]=5;
     x[56]=5; x[57]=6; x[58]=5; x[59]=7; x[60]=6; x[61]=6; x[62]=7; x[63]=7;
     m = -1;
-    phase = 0;
     nr = 16;
     c = 16;
     p = 0;
     mark = 0;
+    done = 0;
   end
 
-  // the pointer of edge n of the current phase
+  // pointer of edge n
   function integer pointer (input integer n);
     if (n < W || n > W + 64) pointer = 0;
     else pointer = x[(n - W) % 64];
   endfunction
 
-  // the count of edge n: the wrap of P[n-1] + s
+  // count of edge n, with the wrap of P[n-1] + s
   function integer count (input integer n, input integer r);
     integer a, b, s, t;
     begin
@@ -74,17 +63,13 @@ module steps_seq (input [1:0] in, output [9:0] out);
     end
   endfunction
 
+  // registers at each divider edge
   always @(posedge divclk) begin
-    if (fsel !== phase) begin
-      // a new phase: restart the walk at edge 0 (this edge) with the new Nr
-      phase = fsel;
-      nr = fsel ? 26 : 16;
-      m = 0;
-    end else begin
-      m = m + 1;
-    end
+    m = m + 1;
+    nr = fast ? 26 : 16;
     c <= #TQ count(m + 2, nr);
     p <= #TQ pointer(m + 1);
-    mark <= #TQ (m >= W - 1) && (m <= W + 64);
+    mark <= #TQ (m >= W - 1) && (m <= W + 63);
+    done <= #(TQ + 1000) (m >= W + 64);
   end
 endmodule

@@ -48,8 +48,8 @@ The loop bench takes the specification's two-run form, because the whole transis
 take many hours a corner on this machine (R10, recorded in docs/failures.md under "Run time").
 Run A settles the loop with the oscillator and the dividers behavioural, fitted at the corner to
 the ring bench, and every other block on transistors. It starts from preset codes and a preset
-control voltage with a 500 ps reference phase error, runs 1.2 µs, takes a 300 ps reference phase
-step and runs 1.2 µs more. Run B, every block on transistors with the logic in the loop for ten
+control voltage with a 500 ps reference phase error, runs 1.0 µs, takes a 300 ps reference phase
+step and runs 2.6 µs more. Run B, every block on transistors with the logic in the loop for ten
 reference cycles from run A's state, does not run yet: its deck finds no operating point. The
 figures that only run B gives (count and sign errors, power at lock) are therefore not measured
 and stand in signoff/pending.

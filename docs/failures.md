@@ -176,9 +176,10 @@ its parts, one thread each, tt:
 
 A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, each costing about the
 sum of these (the two share only the bias and the regulator), so on the order of 20 hours. This
-is far over 30 minutes a corner, so the two-run form is the plan of record. Run A in the loop
-bench takes about 50 minutes at tt for 2.4 µs of loop. Run B stays pending until its deck has an
-operating point.
+is far over 30 minutes a corner, so the two-run form is the plan of record. Run A took 36
+minutes at tt for 2.4 µs of loop (about 15 minutes a microsecond), so the loop bench, with its
+3.6 µs run A, its ring bench and its operating points, takes about 70 minutes at tt. Run B stays
+pending until its deck has an operating point.
 
 ## Loop runs
 
@@ -196,4 +197,41 @@ operating point.
   with it. The loop pulled Vctrl to 2.0 V, outside its window, and the start error grew to 3.3 ns
   before it turned. The start band is now 272 (ten fine steps up). The difference between the
   tuning bench and the loop is not yet explained.
+- **The step response had not settled 1.2 µs after the step** (run A, tt, 1.2 µs before and 1.2
+  µs after the step). The detector error rose from its lock value of 141 ps (the bleed offset) to
+  a peak 112 ps above it and then fell back with a time constant of about 1.3 µs, still 56 ps
+  above at the end, so the last 64 cycles read 52 ppm. VREG and Vctrl also drift slowly (10 mV
+  and 30 mV over the run) from the operating point towards the run's own. Fix: run A runs 2.6 µs
+  after the step. The slow tail itself is a finding for the loop's design (the filter's zero at
+  R1·C1 = 348 ns would give a faster one) and goes to the model's comparison.
+
+## Tuning and divider-step benches
+
+- **The tuning bench's DC sweep failed at tt, 125 °C** ("Transient op failed" at band 9). The
+  nested sweep restarted every inner sweep from a fresh junction initialisation, and each band
+  change swung the DAC's level shifters through volts in the first Newton iterations, which the
+  ring's npn13G2 did not survive. Fix: one flat sweep in band order with Vctrl rising in even
+  bands and falling in odd ones, and a hold of itune and VREG that acts only in the step where
+  the code changes (zero current and zero conductance at every measured point). Every measured
+  point is checked against its code and Vctrl, and each transient's itune against the sweep.
+- **fine_lsb_pct is 0.52–0.57% at every corner** (tuning bench, band 0), against the band DAC's
+  budget of under 0.5%. Over the bands that serve 2.0–3.2 GHz it is 0.28–0.46%. Open: the fine
+  LSB is a fixed current, so it is the largest share of frequency in the lowest band.
+- **Kvco at the band nearest 3.2 GHz spans 176–484 MHz/V over the corners** (tuning bench),
+  against 300 MHz/V ±12%. The ring's MHz/µA and the V-to-I's Gm move together. Open, for the
+  bandwidth rows.
+- **A band-code step takes over 10 ns to settle** (tuning bench, trial at tt, 125 °C: band 0 to
+  31 reached 364 of 645 µA in 10 ns); the DAC's level shifters run on about 5 µA. Open, for band
+  search.
+- **The divider-step bench counted 57 false step errors at each frequency.** ngspice's
+  `compose` read the typed step list "1 -1" as 1 − 1, so the list was 41 entries long. Fix: the
+  step is computed from the pointer sequence.
+- **Icarus through d_cosim reported time reversal.** The sequencer's output delay of 1 ps was
+  shorter than the time step, so d_cosim cut the step back behind Icarus's time. Fix: a 10 ps
+  delay in d_cosim and the logic's 0.5 ns kept in the sequencer.
+- **The divider-step bench takes about an hour a frequency** (tt: 59.6 and 60.6 minutes side by
+  side, about 8000 equations, 80% of each step in device loading). The 64 transitions need 64
+  divider periods at each frequency at T/50, so the bench's minutes are 70. Its tune currents
+  hold 2.0 and 3.2 GHz at tt only (at slow the "3.2 GHz" run ran at 2.59 GHz), so it runs at tt
+  alone until they come from the ring bench at each corner.
 
