@@ -56,7 +56,31 @@ and stand in signoff/pending.
 
 The results at tt are listed in the following table.
 
-RESULTS_TABLE
+| figure | value at tt | run | source |
+|---|---|---|---|
+| tuning range, −40 °C (f_min_ghz, f_max_ghz) | 1.318 to 4.969 GHz | tuning bench | schematic |
+| tuning range, 125 °C | 1.170 to 4.174 GHz | tuning bench | schematic |
+| least band overlap, −40 / 125 °C | 69.7% / 66.3% | tuning bench | schematic |
+| end bands at vmid, fine at mid, −40 °C (f_vmid_low_ghz, f_vmid_high_ghz) | 1.567 and 4.830 GHz | tuning bench | schematic |
+| end bands at vmid, 125 °C | 1.350 and 4.074 GHz | tuning bench | schematic |
+| fine LSB, worst band, −40 / 125 °C | 0.564% / 0.532% of f | tuning bench | schematic |
+| Kvco at the band nearest 3.2 GHz, −40 / 125 °C | 359 / 249 MHz/V | tuning bench | schematic |
+| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 | spur bench | schematic |
+| worst divider step error, 2.0 / 3.2 GHz | 1.72 / 3.64 ps | spur bench | schematic |
+| output frequency error, last 64 reference cycles (freq_err_ppm) | 0.37 ppm | loop bench, run A | schematic, oscillator and dividers behavioural |
+| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.30 ps | loop bench, run A | same |
+| detector error at lock, before the step / at the end | 141 / 191 ps | loop bench, run A | same |
+| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 61.8 ps | loop bench, run A | same |
+| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 424 ns | loop bench, run A | same |
+| shift of the settled error across the run (step_baseline_shift_ps) | 51 ps | loop bench, run A | same |
+| count errors, sign errors, power at lock | not measured | run B does not run yet | |
+
+The tuning figures come from `signoff sim signoff/fracn.toml tuning --corner tt` and the divider
+figures from `signoff sim signoff/fracn.toml spur --corner tt`. The loop figures come from
+`benches/measure loop` at tt with the ring bench's fit of the same deck as `make loop` (the bench
+under `signoff run` measures its own fit first). The whole `.ci/run` took CI_MINUTES minutes on
+this machine's 8 cores, most of it the loop bench's run A and the divider-step runs; the plan's
+aim of 30 minutes is not met (docs/failures.md, "Run time").
 
 ## Set-up
 

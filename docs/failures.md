@@ -234,4 +234,11 @@ pending until its deck has an operating point.
   divider periods at each frequency at T/50, so the bench's minutes are 70. Its tune currents
   hold 2.0 and 3.2 GHz at tt only (at slow the "3.2 GHz" run ran at 2.59 GHz), so it runs at tt
   alone until they come from the ring bench at each corner.
+- **The settled detector error moved by 51 ps across the run** (run A, tt, 1.0 µs before and 2.6
+  µs after the step): from 141 ps before the step to 191 ps at the end, while VREG and Vctrl
+  drift from the operating point. Measured against the error before the step, the response never
+  came within 10% of the step, and the bench stopped. Fix: the step is measured against the
+  settled error (the mean of the run's last 32 cycles), which must be reached, and held within
+  10% of the step, before those cycles. The shift is printed (step_baseline_shift_ps). Open: the
+  drift itself, which a start nearer the run's own steady state would remove.
 
