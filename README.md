@@ -67,20 +67,22 @@ The results at tt are listed in the following table.
 | Kvco at the band nearest 3.2 GHz, −40 / 125 °C | 359 / 249 MHz/V | tuning bench | schematic |
 | divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 | spur bench | schematic |
 | worst divider step error, 2.0 / 3.2 GHz | 1.72 / 3.64 ps | spur bench | schematic |
-| output frequency error, last 64 reference cycles (freq_err_ppm) | 0.37 ppm | loop bench, run A | schematic, oscillator and dividers behavioural |
-| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.30 ps | loop bench, run A | same |
-| detector error at lock, before the step / at the end | 141 / 191 ps | loop bench, run A | same |
-| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 61.8 ps | loop bench, run A | same |
-| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 424 ns | loop bench, run A | same |
-| shift of the settled error across the run (step_baseline_shift_ps) | 51 ps | loop bench, run A | same |
+| output frequency error, last 64 reference cycles (freq_err_ppm) | 3.64 ppm | loop bench, run A | schematic, oscillator and dividers behavioural |
+| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.39 ps | loop bench, run A | same |
+| detector error at lock, at the end of the run (locked_error_ps) | 197 ps | loop bench, run A | same |
+| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 48.0 ps | loop bench, run A | same |
+| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 600 ns | loop bench, run A | same |
+| shift of the settled error across the step (step_baseline_shift_ps) | 72 ps | loop bench, run A | same |
 | count errors, sign errors, power at lock | not measured | run B does not run yet | |
 
-The tuning figures come from `signoff sim signoff/fracn.toml tuning --corner tt` and the divider
-figures from `signoff sim signoff/fracn.toml spur --corner tt`. The loop figures come from
-`benches/measure loop` at tt with the ring bench's fit of the same deck as `make loop` (the bench
-under `signoff run` measures its own fit first). The whole `.ci/run` took CI_MINUTES minutes on
-this machine's 8 cores, most of it the loop bench's run A and the divider-step runs; the plan's
-aim of 30 minutes is not met (docs/failures.md, "Run time").
+Every figure in the table comes from one `.ci/run` on a clean clone of this landing (`signoff
+run signoff/fracn.toml`, tt; the tuning bench at −40 and 125 °C): the tuning and divider-step
+benches on transistors, run A with its oscillator fitted by its own ring bench in the same run.
+That `.ci/run` took 54 minutes on this machine's 8 cores, most of it run A (41 minutes) and the
+divider-step runs (53 minutes, side by side). The plan's aim of 30 minutes is not met
+(docs/failures.md, "Run time"). The same run met the rows range_low, range_high, band_overlap,
+search_low and search_high at every corner and both temperatures, divider_steps at tt, and
+lock_typical and lock_phase_typical.
 
 ## Set-up
 

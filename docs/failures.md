@@ -176,10 +176,9 @@ its parts, one thread each, tt:
 
 A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, each costing about the
 sum of these (the two share only the bias and the regulator), so on the order of 20 hours. This
-is far over 30 minutes a corner, so the two-run form is the plan of record. Run A took 36
-minutes at tt for 2.4 µs of loop (about 15 minutes a microsecond), so the loop bench, with its
-3.6 µs run A, its ring bench and its operating points, takes about 70 minutes at tt. Run B stays
-pending until its deck has an operating point.
+is far over 30 minutes a corner, so the two-run form is the plan of record. In the landing's
+`.ci/run` (tt, one thread) run A took 41 minutes for 3.6 µs of loop and the whole `.ci/run` 54
+minutes. Run B stays pending until its deck has an operating point.
 
 ## Loop runs
 
@@ -197,8 +196,8 @@ pending until its deck has an operating point.
   with it. The loop pulled Vctrl to 2.0 V, outside its window, and the start error grew to 3.3 ns
   before it turned. The start band is now 272 (ten fine steps up). The difference between the
   tuning bench and the loop is not yet explained.
-- **The step response had not settled 1.2 µs after the step** (run A, tt, 1.2 µs before and 1.2
-  µs after the step). The detector error rose from its lock value of 141 ps (the bleed offset) to
+- **The step response had not settled 1.2 µs after the step** (run A by hand at tt, 1.2 µs
+  before and 1.2 µs after the step). The detector error rose from its lock value of 141 ps (the bleed offset) to
   a peak 112 ps above it and then fell back with a time constant of about 1.3 µs, still 56 ps
   above at the end, so the last 64 cycles read 52 ppm. VREG and Vctrl also drift slowly (10 mV
   and 30 mV over the run) from the operating point towards the run's own. Fix: run A runs 2.6 µs
@@ -234,8 +233,8 @@ pending until its deck has an operating point.
   divider periods at each frequency at T/50, so the bench's minutes are 70. Its tune currents
   hold 2.0 and 3.2 GHz at tt only (at slow the "3.2 GHz" run ran at 2.59 GHz), so it runs at tt
   alone until they come from the ring bench at each corner.
-- **The settled detector error moved by 51 ps across the run** (run A, tt, 1.0 µs before and 2.6
-  µs after the step): from 141 ps before the step to 191 ps at the end, while VREG and Vctrl
+- **The settled detector error moved by 51 ps across the run** (run A by hand at tt, 1.0 µs
+  before and 2.6 µs after the step; 72 ps in the landing's `.ci/run`): from 141 ps before the step to 191 ps at the end, while VREG and Vctrl
   drift from the operating point. Measured against the error before the step, the response never
   came within 10% of the step, and the bench stopped. Fix: the step is measured against the
   settled error (the mean of the run's last 32 cycles), which must be reached, and held within
