@@ -5,7 +5,7 @@
 * only part in it is its preset registers. Each code is a DC level of the preset (codes_set.inc,
 * written by the measuring script) into the same kit buffer that the logic's bridges drive, so the
 * blocks see kit-cell outputs. Leaving d_cosim out of this run also leaves ngspice's trtol at 7:
-* with any XSPICE device it drops to 1 and the run takes four times as many steps.
+* with any XSPICE device it drops to 1 and the run takes nearly three times as many steps.
 
 .subckt logic_cosim vddl vss divclk refclk rst_n c5 c4 c3 c2 c1 c0 p2 p1 p0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel

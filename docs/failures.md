@@ -189,7 +189,7 @@ minutes. Run B stays pending until its deck has an operating point.
 - **VREG rose to 2.52 V in run A.** The behavioural ring drew no supply current, so the
   regulator, settled at the ring's load in the operating point, overshot. Fix: ring_set draws
   13 times itune from VREG, as ring_hold does.
-- **Run A took four times the steps it needed.** With any XSPICE device in a deck ngspice sets
+- **Run A took nearly three times the steps it needed.** With any XSPICE device in a deck ngspice sets
   trtol to 1. Run A reads no C or P, so its logic is the preset codes through kit buffers
   (benches/behav/logic_set.sp): 1466 points for 100 ns against 3900.
 - **Band 262 ran 5.6% low in run A at vmid**, against the tuning bench, which put 3.2 GHz there
