@@ -36,8 +36,9 @@ Cload clkout 0 100f
 
 * the initial conditions hold through the operating point (no uic): under uic the npn13G2's
 * internal nodes start at zero and the first time point stalls
-* gmin 1e-11 and rshunt 1e12: without them run A stalls at a divider edge (timestep 1e-22 at
-* 118 ns, tt); 1 pA at 1 V moves no node of the loop
+* gmin 1e-11 and rshunt 1e12 moved run A's first stall at a divider edge from 118 to 264 ns
+* (tt); the slower DIV edge of phmux_set removed it. Whether they are still needed is not tested;
+* 1 pA at 1 V moves no node of the loop
 .option method=trap gmin=1e-11 rshunt=1e12
 .tran {tmax} {tstop} 0 {tmax}
 .save v(divclk) v(refclk) v(xtop.ph0_p) v(xtop.ph0_n) v(xtop.vctrl) v(xtop.xlpf.nz) i(Vdda) i(Vddd)

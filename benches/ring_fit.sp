@@ -1,5 +1,6 @@
+*------------------------------------------------------------------------------------------
 * ring_fit: ring frequency against tune current, loaded as in the loop
-*
+*------------------------------------------------------------------------------------------
 * itune comes from a bench current source from VREG (the band DAC and the V-to-I in the loop):
 * a stimulus of the bench, with 1 Mohm beside it for the source's own resistance.
 

@@ -8,9 +8,9 @@
 + fa=0 fb=8e12 fc=0 vit=0.75 rit=300 vsw=0.35 th0=0.1
 Rit itune itn {rit}
 Vit itn vss {vit}
-* supply current: the ring draws 13 times itune from VREG (four tails at three times the diode,
-* replica and amplifier tails 3/4 and 1/4), as ring_hold does in the operating-point run, so the
-* regulator starts the run at its real load
+* supply current: 13 times itune from VREG (four tails at three times the diode, replica and
+* amplifier tails 3/4 and 1/4), the ratio ring_hold is sized for in the operating-point run, so
+* the regulator starts near its real load. The ratio is not fitted to the ring bench
 Bsup vreg vss I = 13*i(Vit)
 Bth vss bhv_theta I = 1e-12*({fa} + {fb}*i(Vit) + {fc}*i(Vit)*i(Vit))*(time > 0)
 Cth bhv_theta vss 1p

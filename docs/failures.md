@@ -170,9 +170,10 @@ and is not found yet. The cost of a whole run is therefore estimated from the me
 its parts, one thread each, tt:
 
 - the ring bench (bias, regulator, ring, phmux, prescaler, converter, output buffer on
-  transistors): 2891 time points in 94 s of transient, 33 ms a point at a 6.25 ps step;
-- run A (every other block on transistors, the ring and dividers behavioural): 5859 points in
-  558 s for 400 ns, 95 ms a point.
+  transistors), one tune current by hand: 2891 time points in 94 s of transient, 33 ms a point
+  at a 6.25 ps step;
+- run A (every other block on transistors, the ring and dividers behavioural), a 400 ns trial by
+  hand: 5859 points in 558 s, 95 ms a point.
 
 A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, each costing about the
 sum of these (the two share only the bias and the regulator), so on the order of 20 hours. This
@@ -184,8 +185,9 @@ minutes. Run B stays pending until its deck has an operating point.
 
 - **Run A stalled at divider edges.** "Timestep too small" blamed on the bias's npn13G2 at 118
   and 264 ns, each time on a falling edge of the behavioural DIV: a 100 ps step crossed the 60 ps
-  edge whole and the converter's keepers could not converge. Fix: a 0.6 ns edge in phmux_set (at
-  200 ps steps the probe still stalled, so the step stays at 100 ps).
+  edge whole and the converter's keepers could not converge. gmin 1e-11 and rshunt 1e12 only
+  moved the stall from 118 to 264 ns. Fix: a 0.6 ns edge in phmux_set (at 200 ps steps the probe
+  still stalled, so the step stays at 100 ps).
 - **VREG rose to 2.52 V in run A.** The behavioural ring drew no supply current, so the
   regulator, settled at the ring's load in the operating point, overshot. Fix: ring_set draws
   13 times itune from VREG, as ring_hold does.
