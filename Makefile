@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim test loop loop-locked loop-whole signoff clean
+.PHONY: all tables cosim test loop loop-settle loop-swaps loop-whole signoff clean
 
 all: tables cosim
 
@@ -19,13 +19,26 @@ tables:
 # the README's test command
 test: test-rtl
 
-# typical-corner loop: settling run A
+# typical-corner loop: settling run A and locked run B
 loop: cosim
 	$(PY) benches/measure loop --out $(BUILD)/loop_tt
 
-# run A, then the locked transistor run B
-loop-locked: cosim
-	$(PY) benches/measure loop --locked --out $(BUILD)/loop_locked_tt
+# settling run A alone
+loop-settle: cosim
+	$(PY) benches/measure loop --settle-only --out $(BUILD)/loop_settle_tt
+
+# swap series: run A with one more block behavioural, one run a block, side by side (make -j)
+# bias and ldo runs take the ring fit of run A at tt in the CI run of 3d1fc13: the ring bench
+# needs their transistors
+SWAPS    := bias ldo banddac v2i vwin pfd cp lpf cml2cmos outbuf
+RING_FIT := fa=-47631389,fb=1.0235264e+13,fc=-4.5784722e+15,vit=0.84778967,rit=522.61667
+loop-swaps: $(SWAPS:%=$(BUILD)/swaps/%.log)
+	@for b in $(SWAPS); do echo "== $$b"; grep -E "^(freq_err_ppm|phase_drift_ps|locked_error_ps|step_peak_ps|step_settle_ns) =|^measure" $(BUILD)/swaps/$$b.log; done
+
+$(BUILD)/swaps/%.log: cosim
+	@mkdir -p $(BUILD)/swaps
+	-$(PY) benches/measure loop --settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT)) \
+	  --out $(BUILD)/swaps/$* > $@ 2>&1
 
 # whole transistor loop in one run (R10)
 loop-whole: cosim

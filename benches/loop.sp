@@ -1,16 +1,13 @@
-* loop: the whole synthesizer loop at one corner, the logic in the loop through d_cosim
-*
-* The measuring script (benches/measure loop) writes four files into the run folder before it
-* runs this deck: logic.inc (benches/logic.inc, or in run A the preset codes of
-* benches/behav/logic_set.sp), top.inc (top/fracn_top.sp, or the same with some blocks replaced
-* by their behavioural stand-ins of benches/behav/), refclk.inc (the reference source with its
-* start error and its phase step) and presets.txt (the logic's preset registers), and links the
-* logic's d_cosim library there. It sets tstop, tmax and vctrl0.
+*------------------------------------------------------------------------------------------------
+* loop: the synthesizer loop with its logic
+*------------------------------------------------------------------------------------------------
+* Run only through benches/measure loop: it writes logic.inc, top.inc, refclk.inc, ics.inc and
+* presets.txt into the run folder, links the logic's d_cosim library there and sets tstop and tmax.
 .include logic.inc
 .include top.inc
 .include refclk.inc
 
-.param tstop=4u tmax=6.25p vctrl0=1.4
+.param tstop=4u tmax=6.25p
 
 * supplies: the bench's sources with the package's resistance; the logic's bridge buffers have
 * a supply of their own, so that the IP's power is read from VDDA and VDDD alone

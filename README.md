@@ -88,11 +88,12 @@ lock_typical and lock_phase_typical.
 
 Two commands, from the project's root, after `.ci/run`'s installs (or on this machine as it is):
 
-    make loop     # the main job: the typical-corner loop, settling run A, figures on stdout
+    make loop     # the main job: the typical-corner loop, runs A and B, figures on stdout
     make test     # the tests: the logic's lint, synthesis check, reset and sequence tests
 
-`make loop-locked` goes on to run B, and `make loop-whole` tries the whole transistor loop in
-one run. Neither finishes yet (docs/failures.md). `.ci/run` builds everything from source, runs
+`make loop-settle` runs run A alone, `make -j8 loop-swaps` the swap series (run A with one block
+behavioural at a time), and `make loop-whole` tries the whole transistor loop in one run, which
+would take about 13 hours (docs/failures.md). `.ci/run` builds everything from source, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Sign-off

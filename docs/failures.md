@@ -160,26 +160,17 @@ end of each part.
 
 ## Run time (R10)
 
-The whole transistor loop at tt was not run to its end. Its deck finds no operating point: run
-B's probe (benches/measure, every block on transistors, the logic through d_cosim, started from
-Vctrl 1.4 V rather than from a run A) ended twice in "Transient op failed, timestep too small" after about
-25 minutes of gmin, source and transient stepping, the second time with gmin 1e-11 and rshunt
-1e12. The same blocks without the counters (the ring bench) and without the dividers (run A)
-find one, and so do the counters alone (2 s), so the cause lies where the divider's blocks meet
-and is not found yet. The cost of a whole run is therefore estimated from the measured cost of
-its parts, one thread each, tt:
+The whole transistor loop at tt has not been run to its end. Its cost is measured instead on run
+B, which is the same whole transistor deck with the logic in the loop (benches/measure loop, tt,
+one thread, `signoff sim signoff/fracn.toml loop --corner tt --samples 0`, by hand on this
+machine while other runs shared its cores): 17 072 time points for 104.6 ns of loop in 21 minutes
+of transient, about 74 ms a point at a 6.25 ps step, with the KLU solver and d_cosim in the deck.
 
-- the ring bench (bias, regulator, ring, phmux, prescaler, converter, output buffer on
-  transistors), one tune current by hand: 2891 time points in 94 s of transient, 33 ms a point
-  at a 6.25 ps step;
-- run A (every other block on transistors, the ring and dividers behavioural), a 400 ns trial by
-  hand: 5859 points in 558 s, 95 ms a point.
-
-A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, each costing about the
-sum of these (the two share only the bias and the regulator), so on the order of 20 hours. This
-is far over 30 minutes a corner, so the two-run form is the plan of record. In the landing's
-`.ci/run` (tt, one thread) run A took 41 minutes for 3.6 µs of loop and the whole `.ci/run` 54
-minutes. Run B stays pending until its deck has an operating point.
+A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, so about 13 hours a corner.
+This is far over 30 minutes a corner, so the two-run form is the plan of record. The same hand
+run took 50 minutes for the whole loop bench: the operating point and the ring fit 8 minutes,
+then run A (41 minutes) beside run B's chain (its start 3 minutes, run A again to the step 12
+minutes, run B's probe 5 minutes and run B 21 minutes).
 
 ## Loop runs
 
@@ -205,6 +196,42 @@ minutes. Run B stays pending until its deck has an operating point.
   and 30 mV over the run) from the operating point towards the run's own. Fix: run A runs 2.6 µs
   after the step. The slow tail itself is a finding for the loop's design (the filter's zero at
   R1·C1 = 348 ns would give a faster one) and goes to the model's comparison.
+
+- **Run B's deck found no operating point.** gmin stepping, source stepping and ngspice's
+  transient operating point all failed: twice in about 25 minutes, then in each trial deck by
+  hand at tt in 2 to 8 minutes. The trials dropped the initial conditions that the held blocks'
+  stand-ins had left on the divider's nets, fed the logic's preset registers as DC levels (d_cosim's
+  outputs read zero at the operating point, so the regulator was off and the band at 0), and held
+  the counters, the detector or both by their stand-ins; all failed. Cause: the ring, the
+  prescaler and the counters have only balanced DC solutions, which Newton does not reach in a
+  deck of this size. Fix: run B holds every node of the ring and the divider path at a state they
+  reach running (benches/loop_start.sp, benches/counters_start.sp), takes the preset registers as
+  DC levels into the logic's kit buffers (C and P still come through d_cosim), and uses the KLU
+  solver, whose dynamic gmin stepping then converges in about 2 minutes. With SPARSE the same
+  deck was still stepping after 6 minutes.
+- **Run B stalled 0.26 ps after its start** (time step 8e-24 s at the ring's swing replica). Its
+  ring and divider nodes came from the ring bench at 500 µA while the loop's operating point ran
+  the ring at 358 µA. Fix: benches/loop_start.sp runs at the operating point's tune current.
+- **The counters' operating point failed at one polarity of their clock** (pck_n above pck_p at
+  the levels that loop_start ends with: gmin, source and transient stepping failed; the other
+  polarity converged). Fix: benches/counters_start.sp powers the counters up from zero with every
+  source, so ngspice needs no operating point beyond zero.
+
+- **Run B started 0.76 to 1.5 ns off lock** (the hand run above). Its divider counted 27.9 and
+  27.5 VCO periods in its first and third cycles, against 25.6 on average: the logic's configured
+  start clears the modulator, whose pipeline then fills with carries, while run A, whose state run
+  B starts from, divides by N.F without the modulator's pattern. Every count matched the logic's
+  C and P and every correction had the right sign, with the loop pulling the error back by 60 to
+  100 ps a cycle. Not fixed: run B prints the mean detector error of its judged cycles
+  (locked_err_ps) beside the error it started from (locked_start_err_ps).
+- **Run B judged a divider edge whose C and P were not yet known** (the same run). With twelve
+  reference cycles the first of the last ten pairs with the third divider edge, and its count
+  needs the C and P of the two edges before. Fix: thirteen reference cycles.
+- **Trial swap runs with one block behavioural** (make loop-swaps, by hand at tt): with the band
+  DAC's or the V-to-I's stand-in the loop's operating point failed (gmin, source and transient
+  stepping). A run with every block behavioural except the settling run's stand-ins lost lock
+  at its start: the behavioural divider made an edge at time zero, which set the behavioural
+  detector's DN for 7.8 ns, and Vctrl fell to 0.6 V. Not fixed.
 
 ## Tuning and divider-step benches
 

@@ -9,8 +9,8 @@ with their runs.
 
 | # | finding | fix in the plan | covered by | state |
 |---|---|---|---|---|
-| R1 | Retiming wraps in the wrong place; race at P = 4 | quadrature ladder r4, r6, r0, r2; final flop on φ_P with data from the rung half a period ahead | `signoff` row `divider_steps` (spur bench: benches/spur_steps.sp, all 64 pointer transitions at 2.0 and 3.2 GHz, ring and phmux transistors); row `lock_count` needs run B (pending) | see README |
-| R2 | P applied one cycle before C | the logic registers p ← P[m+1], c ← C[m+2] at DIVCLK edge m; the select register takes P after edge m+1 | RTL sequence test `make test-rtl` (registration checks, tests/rtl/tb_fracn_seq.sv); row `lock_count` on transistors needs run B (pending); the logic fault "C and P a cycle apart" is caught by the RTL sequence test on a scratch copy (not yet a `[[fault]]` entry: the logic bench around the model is a later part) | partly pending |
+| R1 | Retiming wraps in the wrong place; race at P = 4 | quadrature ladder r4, r6, r0, r2; final flop on φ_P with data from the rung half a period ahead | `signoff` row `divider_steps` (spur bench: benches/spur_steps.sp, all 64 pointer transitions at 2.0 and 3.2 GHz, ring and phmux transistors); row `lock_count` (loop bench, run B: every count of the last ten reference cycles against the logic's C and P, ring and divider on transistors) at tt; slow and fast pending | see README |
+| R2 | P applied one cycle before C | the logic registers p ← P[m+1], c ← C[m+2] at DIVCLK edge m; the select register takes P after edge m+1 | RTL sequence test `make test-rtl` (registration checks, tests/rtl/tb_fracn_seq.sv); row `lock_count` on transistors (run B) at tt; the logic fault "C and P a cycle apart" is caught by the RTL sequence test on a scratch copy (not yet a `[[fault]]` entry: the logic bench around the model is a later part) | partly pending |
 | R3 | DIVCLK logic has far less than 8 ns | pipelined modulator and pointer (rtl/fracn_mash.sv, rtl/fracn_ptr.sv); C and P from flops | a trial synthesis on the slow Liberty at 3.0 ns (rtl/; not the stock flow); rows `flow_divclk_period`, `flow_setup` need the OpenROAD flow (not built yet) | pending |
 | R4 | "Bandwidth" undefined | bandwidth = closed-loop −3 dB of reference phase to output phase with the detector's sampling delay | rows `bandwidth_min`, `bandwidth_max`, `phase_margin` need the loop model (not built yet) | pending |
 | R5 | Fractional spur budget misses its row | worst DFT component of the phase-error pattern ≤ 1.45 ps; ≥ 4 unit devices in ring and mux pairs | ring and phmux pairs are four unit npn13G2 each (blocks/ring.sp, blocks/phmux.sp); rows `frac_spur`, `frac_spur_corners` need the model (not built yet) | pending |
@@ -18,7 +18,7 @@ with their runs.
 | R7 | Lock window ignores the detector's minimum pulse | pe_ok judges the edge-to-edge time | blocks/pfd.sp (pe_ok from the XOR of up and dn against a delay); its bench benches/pfd_*.sp prints the window; rows `ramp_lock*` need the model (not built yet) | pending |
 | R8 | Ring stages unequally loaded | twelve always-on phase buffers; every stage sees three identical buffers | blocks/phmux.sp (phmux_phbuf ×12; prescaler and output buffer fed from buffered phases); the spur bench's per-P edge delays; row `frac_spur_corners` needs the model | partly pending |
 | R9 | Fallback reference spur at the limit | fallback with little or no bleed; bleed code per mode | blocks/cp.sp bleed<1:0>; rows `ref_spur`, `ref_spur_mismatch` need the detector-and-pump spur bench (not built yet) | pending |
-| R10 | CI time of the whole transistor loop | measure it; two-run form if over 30 minutes | the whole loop was not run to its end: its deck finds no operating point, and the measured cost of its parts puts it at many hours (docs/failures.md, "Run time"); the loop bench takes the two-run form, and CI runs its settling run A at tt (benches/measure loop); run B, the locked transistor run, is pending | partly pending |
+| R10 | CI time of the whole transistor loop | measure it; two-run form if over 30 minutes | the whole loop was not run to its end: run B's measured cost a time point (the whole transistor deck) puts it at about 13 hours a corner (docs/failures.md, "Run time"); the loop bench takes the two-run form, and CI runs run A and run B at tt (benches/measure loop); the 30-minute aim for CI is not met | partly open |
 
 ## Second review (cases found by reading the plan)
 
