@@ -27,7 +27,7 @@ loop: cosim
 loop-settle: cosim
 	$(PY) benches/measure loop --settle-only --out $(BUILD)/loop_settle_tt
 
-# swap series: run A with one more block behavioural, one run a block, side by side (make -j)
+# swap series: run A with one block behavioural, one run a block, side by side (make -j)
 # bias and ldo runs take the ring fit of run A at tt in the CI run of 3d1fc13: the ring bench
 # needs their transistors
 SWAPS    := bias ldo banddac v2i vwin pfd cp lpf cml2cmos outbuf

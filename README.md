@@ -45,14 +45,15 @@ model is not built yet. ngspice has no periodic noise analysis and its devices a
 transient, so no figure here is random jitter.
 
 The loop bench takes the specification's two-run form, because the whole transistor loop would
-take many hours a corner on this machine (R10, recorded in docs/failures.md under "Run time").
-Run A settles the loop with the oscillator and the dividers behavioural, fitted at the corner to
-the ring bench, and every other block on transistors. It starts from preset codes and a preset
-control voltage with a 500 ps reference phase error, runs 1.0 µs, takes a 300 ps reference phase
-step and runs 2.6 µs more. Run B, every block on transistors with the logic in the loop for ten
-reference cycles from run A's state, does not run yet: its deck finds no operating point. The
-figures that only run B gives (count and sign errors, power at lock) are therefore not measured
-and stand in signoff/pending.
+take about 13 hours a corner on this machine (R10, recorded in docs/failures.md under "Run
+time"). Run A settles the loop with the oscillator and the dividers behavioural, fitted at the
+corner to the ring bench, and every other block on transistors. It starts from preset codes and
+a preset control voltage with a 500 ps reference phase error, runs 1.0 µs, takes a 300 ps
+reference phase step and runs 2.6 µs more. Run B has every block on transistors, the
+phase-switched divider in the loop and the logic's C and P through d_cosim. It starts in lock
+from run A's state just before the step and runs thirteen reference cycles, and the last ten are
+judged. Its ring and divider path start from a state that they reach running, because ngspice
+finds no operating point for them in the whole deck (docs/failures.md).
 
 The results at tt are listed in the following table.
 
@@ -73,16 +74,56 @@ The results at tt are listed in the following table.
 | 300 ps step: overshoot beyond the settled error (step_peak_ps) | 48.0 ps | loop bench, run A | same |
 | 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 600 ns | loop bench, run A | same |
 | shift of the settled error across the step (step_baseline_shift_ps) | 72 ps | loop bench, run A | same |
-| count errors, sign errors, power at lock | not measured | run B does not run yet | |
+| count errors, last ten reference cycles (count_errors) | 0 | loop bench, run B | schematic, every block on transistors, C and P from the logic |
+| corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop bench, run B | same |
+| power from VDDA and VDDD, last eight cycles (power_mw) | 67.0 mW | loop bench, run B | same |
+| mean detector error, last ten cycles (locked_err_ps) | 1222 ps, from 125 ps at its start | loop bench, run B | same |
 
 Every figure in the table comes from one `.ci/run` on a clean clone of this landing (`signoff
 run signoff/fracn.toml`, tt; the tuning bench at −40 and 125 °C): the tuning and divider-step
-benches on transistors, run A with its oscillator fitted by its own ring bench in the same run.
-That `.ci/run` took 54 minutes on this machine's 8 cores, most of it run A (41 minutes) and the
-divider-step runs (53 minutes, side by side). The plan's aim of 30 minutes is not met
-(docs/failures.md, "Run time"). The same run met the rows range_low, range_high, band_overlap,
-search_low and search_high at every corner and both temperatures, divider_steps at tt, and
-lock_typical and lock_phase_typical.
+benches on transistors, run A with its oscillator fitted by its own ring bench in the same run,
+and run B from run A's state in the same run. That `.ci/run` took 60 minutes on this machine's 8
+cores, most of it the loop bench (run A 41 minutes, beside it run A again to the step 14 minutes
+and run B 23 minutes) and the divider-step runs (55 minutes, side by side). The plan's aim of 30
+minutes is not met (docs/failures.md, "Run time"). The same run met the rows range_low,
+range_high, band_overlap, search_low and search_high at every corner and both temperatures,
+divider_steps at tt, lock_typical, lock_phase_typical and power, and lock_count and lock_sign at
+tt (these two stay open at slow and fast, where the loop has no preset start yet).
+
+Run B's detector error grew from 125 ps to about 1.5 ns in its first cycles and was falling back
+by 60 to 100 ps a cycle when it ended. The logic's configured start clears the modulator, whose
+pipeline then fills with carries, while run A divides by N.F without the modulator's pattern
+(docs/failures.md). Every count of the judged cycles matched the logic's C and P, and every
+correction had the right sign.
+
+## Swap series
+
+The swap series runs run A with one block behavioural at a time (its stand-in of
+benches/behav/), every other block as in run A. The ring and the dividers are behavioural in
+every run A and on transistors together in run B. Each run was made by hand at tt with `make -j8
+loop-swaps` on this landing's sources, eight runs side by side; the bias and regulator runs take
+the ring fit of run A in the CI run of 3d1fc13, since the ring bench needs their transistors.
+All figures are schematic figures with the named block behavioural. The runs are listed in the
+following table.
+
+| block behavioural | freq_err_ppm | phase_drift_ps | locked_error_ps | step_peak_ps | step_settle_ns | settle_before_step_ps |
+|---|---|---|---|---|---|---|
+| bias | 0.37 | 0.06 | 211 | 5.9 | 208 | 636 |
+| ldo | 0.29 | 0.01 | 227 | 7.1 | 192 | 303 |
+| banddac | no operating point | | | | | |
+| v2i | no operating point | | | | | |
+| vwin | 26.7 | 2.09 | 197 | 50.7 | 608 | 1.6 |
+| pfd | 2.33 | 1.82 | 171 | 49.0 | 456 | 14.0 |
+| cp | 0.69 | 0.08 | 161 | 89.4 | 480 | 337 |
+| lpf | 3.38 | 0.01 | 163 | 102.6 | 896 | 415 |
+| cml2cmos | 0.04 | 0.03 | 210 | 35.0 | 440 | 12.4 |
+| outbuf | 1.89 | 0.05 | 197 | 49.6 | 592 | 11.6 |
+
+With the band DAC's or the V-to-I's stand-in the loop's operating point has no solution, so the
+series does not run through (signoff/pending). With the bias's, the regulator's, the pump's or
+the filter's stand-in the loop had not settled before the step (settle_before_step_ps of 300 to
+640 ps). Its cause is not found yet, and the step figures of those runs are not comparable with
+run A's.
 
 ## Set-up
 

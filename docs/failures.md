@@ -170,7 +170,8 @@ A whole run of 4 µs at T/50 of 3.2 GHz needs at least 640 000 points, so about 
 This is far over 30 minutes a corner, so the two-run form is the plan of record. The same hand
 run took 50 minutes for the whole loop bench: the operating point and the ring fit 8 minutes,
 then run A (41 minutes) beside run B's chain (its start 3 minutes, run A again to the step 12
-minutes, run B's probe 5 minutes and run B 21 minutes).
+minutes, run B's probe 5 minutes and run B 21 minutes). In the landing's `.ci/run` on a clean
+clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minutes.
 
 ## Loop runs
 
@@ -227,11 +228,16 @@ minutes, run B's probe 5 minutes and run B 21 minutes).
 - **Run B judged a divider edge whose C and P were not yet known** (the same run). With twelve
   reference cycles the first of the last ten pairs with the third divider edge, and its count
   needs the C and P of the two edges before. Fix: thirteen reference cycles.
-- **Trial swap runs with one block behavioural** (make loop-swaps, by hand at tt): with the band
-  DAC's or the V-to-I's stand-in the loop's operating point failed (gmin, source and transient
-  stepping). A run with every block behavioural except the settling run's stand-ins lost lock
-  at its start: the behavioural divider made an edge at time zero, which set the behavioural
-  detector's DN for 7.8 ns, and Vctrl fell to 0.6 V. Not fixed.
+- **Two runs of the swap series found no operating point** (make -j8 loop-swaps, by hand at tt,
+  run A with one block behavioural): with the band DAC's or the V-to-I's stand-in, gmin, source
+  and transient stepping of the loop's operating point failed. Not fixed: the swap series stands
+  in signoff/pending. The other eight runs locked (README, "Swap series").
+- **A loop with every block behavioural lost lock at its start** (a trial by hand at tt, the
+  settling run's stand-ins and every other block behavioural). The behavioural divider made an
+  edge at time zero, which set the behavioural detector's DN until the first reference edge
+  7.8 ns later, and Vctrl fell to 0.6 V before the loop turned. Not fixed: the swap series runs
+  from run A, one block behavioural at a time, where the detector is on transistors or sees no
+  such edge.
 
 ## Tuning and divider-step benches
 
