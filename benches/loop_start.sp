@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------------------------
-* loop_start: the running ring and divider path that run B starts from
+* loop_start: running ring and divider path for run B
 *------------------------------------------------------------------------------------------------
 * The measuring script writes ics.inc (the loop's operating point for the bias, the regulator and
 * the ring, with the ring's kick) and sets iit (the tune current of that operating point) and
