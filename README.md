@@ -100,9 +100,10 @@ correction had the right sign.
 
 The swap series runs run A with one block behavioural at a time (its stand-in of
 benches/behav/), every other block as in run A. The ring and the dividers are behavioural in
-every run A and on transistors together in run B. Each run was made by hand at tt with `make -j8
-loop-swaps` on this landing's sources, eight runs side by side; the bias and regulator runs take
-the ring fit of run A in the CI run of 3d1fc13, since the ring bench needs their transistors.
+every run A and on transistors together in run B. Each run was made by hand at tt with the
+command that `make loop-swaps` runs for its block, on this landing's sources, up to eight runs
+side by side. The bias and regulator runs take the ring fit of run A in the CI run of 3d1fc13,
+since the ring bench needs their transistors.
 All figures are schematic figures with the named block behavioural. The runs are listed in the
 following table.
 

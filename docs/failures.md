@@ -228,9 +228,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
 - **Run B judged a divider edge whose C and P were not yet known** (the same run). With twelve
   reference cycles the first of the last ten pairs with the third divider edge, and its count
   needs the C and P of the two edges before. Fix: thirteen reference cycles.
-- **Two runs of the swap series found no operating point** (make -j8 loop-swaps, by hand at tt,
-  run A with one block behavioural): with the band DAC's or the V-to-I's stand-in, gmin, source
-  and transient stepping of the loop's operating point failed. Not fixed: the swap series stands
+- **Two runs of the swap series found no operating point** (by hand at tt with the commands of
+  make loop-swaps: run A with one block behavioural). With the band DAC's or the V-to-I's
+  stand-in, gmin, source and transient stepping of the loop's operating point failed. Not fixed: the swap series stands
   in signoff/pending. The other eight runs locked (README, "Swap series").
 - **A loop with every block behavioural lost lock at its start** (a trial by hand at tt, the
   settling run's stand-ins and every other block behavioural). The behavioural divider made an
