@@ -77,7 +77,7 @@ The results at tt are listed in the following table.
 | count errors, last ten reference cycles (count_errors) | 0 | loop bench, run B | schematic, every block on transistors, C and P from the logic |
 | corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop bench, run B | same |
 | power from VDDA and VDDD, last eight cycles (power_mw) | 67.0 mW | loop bench, run B | same |
-| mean detector error, last ten cycles (locked_err_ps) | 1222 ps, from 125 ps at its start | loop bench, run B | same |
+| mean detector error, last ten cycles (locked_err_ps) | 1222 ps (first compared error 6 ps) | loop bench, run B | same |
 
 Every figure in the table comes from one `.ci/run` on a clean clone of this landing (`signoff
 run signoff/fracn.toml`, tt; the tuning bench at −40 and 125 °C): the tuning and divider-step
@@ -90,10 +90,11 @@ range_high, band_overlap, search_low and search_high at every corner and both te
 divider_steps at tt, lock_typical, lock_phase_typical and power, and lock_count and lock_sign at
 tt (these two stay open at slow and fast, where the loop has no preset start yet).
 
-Run B's detector error grew from 125 ps to about 1.5 ns in its first cycles and was falling back
-by 60 to 100 ps a cycle when it ended. The logic's configured start clears the modulator, whose
-pipeline then fills with carries, while run A divides by N.F without the modulator's pattern
-(docs/failures.md). Every count of the judged cycles matched the logic's C and P, and every
+Run B's detector error grew from 6 ps at its first compared edge to about 1.5 ns in its first
+cycles and was falling back by 30 to 130 ps a cycle when it ended. The logic's configured start
+clears the modulator, whose pipeline then fills with carries, while run A divides by N.F without
+the modulator's pattern. Its reference edges also arrive about 120 ps later than run A's settled
+error of 125 ps asks, delayed by the reference's input path (docs/failures.md). Every count of the judged cycles matched the logic's C and P, and every
 correction had the right sign.
 
 ## Swap series

@@ -203,28 +203,37 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   hand at tt in 2 to 8 minutes. The trials dropped the initial conditions that the held blocks'
   stand-ins had left on the divider's nets, fed the logic's preset registers as DC levels (d_cosim's
   outputs read zero at the operating point, so the regulator was off and the band at 0), and held
-  the counters, the detector or both by their stand-ins; all failed. Cause: the ring, the
-  prescaler and the counters have only balanced DC solutions, which Newton does not reach in a
-  deck of this size. Fix: run B holds every node of the ring and the divider path at a state they
+  the counters, the detector or both by their stand-ins; all failed. Likely cause, not
+  proven: the ring, the prescaler and the counters have only balanced DC solutions, which Newton
+  does not reach in a deck of this size. Fix: run B holds every node of the ring and the divider path at a state they
   reach running (benches/loop_start.sp, benches/counters_start.sp), takes the preset registers as
   DC levels into the logic's kit buffers (C and P still come through d_cosim), and uses the KLU
   solver, whose dynamic gmin stepping then converges in about 2 minutes. With SPARSE the same
   deck was still stepping after 6 minutes.
 - **Run B stalled 0.26 ps after its start** (time step 8e-24 s at the ring's swing replica). Its
   ring and divider nodes came from the ring bench at 500 µA while the loop's operating point ran
-  the ring at 358 µA. Fix: benches/loop_start.sp runs at the operating point's tune current.
+  the ring at 358 µA, and its counters' nodes from an operating point at other clock levels. Fix:
+  benches/loop_start.sp runs at the operating point's tune current and benches/counters_start.sp
+  at loop_start's clock levels. The two changes were made together, so which one cured the stall
+  is not known.
 - **The counters' operating point failed at one polarity of their clock** (pck_n above pck_p at
   the levels that loop_start ends with: gmin, source and transient stepping failed; the other
   polarity converged). Fix: benches/counters_start.sp powers the counters up from zero with every
   source, so ngspice needs no operating point beyond zero.
 
-- **Run B started 0.76 to 1.5 ns off lock** (the hand run above). Its divider counted 27.9 and
+- **Run B started 0.76 to 1.5 ns off lock** (the hand run above, and the same in the landing's
+  CI run). Its divider counted 27.9 and
   27.5 VCO periods in its first and third cycles, against 25.6 on average: the logic's configured
   start clears the modulator, whose pipeline then fills with carries, while run A, whose state run
   B starts from, divides by N.F without the modulator's pattern. Every count matched the logic's
-  C and P and every correction had the right sign, with the loop pulling the error back by 60 to
-  100 ps a cycle. Not fixed: run B prints the mean detector error of its judged cycles
-  (locked_err_ps) beside the error it started from (locked_start_err_ps).
+  C and P and every correction had the right sign, with the loop pulling the error back by 30 to
+  130 ps a cycle. Not fixed: run B prints the mean detector error of its judged cycles
+  (locked_err_ps) beside run A's settled error that it aims to start at (locked_start_err_ps).
+- **Run B's first compared error was 6 ps, not run A's 125 ps** (the landing's CI run). The
+  script places the reference edges at the source from the probe's first divider edge, and the
+  reference's path (50 Ω and the kit input buffer) delays them by about 120 ps, as in run A,
+  whose first error is 386 ps for a 500 ps start error. Not fixed: the start is about 120 ps off
+  run A's state, small beside the modulator's start above.
 - **Run B judged a divider edge whose C and P were not yet known** (the same run). With twelve
   reference cycles the first of the last ten pairs with the third divider edge, and its count
   needs the C and P of the two edges before. Fix: thirteen reference cycles.
