@@ -6,7 +6,7 @@
 * preset control voltage; the blocks that settle in nanoseconds (detector, multiplexer,
 * prescaler, counters, converters, output buffer) start from rest in the run. ngspice finds no
 * operating point for those (their latches and the kit's self-heating npn13G2 stall the Newton
-* iterations, docs/failures.md), so here they are held by stand-ins (benches/behav/*_hold.sp).
+* iterations, Design failures), so here they are held by stand-ins (benches/behav/*_hold.sp).
 *
 * The measuring script writes top_op.inc (top/fracn_top.sp with those stand-ins and vctrl held
 * at its preset value) and codes.inc (the preset codes as DC levels) into the run folder.

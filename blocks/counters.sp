@@ -17,7 +17,7 @@
 * Program counter: a 5-bit maximal LFSR (x^5 + x^3 + 1: n_k = q_(k-1), n_0 = q4 xor q2), not a binary
 * counter: its next state is a wire or one xor, so each flop's data path is one xor and a
 * NAND-NAND 2:1 mux (reload or shift). A binary down counter with kit cells (nor4, xor, mux2 after
-* the flops) missed 435 ps at tt: see docs/failures.md. The reload value is the LFSR state that
+* the flops) missed 435 ps at tt: see Design failures. The reload value is the LFSR state that
 * lies PC-1 steps before the terminal state 01010; a ROM of kit NAND gates makes it from c5..c1
 * (minimised over PC = 6..20 with the rest as don't-care, so C from 13 to 40 only). c5..c1 reach the
 * reload through this ROM (inverter, nand3, nand4, then the mux's two nands): they must settle that

@@ -18,7 +18,7 @@
 *   4. the driver (nmos 14 um, pmos 22 um) on the n side into the 100 fF load; the same devices
 *      on the p side as a dummy, so both sides see equal loads.
 * A first cut (the project's cml2cmos, DC-coupled, with a driver) ran 45-49 % at tt but its
-* comparators stopped toggling at 3.2 GHz at the slow corner (docs/failures.md).
+* comparators stopped toggling at 3.2 GHz at the slow corner (Design failures).
 *
 * Sizes (tables in build/tables, tt unless named):
 *  - hv nmos mirror unit w=4u l=1u at 20 uA (tables gmid_hvn: L=1u, gm/ID=6 -> 5.6 uA/um), 10

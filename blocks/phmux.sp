@@ -1,6 +1,6 @@
 * phmux: phase multiplexer with its retiming, on VDDA (3.3 V), npn13G2 CML.
 *
-* Ports as in docs/interfaces.md:
+* Ports as in Block interfaces:
 *   phmux vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc
 *         p2 p1 p0 ib ck0_p ck0_n ck2_p ck2_n div_p div_n
 *
@@ -47,7 +47,7 @@
 xqr ib vtb er vss npn13G2 Nx=1
 xrr er vss vss rppd w=0.5u l=24.05u
 * helper followers supply the tails' base currents (~9 mA / beta 800 = 11 uA); ib node =
-* 2 Vbe + 0.25 V = 1.75 V at tt (inside 0.5-2.0 V of interfaces.md); rhigh 43 k: 20 uA each
+* 2 Vbe + 0.25 V = 1.75 V at tt (inside 0.5-2.0 V of Block interfaces); rhigh 43 k: 20 uA each
 xqh1 vdda ib vtb vss npn13G2 Nx=1
 xrh1 vtb vss vss rhigh w=0.5u l=15u
 xqh2 vdda ib vtbl vss npn13G2 Nx=1
@@ -55,7 +55,7 @@ xrh2 vtbl vss vss rhigh w=0.5u l=15u
 * compensation: the loop ib -> helper -> base line -> reference has its dominant pole on ib:
 * 0.1 pF (cmim 8 x 8 um, tables cmim 1.5 fF/um2) puts its unity gain at 72 uS / 2 pi 0.1 pF =
 * 115 MHz, under the base line's pole (1.3 k x ~0.17 pF = 720 MHz); with no pole set here the
-* loop rang and pumped every tail (docs/failures.md). Small, so that the bias settles in ~10 ns
+* loop rang and pumped every tail (Design failures). Small, so that the bias settles in ~10 ns
 * from zero (a transient operating point, see benches).
 xcib ib vss cap_cmim w=8u l=8u
 * base lines held by 0.1 pF cmim against the tails' kicks (a tail's Cbc x its 0.25 V swing at
@@ -275,7 +275,7 @@ xcw_tcn tcl_n vss cparasitic c=5f
 * select must together match the multiplexer path of the final flop's clock (buffer, three
 * cells, follower: ~115 ps), so that the final flop has ~T/2 of setup and of hold: with 100 uA
 * rungs and rung select the data came 120 ps after it and the setup at 3.2 GHz fell to 32 ps,
-* pushing the P = 6 edge 8.9 ps late (docs/failures.md).
+* pushing the P = 6 edge 8.9 ps late (Design failures).
 xr4m vdda vss rtc_p rtc_n c0_p c0_n r4m_p r4m_n vtbl phmux_latch lrl=6.54u lre=3.43u
 xr4s vdda vss r4m_p r4m_n c0_n c0_p r4_p r4_n vtbl phmux_latch lrl=6.54u lre=3.43u
 xr6 vdda vss r4m_p r4m_n c2_n c2_p r6_p r6_n vtbl phmux_dff lrl=6.54u lre=3.43u

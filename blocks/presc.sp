@@ -22,7 +22,7 @@
 * rk's lag less R's setup, with no clock-to-pck of this block in it; its only edge to beat is the
 * next one, so no VCO frequency below the limit puts it on a sampling edge. (Without R, mc went
 * straight to FF2: the path then had 2T less this block's clock-to-pck, it missed at 4.6 GHz (tt),
-* and a late mc moved the swallow a period later, or two: docs/failures.md.) The counters send
+* and a late mc moved the swallow a period later, or two: Design failures.) The counters send
 * their mc pulse for this (blocks/counters.sp).
 *
 * Sizes. Reference figures are the project's tables (build/tables, tt unless named):
@@ -52,7 +52,7 @@
 *    mb (switch drain, R's input base, wire): tau 38 ps. With mc low the mirror rests in triode
 *    at 0 V and draws nothing; when mc rises the switch starts with its full Vgs. hv device: its
 *    drain sees VDDA. A first cut (an hv pair steered by mc and an inverted mc, 100 uA, 0.5 V on
-*    4951 ohm) took 108 ps from mc to mb (docs/failures.md).
+*    4951 ohm) took 108 ps from mc to mb (Design failures).
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit's subcircuit computes them from w and ng.
 * Wire loads: kit cparasitic estimates of this block's own routes (clock spine to four latches
 * 8 fF a side, latch outputs 3 fF, R's clock 3 fF, mb 5 fF); the routes to other blocks are in

@@ -7,7 +7,7 @@
 * (itune ~ 110 uA, where it gives the full target swing): it keeps the load linear where the PMOS
 * is barely on. PMOS loads alone swung 0.23 V at 1.7 GHz and 0.38 V at 4.3 GHz, and f rose
 * only 2.4x for 4x the current (the triode curve is far from linear at small overdrive);
-* rppd alone would hold f at 1/(R*C) whatever the current (see the vco notes in docs/failures.md).
+* rppd alone would hold f at 1/(R*C) whatever the current (see the vco notes in Design failures).
 *
 * Phases: each stage is non-inverting (out_p follows in_p one stage delay, T/8, later) and the
 * wrap from stage 3 into stage 0 is crossed, so phk_p lags ph0_p by k*T/8: phi k = phk_p,

@@ -8,7 +8,7 @@
 //   REFCLK  the register block's presets out to the analog blocks: band<8:0>, icp<3:0>,
 //           bleed<1:0>, hold, en, wsel, each from a flop.
 //   DIVCLK  modulator (fracn_mash), pointer and mode select (fracn_ptr): c<5:0> and p<2:0>,
-//           each from a flop; at edge m, c = C[m+2] and p = P[m+1] (docs/interfaces.md).
+//           each from a flop; at edge m, c = C[m+2] and p = P[m+1] (Block interfaces, "Division timing").
 //
 // Settings into the DIVCLK domain: STATIC DURING THE RUN for now. The DIVCLK domain registers N,
 // F and mode straight from the preset ports on every DIVCLK edge, in reset too, so they must be

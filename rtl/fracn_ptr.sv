@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // fracn_ptr: phase pointer, count and mode select, on DIVCLK (architecture section 2,
-// docs/interfaces.md "Division timing", R2, R3).
+// Block interfaces, "Division timing", R2, R3).
 //
 // N.F = N + F/2^24 with N in 16..25 (5 bits) and F in 24 bits. T is the VCO period.
 //

@@ -1,5 +1,5 @@
 * fracn_top: the analog part of the fractional-N synthesizer, its leaf blocks wired as in
-* docs/interfaces.md. The logic (rtl/) meets it at the code and clock ports; in the loop deck it
+* Block interfaces. The logic (rtl/) meets it at the code and clock ports; in the loop deck it
 * runs through d_cosim, each bridge output driving a kit buffer cell. Included by the loop deck,
 * never listed as a cell (a listed parent would hide its children's layouts).
 *

@@ -45,7 +45,7 @@ model is not built yet. ngspice has no periodic noise analysis and its devices a
 transient, so no figure here is random jitter.
 
 The loop bench takes the specification's two-run form, because the whole transistor loop would
-take about 13 hours a corner on this machine (R10, recorded in docs/failures.md under "Run
+take about 13 hours a corner on this machine (R10, recorded in Design failures under "Run
 time"). Run A settles the loop with the oscillator and the dividers behavioural, fitted at the
 corner to the ring bench, and every other block on transistors. It starts from preset codes and
 a preset control voltage with a 500 ps reference phase error, runs 1.0 µs, takes a 300 ps
@@ -53,7 +53,7 @@ reference phase step and runs 2.6 µs more. Run B has every block on transistors
 phase-switched divider in the loop and the logic's C and P through d_cosim. It starts in lock
 from run A's state just before the step and runs thirteen reference cycles, and the last ten are
 judged. Its ring and divider path start from a state that they reach running, because ngspice
-finds no operating point for them in the whole deck (docs/failures.md).
+finds no operating point for them in the whole deck (Design failures).
 
 The results at tt are listed in the following table.
 
@@ -85,7 +85,7 @@ benches on transistors, run A with its oscillator fitted by its own ring bench i
 and run B from run A's state in the same run. That `.ci/run` took 60 minutes on this machine's 8
 cores, most of it the loop bench (run A 41 minutes, beside it run A again to the step 14 minutes
 and run B 23 minutes) and the divider-step runs (55 minutes, side by side). The plan's aim of 30
-minutes is not met (docs/failures.md, "Run time"). The same run met the rows range_low,
+minutes is not met (Design failures, "Run time"). The same run met the rows range_low,
 range_high, band_overlap, search_low and search_high at every corner and both temperatures,
 divider_steps at tt, lock_typical, lock_phase_typical and power, and lock_count and lock_sign at
 tt (these two stay open at slow and fast, where the loop has no preset start yet).
@@ -94,7 +94,7 @@ Run B's detector error grew from 6 ps at its first compared edge to about 1.5 ns
 cycles and was falling back by 30 to 130 ps a cycle when it ended. The logic's configured start
 clears the modulator, whose pipeline then fills with carries, while run A divides by N.F without
 the modulator's pattern. Its reference edges also arrive about 120 ps later than run A's settled
-error of 125 ps asks, delayed by the reference's input path (docs/failures.md). Every count of the judged cycles matched the logic's C and P, and every
+error of 125 ps asks, delayed by the reference's input path (Design failures). Every count of the judged cycles matched the logic's C and P, and every
 correction had the right sign.
 
 ## Swap series
@@ -136,7 +136,7 @@ Two commands, from the project's root, after `.ci/run`'s installs (or on this ma
 
 `make loop-settle` runs run A alone, `make -j8 loop-swaps` the swap series (run A with one block
 behavioural at a time), and `make loop-whole` tries the whole transistor loop in one run, which
-would take about 13 hours (docs/failures.md). `.ci/run` builds everything from source, runs
+would take about 13 hours (Design failures). `.ci/run` builds everything from source, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Sign-off
@@ -152,7 +152,7 @@ OPEN means that everything that failed is listed, with its reason, in signoff/pe
 
 | folder | holds |
 |---|---|
-| blocks/ | one SPICE subcircuit a leaf block (docs/interfaces.md gives their ports) |
+| blocks/ | one SPICE subcircuit a leaf block (Block interfaces gives their ports) |
 | top/ | fracn_top.sp, the IP's analog part wiring the blocks |
 | benches/ | ngspice decks, the one measuring script (benches/measure), behavioural stand-ins (benches/behav/), the device tables' script |
 | rtl/ | the logic in SystemVerilog, and rtl.mk (its build and tests) |
@@ -160,4 +160,4 @@ OPEN means that everything that failed is listed, with its reason, in signoff/pe
 | layout/, flow/ | the phmux layout script and the OpenROAD configuration (not built yet) |
 | signoff/ | fracn.toml, the limits copy, pending |
 | tests/ | cases (tests/cases), fixtures, fault patches, the logic's testbenches |
-| docs/ | interfaces, review table, failures, plots |
+| doc/ | interfaces, review table, failures, plots |

@@ -18,7 +18,7 @@ with their runs.
 | R7 | Lock window ignores the detector's minimum pulse | pe_ok judges the edge-to-edge time | blocks/pfd.sp (pe_ok from the XOR of up and dn against a delay); its bench benches/pfd_*.sp prints the window; rows `ramp_lock*` need the model (not built yet) | pending |
 | R8 | Ring stages unequally loaded | twelve always-on phase buffers; every stage sees three identical buffers | blocks/phmux.sp (phmux_phbuf ×12; prescaler and output buffer fed from buffered phases); the spur bench's per-P edge delays; row `frac_spur_corners` needs the model | partly pending |
 | R9 | Fallback reference spur at the limit | fallback with little or no bleed; bleed code per mode | blocks/cp.sp bleed<1:0>; rows `ref_spur`, `ref_spur_mismatch` need the detector-and-pump spur bench (not built yet) | pending |
-| R10 | CI time of the whole transistor loop | measure it; two-run form if over 30 minutes | the whole loop was not run to its end: run B's measured cost a time point (the whole transistor deck) puts it at about 13 hours a corner (docs/failures.md, "Run time"); the loop bench takes the two-run form, and CI runs run A and run B at tt (benches/measure loop); the 30-minute aim for CI is not met | partly open |
+| R10 | CI time of the whole transistor loop | measure it; two-run form if over 30 minutes | the whole loop was not run to its end: run B's measured cost a time point (the whole transistor deck) puts it at about 13 hours a corner (Design failures, "Run time"); the loop bench takes the two-run form, and CI runs run A and run B at tt (benches/measure loop); the 30-minute aim for CI is not met | partly open |
 
 ## Second review (cases found by reading the plan)
 
