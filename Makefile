@@ -19,17 +19,20 @@ tables:
 # the README's test command
 test: test-rtl
 
-# typical-corner loop: settling run A and locked run B
-loop: cosim
-	$(PY) benches/measure loop --out $(BUILD)/loop_tt
+# ---- hand runs of the loop bench at tt
+SIM := signoff sim signoff/fracn.toml loop --corner tt --samples 0
 
-# settling run A alone
+# runs A and B
+loop: cosim
+	$(SIM) --out $(BUILD)/loop_tt
+
+# run A alone
 loop-settle: cosim
-	$(PY) benches/measure loop --settle-only --out $(BUILD)/loop_settle_tt
+	MEASURE_OPTIONS="--settle-only" $(SIM) --out $(BUILD)/loop_settle_tt
 
 # swap series: run A with one block behavioural, one run a block, side by side (make -j)
-# bias and ldo runs take the ring fit of run A at tt in the CI run of 3d1fc13: the ring bench
-# needs their transistors
+# bias and ldo runs take run A's ring fit at tt from the CI run of 3d1fc13, because the ring
+# bench needs their transistors
 SWAPS    := bias ldo banddac v2i vwin pfd cp lpf cml2cmos outbuf
 RING_FIT := fa=-47631389,fb=1.0235264e+13,fc=-4.5784722e+15,vit=0.84778967,rit=522.61667
 loop-swaps: $(SWAPS:%=$(BUILD)/swaps/%.log)
@@ -37,12 +40,12 @@ loop-swaps: $(SWAPS:%=$(BUILD)/swaps/%.log)
 
 $(BUILD)/swaps/%.log: cosim
 	@mkdir -p $(BUILD)/swaps
-	-$(PY) benches/measure loop --settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT)) \
-	  --out $(BUILD)/swaps/$* > $@ 2>&1
+	-MEASURE_OPTIONS="--settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT))" \
+	  $(SIM) --out $(BUILD)/swaps/$* > $@ 2>&1
 
 # whole transistor loop in one run (R10)
 loop-whole: cosim
-	$(PY) benches/measure loop --whole --out $(BUILD)/loop_whole_tt
+	MEASURE_OPTIONS="--whole" $(SIM) --out $(BUILD)/loop_whole_tt
 
 # sign-off of every configuration
 signoff: cosim

@@ -1,15 +1,9 @@
-"""Shared ngspice plumbing of the project's benches: the corner's model header, the blocks'
-netlist, one ngspice run in its own folder, and the reading of 'name = number' lines.
-
-Under `signoff` the header and the netlist are the files named by $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST; run by hand (make tables, block design, benches/sim) they are built here from
-the corners of signoff/fracn.limits.toml and the files in blocks/.
-"""
-
+# ------------------------------------------------------------------------------------------------
+# spicekit: ngspice runs and figure lines of the benches
+# ------------------------------------------------------------------------------------------------
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -24,45 +18,26 @@ class SimError(RuntimeError):
     """An ngspice run that gives no trustworthy figure: an error line, a crash or a time-out."""
 
 
-def corners():
-    """The corners of the locked limits, by name."""
-    table = tomllib.loads((ROOT / "signoff/fracn.limits.toml").read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
-
-
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def corner_value(key, default=None):
-    """A corner setting (vdd, temp, vddd, ...) of the corner this run is at."""
+def corner_value(key):
+    """A corner setting (vdd, temp, vddd, ...) of the corner this run is at, as signoff gives it."""
     env = os.environ.get("SIGNOFF_" + key.upper())
-    if env not in (None, ""):
-        return float(env) if re.fullmatch(NUMBER, env) else env
-    entry = corners()[corner_name()]
-    if key in entry:
-        return entry[key]
-    return entry.get("params", {}).get(key, default)
+    if env in (None, ""):
+        raise SimError(f"no $SIGNOFF_{key.upper()}: run the bench under signoff (signoff sim)")
+    return float(env) if re.fullmatch(NUMBER, env) else env
 
 
-def header(corner="tt", seed=None, temp=None):
-    """Model lines for a corner, the same sections that signoff loads, plus the kit's standard cells."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        if temp is not None:
-            text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
-        return text
-    entry = corners()[corner]
-    end = "_mismatch" if seed else ""
-    process = entry.get("process", "tt")
-    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
-                "RES": f"res_{entry.get('res', 'typ')}{end}", "CAP": f"cap_{entry.get('cap', 'typ')}{end}",
-                "HBT": f"hbt_{entry.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
-    lines = [f".lib {MODELS}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".include {MODELS}/sg13g2_bondpad.lib", f".include {STDCELL}"]
-    lines += [f".option seed={seed or 1}", f".temp {entry['temp'] if temp is None else temp}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
-    return "\n".join(lines) + "\n"
+def header(temp=None):
+    """The corner's model lines, from $SIGNOFF_HEADER; a temperature other than the corner's if asked."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        raise SimError("no $SIGNOFF_HEADER: run the bench under signoff (signoff sim)")
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    return text
 
 
 def _used(text, names):
@@ -74,25 +49,14 @@ def _used(text, names):
     return found
 
 
-def netlist(body=None, folder=None):
-    """The blocks' subcircuits: signoff's netlist of the listed cells, or the files in blocks/ that
-    the deck body needs (with the blocks those instantiate, and top/fracn_top.sp where used)."""
+def netlist(body):
+    """The blocks' subcircuits from $SIGNOFF_NETLIST; a deck that uses no block needs none."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    files = {path.stem.lower(): path for path in sorted((ROOT / "blocks").glob("*.sp"))}
-    if body is None:
-        return "\n".join(path.read_text() for path in files.values())
-    for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", body):  # files the deck includes
-        for place in (ROOT / name, Path(folder or ROOT) / name):
-            if place.is_file():
-                body += "\n" + place.read_text()
-                break
-    need, todo = set(), _used(body, set(files))
-    while todo:
-        name = todo.pop()
-        need.add(name)
-        todo |= _used(files[name].read_text(), set(files)) - need
-    return "\n".join(files[name].read_text() for name in sorted(need))
+    names = {path.stem.lower() for path in (ROOT / "blocks").glob("*.sp")} | {"fracn_top"}
+    if _used(body, names) or re.search(r"(?im)^\.include\s+\"?top/", body):
+        raise SimError("no $SIGNOFF_NETLIST: run the bench under signoff (signoff sim)")
+    return ""
 
 
 def spiceinit(folder):
@@ -117,17 +81,18 @@ def failed_measures(text):
     return [a or b for a, b in FAILED.findall(text)] + FAILED_PARAM.findall(text)
 
 
-def run(body, folder, name="bench", corner=None, seed=None, temp=None, timeout_min=60, may_fail=()):
+def run(body, folder, name="bench", temp=None, timeout_min=60, may_fail=(), header_text=None):
     """Run a deck body (no title, models or cells) in folder; return the log's text.
     Any error line, a failed measure not in may_fail, a crash or a time-out raises SimError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    corner = corner or corner_name()
     spiceinit(folder)
-    (folder / "header.inc").write_text(header(corner, seed, temp))
-    (folder / "cells.inc").write_text(netlist(body, folder))
+    if header_text is not None and temp is not None:
+        header_text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header_text)
+    (folder / "header.inc").write_text(header(temp) if header_text is None else header_text)
+    (folder / "cells.inc").write_text(netlist(body))
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} at {corner}\n.include header.inc\n.include cells.inc\n{body}\n.end\n")
+    deck.write_text(f"* {name} at {corner_name() if header_text is None else 'tt'}\n.include header.inc\n.include cells.inc\n{body}\n.end\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
     try:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=env, text=True,
@@ -167,32 +132,3 @@ def read_wrdata(path):
     if data.ndim == 1:
         data = data[None, :]
     return data
-
-
-def main(argv):
-    """benches/sim DECK [--corner C] [--out DIR] [--temp T]: run one bench deck by hand and print its figures."""
-    import argparse
-    parser = argparse.ArgumentParser(prog="benches/sim", description=main.__doc__)
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--out")
-    parser.add_argument("--may-fail", default="")
-    args = parser.parse_args(argv)
-    deck = Path(args.deck)
-    body = deck.read_text()
-    body = "\n".join(body.split("\n")[1:]) if body.startswith("*") else body  # the title line
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    out = Path(args.out or ROOT / "build/sim" / f"{deck.stem}_{args.corner}")
-    try:
-        text = run(body, out, deck.stem, args.corner, temp=args.temp, may_fail=args.may_fail.split(","))
-    except SimError as error:
-        print(error, file=sys.stderr)
-        return 1
-    for key, value in values(text).items():
-        print(f"{key} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""The project's device tables, swept in ngspice on the kit's own models.
-
-    python3 benches/tables.py --out build/tables [--corner tt|slow|fast|all] [--only gmid,npn,cml,passive]
-
-Writes CSV tables (one header row) and README.txt into --out:
-  gmid_lvn.csv gmid_lvp.csv gmid_hvn.csv gmid_hvp.csv   gm/ID sweeps of the four MOS devices
-  gmid_lookup.csv                                      the same read at round gm/ID values
-  npn_ft.csv                                           npn13G2 fT, gm and beta against Ic
-  cml_delay.csv                                        delay of one npn13G2 CML buffer stage
-  res_sheet.csv cmim.csv                               rppd/rhigh/rsil sheet resistance, cap_cmim density
-A corner other than tt adds its name to each file name (gmid_lvn_slow.csv, ...). The decks are
-written from the templates below; each run keeps its deck and log in --out/runs/<corner>/<name>/.
-At most two ngspice processes run at once, each with one thread (spicekit's .spiceinit).
-"""
-
+# ------------------------------------------------------------------------------------------------
+# tables: gm/ID, npn, CML delay and passive tables at tt
+# ------------------------------------------------------------------------------------------------
 import argparse
 import concurrent.futures
 import csv
@@ -26,6 +14,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
+
+# ---- the kit's typical sections
+TYPICAL = "\n".join([
+    f".lib {spicekit.MODELS}/cornerMOSlv.lib mos_tt",
+    f".lib {spicekit.MODELS}/cornerMOShv.lib mos_tt",
+    f".lib {spicekit.MODELS}/cornerRES.lib res_typ",
+    f".lib {spicekit.MODELS}/cornerCAP.lib cap_typ",
+    f".lib {spicekit.MODELS}/cornerHBT.lib hbt_typ",
+    f".lib {spicekit.MODELS}/cornerDIO.lib dio_tt",
+    f".include {spicekit.STDCELL}",
+    ".temp 27",
+    ".param vdd=3.3 vddd=1.2",
+]) + "\n"
+VDDA = 3.3
+
+
+def run(body, folder, name, temp=None):
+    """One table deck at the kit's typical sections."""
+    return spicekit.run(body, folder, name, temp=temp, header_text=TYPICAL)
+
 
 TSTEP_DIV = 8  # CML runs: time step at most 1/8 of the shortest delay (1/32 changed no delay by 0.2 %)
 JOBS = 2  # the machine is shared: never more than two ngspice processes at once
@@ -65,7 +73,7 @@ def gmid_deck(key):
 
 def gmid_table(key, folder, corner):
     device, pol, vds, lengths, vtop, w, ng = MOS[key]
-    spicekit.run(gmid_deck(key), folder, f"gmid_{key}", corner)
+    run(gmid_deck(key), folder, f"gmid_{key}")
     data = spicekit.read_wrdata(folder / "gmid.txt")
     vgs = np.abs(data[:, 0])
     cols = data[:, 1::2]  # wrdata repeats the sweep column before every vector
@@ -138,7 +146,7 @@ def npn_table(folder, corner):
     body += npn_devices([f"sw 0" for _ in range(n)])
     body += [".control", "dc Vsw 0.55 1.05 0.002",
              "wrdata npn_dc.txt " + " ".join(f"i(vc{k})" for k in range(n)), ".endc"]
-    spicekit.run("\n".join(body), folder / "dc", "npn_dc", corner)
+    run("\n".join(body), folder / "dc", "npn_dc")
     data = spicekit.read_wrdata(folder / "dc/npn_dc.txt")
     vsw, ics = data[:, 0], -data[:, 1::2]
     points = []  # (device index, target ic, vbe)
@@ -172,7 +180,7 @@ def npn_table(folder, corner):
             vecs += [f"h{k}", f"y{k}"]
         body.append(f"wrdata npn_ac_{i}.txt " + " ".join(vecs))
     body.append(".endc")
-    text = spicekit.run("\n".join(body), folder / "ac", "npn_ac", corner)
+    text = run("\n".join(body), folder / "ac", "npn_ac")
     val = spicekit.values(text)
     rows = []
     for i in range(per):
@@ -240,7 +248,7 @@ def res_deck():
 
 
 def passive_tables(folder, corner):
-    runs = {t: spicekit.values(spicekit.run(res_deck(), folder / f"t{int(t)}", "passive", corner, temp=t)) for t in RES_TEMPS}
+    runs = {t: spicekit.values(run(res_deck(), folder / f"t{int(t)}", "passive", temp=t)) for t in RES_TEMPS}
     res_rows = []
     for dev in RES:
         for w in RES_W:
@@ -341,8 +349,8 @@ def cml_calibrate(supply, points, rppd, folder, corner):
     """Reference currents that make each tail carry its target: two passes of the bias deck."""
     irefs = [tail for _, _, tail in points]
     for step in range(2):
-        val = spicekit.values(spicekit.run(cml_bias_deck(supply, points, rppd, irefs), folder / f"pass{step}",
-                                           "cml_bias", corner))
+        val = spicekit.values(run(cml_bias_deck(supply, points, rppd, irefs), folder / f"pass{step}",
+                                           "cml_bias"))
         irefs = [iref * tail / val[f"itail_{k}"] for k, (iref, (_, _, tail)) in enumerate(zip(irefs, points))]
     return irefs
 
@@ -404,7 +412,7 @@ def cml_point(supply_name, supply, units, swing, tail, iref, rppd, folder, corne
     name = f"cml_{supply_name}_u{units}_s{int(swing * 1e3)}_t{int(round(tail * 1e6))}_c{int(round(cload * 1e15))}"
     for attempt in range(3):
         tmax = min(delay_min / TSTEP_DIV, hp / 100)  # at most 1/8 of the shorter delay, and T/200 of a clock of this half period
-        text = spicekit.run(cml_deck(supply, units, swing, tail, iref, rppd, hp, tmax, chains), folder / name, name, corner)
+        text = run(cml_deck(supply, units, swing, tail, iref, rppd, hp, tmax, chains), folder / name, name)
         val = spicekit.values(text)
         data = spicekit.read_wrdata(folder / name / "cml.txt")
         t = data[:, 0]
@@ -443,12 +451,9 @@ def write_csv(path, header, rows):
 README = """Device tables of aucoresynth (IHP SG13G2), made by `make tables` (benches/tables.py).
 
 Every figure here comes from ngspice 45 simulations of the kit's own models (PSP103, VBIC, r3_cmc
-through the kit's subcircuits and OSDI), schematic level: no layout parasitics. Files without a
-suffix are at the typical corner (tt: MOS tt, res/cap/hbt typ, 27 C, VDDA 3.3 V); files named
-*_slow.csv and *_fast.csv are at the project's slow corner (MOS ss, res/cap/hbt wcs, 125 C,
-VDDA 3.135 V) and fast corner (MOS ff, res/cap/hbt bcs, -40 C, VDDA 3.465 V), from
-`python3 benches/tables.py --out build/tables --corner slow|fast|all`. The decks and logs of each
-run are kept in runs/<corner>/<name>/ (deck <name>.sp, log <name>.log, wrdata text files).
+through the kit's subcircuits and OSDI), schematic level: no layout parasitics. Every file is at the
+kit's typical sections (MOS tt, res/cap/hbt typ, 27 C, VDDA 3.3 V). The decks and logs of each run
+are kept in runs/tt/<name>/ (deck <name>.sp, log <name>.log, wrdata text files).
 Cite a table as e.g. "tables gmid_hvn: L=1u, gm/ID=8 -> 2.8 uA/um, fT 1.05 GHz".
 
 gmid_lvn.csv, gmid_lvp.csv  sg13_lv_nmos / sg13_lv_pmos, |Vds| = 0.6 V
@@ -630,15 +635,14 @@ def write_readme(out):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="device tables at the kit's typical sections")
     parser.add_argument("--out", default="build/tables")
-    parser.add_argument("--corner", default="tt", choices=["tt", "slow", "fast", "all"])
     parser.add_argument("--only", default="gmid,npn,cml,passive")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     parts = set(args.only.split(","))
-    corners = ["tt", "slow", "fast"] if args.corner == "all" else [args.corner]
+    corners = ["tt"]
     start = time.time()
     rppd = None
     for corner in corners:
@@ -650,8 +654,7 @@ def main(argv):
             rppd = {row[1]: (row[2], row[3]) for row in res_tt if row[0] == "rppd"}
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             if "cml" in parts:
-                vdd = spicekit.corners()[corner]["vdd"]
-                supplies = [("vreg", 2.2), ("vdda", vdd)]
+                supplies = [("vreg", 2.2), ("vdda", VDDA)]
                 points = [(u, sw, i) for u in CML_UNITS for sw in CML_SWINGS for i in CML_TAILS]
                 cal = {name: pool.submit(cml_calibrate, v, points, rppd, runs / f"cml_bias_{name}", corner)
                        for name, v in supplies}

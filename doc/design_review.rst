@@ -1,0 +1,153 @@
+.. ------------------------------------------------------------------------------------------------
+.. design_review: review findings and the tests that cover them
+.. ------------------------------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan had two reviews, the first before any circuit (R1 to R10) and the second after the first
+loop had landed (S1 to S7). Each finding below gives the case that failed, its severity, the fix or
+the reason for none, and the test or run of the project that covers it. A finding is covered only
+where that test exists and runs in ``signoff run``. Where it does not yet, the row names the key of
+``signoff/pending`` that keeps it open. Severity is high where the case breaks lock, calibration
+or a binding row on some die, medium where it costs margin on a row, and low where it costs time
+or figures only.
+
+The table below lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - N.F = 25.6 at tt. TC launched on φ4 was caught by φ5 to φ7 in the same VCO period, so P = 5
+       to 7 gave edges a period early and P = 4 raced.
+     - high
+     - A quadrature ladder of rungs r4, r6, r0 and r2. The last flop on φ_P takes the rung launched
+       half a period earlier, so the hardware wraps at 7 to 0 like the count equation.
+     - Row divider_steps (spur bench, all 64 pointer transitions at 2.0 and 3.2 GHz, transistors).
+       Row lock_count (loop bench, run B) at tt.
+   * - R2
+     - Every fractional word. P entered the select register on the falling edge after edge n and
+       shaped edge n+1, one cycle before its C.
+     - high
+     - C and P act on the same edge. The fix was itself broken (S4) and is replaced there.
+     - Row lock_count (run B) at tt. The logic bench and its fault "C and P a cycle apart".
+   * - R3
+     - Fallback at N.F = 16.0 (6.5 ns DIVCLK periods) and band search at up to 330 MHz, while the
+       flow timed DIVCLK at 8 ns.
+     - high
+     - C and P from flops, the modulator pipelined. Band search divides by 26, so DIVCLK stays
+       above 4 ns. The flow times DIVCLK at 3.0 ns.
+     - Logic bench case on the band-search DIVCLK rate. Rows flow_divclk_period and flow_setup
+       are pending (openroad-flow).
+   * - R4
+     - tt, N.F = 20.8. The plan's figure gave a 4.3 MHz closed-loop bandwidth against a 4 MHz
+       limit, because bandwidth was not defined.
+     - medium
+     - Bandwidth is the closed-loop −3 dB frequency from reference phase to output phase with
+       the detector's half-period sampling delay. Pump and filter re-centred.
+     - Rows bandwidth_min, bandwidth_max and phase_margin (model, blocks bench). The measuring
+       code's test against a closed-form second-order loop.
+   * - R5
+     - Near-integer words at 3.2 GHz. A 2 ps peak phase-error pattern on the loop's peaking gives
+       −33.9 dBc against −35 dBc.
+     - high
+     - Budget the worst DFT component of the pattern at 1.45 ps. Ring and multiplexer pairs of at
+       least four unit devices.
+     - Rows frac_spur and frac_spur_corners (model, from the spur bench's edge errors).
+   * - R6
+     - Any N.F. Band DAC reference noise and 20 mV of supply ripple reach frequency one to one
+       (4 to 10 ps of jitter, 20 ps of ripple).
+     - high
+     - An RC low-pass of at most 10 kHz on the DAC's reference. V-to-I and vmid on the regulated
+       domain.
+     - Row jitter (model, its table by source has the DAC and bias line). Stretch row ripple_dj.
+   * - R7
+     - Locked with modulator peaks. Every UP and DN pulse includes the 150 ps reset delay, so a
+       window on both pulse widths fails early.
+     - medium
+     - pe_ok judges the time between the reference and divider edges.
+     - PFD bench window. Rows ramp_lock and ramp_lock_fallback (model with the measured window).
+   * - R8
+     - 3.2 GHz. φ0 also drove the prescaler and retimer, and a switched-tail multiplexer loaded only
+       the selected stage, so stage delays differed by 1.5 to 4 ps.
+     - high
+     - Always-on multiplexer input buffers. Every stage carries the same loads or their dummies.
+     - Row frac_spur_corners. The spur bench's per-phase edge errors.
+   * - R9
+     - Fallback at 3.2 GHz, fast corner. Bleed ripple on C2 gives about −32 dBc.
+     - medium
+     - Little or no bleed in fallback, its folded noise charged to fallback jitter. Both modes
+       measured.
+     - Rows ref_spur and ref_spur_mismatch (detector and pump at lock, both modes). Row
+       jitter_fallback.
+   * - R10
+     - The whole transistor loop was estimated at 20 to 60 minutes a corner. Measured, it costs
+       about 74 ms a time point, about 13 hours for a whole run.
+     - low
+     - The two-run form of the specification: run A settles with behavioural ring and dividers,
+       run B runs every block on transistors in lock.
+     - Loop bench runs A and B at tt. The run time is in Design failures, "Run time".
+   * - S1
+     - A ring 25% fast. Band 0 gives 2.0 GHz at Vctrl 0.9 V but about 2.15 GHz at vmid, where the
+       search measures, so the search ends at code 0 and the old rule set CAL_ERR on a die that
+       locks.
+     - high
+     - The end coarse codes, fine at mid and Vctrl at vmid, reach 2.0 and 3.2 GHz at every corner
+       and temperature end. A search may end at a limit and still lock.
+     - Rows search_low and search_high (tuning bench, f_vmid_low_ghz and f_vmid_high_ghz). Logic
+       bench cases at N.F = 16.0 and 25.6 on a ring model 25% fast and 25% slow.
+   * - S2
+     - P from 0 to 7. The select register moved about two flop delays after DIV fell, while rung
+       r2 was still high, so bit skew could pass φ4 and then φ7 with high data and make a false
+       divider edge.
+     - high
+     - Rungs r4' and r6'. The select register is clocked by the fall of r6', half a period after
+       r2 has fallen, so the last flop only ever sees low data while a select bit moves.
+     - Project row select_margin (spur bench, sel_margin_ps, at least 78 ps). Row divider_steps.
+   * - S3
+     - N.F = 25.6, nominal ring, slow prescaler. The search tries code 24, about 3.7 GHz, the
+       prescaler misses edges, and the search moves the wrong way.
+     - high
+     - The whole divider path divides at the fastest search setting at every corner. During search
+       the counters divide by 26.
+     - Row search_divider (tuning bench, search_count_errors).
+   * - S4
+     - 2.0 GHz. The select register took P[n+3], not P[n+2], because r6' falls after the logic has
+       moved on. At N.F = 16.01 the detector excursion grows to ±515 ps with a −26 dBc tone.
+     - high
+     - C[n+2] and P[n+2] taken at the reload of edge n+1's terminal count, P into a shadow
+       register in the counters. The select register copies the shadow at r6'.
+     - Logic bench case on the select register's clocking. Rows lock_count (run B) and
+       divider_steps.
+   * - S5
+     - 3.2 GHz. r4' and r6' added two flop clocks to stages 0 and 2 only, about 4 ps of stage delay
+       and a 1 ps k = 4 pattern component.
+     - medium
+     - Every ladder flop is clocked from a phase buffer. The buffers of stages 1 and 3 carry equal
+       dummy clock loads.
+     - Row frac_spur_corners. The spur bench's per-phase edge errors.
+   * - S6
+     - Band DAC mis-sized so the top band reaches 3.0 GHz, N.F = 25.6. The search ends at code 31,
+       LOCK never comes and CAL_ERR is never set.
+     - high
+     - CAL_ERR is set when a search ended with both codes at one limit and LOCK has not come in
+       1024 reference cycles while that side's comparator is asserted. Searches after loss of lock
+       count the same.
+     - Logic bench case "calibration can't succeed". The band DAC fault (pending,
+       fault-banddac-mirror).
+   * - S7
+     - DIVCLK at 3.0 ns with a 2.5 ns output delay left 0.5 ns for C and P, about −0.35 ns of
+       slack on a path that never exists.
+     - medium
+     - The output delay is the latency at the fastest search ring, 1.0 ns, leaving 2.0 ns.
+     - Rows flow_setup and flow_divclk_period (pending, openroad-flow).
