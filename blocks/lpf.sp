@@ -1,22 +1,17 @@
-* lpf: second-order passive loop filter. R1 (rppd) in series with C1 (cap_cmim) from vctrl to
-* VSS, C2 (cap_cmim) from vctrl to VSS.
-*
-* R1 = 6.0 kOhm: rppd w=2u is 258.4 ohm/sq plus 35 ohm of heads (tables res_sheet, tt):
-*   (6000 - 35) / 258.4 = 23.1 squares -> l = 46.2 um; l = 46.4 um gives 5.99k on the bench
-*   (benches/lpf_ac.sp). Wide (2 um) for matching to the bias resistor that sets Icp (Icp*R1
-*   then cancels the rppd spread, architecture section 4); it moves with the corner like that
-*   resistor (5.33k fast, 6.67k slow).
-* C1 = 58 pF and C2 = 3.6 pF as arrays of one unit square: cap_cmim 49.1 x 49.1 um = 3.624 pF
-*   (1.5 fF/um^2 area + 0.04 fF/um perimeter, tables cmim), C1 = 16 units (57.98 pF),
-*   C2 = 1 unit (3.62 pF): the ratio C1/C2 = 16 is set by matched units. Area 17 x 2411 um^2 =
-*   0.041 mm^2 (plus spacing and the 0.0001 mm^2 resistor). cap_cmim follows the corner's
-*   cap spread (+-10 %); the top plate (PLUS) is on vctrl / the R1 node, the bottom on VSS.
-* Zero 1/(2 pi R1 C1) = 458 kHz, pole 1/(2 pi R1 C1 C2 / (C1 + C2)) = 7.78 MHz (tt, lpf_ac).
-* Wire loads: the R1-C1 node is part of the array (no separate estimate); vctrl's route is in
-* top/fracn_top.sp.
+* ------------------------------------------------------------------------------------------
+* lpf: second-order passive loop filter
+* ------------------------------------------------------------------------------------------
 
 .subckt lpf vctrl vss
+
+* R1, 6.0 k
+* rppd w=2u, 258.4 ohm/sq + 35 ohm heads (res_sheet): l=46.4u gives 5.99 k (bench lpf_ac).
+* Keep it 2 um wide to match the bias resistor that sets Icp, so Icp*R1 cancels the rppd spread.
 xr1  vctrl nz  vss rppd w=2u l=46.4u
+
+* C1 and C2, matched units
+* cap_cmim 49.1u square = 3.624 pF (cmim); C1 16 units (58 pF), C2 one unit; top plate off vss
+* zero 458 kHz, pole 7.78 MHz (bench lpf_ac, tt)
 xc1  nz    vss cap_cmim w=49.1u l=49.1u m=16
 xc2  vctrl vss cap_cmim w=49.1u l=49.1u
 .ends lpf
