@@ -1,7 +1,14 @@
-* bias_bhv: behavioural bias for the swap runs: vbg 1.2 V and ten 20 uA outputs from VDDA.
+* ------------------------------------------------------------------------------------------
+* bias_bhv: behavioural bias for the swap runs
+* ------------------------------------------------------------------------------------------
+
 .subckt bias_bhv vdda vss vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob
+
+* bandgap, 1.2 V
 Vbg vbgi vss 1.2
 Rbg vbgi vbg 1k
+
+* reference currents, 20 uA
 I1 vdda ib_ldo 20u
 I2 vdda ib_dac 20u
 I3 vdda ib_v2i 20u

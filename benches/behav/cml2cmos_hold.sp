@@ -1,5 +1,12 @@
-* cml2cmos_hold: the converter's place in the loop's operating-point run: its output low.
+* ------------------------------------------------------------------------------------------
+* cml2cmos_hold: converter held for the operating point
+* ------------------------------------------------------------------------------------------
+
 .subckt cml2cmos_hold vdda vddd vss in_p in_n ib out
+
+* bias input load
 Rib ib vss 40k
+
+* output low
 Ro out vss 1k
 .ends cml2cmos_hold
