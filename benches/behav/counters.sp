@@ -1,15 +1,21 @@
-* counters_bhv: behavioural pulse-swallow counters. Program counter q counts pck rising edges
-* down from PC = C>>1 to 1, where it reloads (load = q==1, which is also tc); the swallow bit
-* sw = S = C&1 is set at the reload and holds mc high for the next pck cycle, so a cycle is
-* 3*S + 2*(PC - S) = C VCO periods.
+* ------------------------------------------------------------------------------------------
+* counters_bhv: behavioural pulse-swallow counters
+* ------------------------------------------------------------------------------------------
+
 .subckt counters_bhv vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ib mc tc dly=40p
+
+* bias input load
 Rib ib vss 40k
+
+* bridges
 Bpk pkd vss V = v(pck_p) - v(pck_n)
 Apk [pkd] [ck] counters_bhv_adcd
 Ac [c5 c4 c3 c2 c1 c0] [d5 d4 d3 d2 d1 d0] counters_bhv_adc
 Azero zero counters_bhv_zero
-* load: q == 1
+
+* reload at q == 1, also tc
 Ald [q0 ~q1 ~q2 ~q3 ~q4 ~q5] load counters_bhv_and
+
 * borrow chain and toggles
 At0 q0 t0 counters_bhv_inv
 Ab1 q0 bw1 counters_bhv_inv
@@ -22,6 +28,9 @@ Ab4 [q0 q1 q2 q3] bw4 counters_bhv_nor
 At4 [q4 bw4] t4 counters_bhv_xor
 Ab5 [q0 q1 q2 q3 q4] bw5 counters_bhv_nor
 At5 [q5 bw5] t5 counters_bhv_xor
+
+* program counter, load or count
+* counts down from PC = C>>1
 Ala0 [load d1] la0 counters_bhv_and
 Alb0 [~load t0] lb0 counters_bhv_and
 Ad0 [la0 lb0] n0 counters_bhv_or
@@ -46,9 +55,16 @@ Ala5 [load zero] la5 counters_bhv_and
 Alb5 [~load t5] lb5 counters_bhv_and
 Ad5 [la5 lb5] n5 counters_bhv_or
 Aq5 n5 ck NULL NULL q5 qb5 counters_bhv_ff
+
+* swallow bit
+* S = C&1, set at the reload: mc high for the next pck cycle
 Asw0 [load d0] nsw counters_bhv_and
 Asw nsw ck NULL NULL sw swb counters_bhv_ff
+
+* outputs
 Aout [sw load] [mc tc] counters_bhv_dac
+
+* models
 .model counters_bhv_adcd adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=5p fall_delay=5p)
 .model counters_bhv_adc adc_bridge(in_low={0.5*vddd-0.05} in_high={0.5*vddd+0.05} rise_delay=5p fall_delay=5p)
 .model counters_bhv_zero d_pulldown(load=0)

@@ -1,6 +1,13 @@
-* counters_hold: the counters' place in the loop's operating-point run: mc and tc low.
+* ------------------------------------------------------------------------------------------
+* counters_hold: counters held for the operating point
+* ------------------------------------------------------------------------------------------
+
 .subckt counters_hold vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ib mc tc
+
+* bias input load
 Rib ib vss 40k
+
+* mc and tc low
 Rmc mc vss 1k
 Rtc tc vss 1k
 .ends counters_hold
