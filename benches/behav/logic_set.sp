@@ -1,11 +1,6 @@
-* ------------------------------------------------------------------------------------------------
-* logic_set: preset codes standing in for the logic, run A
-* ------------------------------------------------------------------------------------------------
-* The settling run divides by N.F behaviourally (phmux_set) and reads no C or P, so the logic's
-* only part in it is its preset registers. Each code is a DC level of the preset (codes_set.inc,
-* written by the measuring script) into the same kit buffer that the logic's bridges drive, so the
-* blocks see kit-cell outputs. Leaving d_cosim out of this run also leaves ngspice's trtol at 7:
-* with any XSPICE device it drops to 1 and the run takes nearly three times as many steps.
+* ------------------------------------------------------------------------------------------
+* logic_set: preset codes standing in for the logic
+* ------------------------------------------------------------------------------------------
 
 .subckt logic_cosim vddl vss divclk refclk rst_n c5 c4 c3 c2 c1 c0 p2 p1 p0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel
@@ -15,10 +10,13 @@ xlddiv ldiv divclk vddl vss sg13g2_buf_2
 xldref lref refclk vddl vss sg13g2_buf_2
 xldrst lrst rst_n vddl vss sg13g2_buf_1
 
-* preset levels
+* preset levels, written by the measuring script
+* Drive DC levels and leave d_cosim out of this run: any XSPICE device drops ngspice's
+* trtol from 7 to 1, and the run takes nearly three times as many steps.
 .include codes_set.inc
 
 * output buffers
+* the same kit buffer that the logic's bridges drive
 xbc5 c5 ac5 vddl vss sg13g2_buf_1
 xbc4 c4 ac4 vddl vss sg13g2_buf_1
 xbc3 c3 ac3 vddl vss sg13g2_buf_1
