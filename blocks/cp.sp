@@ -5,7 +5,7 @@
 .subckt cp vdda vddd vss up upb dn dnb icp3 icp2 icp1 icp0 bleed1 bleed0 hold vmid ib vctrl
 
 * ---- code enables
-* a segment conducts when its bit is set and hold is low
+* segment on: bit set, hold low
 xhinv holdb hold vddd vss sg13g2_inv_1
 xen3  en3 hold icp3 vddd vss sg13g2_nor2b_1
 xen2  en2 hold icp2 vddd vss sg13g2_nor2b_1
@@ -15,16 +15,20 @@ xbh   ebh bleed1 bleed0 vddd vss sg13g2_or2_1
 
 * ---- reference leg
 * Icp = (7 + code) x 11.43 uA, 4 fingers of ib/7 a code unit (bench cp_dc)
-* unit finger gmid_hvn L=2u, 1.43 uA/um: gm/ID 7.6, vdsat 0.22 V; long L for matching and flicker
+
+* 7 fingers and their switches
 * Give the reference the same switch, gate tied on, so every finger sees the same source drop.
-* steering replica and cascode at 1/8: the fingers' Vds (0.43 V) equals the DN DAC's
+* unit gmid_hvn L=2u, 1.43 uA/um: gm/ID 7.6, vdsat 0.22 V; long L for matching and flicker
 xrsw  rs   vddd vss  vss sg13_lv_nmos w=1u l=0.13u m=7
 xrsrc rc   ib   rs   vss sg13_hv_nmos w=2u l=2u m=7
+
+* steering replica and cascode, 1/8
+* the fingers' Vds (0.43 V) equals the DN DAC's
 xrst  rd   vddd rc   vss sg13_lv_nmos w=1.5u l=0.13u m=1
 xrcas ib   vbnc rd   vss sg13_hv_nmos w=2u l=0.45u m=1
 
 * ---- DN DAC
-* base 28 fingers (80 uA), then 4/8/16/32
+* base 28 fingers, then 4/8/16/32
 xdswb dsb  holdb vss vss sg13_lv_nmos w=1u l=0.13u m=28
 xdsrb cn   ib    dsb vss sg13_hv_nmos w=2u l=2u m=28
 xdsw0 ds0  en0   vss vss sg13_lv_nmos w=1u l=0.13u m=4
@@ -49,7 +53,7 @@ xdcon vctrl vbnc nd  vss sg13_hv_nmos w=2u l=0.45u m=8
 xdcof vdda  vbnc ndd vss sg13_hv_nmos w=2u l=0.45u m=8
 
 * ---- replica DAC
-* the DN DAC at 1/4: Icp/4 from the PMOS diode
+* DN DAC at 1/4
 xqswb qsb  holdb vss vss sg13_lv_nmos w=1u l=0.13u m=7
 xqsrb qn   ib    qsb vss sg13_hv_nmos w=2u l=2u m=7
 xqsw0 qs0  en0   vss vss sg13_lv_nmos w=1u l=0.13u m=1
@@ -64,15 +68,16 @@ xqst  qd   vddd  qn  vss sg13_lv_nmos w=1.5u l=0.13u m=2
 xqcas vbp  vbnc  qd  vss sg13_hv_nmos w=2u l=0.45u m=2
 
 * ---- PMOS cascode-diode
-* 50 fingers, gmid_hvp L=1u, 0.8-2.5 uA/um: gm/ID 7.8-4.8, vdsat 0.19-0.28 V
+* 50 fingers with switch replica and cascode
 * Keep the finger small: cp is the switching node, and its charge moves with every pulse.
-* switch replica at vlo and cascode, 1/4 of UP's
+* gmid_hvp L=1u, 0.8-2.5 uA/um: gm/ID 7.8-4.8, vdsat 0.19-0.28 V
 xpdsr pcd  vbp  vdda vdda sg13_hv_pmos w=0.5u l=1u m=50
 xpdst pdd  vlo  pcd  vdda sg13_lv_pmos w=1u l=0.13u m=2
 xpdcs vbp  vbpc pdd  vdda sg13_hv_pmos w=3u l=0.45u m=2
 
 * ---- UP source
-* 200 fingers, 4x the diode; UP and DN track over vctrl 0.9-1.9 V within 1% (bench cp_dc)
+* 200 fingers, 4x the diode
+* UP and DN track over vctrl 0.9-1.9 V within 1% (bench cp_dc)
 xusrc cp   vbp  vdda vdda sg13_hv_pmos w=0.5u l=1u m=200
 
 * steering switches
@@ -94,7 +99,7 @@ xdkas dks  vddd vss  vss sg13_lv_nmos w=0.5u l=0.13u m=4
 xdka  nd   nbd  dks  vss sg13_hv_nmos w=1u l=4u m=4
 
 * ---- bleed
-* 0.5% of Icp a unit; sinks of 1, 2 and 4 units
+* 1, 2, 4 sinks of 0.5% Icp
 * gmid_hvn L=4u, 0.4-1.25 uA/um: gm/ID 9-6; long L for a flat current and low flicker
 xbsrc bp1  vbp  vdda vdda sg13_hv_pmos w=0.5u l=1u m=7
 xbcas nbd  vbpc bp1  vdda sg13_hv_pmos w=1u l=0.45u m=1
@@ -130,7 +135,7 @@ xbn2s vlo  ib   bn2  vss sg13_hv_nmos w=2u l=2u m=8
 xrlo  vdda vlo  vss  rppd w=0.5u l=96u
 
 * bias decoupling
-* 0.6 pF each, against the switching edges through Cgs and Cgd
+* against edges through Cgs, Cgd
 xclo  vdda vlo  cap_cmim w=20u l=20u
 xcbpc vdda vbpc cap_cmim w=20u l=20u
 xcbnc vbnc vss  cap_cmim w=20u l=20u
@@ -151,13 +156,13 @@ xdbon dn_on dnr vddd vss sg13g2_inv_2
 xdbof dn_off dn_on vddd vss sg13g2_inv_2
 
 * UP drive
-* inv_8 drives the 183 fF coupling capacitors in 40 ps
+* inv_8: 183 fF in 40 ps
 xupa  ua   up  vddd vss sg13g2_buf_2
 xups1 s1   ua  vddd vss sg13g2_inv_8
 xups2 s2   s1  vddd vss sg13g2_inv_8
 
 * complement loads
-* upb and dnb only load the detector like up and dn; both edges come from up and dn
+* match the detector's loads
 xupd  upbx upb vddd vss sg13g2_inv_1
 xdnd  dnbx dnb vddd vss sg13g2_inv_1
 
@@ -172,7 +177,7 @@ xpk2  goff gon  vdda vdda sg13_lv_pmos w=0.5u l=0.3u
 * pull-downs: rhigh 356 k (res_sheet), 3 uA, 70 ns, far longer than any pulse
 xrk1  gon  vlo  vss rhigh w=0.5u l=110u
 xrk2  goff vlo  vss rhigh w=0.5u l=110u
-* hold reset, hv: its gate swings 0 to VDDA
+* hold reset, hv gate swing
 xpkr  gon  holdb_h vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 
 * ---- hold
