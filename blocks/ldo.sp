@@ -7,7 +7,7 @@
 * ---- bias
 * Take the cascode gate bias from ib (~1.8 V), never from vbg: kickback from nodes that follow
 * VDDA into vbg (120 k at the bias) cost 8 dB of supply rejection.
-* Ncb gm/ID ~15 plus body effect; Nib gmid_hvn L=2u, 2.5 uA/um: gm/ID 6.0, nib 0.92 V
+* gm/ID: Ncb ~15, Nib 6.0 (gmid_hvn L=2u)
 xncb ib ib nib vss sg13_hv_nmos w=32u l=1u ng=4
 xnib nib nib vss vss sg13_hv_nmos w=8u l=2u ng=2
 
@@ -38,25 +38,25 @@ xrz a az vss rppd w=1u l=38.7u
 xcz vdda az cap_cmim w=180u l=180u
 
 * ---- buffer
-* PMOS follower onto the 5.5 pF pass gate: pole near 40 MHz
-* Mbuf gmid_hvp L=0.45u, 1.8 uA/um: gm/ID 8.2, gm 1.48 mS
+* follower, pole near 40 MHz
+* gmid_hvp L=0.45u, 1.8 uA/um: gm 1.48 mS into the 5.5 pF pass gate
 xmbuf bc a g g sg13_hv_pmos w=100u l=0.45u ng=10
-* Mbc gate follows VDDA, so the Vsd of Mbuf sees no ripple
+* cascode, gate on VDDA
 xmbc bd pbc bc bc sg13_hv_pmos w=100u l=0.45u ng=10
 * enable switch, under 20 mV drop
 xnsw bd enh vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 
 * buffer source, 180 uA
-* 9x Ppb; gmid_hvp L=1u, 2 uA/um: gm/ID 5.3, Vsg 1.0 V
+* 9x Ppb, gm/ID 5.3
 xmbs g pb vdda vdda sg13_hv_pmos w=90u l=1u ng=18
 xppb pb pb vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 xcpb vdda pb cap_cmim w=30u l=30u
-* Ppb current, cascoded against pb following VDDA
+* Ppb current, cascoded
 xnm2c pb ib nm2 vss sg13_hv_nmos w=20u l=0.45u ng=2
 xnm2 nm2 nib vss vss sg13_hv_nmos w=8u l=2u ng=2
 
 * cascode bias pbc
-* VDDA - 2 Vsg; gmid_hvp L=2u, 2.5 uA/um: Vsg 1.24 V
+* VDDA - 2 Vsg, 1.24 V each
 xpc1 pc1 pc1 vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 xpc2 pbc pbc pc1 pc1 sg13_hv_pmos w=2u l=2u ng=1
 xnpc pbc nib vss vss sg13_hv_nmos w=2u l=2u ng=1
@@ -77,7 +77,7 @@ xnpl pcl nib vss vss sg13_hv_nmos w=8u l=2u ng=2
 xcpl vdda pcl cap_cmim w=80u l=80u
 
 * ---- output decoupling
-* 300 pF (cmim 1.5 fF/um^2), the dominant pole of the loop
+* 300 pF, the dominant pole
 xco vreg vss cap_cmim w=158u l=158u m=8
 
 * ---- dividers
@@ -88,14 +88,14 @@ xrfb fb vss vss rppd w=1u l=233.3u
 xcff vreg fb cap_cmim w=14u l=14u
 
 * vmid
-* 16.0 k / 28.0 k: vmid 1.4 V; 5 pF, pole 3 MHz
+* 16.0 k / 28.0 k, 5 pF: 3 MHz
 xrmt vreg vmid vss rppd w=1u l=62u
 xrmb vmid vss vss rppd w=1u l=108.7u
 xcm vmid vss cap_cmim w=58u l=58u
 
 * ---- enable
 * level shift
-* Msu 0.5/20: a few uA, so Nen wins with a 1.2 V gate
+* weak Msu against Nen
 xmsu enb vss vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1
 xnen enb en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xpinv enh enb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
