@@ -41,7 +41,7 @@ xcwn n vss cparasitic c=2f
 .subckt banddac vreg vddd vss b8 b7 b6 b5 b4 b3 b2 b1 b0 ib itune
 
 * reference diode and mirror
-* gmid_hvn L=4u, 1 uA/um: gm/ID 6.4, Vgs 0.88 V
+* gmid_hvn L=4u: gm/ID 6.4
 xmn0 ib ib vss vss sg13_hv_nmos w=20u l=4u ng=2
 xmn1 pd ib vss vss sg13_hv_nmos w=20u l=4u ng=2
 
@@ -62,7 +62,7 @@ xs0 itune vreg n0 vss sg13_hv_nmos w=2.5u l=0.45u m=9
 xs0p itune vss n0 vreg sg13_hv_pmos w=2.5u l=0.45u m=9
 
 * bits
-* nu = 2^k units, ns = one switch unit per 16 array units
+* 2^k units, a switch per 16
 xb0 vreg vddd vss b0 pg itune dump banddac_bit nu=1 ns=1
 xb1 vreg vddd vss b1 pg itune dump banddac_bit nu=2 ns=1
 xb2 vreg vddd vss b2 pg itune dump banddac_bit nu=4 ns=1
@@ -74,7 +74,7 @@ xb7 vreg vddd vss b7 pg itune dump banddac_bit nu=128 ns=8
 xb8 vreg vddd vss b8 pg itune dump banddac_bit nu=256 ns=16
 
 * dump diode
-* a copy of the ring's itune diode, so the dump node sits near itune
+* copy of the ring's itune diode
 xmdd dump dump vss vss sg13_hv_nmos w=40u l=1u ng=4
 
 * wire loads

@@ -8,7 +8,8 @@
 xmb ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * input followers
-* rhigh 48.9 k (res_sheet): ~46 uA, enough for the gain pair's 5 fF; npn_ft 130-220 GHz at Nx=1
+* rhigh 48.9 k (res_sheet), ~46 uA
+* npn13G2 Nx=1 throughout: fT 130-220 GHz at 50-300 uA (npn_ft)
 xe1p vdda in_p ap vss npn13G2 Nx=1
 xe1n vdda in_n an vss npn13G2 Nx=1
 xr1p ap vss vss rhigh w=1u l=33u
@@ -75,7 +76,7 @@ xwxa xa vss cparasitic c=2f
 xwxb xb vss cparasitic c=2f
 
 * output and dummy
-* out rises with in_p; the dummy keeps xa and xb equally loaded
+* dummy loads xb like xa
 xoa out xa vddd vss sg13g2_inv_8
 xob outd xb vddd vss sg13g2_inv_8
 .ends cml2cmos

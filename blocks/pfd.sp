@@ -23,7 +23,7 @@ xrn   rn qu qd vddd vss sg13g2_nand2_1
 xrd   rstb rn vddd vss sg13g2_dlygate4sd2_1
 
 * outputs to the pump
-* buf_2 and inv_2: the pump inputs and ~20 fF of wire switch in 40 ps
+* 20 fF of wire in 40 ps
 xou   up  qu vddd vss sg13g2_buf_2
 xoub  upb qu vddd vss sg13g2_inv_2
 xod   dn  qd vddd vss sg13g2_buf_2

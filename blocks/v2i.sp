@@ -22,13 +22,13 @@ xmt1 s1 vtf vss vss sg13_hv_nmos w=160u l=2u ng=16
 xmt2 s2 vtf vss vss sg13_hv_nmos w=160u l=2u ng=16
 
 * source followers
-* weak inversion (gmid_hvn L=0.45u/0.6u: gm/ID 24/22), 1/gm ~0.9 k against 16 k of R
+* weak inversion, gm/ID 22-24 (gmid_hvn L=0.45u/0.6u): 1/gm ~0.9 k against 16 k of R
 xm1 d1 vctrl s1 vss sg13_hv_nmos w=160u l=0.5u ng=16
 xm2 d2 vmid s2 vss sg13_hv_nmos w=160u l=0.5u ng=16
 
 * degeneration
 * rppd ~16.4 k: Gm ~48.6 uA/V, 300 MHz/V at 6.17 MHz/uA (bench ring_tune, tt)
-* Gm follows 1/R_rppd: 41-55 uA/V over the corners, +-2.3% over the window (bench v2i_gm)
+* Gm follows 1/R_rppd: 41-55 uA/V over the corners, +-2.3% over the window at tt (bench v2i_gm)
 xrg s1 s2 vss rppd w=1u l=63u
 
 * PMOS diodes and output mirror
