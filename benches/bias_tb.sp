@@ -1,37 +1,24 @@
-* bias_tb: bench of the bandgap and its ten reference currents (block bias)
-*
-* Supply: the corner's VDDA through 1 ohm (pin and rail). Its DC value serves the operating
-* points and .ac (1 V of ripple at the source; PSRR is taken against the ripple at the vdda pin);
-* for the start-up transient it is altered into a ramp 0 -> VDDA in 10 us; the transient starts
-* from the operating point at VDDA = 0 (all nodes at rest; not uic, which would start from the
-* blocks' .nodeset guesses).
-* Loads (stand-ins until each receiver's bench loads this block): each ib_* sinks into a
-* diode-connected hv nmos W=4u L=1u (the receiving block's own diode, node near 0.9 V), with a
-* 0 V source to read its current; ib_ob is held by vforce (the receiver's node, swept over its
-* 0.5-2.0 V range); vbg carries the gate of the ldo's error-amplifier input device.
-*
-* Figures (schematic; the run's corner; three more operating points at -40, 27 and 125 C):
-*   bias_vbg_v          vbg at the corner
-*   bias_vbg_m40/27/125 vbg at -40, 27, 125 C (corner's process and supply)
-*   bias_vbg_min/max    extremes over the corner and the three temperatures
-*   bias_itot_ua        total VDDA current, outputs included (budget 300 uA at tt)
-*   bias_ib_ua          ib_ldo at the corner (20 uA at tt, = vbg/60k: follows the rppd spread)
-*   bias_ib_dev_pct     largest change of ib_ob over its node's 0.5-2.0 V range, % of the value at 1.25 V
-*   bias_psrr_vbg_db    -20 log |v(vbg)/v(vdda)| at 1 MHz
-*   bias_psrr_ib_db     ib_ldo's ripple referred to vbg: -20 log |(i/I) vbg / v(vdda)| at 1 MHz
-*   bias_psrr_*_lf_db   the worst of the same from 1 kHz to 1 MHz
-*   bias_start_us       start-up: VDDA ramp 0 -> VDDA in 10 us from rest; time when vbg last
-*                       crosses 98 % of its final value
-*   bias_start_vbg_v    vbg at 60 us; bias_start_ib_ua: ib_ldo at 60 us
+* bias_tb
+* ------------------------------------------------------------------------------------------
+* bias_tb: bandgap and ten reference currents on VDDA
+* ------------------------------------------------------------------------------------------
 
+* ---- supply and block
+* VDDA through 1 ohm of pin and rail
+* Apply 1 V of ripple at the source and take PSRR against the ripple at the vdda pin.
 vsup vs 0 dc {vdd} ac 1
 rsup vs vdda 1
 
 xb vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
 
-* vbg load: the ldo's input device gate (stand-in)
+* ---- loads
+* Stand-ins load the outputs until each receiver's bench loads this block.
+
+* vbg: gate of the ldo's input device
 xgvbg 0 vbg 0 0 sg13_hv_nmos w=16u l=2u ng=4
-* receivers' diodes (stand-ins)
+
+* receivers' diodes, read in vm1 .. vm9
+* W=4u L=1u: the receiving block's own diode, node near 0.9 V
 vm1 ib_ldo d1 0
 xd1 d1 d1 0 0 sg13_hv_nmos w=4u l=1u
 vm2 ib_dac d2 0
@@ -50,12 +37,16 @@ vm8 ib_div d8 0
 xd8 d8 d8 0 0 sg13_hv_nmos w=4u l=1u
 vm9 ib_cnt d9 0
 xd9 d9 d9 0 0 sg13_hv_nmos w=4u l=1u
+
+* ib_ob held at its node, swept 0.5 .. 2.0 V below
 vforce ib_ob 0 dc 1.25
 
 .control
+* operating point through the transient fallback
 optran 1 1 1 10n 100u 0
 
 * ---- operating point at the corner
+* itot includes the outputs (budget 300 uA at tt); ib = vbg/60k follows the rppd spread
 op
 let bias_vbg_v = v(vbg)
 let bias_itot_ua = 1e6*(v(vs)-v(vdda))/1
@@ -70,7 +61,8 @@ set ib0 = "$&ib0"
 let inom = vforce#branch
 set inom = "$&inom"
 
-* ---- output range: ib_ob with its node at 0.5 ... 2.0 V (separate operating points)
+* ---- output range of ib_ob
+* largest change over 0.5 .. 2.0 V, % of the value at 1.25 V
 set dmax = 0
 foreach vf 0.5 0.9 1.6 2.0
 alter vforce dc = $vf
@@ -84,7 +76,9 @@ alter vforce dc = 1.25
 let bias_ib_dev_pct = 100*$dmax
 print bias_ib_dev_pct
 
-* ---- supply rejection (ib ripple referred to vbg: i/I0 * vbg)
+* ---- supply rejection
+* at 1 MHz and worst from 1 kHz to 1 MHz
+* ib ripple referred to vbg (i/I0 * vbg)
 ac dec 20 1k 2meg
 let pv = -db(v(vbg)/v(vdda))
 let pi = -db(vm1#branch/$ib0*$vbg0/v(vdda))
@@ -93,7 +87,10 @@ meas ac bias_psrr_ib_db find pi at=1meg
 meas ac bias_psrr_vbg_lf_db min pv from=1k to=1meg
 meas ac bias_psrr_ib_lf_db min pi from=1k to=1meg
 
-* ---- start-up: VDDA ramp 0 -> VDDA in 10 us from rest
+* ---- start-up
+* VDDA ramp from 0 in 10 us, time of the last 98 % crossing of vbg
+* Start from the operating point at VDDA = 0 rather than uic, which would start from the
+* blocks' .nodeset guesses.
 alter @vsup[pwl] = [ 0 0 10u $vddv ]
 option method=trap
 tran 10n 60u 0 20n
@@ -107,7 +104,9 @@ let bias_start_ib_ua = 1e6*ibst
 print bias_start_us bias_start_vbg_v bias_start_ib_ua
 alter @vsup[pwl] = [ 0 $vddv 1 $vddv ]
 
-* ---- vbg over temperature: operating points at -40, 27, 125 C (last: they move the temperature)
+* ---- vbg over temperature
+* -40, 27 and 125 C, extremes with the corner's value
+* Run these last because they move the temperature.
 reset
 set temp = -40
 op
