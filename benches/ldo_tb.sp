@@ -1,37 +1,18 @@
-* ldo_tb: bench of the regulator (block ldo) with its real bias (block bias)
-*
-* Supplies: the corner's VDDA through 1 ohm (pin and rail; 1 V of ripple at the source for
-* .ac, PSRR taken against the ripple at the vdda pin), the corner's VDDD for the en buffer.
-* vdda reaches the ldo through vmq (0 V) so that its own current can be read.
-* en: a kit buffer (sg13g2_buf_1 on VDDD) driven through 1 kohm from a source with 10 ns edges,
-* as in the loop, where en is tied high through a kit buffer.
-* Load (stand-in of the ring's tail mirrors until the ring's bench loads the ldo): hv nmos
-* sinks mirrored 1:10 and 1:20 from the diodes xdla, xdlb (300 uA each): 3 mA in xsa, 6 mA more
-* in xsb while the switch xsw in its source is on; each gate line is decoupled by 49 pF, like a
-* tail bias line. xsw's gate comes from a source with 10 ns edges through 1 kohm. The load
-* current is read in vml.
-* Bias outputs other than ib_ldo sink into diode-connected hv nmos (receivers' stand-ins).
-*
-* Figures (schematic; the run's corner):
-*   ldo_vreg_v          VREG at 9 mA;  ldo_vreg0_v, ldo_vreg4_v: at no load and at 4 mA
-*   ldo_vmid_v          vmid at 9 mA
-*   ldo_ib_node_v       the ib input's node (the bias output's load: 0.5-2.0 V)
-*   ldo_iq_ua           the ldo's own VDDA current at no load (quiescent; ib comes from bias)
-*   ldo_psrr9_db, ldo_psrr4_db, ldo_psrr0_db   -20 log |v(vreg)/v(vdda)| at 1 MHz, 9/4/0 mA
-*   ldo_psrr9_lf_db     the worst of it from 1 kHz to 1 MHz at 9 mA
-*   ldo_ton_us          en rises at 2 us: time until VREG is within 2 % of its final value
-*   ldo_step_droop_mv   load 3 -> 9 mA in 10 ns at 20 us: VREG before the step minus its minimum
-*   ldo_step_settle_us  time after the step until VREG stays within 1 % of its 9 mA value
-*   ldo_step_over_mv    load 9 -> 3 mA at 30 us: VREG's maximum minus its 3 mA value
-*   ldo_step_ring_mv    how far VREG rises above its 9 mA value while it recovers (0: no ringing)
-*   ldo_off_v           VREG 5 us after en falls (at 40 us)
-* Temperature: run the deck with --temp (e.g. --corner tt --temp -40) for the other ends.
+* ldo_tb
+* ------------------------------------------------------------------------------------------
+* ldo_tb: regulator with its own bias block
+* ------------------------------------------------------------------------------------------
 
+* ---- supplies and bias
+* VDDA through 1 ohm of pin and rail
+* Apply 1 V of ripple at the source and take PSRR against the ripple at the vdda pin.
 vsup vs 0 dc {vdd} ac 1
 rsup vs vdda 1
 vdsup vddd 0 {vddd}
 
 xb vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
+
+* unused bias outputs, receivers' diodes
 xd2 ib_dac ib_dac 0 0 sg13_hv_nmos w=4u l=1u
 xd3 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=4u l=1u
 xd4 ib_cp ib_cp 0 0 sg13_hv_nmos w=4u l=1u
@@ -42,35 +23,49 @@ xd8 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
 xd9 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=4u l=1u
 xd10 ib_ob ib_ob 0 0 sg13_hv_nmos w=4u l=1u
 
-* en through a kit buffer
+* ---- regulator
+* en through a kit buffer as in the loop, 1 kohm source, 10 ns edges
 ven ens 0 dc {vddd}
 rven ens enin 1k
 xenbuf en enin vddd 0 sg13g2_buf_1
 
+* own VDDA current
 vmq vdda vddal 0
 xl vddal 0 vbg ib_ldo en vreg vmid ldo
 
-* load: ring tail stand-in (two mirrors; B switched in its source)
+* ---- load
+* The load stands in for the ring's tail mirrors until the ring's bench loads the ldo. Two hv
+* nmos mirrors of 300 uA give 3 mA in xsa and 6 mA more in xsb while xsw is on.
+* load current
 vml vreg vl 0
+
+* mirror A, 3 mA
+* each gate line 49 pF, like a tail bias line
 iref vdda dla dc 300u
 xdla dla dla 0 0 sg13_hv_nmos w=20u l=1u ng=2
 xcdla dla 0 cap_cmim w=180u l=180u
 xsa vl dla 0 0 sg13_hv_nmos w=200u l=1u ng=20
+
+* mirror B, 6 mA switched
 irefb vdda dlb dc 300u
 xdlb dlb dlb 0 0 sg13_hv_nmos w=20u l=1u ng=2
 xcdlb dlb 0 cap_cmim w=180u l=180u
 xsb vl dlb sb 0 sg13_hv_nmos w=430u l=1u ng=43
 xsw sb swg 0 0 sg13_hv_nmos w=400u l=0.45u ng=40
+* xsw gate, 1 kohm source, 10 ns edges
 vsw sws 0 dc {vdd}
 rsw sws swg 1k
-* vmid load: gate of the v2i reference input and the cp hold switch (stand-in)
+
+* vmid: v2i reference input and cp hold switch gates
 xgvm 0 vmid 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 .control
-* Each analysis starts from a freshly loaded circuit (reset) and its own alters: an operating
-* point searched from a previous solution failed here, from a fresh load it converges.
+* Reset before every analysis and repeat its alters. An operating point searched from the
+* previous solution fails here, from a fresh load it converges.
+* other temperatures: rerun with --temp
 
-* ---- 9 mA: operating point and supply rejection
+* ---- 9 mA
+* operating point and ib node (bias output range 0.5 .. 2.0 V)
 reset
 optran 1 1 1 10n 100u 0
 op
@@ -83,6 +78,8 @@ let vddv = v(vs)
 set vddv = "$&vddv"
 let vdv = v(vddd)
 set vdddv = "$&vdv"
+
+* supply rejection at 1 MHz and worst from 1 kHz
 reset
 optran 1 1 1 10n 100u 0
 ac dec 20 1k 2meg
@@ -90,7 +87,8 @@ let ps = -db(v(vreg)/v(vdda))
 meas ac ldo_psrr9_db find ps at=1meg
 meas ac ldo_psrr9_lf_db min ps from=1k to=1meg
 
-* ---- 4 mA (xsa alone at 4 mA)
+* ---- 4 mA
+* xsa alone at 4 mA
 reset
 optran 1 1 1 10n 100u 0
 alter iref dc = 400u
@@ -99,6 +97,8 @@ op
 let ldo_vreg4_v = v(vreg)
 let ldo_iload4_ma = 1e3*vml#branch
 print ldo_vreg4_v ldo_iload4_ma
+
+* supply rejection
 reset
 optran 1 1 1 10n 100u 0
 alter iref dc = 400u
@@ -107,7 +107,8 @@ ac dec 20 1k 2meg
 let ps = -db(v(vreg)/v(vdda))
 meas ac ldo_psrr4_db find ps at=1meg
 
-* ---- no load: quiescent current and supply rejection
+* ---- no load
+* quiescent current, ib from the bias
 reset
 optran 1 1 1 10n 100u 0
 alter iref dc = 0
@@ -117,6 +118,8 @@ op
 let ldo_vreg0_v = v(vreg)
 let ldo_iq_ua = 1e6*(vmq#branch - vml#branch)
 print ldo_vreg0_v ldo_iq_ua
+
+* supply rejection
 reset
 optran 1 1 1 10n 100u 0
 alter iref dc = 0
@@ -126,7 +129,12 @@ ac dec 20 1k 2meg
 let ps = -db(v(vreg)/v(vdda))
 meas ac ldo_psrr0_db find ps at=1meg
 
-* ---- transient: enable at 2 us, load 3 -> 9 mA at 20 us, 9 -> 3 mA at 30 us, disable at 40 us
+* ---- transient
+* events at 2, 20, 30 and 40 us
+*   2 us    en rises        ton: VREG within 2 %
+*   20 us   load 3 -> 9 mA  droop, settling to 1 %
+*   30 us   load 9 -> 3 mA  overshoot
+*   40 us   en falls        VREG 5 us later
 reset
 optran 1 1 1 10n 100u 0
 alter @ven[pwl] = [ 0 0 2u 0 2.01u $vdddv 40u $vdddv 40.01u 0 ]
@@ -147,7 +155,8 @@ let vb1 = v9-0.01*v9
 meas tran tlast1 when v(vreg)=$&vb1 cross=last from=20u to=30u
 let ldo_step_settle_us = 1e6*tlast1-20
 print ldo_step_droop_mv ldo_step_over_mv ldo_ton_us ldo_step_settle_us
-* ringing: how far VREG rises above its 9 mA value while recovering (0 for a monotonic return)
+
+* ringing above the 9 mA value, 0 if monotonic
 meas tran vrec max v(vreg) from=20.05u to=29.9u
 let ldo_step_ring_mv = 1e3*(vrec-v9)
 print ldo_step_ring_mv
