@@ -1,19 +1,23 @@
-* cml2cmos_duty: the converter's duty and delay, (a) at pck rates 1.0, 1.6 and 2.3 GHz with a 50 %
-* input, (b) at DIV: 125 MHz with a 625 ps high time (one pck period at 3.2 GHz) and 330 MHz with a
-* 435 ps high time (one pck period from a 4.6 GHz ring, band search).
-* in from a stand-in of the CML source (prescaler output or phmux's final flop: an npn CML pair of
-* kit devices, ~300 uA through an rppd tail, rppd loads, driven by pulse sources with finite edges
-* behind 100 ohm);
-* out into a stand-in of its loads: a kit buffer input (PFD, logic) and 30 fF of wire (DIVCLK).
+* cml2cmos_duty
+* ------------------------------------------------------------------------------------------
+* cml2cmos_duty: converter duty cycle and delay
+* ------------------------------------------------------------------------------------------
+
+* ---- supplies
 .param fck=2.3e9 tck={1/fck} tr=50p
 .csparam vddv={vdd}
 .csparam vdddv={vddd}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
-* stand-in of the bias block's ib output
+
+* ---- stimulus
+* bias block's ib output
 iib vdda ib 20u
-* stand-in of the CML source
+
+* CML source stand-in, as the prescaler or phmux's final flop
+* npn13G2 pair driven through 100 ohm
+* rppd tail about 300 uA, rppd loads
 vinp inp 0 pulse({vdd-0.9} {vdd-0.3} 0 {tr} {tr} {tck/2-tr} {tck})
 vinn inn 0 pulse({vdd-0.3} {vdd-0.9} 0 {tr} {tr} {tck/2-tr} {tck})
 rinp inp bp 100
@@ -25,16 +29,22 @@ xrsd2 vdda in_n vss rppd w=1u l=5u
 xrsd esd vss vss rppd w=2u l=55u
 xwi1 in_p vss cparasitic c=5f
 xwi2 in_n vss cparasitic c=5f
-* the block's own VDDA source, so that its current is read apart from the stand-in's
+
+* ---- converter and loads
+* own VDDA source, read apart from the stand-in
 vda vddad 0 {vdd}
 xdut vddad vddd vss in_p in_n ib out cml2cmos
-* stand-in of the loads: a kit buffer input and 30 fF of wire
+
+* kit buffer input (PFD, logic) and 30 fF of DIVCLK wire
 xld y out vddd vss sg13g2_buf_1
 xwo out vss cparasitic c=30f
+
 .options method=trap
 .control
 let v50 = 0.5*vdddv
-* (a) 50 % input at pck rates
+
+* ---- pck rates
+* 50 % input at 1.0, 1.6 and 2.3 GHz
 foreach fm 1000 1600 2300
   let f = $fm*1e6
   let t = 1/f
@@ -73,7 +83,11 @@ foreach fm 1000 1600 2300
   destroy all
   reset
 end
-* (b) DIV: high for one pck period
+
+* ---- DIV
+* high for one pck period
+*   case 1   125 MHz   625 ps high   pck at 3.2 GHz
+*   case 2   330 MHz   435 ps high   4.6 GHz ring, band search
 foreach case 1 2
   if $case = 1
     let t = 8e-9
