@@ -1,16 +1,22 @@
-* outbuf_edges: CLKOUT edges (20-80 %), duty and supply currents at 2.0, 2.6 and 3.2 GHz
-* in from a stand-in of phmux's auxiliary buffer of stage 2 (npn CML pair of kit devices, driven by
-* pulse sources with finite edges behind 100 ohm); clkout into 100 fF (the core clock tree's input,
-* a kit cparasitic as its stand-in).
+* outbuf_edges
+* ------------------------------------------------------------------------------------------
+* outbuf_edges: CLKOUT edges, duty cycle and supply currents
+* ------------------------------------------------------------------------------------------
+
+* ---- supplies
 .param fck=3.2e9 tck={1/fck} tr={0.12/fck}
 .csparam vddv={vdd}
 .csparam vdddv={vddd}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
-* stand-in of the bias block's ib_ob output
+
+* ---- stimulus
+* bias block's ib_ob output
 iib vdda ib 20u
+
 * stand-in of phmux's auxiliary buffer of stage 2
+* npn13G2 pair driven through 100 ohm, rppd tail and loads
 vinp inp 0 pulse({vdd-0.9} {vdd-0.3} 0 {tr} {tr} {tck/2-tr} {tck})
 vinn inn 0 pulse({vdd-0.3} {vdd-0.9} 0 {tr} {tr} {tck/2-tr} {tck})
 rinp inp bp 100
@@ -22,13 +28,19 @@ xrsd2 vdda ck2_n vss rppd w=1u l=3.6u
 xrsd esd vss vss rppd w=2u l=41.5u
 xwck1 ck2_p vss cparasitic c=10f
 xwck2 ck2_n vss cparasitic c=10f
-* the block's own VDDA source, so that its current is read apart from the stand-in's
+
+* ---- output buffer and load
+* own VDDA source, read apart from the stand-in
 vda vddad 0 {vdd}
 xdut vddad vddd vss ck2_p ck2_n ib clkout outbuf
-* stand-in of the clock tree's input: 100 fF
+
+* core clock tree input, 100 fF
 xld clkout vss cparasitic c=100f
+
 .options method=trap
 .control
+* ---- edges at 2.0, 2.6 and 3.2 GHz
+* 20-80 % edges, duty and power after 16 cycles
 foreach fm 2000 2600 3200
   let f = $fm*1e6
   let t = 1/f
