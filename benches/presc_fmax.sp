@@ -1,20 +1,20 @@
-* presc_fmax: the CML 2/3 prescaler's division over clock frequency, divide by 2 (mc low) and by 3
-* (mc high from 2 ns), 2 to 8 GHz. At each frequency 12 periods of pck after 3 ns must all be 2T
-* (or 3T) within 0.05 T; fmax_div2_ghz / fmax_div3_ghz is the highest frequency of the list up to
-* which every one passes. Also the block's VDDA current (its own source) at 3.2 GHz, divide by 3.
-* Above a mode's fmax the output may stop, so tnow and tprev can fail: run it with
-* --may-fail tnow,tprev (signoff: may_fail). Each point is checked through "let tnow = -1" first.
-* ck from a stand-in of phmux's auxiliary phase buffer (an npn CML pair of kit devices, ~400 uA
-* through an rppd tail, rppd loads, driven by pulse sources with finite edges behind 100 ohm); mc from a kit buffer; pck loaded by stand-ins
-* of phmux's TC retimer clock input and of the counters' converter input (npn emitter followers),
-* plus 10 fF of wire each side.
+* presc_fmax
+* ------------------------------------------------------------------------------------------
+* presc_fmax: highest clock of the 2/3 prescaler
+* ------------------------------------------------------------------------------------------
+
+* ---- supplies
 .param fck=4.6e9 tck={1/fck} tr={0.12/fck} mcv=0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
-* stand-in of the bias block's ib_presc output
+
+* ---- stimulus
+* bias block's ib_presc output
 iib vdda ib 20u
-* stand-in of phmux's auxiliary buffer of stage 0: npn pair, rppd tail (~400 uA) and loads
+
+* stand-in of phmux's auxiliary buffer of stage 0
+* npn13G2 pair driven through 100 ohm, rppd tail (about 400 uA) and loads
 vinp inp vdda pulse(-0.9 -0.3 0 {tr} {tr} {tck/2-tr} {tck})
 vinn inn vdda pulse(-0.3 -0.9 0 {tr} {tr} {tck/2-tr} {tck})
 rinp inp bp 100
@@ -26,17 +26,21 @@ xrsd2 vdda ck_n vss rppd w=1u l=3.6u
 xrsd esd vss vss rppd w=2u l=41.5u
 xwck1 ck_p vss cparasitic c=10f
 xwck2 ck_n vss cparasitic c=10f
-* mc: a kit buffer on VDDD (as the counters' output stage)
-* mc steps up at 2 ns in the divide-by-3 runs, so every run starts from the divide-by-2 operating
-* point (the powered latches' operating point with mc high does not converge at the slow corner)
+
+* mc from a kit buffer, as the counters' output stage
+* Raise mc at 2 ns in the divide-by-3 runs so that every run starts from the divide-by-2
+* operating point. With mc high the latches' operating point does not converge at the slow corner.
 vmcin mcin 0 pwl(0 0 1n 0)
 rmc mcin mci 1k
 xmcb mc mci vddd vss sg13g2_buf_1
-* the block's own VDDA source, so that its current is read apart from the stand-ins'
+
+* ---- prescaler and loads
+* own VDDA source, read apart from the stand-ins
 vda vddad 0 {vdd}
 xdut vddad vddd vss ck_p ck_n mc ib pck_p pck_n presc
-* stand-ins of the pck loads: phmux TC retimer clock input, counters' converter input (npn
-* followers, ~200 uA each through rppd)
+
+* pck loads: phmux TC retimer clock, counters' converter
+* npn followers, about 200 uA each through rppd
 xl1 vdda pck_p lp1 vss npn13G2 Nx=1
 xl2 vdda pck_n ln1 vss npn13G2 Nx=1
 xrl1 lp1 vss vss rppd w=1u l=47u
@@ -45,13 +49,19 @@ xl3 vdda pck_p lp2 vss npn13G2 Nx=1
 xl4 vdda pck_n ln2 vss npn13G2 Nx=1
 xrl3 lp2 vss vss rppd w=1u l=47u
 xrl4 ln2 vss vss rppd w=1u l=47u
+* wire, 10 fF a side
 xw1 pck_p vss cparasitic c=10f
 xw2 pck_n vss cparasitic c=10f
+
 .options method=trap
 * operating-point guide for the mirror gates (held during the operating point only, then released)
 .ic v(ib)=0.92
 .csparam vddv={vdd}
 .control
+* ---- division from 2 to 8 GHz
+* mode 0 divides by 2, mode 1 by 3 (mc high from 2 ns)
+* A point passes when 12 pck periods after 3 ns are all 2T (3T) within 0.05 T. fmax is the
+* highest listed frequency up to which every point passes.
 foreach mode 0 1
   set ok = 1
   set fmax = 0
@@ -70,6 +80,9 @@ foreach mode 0 1
     let tstep = t/100
     tran $&tstep $&tstop
     let vd = v(pck_p) - v(pck_n)
+
+    * Set tprev and tnow to -1 before each measure: above fmax the output may stop, the measure
+    * fails and keeps its old value. Run with --may-fail tnow,tprev (signoff: may_fail).
     let bad = 0
     let tprev = -1
     meas tran tprev when vd=0 rise=2 td=3n
@@ -98,6 +111,8 @@ foreach mode 0 1
     else
       set ok = 0
     end
+
+    * VDDA current at 3.2 GHz, divide by 3
     if $mode = 1
       if $fg = 3.2
         let ta = 3e-9 + 8*t
