@@ -1,26 +1,24 @@
-* banddac_dc: the band DAC's transfer over all 512 codes, its linearity, supply sensitivity and
-* reference filter. Schematic, loaded by its real next stage: the ring's itune (the ring block at
-* its operating point), with the V-to-I also sourcing into it (Vctrl at vmid), as in the loop.
-*
-* Stand-ins, named so: VREG 2.2 V through 1 ohm (ldo), vmid 1.4 V through 20 k (the ldo's divider),
-* the 20 uA references from bench current sources (bias). Codes: the bench's code source vcode
-* (code n at n + 0.5 V) sets each bit through a smooth bench source, through 1 k into a kit buffer
-* on VDDD (bit k high when sin(pi*vcode/2^k) < 0). vid is a 0 V ammeter in the DAC's output wire.
-* Prints i_code0_ua, i_code511_ua, ilsb_na (mean LSB, endpoints), inl_max_lsb and dnl_max_lsb
-* (endpoint line), dnl_carry_max_lsb (largest |DNL| at the 31 coarse carries 16c+15 -> 16c+16),
-* monotonic (1 if every step rises), itune_v_min and itune_v_max (the itune node over the codes,
-* V-to-I at vmid), ilsb_vreg21_na and ilsb_vreg23_na (mean LSB at VREG 2.1 and 2.3 V, codes 8 to
-* 504), i_mid_vreg_pct_v (the output at code 264 against VREG, %/V), filt_khz (-3 dB from ib to
-* the output current, R6) and settle_us (7 time constants of that pole: the start-up wait).
+* banddac_dc
+* ------------------------------------------------------------------------------------------
+* banddac_dc: band DAC transfer, linearity and reference filter
+* ------------------------------------------------------------------------------------------
 
+* ---- stand-ins
+* VREG 2.2 V through 1 ohm (ldo)
 vreg vreg_s 0 2.2
 rvreg vreg_s vreg 1
 vvddd vddd 0 {vddd}
+* vmid 1.4 V through 20 k (ldo divider), Vctrl at vmid
 vmids vmid_s 0 1.4
 rmid vmid_s vmid 20k
 rctl vmid vctrl 6k
+* 20 uA references (bias)
 iibd vreg_s ibd dc 20u ac 1
 iibv vreg_s ibv 20u
+
+* ---- code source
+* Set code n as n + 0.5 V on vcode. Bit k is high when sin(pi*vcode/2^k) < 0, through 1 k
+* into a kit buffer on VDDD.
 vcode vcode 0 0.5
 bb8 b8s 0 v = {vddd}*(0.5 - 0.5*tanh(1e4*sin(3.14159265358979*v(vcode)/256)))
 bb7 b7s 0 v = {vddd}*(0.5 - 0.5*tanh(1e4*sin(3.14159265358979*v(vcode)/128)))
@@ -50,22 +48,27 @@ xbf2 b2 b2a vddd 0 sg13g2_buf_1
 xbf1 b1 b1a vddd 0 sg13g2_buf_1
 xbf0 b0 b0a vddd 0 sg13g2_buf_1
 
+* ---- DAC and its next stage
+* the ring's itune at its operating point, V-to-I sourcing into it as in the loop
+* output current read in vid
 xdac vreg vddd 0 b8 b7 b6 b5 b4 b3 b2 b1 b0 ibd itd banddac
 vid itd itune 0
 xv2i vreg 0 vctrl vmid ibv itune v2i
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xwit itune 0 cparasitic c=10f
 
-* nodeset: the ring's outputs near their DC level (1.95-2.04 V over the range and the corners),
-* so that each operating point, also one after an alter that ngspice would start from the last
-* transient's snapshot, begins near the ring's DC point (a nodeset on its inner nodes too, at
-* fixed values, made the operating point at 100 uA fail)
+* Set the ring's outputs near their DC level (1.95-2.04 V over the range and corners) so that
+* every operating point, even one after an alter, starts near the ring's DC point. A nodeset on
+* its inner nodes too made the operating point at 100 uA fail.
 .nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
 + v(ph3_p)=2.0 v(ph3_n)=2.0
 
 .option itl2=20
 .control
 set noaskquit
+
+* ---- transfer over 512 codes
+* INL and DNL to the endpoint line, DNL at the 31 coarse carries 16c+15 -> 16c+16
 dc vcode 0.5 511.5 1
 let id = i(vid)
 let vit = v(itune)
@@ -116,17 +119,22 @@ echo "itune_v_min = $&vmin"
 echo "itune_v_max = $&vmax"
 wrdata banddac_dc.dat dc1.id
 destroy dc1
+
 let l21 = 0
 let l23 = 0
 let sv = 0
 let fck = 0
 let tau = 0
-* supply: codes 8 and 504 at VREG 2.1 and 2.3 V, code 264 at 2.1-2.3 V
+
+* ---- supply sensitivity
+* mean LSB from codes 8 to 504 at VREG 2.1 and 2.3 V
 dc vcode 8.5 504.5 496 vreg 2.1 2.3 0.2
 let iw = i(vid)
 let const.l21 = (iw[1] - iw[0])/496*1e9
 let const.l23 = (iw[3] - iw[2])/496*1e9
 setplot const
+
+* code 264 output against VREG, %/V
 alter vcode dc = 264.5
 dc vreg 2.1 2.3 0.2
 let iv = i(vid)
@@ -135,7 +143,10 @@ setplot const
 echo "ilsb_vreg21_na = $&l21"
 echo "ilsb_vreg23_na = $&l23"
 echo "i_mid_vreg_pct_v = $&sv"
-* reference filter at code 264: output current per unit of ib
+
+* ---- reference filter
+* -3 dB from ib to the output at code 264 (R6)
+* settle_us is seven time constants of that pole, the start-up wait
 ac dec 20 1 10meg
 let h = mag(i(vid))
 let hc = h[0]*0.7071
