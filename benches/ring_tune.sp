@@ -1,38 +1,24 @@
-* ring_tune: the ring's frequency, swing and current against itune, its gain Kf, its supply
-* sensitivity, and the phase spacing of the eight phases at 2.0 and 3.2 GHz. Schematic, loaded as
-* in the loop.
-*
-* Loads: each stage drives its three phmux buffers: the twelve phmux_phbuf of blocks/phmux.sp with
-* their bias phmux_bias (the buffers' cascodes hide the rest of phmux from the ring: phmux's own
-* t_cin.sp), each buffer output on 10 fF of wire, and 5 fF of wire a phase (the route to phmux,
-* which top/fracn_top.sp does not carry yet). The phmux reference node is named phmux, which also
-* lets benches/sim find blocks/phmux.sp.
-* Stand-ins, named so: VREG from a 2.2 V source through 1 ohm (ldo), the phmux reference from a
-* 20 uA bench source (bias), itune from a bench current source with 200 k across it (the DAC's
-* and V-to-I's output resistance). No kick: the ring starts from its operating point.
-*
-* Each point: 5 ns to settle (the npn's self-heating and the swing loop move f by ~0.5% in the
-* first 5 ns), then 8 periods measured at T/50.
-* Prints, per point n: itune_ua_n, f_ghz_n, swing_mv_n (single-ended, ph0_p, peak to peak),
-* iring_ma_n (the ring's VREG pin; itune's current comes on top); then kf_mhz_ua (df/ditune at
-* 3.2 GHz: slope of the 50 uA segment that holds it), itune_2g0_ua, itune_3g2_ua, swing_3g2_mv,
-* iring_3g2_ma; at 2.0 and 3.2 GHz (T/200): period_ps_*, phase_err_*_ps (largest |t(phi k) -
-* t(phi 0) - k T/8| of the eight phases, rising differential crossings) and step_err_*_ps
-* (largest deviation of one phase step from T/8); at 3.2 GHz's itune with VREG at 2.1 and 2.3 V:
-* f_vreg21_ghz, f_vreg23_ghz, kvreg_mhz_v (df/dVREG), swing_vreg21_mv, swing_vreg23_mv.
-* Writes ring_tune.dat: f (Hz) against itune (A), for the model's fit.
+* ring_tune
+* ------------------------------------------------------------------------------------------
+* ring_tune: ring frequency, gain, supply sensitivity and phase spacing
+* ------------------------------------------------------------------------------------------
 
+* ---- stand-ins
+* VREG 2.2 V through 1 ohm (ldo)
 vreg vreg_s 0 2.2
 rvreg vreg_s vreg 1
+* itune source, 200 k as the DAC's and V-to-I's output resistance
 vit vit_s 0 2.2
 iit vit_s itune dc 400u
 rit vit_s itune 200k
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
+* ---- ring
+* no kick, the ring starts from its operating point
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 
-* inter-block wire, ring to phmux
+* route to phmux, 5 fF a phase (not yet in the top level)
 xw0p ph0_p 0 cparasitic c=5f
 xw0n ph0_n 0 cparasitic c=5f
 xw1p ph1_p 0 cparasitic c=5f
@@ -42,9 +28,14 @@ xw2n ph2_n 0 cparasitic c=5f
 xw3p ph3_p 0 cparasitic c=5f
 xw3n ph3_n 0 cparasitic c=5f
 
-* the ring's real load: phmux's phase buffers and their bias
+* ---- load
+* Load each stage with its three phmux buffers and their bias. The buffers' cascodes hide the
+* rest of phmux from the ring.
+* bias reference, 20 uA (bias)
 iib vdda phmux 20u
 xpmb vdda 0 phmux vtb vtbl vcas phmux_bias
+
+* twelve phase buffers
 xbm0 vdda 0 ph0_p ph0_n vtb vcas m0_p m0_n phmux_phbuf
 xbm4 vdda 0 ph0_n ph0_p vtb vcas m4_p m4_n phmux_phbuf
 xbm1 vdda 0 ph1_p ph1_n vtb vcas m1_p m1_n phmux_phbuf
@@ -57,6 +48,8 @@ xba0 vdda 0 ph0_p ph0_n vtb vcas a0_p a0_n phmux_phbuf
 xba1 vdda 0 ph1_p ph1_n vtb vcas a1_p a1_n phmux_phbuf
 xba2 vdda 0 ph2_p ph2_n vtb vcas a2_p a2_n phmux_phbuf
 xba3 vdda 0 ph3_p ph3_n vtb vcas a3_p a3_n phmux_phbuf
+
+* buffer outputs, 10 fF of wire each
 xwm0p m0_p 0 cparasitic c=10f
 xwm0n m0_n 0 cparasitic c=10f
 xwm1p m1_p 0 cparasitic c=10f
@@ -82,16 +75,19 @@ xwa2n a2_n 0 cparasitic c=10f
 xwa3p a3_p 0 cparasitic c=10f
 xwa3n a3_n 0 cparasitic c=10f
 
-* nodeset: the ring's outputs near their DC level (1.95-2.04 V over the range and the corners),
-* so that each operating point, also one after an alter that ngspice would start from the last
-* transient's snapshot, begins near the ring's DC point (a nodeset on its inner nodes too, at
-* fixed values, made the operating point at 100 uA fail)
+* Set the ring's outputs near their DC level (1.95-2.04 V over the range and corners) so that
+* every operating point, even one after an alter, starts near the ring's DC point. A nodeset on
+* its inner nodes too made the operating point at 100 uA fail.
 .nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
 + v(ph3_p)=2.0 v(ph3_n)=2.0
 
 .option method=trap
 .control
 set noaskquit
+
+* ---- frequency, swing and current against itune
+* Wait 5 ns before measuring 8 periods: the npn's self-heating and the swing loop move f by
+* about 0.5 % in the first 5 ns. The VREG pin current leaves out itune's own current.
 compose ilist values 100u 150u 200u 250u 300u 350u 400u 450u 500u 550u 600u
 let np = length(ilist)
 let fl = vector(np)
@@ -102,8 +98,9 @@ let n = 0
 while const.n < const.np
   let ii = const.ilist[const.n]
   alter iit dc = $&ii
-* step: T/50 of a generous guess of f (10 GHz/mA); length: 5 ns to settle, then 10 periods of a
-* low guess (kdur: 5 GHz/mA at first, then 0.8x the last point's f/I)
+* step T/50 of a high guess of f (10 GHz/mA)
+* Run 10 periods of a low guess of f after the 5 ns (kdur 5 GHz/mA at first, then 0.8 times
+* the last point's f/I) so that 8 whole periods always fit.
   let test = 1/(1e13*ii)
   let tmx = test/50
   let tstp = 5e-9 + 10/(const.kdur*ii)
@@ -121,6 +118,8 @@ while const.n < const.np
   destroy
   let const.n = const.n + 1
 end
+
+* per point
 setplot const
 let n = 0
 while n < np
@@ -134,7 +133,11 @@ while n < np
   echo "iring_ma_$&n = $&im"
   let n = n + 1
 end
+
+* f (Hz) against itune (A), for the model's fit
 wrdata ring_tune.dat ilist fl
+
+* ---- 2.0 and 3.2 GHz
 * linear interpolation of itune at 2.0 and 3.2 GHz, Kf over the segment holding 3.2 GHz
 let i20 = 0
 let i32 = 0
@@ -167,7 +170,11 @@ echo "itune_2g0_ua = $&i20u"
 echo "itune_3g2_ua = $&i32u"
 echo "swing_3g2_mv = $&sw32"
 echo "iring_3g2_ma = $&ir32"
-* phase spacing: eight edges in one period after 5 ns, at T/200
+
+* ---- phase spacing at 2.0 and 3.2 GHz
+* eight rising differential crossings in one period after 5 ns, at T/200
+* phase error: largest |t(phi k) - t(phi 0) - k T/8|
+* step error: largest deviation of one phase step from T/8
 compose targ values 2.0e9 3.2e9
 let itarg = vector(2)
 let itarg[0] = i20
@@ -240,7 +247,9 @@ while const.k < 2
   destroy
   let const.k = const.k + 1
 end
-* supply sensitivity at 3.2 GHz's itune: VREG 2.1 and 2.3 V
+
+* ---- supply sensitivity
+* VREG 2.1 and 2.3 V at the itune of 3.2 GHz
 setplot const
 compose vlist values 2.1 2.3
 let fv = vector(2)
