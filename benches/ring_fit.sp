@@ -1,9 +1,9 @@
-*------------------------------------------------------------------------------------------
+* ring_fit
+* ------------------------------------------------------------------------------------------
 * ring_fit: ring frequency against tune current, loaded as in the loop
-*------------------------------------------------------------------------------------------
-* itune comes from a bench current source from VREG (the band DAC and the V-to-I in the loop):
-* a stimulus of the bench, with 1 Mohm beside it for the source's own resistance.
+* ------------------------------------------------------------------------------------------
 
+* ---- supplies, bias and regulator
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.1
 Vddd vddd_s 0 {vddd}
@@ -13,36 +13,46 @@ xben en en_s vddd 0 sg13g2_buf_1
 
 xbias vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
 xldo vdda 0 vbg ib_ldo en vreg vmid ldo
-* four tune currents in one transient, 12 ns each: one operating point serves all four
+
+* ---- ring
+* tune current from VREG, band DAC and V-to-I stand-in
+* 1 Mohm as the source's own resistance
+* Step four tune currents, 12 ns each, in one transient so that one operating point serves all.
 Iit vreg itune PWL(0 320u 14n 320u 14.1n 380u 26n 380u 26.1n 440u 38n 440u 38.1n 500u)
 Rit vreg itune 1meg
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xcitw itune 0 cparasitic c=10f
 
-* the ring's loads, as in top/fracn_top.sp: the multiplexer with its select and TC held low, the
-* prescaler and the output buffer on its auxiliary phases, the converter on DIV
+* ---- loads as in the top level
+* multiplexer with select and TC low
 Vlo lo 0 0
 xmux vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n lo lo lo lo ib_phmux
 + ck0_p ck0_n ck2_p ck2_n div_p div_n phmux
+* prescaler, converter and output buffer
 xpresc vdda vddd 0 ck0_p ck0_n lo ib_presc pck_p pck_n presc
 xdivc vdda vddd 0 div_p div_n ib_div divclk cml2cmos
 xob vdda vddd 0 ck2_p ck2_n ib_ob clkout outbuf
 Cload clkout 0 100f
-* the bias outputs that feed no block here sink into diode-connected kit devices
+
+* unused bias outputs, diode-connected
 xsink1 ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=2u
 xsink2 ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=2u
 xsink3 ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=2u
 xsink4 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
 xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 
-* the start: the loop's operating point (bias, regulator, ring) and a kick that starts the ring,
-* written by the measuring script. Hold them as .ic through the operating point, without uic: the
-* nodes left at zero under uic stalled the bias's npn at the first time point
+* ---- start
+* loop's operating point and ring kick, from the measuring script
+* Hold them as .ic through the operating point, without uic. Under uic the nodes left at zero
+* stalled the bias's npn at the first time point.
 .include ics.inc
 .option method=trap
 .tran 6.25p 50n 0 6.25p
 .control
 run
+
+* ---- frequency and tune voltage
+* 20 periods at each tune current
 let k = 0
 foreach start 6n 19n 31n 43n
   meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=$start
