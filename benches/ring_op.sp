@@ -1,6 +1,10 @@
-* ring_op: the operating point of the ring alone, at the VREG and the itune current of the loop's
-* operating-point run (benches/loop_op.sp), which holds the ring by a stand-in. The measuring
-* script sets vreg and iit and maps these nodes into the loop's initial conditions.
+* ring_op
+* ------------------------------------------------------------------------------------------
+* ring_op: ring operating point at the loop's VREG and itune
+* ------------------------------------------------------------------------------------------
+
+* Solve the ring alone because the loop's operating-point run holds it by a stand-in. The
+* measuring script sets vreg and iit and maps these nodes into the loop's initial conditions.
 .param vreg=2.2 iit=400u
 Vreg vreg 0 {vreg}
 Iit vreg itune {iit}
