@@ -1,32 +1,18 @@
-* vwin_tb: bench of the window comparators (block vwin) with their real bias (block bias)
-*
-* Supplies: the corner's VDDA and VDDD, each through 1 ohm; vwin's own currents read in vmw
-* (VDDA) and vmd (VDDD). ib_vwin comes from the real bias; its other outputs sink into
-* diode-connected hv nmos (receivers' stand-ins), vbg carries the ldo input gate (stand-in).
-* Vctrl: a source behind 1 kohm (stand-in of the loop filter node) plus the top level's 20 fF
-* wire; .op and .ac at 1.4 V (mid window), then a slow ramp both ways 0.7 -> 2.1 -> 0.7 V at
-* 0.7 mV/us (4 ms), far slower than the loop moves Vctrl between drift-tracking decisions.
-* Outputs: each drives a kit cell input (sg13g2_buf_1, stand-in of the logic's input).
-*
-* Figures (schematic; the run's corner):
-*   vwin_hi_on_v    Vctrl (rising) where vc_hi rises         (target 1.80 V +- 30 mV)
-*   vwin_hi_off_v   Vctrl (falling) where vc_hi falls
-*   vwin_hi_hyst_mv hi_on - hi_off                            (>= 20 mV)
-*   vwin_lo_on_v    Vctrl (falling) where vc_lo rises         (target 1.00 V +- 30 mV)
-*   vwin_lo_off_v   Vctrl (rising) where vc_lo falls
-*   vwin_lo_hyst_mv lo_off - lo_on                            (>= 20 mV)
-*   vwin_idda_ua    vwin's VDDA current at Vctrl = 1.4 V (budget 20 uA; ib comes from bias)
-*   vwin_iddd_ua    vwin's VDDD current at Vctrl = 1.4 V
-*   vwin_ivctrl_na  DC current into Vctrl at 1.4 V
-*   vwin_cin_ff     Vctrl's input capacitance at 1 MHz (the block alone: source current less
-*                   the bench's own 20 fF)
+* vwin_tb
+* ------------------------------------------------------------------------------------------
+* vwin_tb: window comparators with their own bias block
+* ------------------------------------------------------------------------------------------
 
+* ---- supplies and bias
+* VDDA and VDDD through 1 ohm each
 vsup vs 0 dc {vdd}
 rsup vs vdda 1
 vdsup vds 0 dc {vddd}
 rdsup vds vddd 1
 
 xb vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
+
+* ldo input gate on vbg, receivers' diodes on the other outputs
 xgvbg 0 vbg 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd1 ib_ldo ib_ldo 0 0 sg13_hv_nmos w=4u l=1u
 xd2 ib_dac ib_dac 0 0 sg13_hv_nmos w=4u l=1u
@@ -38,18 +24,27 @@ xd8 ib_div ib_div 0 0 sg13_hv_nmos w=4u l=1u
 xd9 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=4u l=1u
 xd10 ib_ob ib_ob 0 0 sg13_hv_nmos w=4u l=1u
 
+* ---- comparators
+* own currents, VDDA and VDDD
 vmw vdda vddaw 0
 vmd vddd vdddw 0
+
+* Vctrl: loop filter stand-in behind 1 kohm, 20 fF of top-level wire
 vc vcs 0 dc 1.4 ac 1
 rc vcs vctrl 1k
 xcvw vctrl 0 cparasitic c=20f
+
 xw vddaw vdddw 0 vctrl ib_vwin vc_hi vc_lo vwin
+* outputs into kit cells, as the logic's inputs
 xlh hb vc_hi vddd 0 sg13g2_buf_1
 xll lb vc_lo vddd 0 sg13g2_buf_1
 
 .control
-* each analysis from a freshly loaded circuit; operating points by the transient method with
-* 10 ns steps when gmin stepping fails (see ldo_tb)
+* Reset before every analysis. optran falls back to a transient operating point with 10 ns
+* steps when gmin stepping fails, as in ldo_tb.
+
+* ---- currents at 1.4 V, mid window
+* VDDA current budget 20 uA, ib from the bias
 reset
 optran 1 1 1 10n 100u 0
 op
@@ -60,6 +55,8 @@ print vwin_idda_ua vwin_iddd_ua vwin_ivctrl_na
 let vdd1 = v(vddd)
 set vdddh = "$&vdd1"
 
+* ---- input capacitance at 1 MHz
+* the block alone, the bench's 20 fF taken off
 reset
 optran 1 1 1 10n 100u 0
 ac lin 1 1meg 1meg
@@ -67,6 +64,11 @@ let cin = mag(vc#branch)/(2*pi*1e6*mag(v(vctrl)))
 let vwin_cin_ff = 1e15*cin - 20
 print vwin_cin_ff
 
+* ---- thresholds and hysteresis
+* Ramp Vctrl 0.7 -> 2.1 -> 0.7 V at 0.7 mV/us over 4 ms, far slower than the loop moves Vctrl
+* between drift-tracking decisions.
+*   vc_hi   on at 1.80 V +- 30 mV, Vctrl rising    hysteresis >= 20 mV
+*   vc_lo   on at 1.00 V +- 30 mV, Vctrl falling   hysteresis >= 20 mV
 reset
 optran 1 1 1 10n 100u 0
 alter @vc[pwl] = [ 0 0.7 0.1m 0.7 2.1m 2.1 4.1m 0.7 ]
