@@ -1,42 +1,42 @@
-* v2i_gm: the V-to-I's output current, Gm and linearity over the Vctrl window, its supply
-* sensitivity, and its reference filter. Schematic, loaded by its real next stage: the ring's
-* itune (the ring block at its operating point), with 300 uA more from a bench source that stands
-* in for the band DAC at a middle band, so the ring sits where it runs in the loop.
-*
-* Stand-ins, named so: VREG from 2.2 V through 1 ohm (ldo), vmid 1.4 V through 20 k (the ldo's
-* divider), ib 20 uA from a bench current source (bias). vctrl through 6 k (the loop filter's
-* R1). vim is a 0 V ammeter in the itune wire.
-* Prints i0_ua (output at vmid), iout_lo_ua and iout_hi_ua (at 0.9 and 1.9 V), gm_ua_v (at vmid,
-* +-50 mV), gm_min_ua_v and gm_max_ua_v (local, 50 mV steps, over 0.9-1.9 V), gm_dev_pct (largest
-* deviation of the local Gm from its mean over the window), monotonic (1 if the output rises at
-* every step from 0.8 to 2.0 V), gm_vreg21_ua_v and gm_vreg23_ua_v (mean Gm over the window at
-* VREG 2.1 and 2.3 V), i_vmid_na (DC current drawn from vmid), filt_khz (the -3 dB frequency
-* from ib to the output current, R6).
+* v2i_gm
+* ------------------------------------------------------------------------------------------
+* v2i_gm: V-to-I output current, Gm and reference filter
+* ------------------------------------------------------------------------------------------
 
+* ---- stand-ins
+* VREG 2.2 V through 1 ohm (ldo)
 vreg vreg_s 0 2.2
 rvreg vreg_s vreg 1
+* vmid 1.4 V through 20 k (ldo divider)
 vmids vmid_s 0 1.4
 rmid vmid_s vmid 20k
+* vctrl through the loop filter's R1, 6 k
 vctl vctl_s 0 1.4
 rctl vctl_s vctrl 6k
+* ib 20 uA (bias)
 iib vreg_s ib dc 20u ac 1
+
+* ---- V-to-I and its next stage
+* output current read in vim
+* Add 300 uA for the band DAC at a middle band so that the ring sits where it runs in the loop.
 xv2i vreg 0 vctrl vmid ib itune v2i
 vim itune itr 0
 idac vreg_s itr 300u
 xring vreg 0 itr ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xwit itune 0 cparasitic c=10f
 
-* nodeset: the ring's outputs near their DC level (1.95-2.04 V over the range and the corners),
-* so that each operating point, also one after an alter that ngspice would start from the last
-* transient's snapshot, begins near the ring's DC point (a nodeset on its inner nodes too, at
-* fixed values, made the operating point at 100 uA fail)
+* Set the ring's outputs near their DC level (1.95-2.04 V over the range and corners) so that
+* every operating point, even one after an alter, starts near the ring's DC point. A nodeset on
+* its inner nodes too made the operating point at 100 uA fail.
 .nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
 + v(ph3_p)=2.0 v(ph3_n)=2.0
 
 .control
 set noaskquit
-* one nested sweep from a fresh operating point: VREG 2.1, 2.2, 2.3 V (inner) at each Vctrl
-* 0.8-2.0 V in 50 mV steps (outer): every step moves the sources little
+
+* ---- output and Gm over the window
+* Sweep VREG 2.1, 2.2, 2.3 V inside Vctrl 0.8 .. 2.0 V in 50 mV steps, in one nested sweep
+* from a fresh operating point, so that every step moves the sources little.
 dc vreg 2.1 2.3 0.1 vctl 0.8 2.0 0.05
 let io = i(vim)
 let iv = -i(vmids)
@@ -45,6 +45,7 @@ setplot const
 let i09 = dc1.io[3*2+1]
 let i14 = dc1.io[3*12+1]
 let i19 = dc1.io[3*22+1]
+* Gm at vmid +- 50 mV, local Gm in 50 mV steps over 0.9 .. 1.9 V
 let gmid = (dc1.io[3*13+1] - dc1.io[3*11+1])/0.1
 let gmean = (i19 - i09)/1.0
 let gmn = 1
@@ -65,6 +66,8 @@ while k < 22
   end
   let k = k + 1
 end
+
+* monotonic from 0.8 to 2.0 V
 let mono = 1
 let k = 0
 while k < 24
@@ -73,9 +76,12 @@ while k < 24
   end
   let k = k + 1
 end
+
+* vmid current, mean Gm at VREG 2.1 and 2.3 V
 let ivm = dc1.iv[3*12+1]*1e9
 let g21 = (dc1.io[3*22] - dc1.io[3*2])*1e6
 let g23 = (dc1.io[3*22+2] - dc1.io[3*2+2])*1e6
+
 let a0 = i14*1e6
 let alo = i09*1e6
 let ahi = i19*1e6
@@ -94,8 +100,10 @@ echo "i_vmid_na = $&ivm"
 echo "gm_vreg21_ua_v = $&g21"
 echo "gm_vreg23_ua_v = $&g23"
 destroy dc1
+
+* ---- reference filter
+* -3 dB from ib to the output current (R6), VREG back at 2.2 V
 let fck = 0
-* reference filter: output current per unit of ib, 1 Hz - 10 MHz (VREG back at 2.2 V)
 alter vreg dc = 2.2
 alter vctl dc = 1.4
 ac dec 20 1 10meg
