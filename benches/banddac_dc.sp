@@ -8,7 +8,8 @@
 vreg vreg_s 0 2.2
 rvreg vreg_s vreg 1
 vvddd vddd 0 {vddd}
-* vmid 1.4 V through 20 k (ldo divider), Vctrl at vmid
+* vmid 1.4 V through 20 k (ldo)
+* Vctrl at vmid
 vmids vmid_s 0 1.4
 rmid vmid_s vmid 20k
 rctl vmid vctrl 6k
@@ -49,7 +50,7 @@ xbf1 b1 b1a vddd 0 sg13g2_buf_1
 xbf0 b0 b0a vddd 0 sg13g2_buf_1
 
 * ---- DAC and its next stage
-* the ring's itune at its operating point, V-to-I sourcing into it as in the loop
+* ring and V-to-I, as in the loop
 * output current read in vid
 xdac vreg vddd 0 b8 b7 b6 b5 b4 b3 b2 b1 b0 ibd itd banddac
 vid itd itune 0
@@ -68,7 +69,8 @@ xwit itune 0 cparasitic c=10f
 set noaskquit
 
 * ---- transfer over 512 codes
-* INL and DNL to the endpoint line, DNL at the 31 coarse carries 16c+15 -> 16c+16
+* INL and DNL, endpoint line
+* DNL at coarse carries 16c+15 -> 16c+16
 dc vcode 0.5 511.5 1
 let id = i(vid)
 let vit = v(itune)
@@ -127,7 +129,7 @@ let fck = 0
 let tau = 0
 
 * ---- supply sensitivity
-* mean LSB from codes 8 to 504 at VREG 2.1 and 2.3 V
+* mean LSB at VREG 2.1, 2.3 V
 dc vcode 8.5 504.5 496 vreg 2.1 2.3 0.2
 let iw = i(vid)
 let const.l21 = (iw[1] - iw[0])/496*1e9
@@ -145,8 +147,8 @@ echo "ilsb_vreg23_na = $&l23"
 echo "i_mid_vreg_pct_v = $&sv"
 
 * ---- reference filter
-* -3 dB from ib to the output at code 264 (R6)
-* settle_us is seven time constants of that pole, the start-up wait
+* -3 dB from ib, code 264
+* start-up wait, seven time constants
 ac dec 20 1 10meg
 let h = mag(i(vid))
 let hc = h[0]*0.7071

@@ -18,7 +18,7 @@ xb vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt
 xgvbg 0 vbg 0 0 sg13_hv_nmos w=16u l=2u ng=4
 
 * receivers' diodes, read in vm1 .. vm9
-* W=4u L=1u: the receiving block's own diode, node near 0.9 V
+* sized as each receiver's diode, near 0.9 V
 vm1 ib_ldo d1 0
 xd1 d1 d1 0 0 sg13_hv_nmos w=4u l=1u
 vm2 ib_dac d2 0
@@ -38,7 +38,7 @@ xd8 d8 d8 0 0 sg13_hv_nmos w=4u l=1u
 vm9 ib_cnt d9 0
 xd9 d9 d9 0 0 sg13_hv_nmos w=4u l=1u
 
-* ib_ob held at its node, swept 0.5 .. 2.0 V below
+* ib_ob node, swept below
 vforce ib_ob 0 dc 1.25
 
 .control
@@ -46,7 +46,8 @@ vforce ib_ob 0 dc 1.25
 optran 1 1 1 10n 100u 0
 
 * ---- operating point at the corner
-* itot includes the outputs (budget 300 uA at tt); ib = vbg/60k follows the rppd spread
+* itot with outputs, 300 uA budget at tt
+* ib = vbg/60k, tracks rppd
 op
 let bias_vbg_v = v(vbg)
 let bias_itot_ua = 1e6*(v(vs)-v(vdda))/1
@@ -62,7 +63,7 @@ let inom = vforce#branch
 set inom = "$&inom"
 
 * ---- output range of ib_ob
-* largest change over 0.5 .. 2.0 V, % of the value at 1.25 V
+* 0.5 .. 2.0 V against 1.25 V
 set dmax = 0
 foreach vf 0.5 0.9 1.6 2.0
 alter vforce dc = $vf
@@ -77,7 +78,7 @@ let bias_ib_dev_pct = 100*$dmax
 print bias_ib_dev_pct
 
 * ---- supply rejection
-* at 1 MHz and worst from 1 kHz to 1 MHz
+* at 1 MHz, worst from 1 kHz
 * ib ripple referred to vbg (i/I0 * vbg)
 ac dec 20 1k 2meg
 let pv = -db(v(vbg)/v(vdda))
@@ -88,7 +89,8 @@ meas ac bias_psrr_vbg_lf_db min pv from=1k to=1meg
 meas ac bias_psrr_ib_lf_db min pi from=1k to=1meg
 
 * ---- start-up
-* VDDA ramp from 0 in 10 us, time of the last 98 % crossing of vbg
+* VDDA ramp in 10 us
+* last 98 % crossing of vbg
 * Start from the operating point at VDDA = 0 rather than uic, which would start from the
 * blocks' .nodeset guesses.
 alter @vsup[pwl] = [ 0 0 10u $vddv ]
@@ -105,7 +107,7 @@ print bias_start_us bias_start_vbg_v bias_start_ib_ua
 alter @vsup[pwl] = [ 0 $vddv 1 $vddv ]
 
 * ---- vbg over temperature
-* -40, 27 and 125 C, extremes with the corner's value
+* -40, 27 and 125 C
 * Run these last because they move the temperature.
 reset
 set temp = -40

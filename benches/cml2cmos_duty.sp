@@ -15,8 +15,8 @@ vss vss 0 0
 * bias block's ib output
 iib vdda ib 20u
 
-* CML source stand-in, as the prescaler or phmux's final flop
-* npn13G2 pair driven through 100 ohm
+* CML source stand-in
+* npn13G2 pair, 100 ohm drive
 * rppd tail about 300 uA, rppd loads
 vinp inp 0 pulse({vdd-0.9} {vdd-0.3} 0 {tr} {tr} {tck/2-tr} {tck})
 vinn inn 0 pulse({vdd-0.3} {vdd-0.9} 0 {tr} {tr} {tck/2-tr} {tck})
@@ -35,7 +35,7 @@ xwi2 in_n vss cparasitic c=5f
 vda vddad 0 {vdd}
 xdut vddad vddd vss in_p in_n ib out cml2cmos
 
-* kit buffer input (PFD, logic) and 30 fF of DIVCLK wire
+* PFD and logic input, DIVCLK wire
 xld y out vddd vss sg13g2_buf_1
 xwo out vss cparasitic c=30f
 
@@ -44,7 +44,7 @@ xwo out vss cparasitic c=30f
 let v50 = 0.5*vdddv
 
 * ---- pck rates
-* 50 % input at 1.0, 1.6 and 2.3 GHz
+* 50 % input
 foreach fm 1000 1600 2300
   let f = $fm*1e6
   let t = 1/f

@@ -9,21 +9,21 @@ vddd vddd 0 {vddd}
 
 * Stand in for the bias and ldo blocks, because with a load the two reach no DC operating point
 * together at the fast corner.
-* bias ib_cp: 1.2 V over a 60k rppd, F-source copy
-* follows the corner's rppd like ib_cp
+* bias ib_cp, 1.2 V over 60k rppd
+* tracks the corner's rppd
 vbgs nbg 0 1.2
 xrib nbg nrb 0 rppd w=1u l=233.3u
 vam nrb 0 0
 fib vdda ib vam 1
 
-* ldo vmid: VREG 2.2 V through the 16k/28k rppd divider, 5 pF cmim
+* ldo vmid, 16k/28k rppd divider
 vreg vreg 0 2.2
 xrmt vreg vmid 0 rppd w=1u l=62u
 xrmb vmid 0 0 rppd w=1u l=108.7u
 xcm vmid 0 cap_cmim w=58u l=58u
 
 * ---- stimulus
-* vctrl held and read by vvc, i(vvc) > 0 into vctrl
+* vctrl source, i(vvc) > 0 into vctrl
 * phases
 *   A   0 .. 4.82 us        Icp per code, UP then DN, vctrl 1.4 V
 *   B   4.82 .. 9.92 us     staircases 0.9 .. 1.9 V at codes 0, 7, 15
@@ -58,7 +58,7 @@ xb1 bleed1 tb1 vddd 0 sg13g2_buf_1
 vh sh 0 pwl(0.0000e+00 0 1.0970e-05 0 1.0970e-05 {vddd})
 rh sh th 200
 xh hold th vddd 0 sg13g2_buf_1
-* up and dn through buf_2 and inv_2, as the detector's outputs
+* up and dn, as the detector's
 vu su 0 pwl(0.0000e+00 0 2.0000e-08 0 2.0100e-08 {vddd} 2.4200e-06 {vddd} 2.4201e-06 0 4.8200e-06 0 4.8201e-06 {vddd} 5.6700e-06 {vddd} 5.6701e-06 0 6.5200e-06 0 6.5201e-06 {vddd} 7.3700e-06 {vddd} 7.3701e-06 0 8.2200e-06 0 8.2201e-06 {vddd} 9.0700e-06 {vddd} 9.0701e-06 0 1.0970e-05 0 1.0970e-05 {vddd})
 ru su tu 200
 xuq qu tu vddd 0 sg13g2_buf_1
@@ -218,7 +218,7 @@ xcp vdda vddd 0 up upb dn dnb icp3 icp2 icp1 icp0 bleed1 bleed0 hold vmid ib vct
 * Compare with (80 + 11.333*code) * ib/20uA, because the table scales with ib (vbg/R_rppd).
 .meas tran cp_icp_err_max_pct param='100*max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs((iu_c0 - id_c0)/2/((80 + 11.333*0)*ib_ref/20) - 1),abs((iu_c1 - id_c1)/2/((80 + 11.333*1)*ib_ref/20) - 1)),abs((iu_c2 - id_c2)/2/((80 + 11.333*2)*ib_ref/20) - 1)),abs((iu_c3 - id_c3)/2/((80 + 11.333*3)*ib_ref/20) - 1)),abs((iu_c4 - id_c4)/2/((80 + 11.333*4)*ib_ref/20) - 1)),abs((iu_c5 - id_c5)/2/((80 + 11.333*5)*ib_ref/20) - 1)),abs((iu_c6 - id_c6)/2/((80 + 11.333*6)*ib_ref/20) - 1)),abs((iu_c7 - id_c7)/2/((80 + 11.333*7)*ib_ref/20) - 1)),abs((iu_c8 - id_c8)/2/((80 + 11.333*8)*ib_ref/20) - 1)),abs((iu_c9 - id_c9)/2/((80 + 11.333*9)*ib_ref/20) - 1)),abs((iu_c10 - id_c10)/2/((80 + 11.333*10)*ib_ref/20) - 1)),abs((iu_c11 - id_c11)/2/((80 + 11.333*11)*ib_ref/20) - 1)),abs((iu_c12 - id_c12)/2/((80 + 11.333*12)*ib_ref/20) - 1)),abs((iu_c13 - id_c13)/2/((80 + 11.333*13)*ib_ref/20) - 1)),abs((iu_c14 - id_c14)/2/((80 + 11.333*14)*ib_ref/20) - 1)),abs((iu_c15 - id_c15)/2/((80 + 11.333*15)*ib_ref/20) - 1))'
 
-* UP/DN mismatch over 0.9 .. 1.9 V, |Iup - Idn| / mean
+* UP/DN mismatch over the window
 .meas tran cp_mism_c0_pct param='100*max(max(max(max(max(max(max(max(max(max(abs((wu0_0 + wd0_0)/((wu0_0 - wd0_0)/2)),abs((wu0_1 + wd0_1)/((wu0_1 - wd0_1)/2))),abs((wu0_2 + wd0_2)/((wu0_2 - wd0_2)/2))),abs((wu0_3 + wd0_3)/((wu0_3 - wd0_3)/2))),abs((wu0_4 + wd0_4)/((wu0_4 - wd0_4)/2))),abs((wu0_5 + wd0_5)/((wu0_5 - wd0_5)/2))),abs((wu0_6 + wd0_6)/((wu0_6 - wd0_6)/2))),abs((wu0_7 + wd0_7)/((wu0_7 - wd0_7)/2))),abs((wu0_8 + wd0_8)/((wu0_8 - wd0_8)/2))),abs((wu0_9 + wd0_9)/((wu0_9 - wd0_9)/2))),abs((wu0_10 + wd0_10)/((wu0_10 - wd0_10)/2)))'
 .meas tran cp_mism_c7_pct param='100*max(max(max(max(max(max(max(max(max(max(abs((wu7_0 + wd7_0)/((wu7_0 - wd7_0)/2)),abs((wu7_1 + wd7_1)/((wu7_1 - wd7_1)/2))),abs((wu7_2 + wd7_2)/((wu7_2 - wd7_2)/2))),abs((wu7_3 + wd7_3)/((wu7_3 - wd7_3)/2))),abs((wu7_4 + wd7_4)/((wu7_4 - wd7_4)/2))),abs((wu7_5 + wd7_5)/((wu7_5 - wd7_5)/2))),abs((wu7_6 + wd7_6)/((wu7_6 - wd7_6)/2))),abs((wu7_7 + wd7_7)/((wu7_7 - wd7_7)/2))),abs((wu7_8 + wd7_8)/((wu7_8 - wd7_8)/2))),abs((wu7_9 + wd7_9)/((wu7_9 - wd7_9)/2))),abs((wu7_10 + wd7_10)/((wu7_10 - wd7_10)/2)))'
 .meas tran cp_mism_c15_pct param='100*max(max(max(max(max(max(max(max(max(max(abs((wu15_0 + wd15_0)/((wu15_0 - wd15_0)/2)),abs((wu15_1 + wd15_1)/((wu15_1 - wd15_1)/2))),abs((wu15_2 + wd15_2)/((wu15_2 - wd15_2)/2))),abs((wu15_3 + wd15_3)/((wu15_3 - wd15_3)/2))),abs((wu15_4 + wd15_4)/((wu15_4 - wd15_4)/2))),abs((wu15_5 + wd15_5)/((wu15_5 - wd15_5)/2))),abs((wu15_6 + wd15_6)/((wu15_6 - wd15_6)/2))),abs((wu15_7 + wd15_7)/((wu15_7 - wd15_7)/2))),abs((wu15_8 + wd15_8)/((wu15_8 - wd15_8)/2))),abs((wu15_9 + wd15_9)/((wu15_9 - wd15_9)/2))),abs((wu15_10 + wd15_10)/((wu15_10 - wd15_10)/2)))'

@@ -103,7 +103,7 @@ xlpfhd vchd 0 lpf
 xwvhd vchd 0 cparasitic c=20f
 
 * ---- start
-* latches in their dump state, vctrl at 1.4 V
+* dump state, vctrl 1.4 V
 .ic v(xcpps.gon)={vdd} v(xcpps.goff)={vdd-1.1} v(xcpfb.gon)={vdd} v(xcpfb.goff)={vdd-1.1} v(xcphd.gon)={vdd} v(xcphd.goff)={vdd-1.1}
 .ic v(vcps)=1.4 v(vcfb)=1.4 v(vchd)=1.4 v(xlpfps.nz)=1.4 v(xlpffb.nz)=1.4 v(xlpfhd.nz)=1.4
 .tran 2p 1.4800e-07 0 20p
@@ -115,7 +115,7 @@ run
 * residual imbalance drifts vctrl linearly.
 * spur estimate: narrowband FM, 20 log(Kvco*A1/(2 fref))
 * Kvco = 300 MHz/V is a design value. The ring bench measures the ring's own gain.
-* peak to peak, 125 MHz component, drift a cycle
+* ripple, 125 MHz component, drift
 meas tran va_ps avg v(vcps) from=1.24000e-07 to=1.32000e-07
 meas tran vb_ps avg v(vcps) from=1.32000e-07 to=1.40000e-07
 let slope_ps = (vb_ps - va_ps)/8.00000e-09

@@ -19,7 +19,7 @@ xrmb vmid 0 0 rppd w=1u l=108.7u
 xcm vmid 0 cap_cmim w=58u l=58u
 
 * ---- ref and div
-* bench pulses with 50 ps edges, 200 ohm, kit buffers
+* 50 ps edges, 200 ohm, kit buffers
 * div arrives from cml2cmos in the loop, a CMOS edge like a kit cell's.
 * Hold each time error for 2 cycles and measure the second, in steady state. The +-2 ns errors
 * come last.
@@ -38,7 +38,7 @@ xpfd vddd 0 ref div wsel up upb dn dnb pe_ok pfd
 * pe_ok into 30 fF of logic input wire
 xcpo pe_ok 0 cparasitic c=30f
 
-* code 7 = 0111 (Icp 160 uA), bleed 0, hold 0
+* code 7 (160 uA), bleed 0
 xc3 icp3 lo vddd 0 sg13g2_buf_1
 xc2 icp2 hi vddd 0 sg13g2_buf_1
 xc1 icp1 hi vddd 0 sg13g2_buf_1
@@ -61,7 +61,7 @@ rvc vctrl vcs 10
 run
 
 * ---- charge per reference cycle
-* errors of 0, +-10, +-30, +-100 ps and +-1 ns
+* errors 0, 10, 30, 100 ps, 1 ns
 meas tran q_p0 integ i(vvc) from=4.10000e-08 to=4.90000e-08
 meas tran q_p10 integ i(vvc) from=5.70000e-08 to=6.50000e-08
 meas tran q_m10 integ i(vvc) from=7.30000e-08 to=8.10000e-08
@@ -72,7 +72,7 @@ meas tran q_m100 integ i(vvc) from=1.37000e-07 to=1.45000e-07
 meas tran q_p1000 integ i(vvc) from=1.53000e-07 to=1.61000e-07
 meas tran q_m1000 integ i(vvc) from=1.69000e-07 to=1.77000e-07
 
-* ---- output settling after an UP and a DN edge
+* ---- settling after UP and DN edges
 * 90 % and 99 % on, 1 % off
 meas tran t_up_r when v(up)=0.6 rise=1 from=1.95000e-07
 meas tran t_up_f when v(up)=0.6 fall=1 from=1.95000e-07
@@ -100,7 +100,7 @@ let cp_dn_on99_ps = (t99d - t_dn_r)*1e12
 let cp_dn_off1_ps = (t01d - t_dn_f)*1e12
 
 * ---- dead zone, offset and gain
-* offset from the charge at zero error, gain near zero against far out
+* offset and gain near zero
 let icp = (ipl_up - ipl_dn)/2
 let cp_q0_fc = q_p0*1e15
 let cp_offset_ps = q_p0/icp*1e12

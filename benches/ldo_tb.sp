@@ -24,7 +24,7 @@ xd9 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=4u l=1u
 xd10 ib_ob ib_ob 0 0 sg13_hv_nmos w=4u l=1u
 
 * ---- regulator
-* en through a kit buffer as in the loop, 1 kohm source, 10 ns edges
+* en through a kit buffer
 ven ens 0 dc {vddd}
 rven ens enin 1k
 xenbuf en enin vddd 0 sg13g2_buf_1
@@ -40,7 +40,7 @@ xl vddal 0 vbg ib_ldo en vreg vmid ldo
 vml vreg vl 0
 
 * mirror A, 3 mA
-* each gate line 49 pF, like a tail bias line
+* 49 pF a gate, as tail lines
 iref vdda dla dc 300u
 xdla dla dla 0 0 sg13_hv_nmos w=20u l=1u ng=2
 xcdla dla 0 cap_cmim w=180u l=180u
@@ -52,11 +52,11 @@ xdlb dlb dlb 0 0 sg13_hv_nmos w=20u l=1u ng=2
 xcdlb dlb 0 cap_cmim w=180u l=180u
 xsb vl dlb sb 0 sg13_hv_nmos w=430u l=1u ng=43
 xsw sb swg 0 0 sg13_hv_nmos w=400u l=0.45u ng=40
-* xsw gate, 1 kohm source, 10 ns edges
+* xsw gate
 vsw sws 0 dc {vdd}
 rsw sws swg 1k
 
-* vmid: v2i reference input and cp hold switch gates
+* vmid gate load, v2i and cp
 xgvm 0 vmid 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 .control
@@ -65,7 +65,8 @@ xgvm 0 vmid 0 0 sg13_hv_nmos w=10u l=1u ng=2
 * other temperatures: rerun with --temp
 
 * ---- 9 mA
-* operating point and ib node (bias output range 0.5 .. 2.0 V)
+* operating point
+* ib node within 0.5 .. 2.0 V
 reset
 optran 1 1 1 10n 100u 0
 op
@@ -79,7 +80,7 @@ set vddv = "$&vddv"
 let vdv = v(vddd)
 set vdddv = "$&vdv"
 
-* supply rejection at 1 MHz and worst from 1 kHz
+* supply rejection
 reset
 optran 1 1 1 10n 100u 0
 ac dec 20 1k 2meg
@@ -156,7 +157,7 @@ meas tran tlast1 when v(vreg)=$&vb1 cross=last from=20u to=30u
 let ldo_step_settle_us = 1e6*tlast1-20
 print ldo_step_droop_mv ldo_step_over_mv ldo_ton_us ldo_step_settle_us
 
-* ringing above the 9 mA value, 0 if monotonic
+* ringing, 0 if monotonic
 meas tran vrec max v(vreg) from=20.05u to=29.9u
 let ldo_step_ring_mv = 1e3*(vrec-v9)
 print ldo_step_ring_mv

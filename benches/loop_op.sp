@@ -10,7 +10,7 @@
 * Hold the fast blocks (detector, multiplexer, prescaler, counters, converters, output buffer) by
 * stand-ins, because their latches and the kit's self-heating npn13G2 stall the Newton iterations
 * (Design failures). They start from rest in the runs.
-* both written by the measuring script, vctrl held at its preset
+* written by the measuring script
 .include top_op.inc
 .include codes.inc
 

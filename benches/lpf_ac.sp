@@ -28,7 +28,7 @@ let lpf_ctot_pf = 1e12*ylo_i/(2*pi*1e3)
 let lpf_c1_pf = lpf_ctot_pf - lpf_c2_pf
 
 * zero, pole and capacitor area
-* area: 17 cap_cmim unit squares of 49.1 um, spacing left out
+* 17 cmim squares of 49.1 um
 let lpf_fzero_khz = 1e6/(2*pi*lpf_r1_kohm*lpf_c1_pf)
 let lpf_fpole_mhz = 1e6*lpf_ctot_pf/(2*pi*lpf_r1_kohm*1e3*lpf_c1_pf*lpf_c2_pf)
 let lpf_cap_area_mm2 = 17*49.1*49.1*1e-6

@@ -16,7 +16,7 @@ vss vss 0 0
 iib vdda ib 20u
 
 * stand-in of phmux's auxiliary buffer of stage 2
-* npn13G2 pair driven through 100 ohm, rppd tail and loads
+* npn13G2 pair, 100 ohm drive
 vinp inp 0 pulse({vdd-0.9} {vdd-0.3} 0 {tr} {tr} {tck/2-tr} {tck})
 vinn inn 0 pulse({vdd-0.3} {vdd-0.9} 0 {tr} {tr} {tck/2-tr} {tck})
 rinp inp bp 100
@@ -40,7 +40,7 @@ xld clkout vss cparasitic c=100f
 .options method=trap
 .control
 * ---- edges at 2.0, 2.6 and 3.2 GHz
-* 20-80 % edges, duty and power after 16 cycles
+* 20-80 % edges after 16 cycles
 foreach fm 2000 2600 3200
   let f = $fm*1e6
   let t = 1/f

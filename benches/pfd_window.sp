@@ -15,7 +15,7 @@ xtl lo vddd 0 sg13g2_tielo
 *   c   wsel 1   ref leads   1150 .. 3250 ps in 60 ps steps
 *   d   wsel 1   div leads   1150 .. 3250 ps in 60 ps steps
 * The error between the rising edges grows one step a cycle after 3 cycles at zero error.
-* bench pulses with 50 ps edges, 200 ohm, kit buffers
+* 50 ps edges, 200 ohm, kit buffers
 * REFCLK arrives through a kit buffer in the top level, and div from cml2cmos is a CMOS edge of
 * the same kind.
 vref refs 0 pwl(0.00000e+00 0 2.00000e-08 0 2.00500e-08 {vddd} 2.40000e-08 {vddd} 2.40500e-08 0 2.80000e-08 0 2.80500e-08 {vddd} 3.20000e-08 {vddd} 3.20500e-08 0 3.60000e-08 0 3.60500e-08 {vddd} 4.00000e-08 {vddd} 4.00500e-08 0 4.40000e-08 0 4.40500e-08 {vddd} 4.80000e-08 {vddd} 4.80500e-08 0 5.20000e-08 0 5.20500e-08 {vddd} 5.60000e-08 {vddd} 5.60500e-08 0 6.00000e-08 0 6.00500e-08 {vddd} 6.40000e-08 {vddd} 6.40500e-08 0 6.80000e-08 0 6.80500e-08 {vddd} 7.20000e-08 {vddd} 7.20500e-08 0 7.60000e-08 0 7.60500e-08 {vddd} 8.00000e-08 {vddd} 8.00500e-08 0 8.40000e-08 0 8.40500e-08 {vddd} 8.80000e-08 {vddd} 8.80500e-08 0 9.20000e-08 0 9.20500e-08 {vddd} 9.60000e-08 {vddd} 9.60500e-08 0 1.00000e-07 0 1.00050e-07 {vddd} 1.04000e-07 {vddd} 1.04050e-07 0 1.08000e-07 0 1.08050e-07 {vddd} 1.12000e-07 {vddd} 1.12050e-07 0 1.16000e-07 0 1.16050e-07 {vddd} 1.20000e-07 {vddd} 1.20050e-07 0 1.24000e-07 0 1.24050e-07 {vddd} 1.28000e-07 {vddd} 1.28050e-07 0 1.32000e-07 0 1.32050e-07 {vddd} 1.36000e-07 {vddd} 1.36050e-07 0 1.40000e-07 0 1.40050e-07 {vddd} 1.44000e-07 {vddd} 1.44050e-07 0 1.48000e-07 0 1.48050e-07 {vddd} 1.52000e-07 {vddd} 1.52050e-07 0 1.56000e-07 0 1.56050e-07 {vddd} 1.60000e-07 {vddd} 1.60050e-07 0 1.64000e-07 0 1.64050e-07 {vddd} 1.68000e-07 {vddd} 1.68050e-07 0 1.72000e-07 0 1.72050e-07 {vddd} 1.76000e-07 {vddd} 1.76050e-07 0 1.80000e-07 0 1.80050e-07 {vddd} 1.84000e-07 {vddd} 1.84050e-07 0 1.88000e-07 0 1.88050e-07 {vddd} 1.92000e-07 {vddd} 1.92050e-07 0 1.96000e-07 0 1.96050e-07 {vddd} 2.00000e-07 {vddd} 2.00050e-07 0 2.04000e-07 0 2.04050e-07 {vddd} 2.08000e-07 {vddd} 2.08050e-07 0 2.12000e-07 0 2.12050e-07 {vddd} 2.16000e-07 {vddd} 2.16050e-07 0 2.20000e-07 0 2.20050e-07 {vddd} 2.24000e-07 {vddd} 2.24050e-07 0 2.28000e-07 0 2.28050e-07 {vddd} 2.32000e-07 {vddd} 2.32050e-07 0 2.36000e-07 0 2.36050e-07 {vddd} 2.40000e-07 {vddd} 2.40050e-07 0 2.44000e-07 0 2.44050e-07 {vddd} 2.48000e-07 {vddd} 2.48050e-07 0 2.52000e-07 0 2.52050e-07 {vddd} 2.56000e-07 {vddd} 2.56050e-07 0 2.60000e-07 0 2.60050e-07 {vddd} 2.64000e-07 {vddd} 2.64050e-07 0 2.68000e-07 0 2.68050e-07 {vddd} 2.72000e-07 {vddd} 2.72050e-07 0 2.76000e-07 0 2.76050e-07 {vddd} 2.80000e-07 {vddd} 2.80050e-07 0 2.84000e-07 0 2.84050e-07 {vddd} 2.88000e-07 {vddd} 2.88050e-07 0 2.92000e-07 0 2.92050e-07 {vddd} 2.96000e-07 {vddd} 2.96050e-07 0 3.00000e-07 0 3.00050e-07 {vddd} 3.04000e-07 {vddd} 3.04050e-07 0 3.08000e-07 0 3.08050e-07 {vddd} 3.12000e-07 {vddd} 3.12050e-07 0 3.16000e-07 0 3.16050e-07 {vddd} 3.20000e-07 {vddd} 3.20050e-07 0 3.24000e-07 0 3.24050e-07 {vddd} 3.28000e-07 {vddd} 3.28050e-07 0 3.32000e-07 0 3.32050e-07 {vddd} 3.36000e-07 {vddd} 3.36050e-07 0 3.40000e-07 0 3.40050e-07 {vddd} 3.44000e-07 {vddd} 3.44050e-07 0)

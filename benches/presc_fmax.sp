@@ -14,7 +14,8 @@ vss vss 0 0
 iib vdda ib 20u
 
 * stand-in of phmux's auxiliary buffer of stage 0
-* npn13G2 pair driven through 100 ohm, rppd tail (about 400 uA) and loads
+* npn13G2 pair, 100 ohm drive
+* rppd tail, about 400 uA
 vinp inp vdda pulse(-0.9 -0.3 0 {tr} {tr} {tck/2-tr} {tck})
 vinn inn vdda pulse(-0.3 -0.9 0 {tr} {tr} {tck/2-tr} {tck})
 rinp inp bp 100
@@ -27,7 +28,7 @@ xrsd esd vss vss rppd w=2u l=41.5u
 xwck1 ck_p vss cparasitic c=10f
 xwck2 ck_n vss cparasitic c=10f
 
-* mc from a kit buffer, as the counters' output stage
+* mc from a kit buffer
 * Raise mc at 2 ns in the divide-by-3 runs so that every run starts from the divide-by-2
 * operating point. With mc high the latches' operating point does not converge at the slow corner.
 vmcin mcin 0 pwl(0 0 1n 0)
@@ -54,12 +55,12 @@ xw1 pck_p vss cparasitic c=10f
 xw2 pck_n vss cparasitic c=10f
 
 .options method=trap
-* operating-point guide for the mirror gates (held during the operating point only, then released)
+* mirror gate guide, operating point only
 .ic v(ib)=0.92
 .csparam vddv={vdd}
 .control
 * ---- division from 2 to 8 GHz
-* mode 0 divides by 2, mode 1 by 3 (mc high from 2 ns)
+* mode 0 by 2, mode 1 by 3
 * A point passes when 12 pck periods after 3 ns are all 2T (3T) within 0.05 T. fmax is the
 * highest listed frequency up to which every point passes.
 foreach mode 0 1

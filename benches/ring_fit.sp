@@ -15,7 +15,7 @@ xbias vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_
 xldo vdda 0 vbg ib_ldo en vreg vmid ldo
 
 * ---- ring
-* tune current from VREG, band DAC and V-to-I stand-in
+* band DAC and V-to-I stand-in
 * 1 Mohm as the source's own resistance
 * Step four tune currents, 12 ns each, in one transient so that one operating point serves all.
 Iit vreg itune PWL(0 320u 14n 320u 14.1n 380u 26n 380u 26.1n 440u 38n 440u 38.1n 500u)
@@ -42,7 +42,7 @@ xsink4 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
 xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 
 * ---- start
-* loop's operating point and ring kick, from the measuring script
+* operating point and ring kick
 * Hold them as .ic through the operating point, without uic. Under uic the nodes left at zero
 * stalled the bias's npn at the first time point.
 .include ics.inc

@@ -7,7 +7,7 @@
 * VREG 2.2 V through 1 ohm (ldo)
 vreg vreg_s 0 2.2
 rvreg vreg_s vreg 1
-* itune source, 200 k as the DAC's and V-to-I's output resistance
+* itune source, 200 k output resistance
 vit vit_s 0 2.2
 iit vit_s itune dc 400u
 rit vit_s itune 200k
@@ -15,10 +15,10 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
 * ---- ring
-* no kick, the ring starts from its operating point
+* no kick, from operating point
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 
-* route to phmux, 5 fF a phase (not yet in the top level)
+* route to phmux, 5 fF a phase
 xw0p ph0_p 0 cparasitic c=5f
 xw0n ph0_n 0 cparasitic c=5f
 xw1p ph1_p 0 cparasitic c=5f
@@ -134,11 +134,12 @@ while n < np
   let n = n + 1
 end
 
-* f (Hz) against itune (A), for the model's fit
+* f against itune, model fit
 wrdata ring_tune.dat ilist fl
 
 * ---- 2.0 and 3.2 GHz
-* linear interpolation of itune at 2.0 and 3.2 GHz, Kf over the segment holding 3.2 GHz
+* itune at 2.0 and 3.2 GHz
+* Kf over the segment holding 3.2 GHz
 let i20 = 0
 let i32 = 0
 let kf = 0
@@ -172,7 +173,7 @@ echo "swing_3g2_mv = $&sw32"
 echo "iring_3g2_ma = $&ir32"
 
 * ---- phase spacing at 2.0 and 3.2 GHz
-* eight rising differential crossings in one period after 5 ns, at T/200
+* eight crossings after 5 ns, T/200
 * phase error: largest |t(phi k) - t(phi 0) - k T/8|
 * step error: largest deviation of one phase step from T/8
 compose targ values 2.0e9 3.2e9
@@ -249,7 +250,7 @@ while const.k < 2
 end
 
 * ---- supply sensitivity
-* VREG 2.1 and 2.3 V at the itune of 3.2 GHz
+* VREG 2.1 and 2.3 V
 setplot const
 compose vlist values 2.1 2.3
 let fv = vector(2)

@@ -10,7 +10,7 @@ rvreg vreg_s vreg 1
 * vmid 1.4 V through 20 k (ldo divider)
 vmids vmid_s 0 1.4
 rmid vmid_s vmid 20k
-* vctrl through the loop filter's R1, 6 k
+* vctrl through R1, 6 k
 vctl vctl_s 0 1.4
 rctl vctl_s vctrl 6k
 * ib 20 uA (bias)
@@ -45,7 +45,8 @@ setplot const
 let i09 = dc1.io[3*2+1]
 let i14 = dc1.io[3*12+1]
 let i19 = dc1.io[3*22+1]
-* Gm at vmid +- 50 mV, local Gm in 50 mV steps over 0.9 .. 1.9 V
+* Gm at vmid +- 50 mV
+* local Gm over 0.9 .. 1.9 V
 let gmid = (dc1.io[3*13+1] - dc1.io[3*11+1])/0.1
 let gmean = (i19 - i09)/1.0
 let gmn = 1
@@ -77,7 +78,7 @@ while k < 24
   let k = k + 1
 end
 
-* vmid current, mean Gm at VREG 2.1 and 2.3 V
+* vmid current, Gm against VREG
 let ivm = dc1.iv[3*12+1]*1e9
 let g21 = (dc1.io[3*22] - dc1.io[3*2])*1e6
 let g23 = (dc1.io[3*22+2] - dc1.io[3*2+2])*1e6
@@ -102,7 +103,7 @@ echo "gm_vreg23_ua_v = $&g23"
 destroy dc1
 
 * ---- reference filter
-* -3 dB from ib to the output current (R6), VREG back at 2.2 V
+* -3 dB from ib, VREG 2.2 V
 let fck = 0
 alter vreg dc = 2.2
 alter vctl dc = 1.4

@@ -12,7 +12,7 @@ rdsup vds vddd 1
 
 xb vdda 0 vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib_ob bias
 
-* ldo input gate on vbg, receivers' diodes on the other outputs
+* ldo input gate, receivers' diodes
 xgvbg 0 vbg 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd1 ib_ldo ib_ldo 0 0 sg13_hv_nmos w=4u l=1u
 xd2 ib_dac ib_dac 0 0 sg13_hv_nmos w=4u l=1u
@@ -29,7 +29,7 @@ xd10 ib_ob ib_ob 0 0 sg13_hv_nmos w=4u l=1u
 vmw vdda vddaw 0
 vmd vddd vdddw 0
 
-* Vctrl: loop filter stand-in behind 1 kohm, 20 fF of top-level wire
+* filter stand-in, 1 kohm, 20 fF wire
 vc vcs 0 dc 1.4 ac 1
 rc vcs vctrl 1k
 xcvw vctrl 0 cparasitic c=20f
@@ -44,7 +44,7 @@ xll lb vc_lo vddd 0 sg13g2_buf_1
 * steps when gmin stepping fails, as in ldo_tb.
 
 * ---- currents at 1.4 V, mid window
-* VDDA current budget 20 uA, ib from the bias
+* VDDA budget 20 uA
 reset
 optran 1 1 1 10n 100u 0
 op
@@ -56,7 +56,7 @@ let vdd1 = v(vddd)
 set vdddh = "$&vdd1"
 
 * ---- input capacitance at 1 MHz
-* the block alone, the bench's 20 fF taken off
+* less the bench's 20 fF
 reset
 optran 1 1 1 10n 100u 0
 ac lin 1 1meg 1meg
