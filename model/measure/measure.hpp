@@ -153,6 +153,9 @@ double mean(const std::vector<double>& values, std::size_t first, std::size_t la
 // trapezoid mean of v over the samples inside [t0, t1]
 double window_mean(const std::vector<double>& t, const std::vector<double>& v, double t0, double t1);
 
+// least-squares polynomial, lowest order first
+std::vector<double> polyfit(const std::vector<double>& x, const std::vector<double>& y, std::size_t degree);
+
 struct Worst {
     double      value;
     std::size_t index;
