@@ -6,9 +6,9 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim test loop loop-settle loop-swaps loop-whole signoff clean
+.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole signoff clean
 
-all: tables cosim
+all: tables cosim model
 
 include rtl/rtl.mk
 
@@ -16,15 +16,35 @@ include rtl/rtl.mk
 tables:
 	$(PY) benches/tables.py --out $(BUILD)/tables
 
-# the README's test command
-test: test-rtl
+# measuring library, its tool and tests (C++, CMake)
+model:
+	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/model -j4
+
+# ctest's summary as one totals line; no test found is a failure
+test-model: model
+	@set -o pipefail; mkdir -p $(BUILD); \
+	ctest --test-dir $(BUILD)/model --output-on-failure 2>&1 | tee $(BUILD)/test-model.log | grep -v '^ *Start' || true; \
+	sed -n 's/^[0-9]*% tests passed, \([0-9]*\) tests failed out of \([0-9]*\)$$/\1 \2/p' $(BUILD)/test-model.log \
+	  | awk '{q = $$1; p = $$2 - $$1; n++} END {if (n != 1 || p + q == 0) {q += 1; print "test-model: ctest printed no totals"} \
+	      print "test-model: " p " passed, " q " failed"; exit q > 0 ? 1 : 0}'
+
+# the README's test command: every suite runs, the last line totals them
+test:
+	@set -o pipefail; mkdir -p $(BUILD); fail=0; \
+	$(MAKE) --no-print-directory test-rtl 2>&1 | tee $(BUILD)/test-rtl.log || fail=1; \
+	$(MAKE) --no-print-directory test-model 2>&1 | tee $(BUILD)/test-model-run.log || fail=1; \
+	tail -q -n 1 $(BUILD)/test-rtl.log $(BUILD)/test-model-run.log \
+	  | sed -n 's/^test-[a-z]*: \([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' \
+	  | awk -v f=$$fail '{p += $$1; q += $$2; n++} END {if (n != 2) {q += 2 - n; print "test: a suite printed no totals"} \
+	      print "test: " p " passed, " q " failed"; exit (q > 0 || f) ? 1 : 0}'
 
 # typical-corner loop: settling run A and locked run B
-loop: cosim
+loop: cosim model
 	$(PY) benches/measure loop --out $(BUILD)/loop_tt
 
 # settling run A alone
-loop-settle: cosim
+loop-settle: cosim model
 	$(PY) benches/measure loop --settle-only --out $(BUILD)/loop_settle_tt
 
 # swap series: run A with one block behavioural, one run a block, side by side (make -j)
@@ -35,17 +55,17 @@ RING_FIT := fa=-47631389,fb=1.0235264e+13,fc=-4.5784722e+15,vit=0.84778967,rit=5
 loop-swaps: $(SWAPS:%=$(BUILD)/swaps/%.log)
 	@for b in $(SWAPS); do echo "== $$b"; grep -E "^(freq_err_ppm|phase_drift_ps|locked_error_ps|step_peak_ps|step_settle_ns) =|^measure" $(BUILD)/swaps/$$b.log; done
 
-$(BUILD)/swaps/%.log: cosim
+$(BUILD)/swaps/%.log: cosim model
 	@mkdir -p $(BUILD)/swaps
 	-$(PY) benches/measure loop --settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT)) \
 	  --out $(BUILD)/swaps/$* > $@ 2>&1
 
 # whole transistor loop in one run (R10)
-loop-whole: cosim
+loop-whole: cosim model
 	$(PY) benches/measure loop --whole --out $(BUILD)/loop_whole_tt
 
 # sign-off of every configuration
-signoff: cosim
+signoff: cosim model
 	@for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || exit 1; \
