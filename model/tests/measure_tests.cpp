@@ -18,6 +18,11 @@ using namespace fracn::measure;
 
 namespace {
 
+// relative tolerance alone: doctest's default scale of 1 passes any picosecond value
+doctest::Approx near(double value, double tolerance = 1e-9) {
+    return doctest::Approx(value).epsilon(tolerance).scale(1e-200);
+}
+
 constexpr double pi = 3.14159265358979323846;
 
 const std::string fixtures = FIXTURES;
@@ -80,11 +85,11 @@ TEST_CASE("binary and ascii transient raw files agree and keep their columns apa
     const auto& out = column(binary, "out");
     const auto& current = column(binary, "i(v1)");
     for (std::size_t k = 0; k < time.size(); ++k) {
-        CHECK(current[k] == doctest::Approx(-(in[k] - out[k]) / 1e3).epsilon(1e-6));
-        CHECK(column(ascii, "out")[k] == doctest::Approx(out[k]).epsilon(1e-12));
+        CHECK(current[k] == near(-(in[k] - out[k]) / 1e3, 1e-6));
+        CHECK(column(ascii, "out")[k] == near(out[k], 1e-12));
     }
-    CHECK(time.back() == doctest::Approx(20e-9));
-    CHECK(sample(time, in, 3e-9) == doctest::Approx(1.0));
+    CHECK(time.back() == near(20e-9));
+    CHECK(sample(time, in, 3e-9) == near(1.0));
 }
 
 TEST_CASE("complex raw files hold the RC transfer with its sign") {
@@ -97,8 +102,8 @@ TEST_CASE("complex raw files hold the RC transfer with its sign") {
         REQUIRE(frequency.size() == 7);
         for (std::size_t k = 0; k < frequency.size(); ++k) {
             const auto expected = 1.0 / std::complex<double>(1.0, 2 * pi * frequency[k] * 1e-9);
-            CHECK(raw.columns[index][k] == doctest::Approx(expected.real()).epsilon(1e-9));
-            CHECK(raw.imaginary[index][k] == doctest::Approx(expected.imag()).epsilon(1e-9));
+            CHECK(raw.columns[index][k] == near(expected.real(), 1e-9));
+            CHECK(raw.imaginary[index][k] == near(expected.imag(), 1e-9));
         }
     }
 }
@@ -150,17 +155,17 @@ TEST_CASE("crossings of a sine fall where its phase says, rising apart from fall
     REQUIRE(rising.size() == 5);
     REQUIRE(falling.size() == 5);
     for (std::size_t k = 0; k < 5; ++k) {
-        CHECK(rising[k] == doctest::Approx((k + 1.0 / 12) / frequency).epsilon(1e-5));
-        CHECK(falling[k] == doctest::Approx((k + 5.0 / 12) / frequency).epsilon(1e-5));
+        CHECK(rising[k] == near((k + 1.0 / 12) / frequency, 1e-5));
+        CHECK(falling[k] == near((k + 5.0 / 12) / frequency, 1e-5));
     }
     CHECK_THROWS_AS(crossings({0.0}, {1.0}, 0.5, Edge::rising), Unmeasured);
 }
 
 TEST_CASE("sampling interpolates and holds the ends, codes decode most significant first") {
     const std::vector<double> t{0, 1, 2};
-    CHECK(sample(t, {0, 10, 30}, 1.5) == doctest::Approx(20));
-    CHECK(sample(t, {0, 10, 30}, -1) == doctest::Approx(0));
-    CHECK(sample(t, {0, 10, 30}, 5) == doctest::Approx(30));
+    CHECK(sample(t, {0, 10, 30}, 1.5) == near(20));
+    CHECK(sample(t, {0, 10, 30}, -1) == near(0));
+    CHECK(sample(t, {0, 10, 30}, 5) == near(30));
 
     const std::vector<double> high{0, 1.2, 1.2}, low{1.2, 0, 1.2};
     const auto codes = decode(t, {&high, &low}, 0.6, {0.0, 1.0, 2.0});
@@ -183,10 +188,10 @@ TEST_CASE("each reference edge pairs with its own divider edge and the error kee
     const auto pairs = pair_edges(ref, late);
     REQUIRE(pairs.size() == 20);
     for (std::size_t i = 0; i < pairs.size(); ++i) {
-        CHECK(pairs[i].div - pairs[i].ref == doctest::Approx(100e-12));
+        CHECK(pairs[i].div - pairs[i].ref == near(100e-12));
         CHECK(pairs[i].div_index == i + 1);
     }
-    for (const double error : time_errors(pair_edges(ref, early))) CHECK(error == doctest::Approx(-300e-12));
+    for (const double error : time_errors(pair_edges(ref, early))) CHECK(error == near(-300e-12));
 }
 
 TEST_CASE("a missing divider edge throws instead of shifting the pairs") {
@@ -273,11 +278,11 @@ TEST_CASE("a damped cosine gives its closed-form overshoot") {
     const double at   = (pi - std::atan(decay / angular)) / angular;
     const double peak = step * std::exp(-decay * at) * angular / std::hypot(decay, angular);
     const auto result = step_response(t, err, t_step, step);
-    CHECK(result.peak == doctest::Approx(peak).epsilon(1e-4));
+    CHECK(result.peak == near(peak, 1e-4));
 
     // same with the opposite sign
     for (auto& value : err) value = -value;
-    CHECK(step_response(t, err, t_step, -step).peak == doctest::Approx(peak).epsilon(1e-4));
+    CHECK(step_response(t, err, t_step, -step).peak == near(peak, 1e-4));
 }
 
 TEST_CASE("settling ends at the sample after the last one outside 10% of the step") {
@@ -286,11 +291,12 @@ TEST_CASE("settling ends at the sample after the last one outside 10% of the ste
     std::vector<double> err(t.size(), 0.0);
     for (std::size_t k = 50; k < 60; ++k) err[k] = -step;
     for (std::size_t k = 60; k < 70; ++k) err[k] = 0.5 * step;
-    for (std::size_t k = 70; k < t.size(); ++k) err[k] = 0.05 * step;
+    for (std::size_t k = 70; k < 75; ++k) err[k] = 0.15 * step;
+    for (std::size_t k = 75; k < t.size(); ++k) err[k] = 0.05 * step;
 
     const auto result = step_response(t, err, t[50], step);
-    CHECK(result.peak == doctest::Approx(0.5 * step));
-    CHECK(result.settle == doctest::Approx(t[70] - t[50]));
+    CHECK(result.peak == near(0.5 * step));
+    CHECK(result.settle == near(t[75] - t[50]));
     CHECK_THROWS_AS(step_response(t, err, t[50], step, 140), Unmeasured);
 
     // never crossing zero
@@ -318,8 +324,8 @@ TEST_CASE("a type-2 second-order loop gives its closed-form margin and bandwidth
         const double margin    = std::atan(2 * zeta * crossover / natural) * 180 / pi;
         const double a         = 1 + 2 * zeta * zeta;
         const double corner    = natural * std::sqrt(a + std::sqrt(a * a + 1)) / (2 * pi);
-        CHECK(phase_margin_deg(open, 1.0, 1e9) == doctest::Approx(margin).epsilon(1e-6));
-        CHECK(bandwidth_3db(closed, 1.0, 1e9) == doctest::Approx(corner).epsilon(1e-6));
+        CHECK(phase_margin_deg(open, 1.0, 1e9) == near(margin, 1e-6));
+        CHECK(bandwidth_3db(closed, 1.0, 1e9) == near(corner, 1e-6));
     }
 
     // a Butterworth pair has its -3 dB point at its natural frequency
@@ -327,7 +333,7 @@ TEST_CASE("a type-2 second-order loop gives its closed-form margin and bandwidth
         const std::complex<double> s(0, f / 2e6);
         return 1.0 / (s * s + std::sqrt(2.0) * s + 1.0);
     };
-    CHECK(bandwidth_3db(butterworth, 1e3, 1e9) == doctest::Approx(2e6).epsilon(1e-6));
+    CHECK(bandwidth_3db(butterworth, 1e3, 1e9) == near(2e6, 1e-6));
 }
 
 TEST_CASE("a loop that never reaches unity or -3 dB in the range throws") {
@@ -344,7 +350,7 @@ TEST_CASE("an unstable loop shows a negative margin") {
         return 1.0 / (s * s * (1.0 + s));
     };
     const double crossover = 0.8688369618327093;
-    CHECK(phase_margin_deg(open, 1e3, 1e9) == doctest::Approx(-std::atan(crossover) * 180 / pi).epsilon(1e-6));
+    CHECK(phase_margin_deg(open, 1e3, 1e9) == near(-std::atan(crossover) * 180 / pi, 1e-6));
 }
 
 // ------------------------------------------------------------------------------------------------
@@ -354,8 +360,8 @@ TEST_CASE("an unstable loop shows a negative margin") {
 TEST_CASE("a flat -100 dBc/Hz from 10 kHz to 40 MHz gives its rms jitter") {
     const double expected = std::sqrt(2 * 1e-10 * (40e6 - 10e3)) / (2 * pi * 3.2e9);
     CHECK(integrate_rms_jitter({1e3, 1e8}, {-100, -100}, 10e3, 40e6, 3.2e9) ==
-          doctest::Approx(expected).epsilon(1e-9));
-    CHECK(expected == doctest::Approx(4.4485e-12).epsilon(1e-4));
+          near(expected, 1e-9));
+    CHECK(expected == near(4.44796e-12, 1e-5));
 }
 
 TEST_CASE("sloped noise tables integrate in closed form") {
@@ -363,12 +369,12 @@ TEST_CASE("sloped noise tables integrate in closed form") {
     const double s0 = 1e-8, f0 = 1e4;
     const double square = std::sqrt(2 * s0 * f0 * f0 * (1 / 1e4 - 1 / 4e7)) / (2 * pi * 2e9);
     CHECK(integrate_rms_jitter({1e4, 1e5, 4e7}, {-80, -100, -80 - 20 * std::log10(4e3)}, 1e4, 4e7, 2e9) ==
-          doctest::Approx(square).epsilon(1e-9));
+          near(square, 1e-9));
 
     // -10 dB a decade integrates to a logarithm
     const double log = std::sqrt(2 * s0 * f0 * std::log(4e7 / 1e4)) / (2 * pi * 2e9);
     CHECK(integrate_rms_jitter({1e4, 4e7}, {-80, -80 - 10 * std::log10(4e3)}, 1e4, 4e7, 2e9) ==
-          doctest::Approx(log).epsilon(1e-9));
+          near(log, 1e-9));
 
     CHECK_THROWS_AS(integrate_rms_jitter({1e5, 4e7}, {-100, -100}, 1e4, 4e7, 2e9), Unmeasured);
     CHECK_THROWS_AS(integrate_rms_jitter({1e4, 1e4}, {-100, -100}, 1e4, 1e4, 2e9), Unmeasured);
@@ -383,14 +389,14 @@ TEST_CASE("a sine's spectrum holds its power and its spur level in dBc") {
     const auto density = psd(phase, rate);
     double power = 0.0;
     for (const double value : density) power += value * rate / phase.size();
-    CHECK(power == doctest::Approx(amplitude * amplitude / 2).epsilon(1e-3));
-    CHECK(spur_dbc(phase, rate, tone) == doctest::Approx(20 * std::log10(amplitude / 2)).epsilon(1e-3));
+    CHECK(power == near(amplitude * amplitude / 2, 1e-3));
+    CHECK(spur_dbc(phase, rate, tone) == near(20 * std::log10(amplitude / 2), 1e-3));
 
     // 1 ps at 3.2 GHz is 20.1 mrad
     std::vector<double> error(8192);
     for (std::size_t n = 0; n < error.size(); ++n) error[n] = 1e-12 * std::cos(2 * pi * tone * n / rate);
     CHECK(spur_dbc(phase_of_time_error(error, 3.2e9), rate, tone) ==
-          doctest::Approx(20 * std::log10(pi * 3.2e9 * 1e-12)).epsilon(1e-3));
+          near(20 * std::log10(pi * 3.2e9 * 1e-12), 1e-3));
 
     CHECK_THROWS_AS(spur_dbc(phase, rate, 0.0), Unmeasured);
     CHECK_THROWS_AS(psd(std::vector<double>(8, 0.0), rate), Unmeasured);
@@ -414,19 +420,19 @@ TEST_CASE("pickers find the worst in either order") {
 }
 
 TEST_CASE("means, window means and fits") {
-    CHECK(mean({1, 2, 3, 10}, 0, 3) == doctest::Approx(2));
+    CHECK(mean({1, 2, 3, 10}, 0, 3) == near(2));
     CHECK_THROWS_AS(mean({1, 2}, 1, 1), Unmeasured);
     CHECK_THROWS_AS(mean({1, 2}, 0, 3), Unmeasured);
 
     const auto t = range(0, 1, 11);
-    CHECK(window_mean(t, t, 2, 6) == doctest::Approx(4));
+    CHECK(window_mean(t, t, 2, 6) == near(4));
     CHECK_THROWS_AS(window_mean(t, t, 2.2, 2.8), Unmeasured);
 
     std::vector<double> current{1e-4, 2e-4, 3e-4, 4e-4}, frequency;
     for (const double value : current) frequency.push_back(-4.7e7 + 1.02e13 * value - 4.6e15 * value * value);
     const auto fit = polyfit(current, frequency, 2);
-    CHECK(fit[0] == doctest::Approx(-4.7e7).epsilon(1e-6));
-    CHECK(fit[1] == doctest::Approx(1.02e13).epsilon(1e-6));
-    CHECK(fit[2] == doctest::Approx(-4.6e15).epsilon(1e-6));
+    CHECK(fit[0] == near(-4.7e7, 1e-6));
+    CHECK(fit[1] == near(1.02e13, 1e-6));
+    CHECK(fit[2] == near(-4.6e15, 1e-6));
     CHECK_THROWS_AS(polyfit({1, 2}, {1, 2}, 2), Unmeasured);
 }

@@ -1,0 +1,344 @@
+// ------------------------------------------------------------------------------------------------
+// tool_tests: fracn_measure on synthetic loop runs
+// ------------------------------------------------------------------------------------------------
+
+#include <doctest/doctest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <unistd.h>
+
+#include "measure/measure.hpp"
+
+namespace {
+
+// relative tolerance alone: doctest's default scale of 1 passes any picosecond value
+doctest::Approx near(double value, double tolerance = 1e-9) {
+    return doctest::Approx(value).epsilon(tolerance).scale(1e-200);
+}
+
+constexpr double t_ref = 8e-9;
+constexpr double vddd  = 1.2;
+constexpr double step  = 300e-12;
+constexpr double nf    = 25.6;
+constexpr double edge  = 50e-12;       // half an edge's rise
+
+// ------------------------------------------------------------------------------------------------
+// Synthetic runs
+// ------------------------------------------------------------------------------------------------
+
+// piecewise-linear waveform from its breakpoints
+struct Wave {
+    std::vector<double> t, v;
+
+    void add(double time, double value) {
+        t.push_back(time);
+        v.push_back(value);
+    }
+
+    double at(double time) const {
+        if (time <= t.front()) return v.front();
+        if (time >= t.back()) return v.back();
+        const auto upper = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), time) - t.begin());
+        const double span = t[upper] - t[upper - 1];
+        return span > 0 ? v[upper - 1] + (v[upper] - v[upper - 1]) * (time - t[upper - 1]) / span : v[upper];
+    }
+};
+
+// a clock rising at the given times, high for half a reference period
+Wave clock(const std::vector<double>& rising, double stop) {
+    Wave wave;
+    wave.add(0, 0);
+    for (const double time : rising) {
+        wave.add(time - edge, 0);
+        wave.add(time + edge, vddd);
+        wave.add(time + t_ref / 2 - edge, vddd);
+        wave.add(time + t_ref / 2 + edge, 0);
+    }
+    wave.add(stop, 0);
+    return wave;
+}
+
+// a level that takes each value from the given time on
+Wave level(const std::vector<double>& times, const std::vector<double>& values, double stop) {
+    Wave wave;
+    wave.add(0, values.front());
+    for (std::size_t k = 1; k < times.size(); ++k) {
+        wave.add(times[k] - edge, values[k - 1]);
+        wave.add(times[k] + edge, values[k]);
+    }
+    wave.add(stop, values.back());
+    return wave;
+}
+
+// binary raw file of the named waves on the union of their breakpoints
+std::string write_raw(const std::string& name, const std::map<std::string, Wave>& waves, double stop) {
+    std::vector<double> time{0.0, stop};
+    for (const auto& [label, wave] : waves)
+        for (const double point : wave.t)
+            if (point >= 0 && point <= stop) time.push_back(point);
+    std::sort(time.begin(), time.end());
+    time.erase(std::unique(time.begin(), time.end()), time.end());
+
+    const auto folder = std::filesystem::temp_directory_path() / ("fracn_tool_tests_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    const auto path = (folder / name).string();
+    std::ofstream file(path, std::ios::binary);
+    file << "Title: synthetic loop run\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+         << "No. Variables: " << waves.size() + 1 << "\nNo. Points: " << time.size() << "\nVariables:\n\t0\ttime\ttime\n";
+    int index = 1;
+    for (const auto& [label, wave] : waves) file << "\t" << index++ << "\t" << label << "\tvoltage\n";
+    file << "Binary:\n";
+    for (const double point : time) {
+        file.write(reinterpret_cast<const char*>(&point), sizeof point);
+        for (const auto& [label, wave] : waves) {
+            const double value = wave.at(point);
+            file.write(reinterpret_cast<const char*>(&value), sizeof value);
+        }
+    }
+    return path;
+}
+
+// the tool's figures and exit status
+struct Result {
+    std::map<std::string, double> figures;
+    int                           status;
+};
+
+Result tool(const std::string& arguments) {
+    Result result{{}, -1};
+    const auto command = std::string(TOOL) + " " + arguments + " 2>/dev/null";
+    FILE* pipe = popen(command.c_str(), "r");
+    REQUIRE(pipe != nullptr);
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name, equals;
+        double value = 0;
+        if (words >> name >> equals >> value && equals == "=") result.figures[name] = value;
+    }
+    const int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Run A: settling with a known step response
+// ------------------------------------------------------------------------------------------------
+
+struct SettleRun {
+    std::string path;
+    double      t_step, stop;
+};
+
+// error 200 ps; after the step -300 ps for ten cycles, +150 ps for ten, +45 ps for five, then settled
+SettleRun settle_run(double ppm) {
+    const std::size_t cycles = 260, at_step = 130;
+    const double first = 20e-9, settled = 200e-12;
+    std::vector<double> ref, div;
+    for (std::size_t k = 0; k < cycles; ++k) {
+        const double time = first + t_ref * static_cast<double>(k) + (k >= at_step ? step : 0.0);
+        double error = settled;
+        if (k >= at_step && k < at_step + 10) error = settled - step;
+        else if (k >= at_step + 10 && k < at_step + 20) error = settled + step / 2;
+        else if (k >= at_step + 20 && k < at_step + 25) error = settled + 0.15 * step;
+        ref.push_back(time);
+        div.push_back(time + error);
+    }
+    const double stop = ref.back() + t_ref;
+    Wave theta;
+    theta.add(0, 0);
+    theta.add(stop, nf * 125e6 * (1 + ppm * 1e-6) * stop);
+
+    std::map<std::string, Wave> waves{{"v(refclk)", clock(ref, stop)}, {"v(divclk)", clock(div, stop)},
+                                      {"v(bhv_theta)", theta}};
+    return {write_raw("settle.raw", waves, stop), ref[at_step], stop};
+}
+
+}  // namespace
+
+TEST_CASE("loop-settle gives the known step, error and frequency figures") {
+    const auto run = settle_run(10);
+    const auto result = tool("loop-settle --raw " + run.path + " --vddd 1.2 --tstop " + number(run.stop) + " --tstep " +
+                             number(run.t_step) + " --nf 25.6");
+    REQUIRE(result.status == 0);
+    const auto& figure = result.figures;
+    CHECK(figure.at("freq_err_ppm") == near(10, 1e-4));
+    CHECK(std::abs(figure.at("phase_drift_ps")) < 1e-3);
+    CHECK(figure.at("step_peak_ps") == near(150, 1e-4));
+    CHECK(figure.at("step_settle_ns") == near(200, 1e-4));
+    CHECK(std::abs(figure.at("settle_before_step_ps")) < 1e-3);
+    CHECK(std::abs(figure.at("step_baseline_shift_ps")) < 1e-3);
+    CHECK(figure.at("locked_error_ps") == near(200, 1e-4));
+    CHECK(figure.at("first_error_ps") == near(200, 1e-4));
+}
+
+TEST_CASE("loop-settle fails on a short run, a missing vector or a missing option") {
+    const auto run = settle_run(0);
+    const auto base = "--raw " + run.path + " --vddd 1.2 --tstep " + number(run.t_step) + " --nf 25.6";
+    CHECK(tool("loop-settle " + base + " --tstop " + number(run.stop * 1.01)).status != 0);
+    CHECK(tool("loop-settle " + base).status != 0);
+    CHECK(tool("loop-lock --raw " + run.path + " --vddd 1.2 --vdda 3.3 --tstop " + number(run.stop)).status != 0);
+    CHECK(tool("loop-settle --raw /nonexistent.raw --vddd 1.2 --tstop 1 --tstep 0 --nf 25.6").status != 0);
+    CHECK(tool("").status != 0);
+    CHECK(tool("no-such-command").status != 0);
+}
+
+// ------------------------------------------------------------------------------------------------
+// Run B: locked, with codes, VCO and supplies
+// ------------------------------------------------------------------------------------------------
+
+namespace {
+
+struct LockRun {
+    std::string path;
+    double      stop, locked_error;
+};
+
+// divider cycles of C + dP / 8 VCO cycles at 3.2 GHz; corrections follow the error's sign
+LockRun lock_run(int slip_code, bool wrong_sign) {
+    const double vco = 1 / 3.2e9;
+    const std::vector<int> c{25, 26, 25, 26, 25, 25, 26, 25, 26, 25, 25, 26, 25, 26, 25, 25, 26};
+    const std::vector<int> p{0, 5, 2, 7, 4, 1, 6, 3, 0, 5, 2, 7, 4, 1, 6, 3, 0};
+    const std::vector<double> errors{30e-12, -40e-12, 5e-12, 25e-12, -60e-12, 80e-12, -20e-12, 15e-12,
+                                     -5e-12, 45e-12,  -35e-12, 20e-12, -25e-12, 30e-12, -45e-12};
+
+    // divider edges: cycle j (ending at edge j) counts c[j-2] + (p[j-1] - p[j-2]) / 8
+    std::vector<double> div{4e-9, 4e-9 + 25 * vco};
+    for (std::size_t j = 2; j < c.size(); ++j) div.push_back(div.back() + (c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0) * vco);
+    const double stop = div.back() + 2e-9;
+
+    // reference edges from the second divider edge on
+    std::vector<double> ref;
+    for (std::size_t k = 0; k < errors.size(); ++k) ref.push_back(div[k + 2] - errors[k]);
+
+    // codes change just after each divider edge
+    std::vector<double> code_times{0.0};
+    std::vector<int> c_codes{c[0]}, p_codes{p[0]};
+    for (std::size_t j = 0; j < div.size(); ++j) {
+        code_times.push_back(div[j] + 0.3e-9);
+        c_codes.push_back(c[std::min(j, c.size() - 1)]);
+        p_codes.push_back(p[std::min(j, p.size() - 1)]);
+    }
+    if (slip_code >= 0) p_codes[static_cast<std::size_t>(slip_code)] ^= 4;
+
+    std::map<std::string, Wave> waves{{"v(refclk)", clock(ref, stop)}, {"v(divclk)", clock(div, stop)}};
+    for (int bit = 0; bit < 6; ++bit) {
+        std::vector<double> levels;
+        for (const int code : c_codes) levels.push_back((code >> bit) & 1 ? vddd : 0.0);
+        waves["v(c" + std::to_string(bit) + ")"] = level(code_times, levels, stop);
+    }
+    for (int bit = 0; bit < 3; ++bit) {
+        std::vector<double> levels;
+        for (const int code : p_codes) levels.push_back((code >> bit) & 1 ? vddd : 0.0);
+        waves["v(p" + std::to_string(bit) + ")"] = level(code_times, levels, stop);
+    }
+
+    // VCO as a triangle through zero at each cycle start
+    Wave positive, negative;
+    for (double time = -vco; time < stop + vco; time += vco / 4) {
+        const auto quarter = static_cast<long>(std::lround((time + vco) / (vco / 4))) % 4;
+        const double value = quarter == 1 ? 0.3 : quarter == 3 ? -0.3 : 0.0;
+        positive.add(time, 1.5 + value / 2);
+        negative.add(time, 1.5 - value / 2);
+    }
+    waves["v(xtop.ph0_p)"] = positive;
+    waves["v(xtop.ph0_n)"] = negative;
+
+    // vctrl: a slow ramp and one step of the error's sign after each comparison
+    Wave vctrl;
+    double offset = 0.0;
+    vctrl.add(0, 1.4);
+    for (std::size_t k = 0; k < ref.size(); ++k) {
+        const double after = std::max(ref[k], div[k + 2]) + 0.1e-9;
+        const double sign  = (errors[k] > 0 ? 1.0 : -1.0) * (wrong_sign && k == ref.size() - 2 ? -1.0 : 1.0);
+        vctrl.add(after - 20e-12, 1.4 + 1e5 * (after - 20e-12) + offset);
+        offset += 2e-3 * sign;
+        vctrl.add(after + 20e-12, 1.4 + 1e5 * (after + 20e-12) + offset);
+    }
+    vctrl.add(stop, 1.4 + 1e5 * stop + offset);
+    waves["v(xtop.vctrl)"] = vctrl;
+
+    // supplies: 10 mA from 3.3 V, 5 mA from 1.2 V
+    Wave vdda, vddd_current;
+    vdda.add(0, -10e-3);
+    vdda.add(stop, -10e-3);
+    vddd_current.add(0, -5e-3);
+    vddd_current.add(stop, -5e-3);
+    waves["vdda#branch"] = vdda;
+    waves["vddd#branch"] = vddd_current;
+
+    double locked = 0.0;
+    for (std::size_t k = errors.size() - 10; k < errors.size(); ++k) locked += errors[k] / 10;
+    return {write_raw("lock.raw", waves, stop), stop, locked};
+}
+
+}  // namespace
+
+TEST_CASE("loop-lock counts, signs and power of a consistent locked run") {
+    const auto run = lock_run(-1, false);
+    const auto result = tool("loop-lock --raw " + run.path + " --vddd 1.2 --vdda 3.3 --tstop " + number(run.stop));
+    REQUIRE(result.status == 0);
+    const auto& figure = result.figures;
+    CHECK(figure.at("count_errors") == 0);
+    CHECK(figure.at("sign_errors") == 0);
+    CHECK(figure.at("sign_unjudged") == 1);
+    CHECK(figure.at("power_mw") == near(39, 1e-6));
+    CHECK(figure.at("locked_err_ps") == near(run.locked_error * 1e12, 1e-4));
+}
+
+TEST_CASE("loop-lock catches a wrong P code and a correction of the wrong sign") {
+    const auto slipped = lock_run(10, false);
+    const auto counted = tool("loop-lock --raw " + slipped.path + " --vddd 1.2 --vdda 3.3 --tstop " + number(slipped.stop));
+    REQUIRE(counted.status == 0);
+    CHECK(counted.figures.at("count_errors") == 2);
+
+    const auto wrong = lock_run(-1, true);
+    const auto signed_run = tool("loop-lock --raw " + wrong.path + " --vddd 1.2 --vdda 3.3 --tstop " + number(wrong.stop));
+    REQUIRE(signed_run.status == 0);
+    CHECK(signed_run.figures.at("sign_errors") == 1);
+    CHECK(signed_run.figures.at("count_errors") == 0);
+}
+
+TEST_CASE("helper commands: first edge, state, ring fit and totals") {
+    const auto run = settle_run(0);
+    const auto edge_result = tool("first-edge --raw " + run.path + " --level 0.6 --net refclk --after 1e-9");
+    REQUIRE(edge_result.status == 0);
+    CHECK(edge_result.figures.at("first_edge") == near(20e-9, 1e-9));
+    CHECK(tool("first-edge --raw " + run.path + " --level 0.6 --after " + number(run.stop)).status != 0);
+
+    const auto state = tool("state --raw " + run.path);
+    REQUIRE(state.status == 0);
+    CHECK(state.figures.at("bhv_theta") == near(nf * 125e6 * run.stop, 1e-9));
+    CHECK(tool("state --raw " + run.path + " --settled refclk,divclk --above 5").status != 0);
+
+    // f = 1e9 + 1e13 I - 2e15 I^2, V = 0.8 + 500 I
+    std::string points;
+    for (const double current : {3e-4, 4e-4, 5e-4, 6e-4})
+        points += " " + number(current) + " " + number(1e9 + 1e13 * current - 2e15 * current * current) + " " +
+                  number(0.8 + 500 * current);
+    const auto fit = tool("ring-fit" + points);
+    REQUIRE(fit.status == 0);
+    CHECK(fit.figures.at("fa") == near(1e9, 1e-6));
+    CHECK(fit.figures.at("fb") == near(1e13, 1e-6));
+    CHECK(fit.figures.at("fc") == near(-2e15, 1e-6));
+    CHECK(fit.figures.at("rit") == near(500, 1e-6));
+    CHECK(fit.figures.at("settle_ring_fit_err_pct") < 1e-6);
+    CHECK(tool("ring-fit 1 2 3").status != 0);
+
+    const auto sum = tool("total step_errors 2 3");
+    CHECK(sum.status == 0);
+    CHECK(sum.figures.at("step_errors") == 5);
+    CHECK(tool("total step_errors 2 nan").status != 0);
+}
