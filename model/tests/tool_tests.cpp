@@ -142,14 +142,15 @@ struct SettleRun {
     double      t_step, stop;
 };
 
-// error 200 ps; after the step -300 ps for ten cycles, +150 ps for ten, +45 ps for five, then settled
+// error 500 ps falling to 200 ps; after the step -300 ps for ten cycles, +150 ps for ten, +45 ps for
+// five, then settled
 SettleRun settle_run(double ppm) {
     const std::size_t cycles = 260, at_step = 130;
     const double first = 20e-9, settled = 200e-12;
     std::vector<double> ref, div;
     for (std::size_t k = 0; k < cycles; ++k) {
         const double time = first + t_ref * static_cast<double>(k) + (k >= at_step ? step : 0.0);
-        double error = settled;
+        double error = settled + (k < 5 ? 60e-12 * static_cast<double>(5 - k) : 0.0);
         if (k >= at_step && k < at_step + 10) error = settled - step;
         else if (k >= at_step + 10 && k < at_step + 20) error = settled + step / 2;
         else if (k >= at_step + 20 && k < at_step + 25) error = settled + 0.15 * step;
@@ -181,7 +182,7 @@ TEST_CASE("loop-settle gives the known step, error and frequency figures") {
     CHECK(std::abs(figure.at("settle_before_step_ps")) < 1e-3);
     CHECK(std::abs(figure.at("step_baseline_shift_ps")) < 1e-3);
     CHECK(figure.at("locked_error_ps") == near(200, 1e-4));
-    CHECK(figure.at("first_error_ps") == near(200, 1e-4));
+    CHECK(figure.at("first_error_ps") == near(500, 1e-4));
 }
 
 TEST_CASE("loop-settle fails on a short run, a missing vector or a missing option") {
@@ -200,6 +201,56 @@ TEST_CASE("loop-settle fails on a short run, a missing vector or a missing optio
 // ------------------------------------------------------------------------------------------------
 
 namespace {
+
+using Waves = std::map<std::string, Wave>;
+
+// C and P bits, changing just after each divider edge to that cycle's codes
+void add_codes(Waves& waves, const std::vector<double>& div, const std::vector<int>& c, const std::vector<int>& p,
+               int slip_code, double stop) {
+    std::vector<double> code_times{0.0};
+    std::vector<int> c_codes{c[0]}, p_codes{p[0]};
+    for (std::size_t j = 0; j < div.size(); ++j) {
+        code_times.push_back(div[j] + 0.3e-9);
+        c_codes.push_back(c[std::min(j, c.size() - 1)]);
+        p_codes.push_back(p[std::min(j, p.size() - 1)]);
+    }
+    if (slip_code >= 0) p_codes[static_cast<std::size_t>(slip_code)] ^= 4;
+
+    for (int bit = 0; bit < 6; ++bit) {
+        std::vector<double> levels;
+        for (const int code : c_codes) levels.push_back((code >> bit) & 1 ? vddd : 0.0);
+        waves["v(c" + std::to_string(bit) + ")"] = level(code_times, levels, stop);
+    }
+    for (int bit = 0; bit < 3; ++bit) {
+        std::vector<double> levels;
+        for (const int code : p_codes) levels.push_back((code >> bit) & 1 ? vddd : 0.0);
+        waves["v(p" + std::to_string(bit) + ")"] = level(code_times, levels, stop);
+    }
+}
+
+// VCO as a triangle rising through zero at each cycle start
+void add_vco(Waves& waves, double period, double stop) {
+    Wave positive, negative;
+    for (long quarter = -4; quarter * period / 4 < stop + period; ++quarter) {
+        const long phase = ((quarter % 4) + 4) % 4;
+        const double value = phase == 1 ? 0.3 : phase == 3 ? -0.3 : 0.0;
+        positive.add(quarter * period / 4, 1.5 + value / 2);
+        negative.add(quarter * period / 4, 1.5 - value / 2);
+    }
+    waves["v(xtop.ph0_p)"] = positive;
+    waves["v(xtop.ph0_n)"] = negative;
+}
+
+// supplies: 10 mA from 3.3 V, 5 mA from 1.2 V
+void add_supplies(Waves& waves, double stop) {
+    Wave analog, digital;
+    analog.add(0, -10e-3);
+    analog.add(stop, -10e-3);
+    digital.add(0, -5e-3);
+    digital.add(stop, -5e-3);
+    waves["vdda#branch"] = analog;
+    waves["vddd#branch"] = digital;
+}
 
 struct LockRun {
     std::string path;
@@ -223,38 +274,10 @@ LockRun lock_run(int slip_code, bool wrong_sign) {
     std::vector<double> ref;
     for (std::size_t k = 0; k < errors.size(); ++k) ref.push_back(div[k + 2] - errors[k]);
 
-    // codes change just after each divider edge
-    std::vector<double> code_times{0.0};
-    std::vector<int> c_codes{c[0]}, p_codes{p[0]};
-    for (std::size_t j = 0; j < div.size(); ++j) {
-        code_times.push_back(div[j] + 0.3e-9);
-        c_codes.push_back(c[std::min(j, c.size() - 1)]);
-        p_codes.push_back(p[std::min(j, p.size() - 1)]);
-    }
-    if (slip_code >= 0) p_codes[static_cast<std::size_t>(slip_code)] ^= 4;
-
-    std::map<std::string, Wave> waves{{"v(refclk)", clock(ref, stop)}, {"v(divclk)", clock(div, stop)}};
-    for (int bit = 0; bit < 6; ++bit) {
-        std::vector<double> levels;
-        for (const int code : c_codes) levels.push_back((code >> bit) & 1 ? vddd : 0.0);
-        waves["v(c" + std::to_string(bit) + ")"] = level(code_times, levels, stop);
-    }
-    for (int bit = 0; bit < 3; ++bit) {
-        std::vector<double> levels;
-        for (const int code : p_codes) levels.push_back((code >> bit) & 1 ? vddd : 0.0);
-        waves["v(p" + std::to_string(bit) + ")"] = level(code_times, levels, stop);
-    }
-
-    // VCO as a triangle through zero at each cycle start
-    Wave positive, negative;
-    for (double time = -vco; time < stop + vco; time += vco / 4) {
-        const auto quarter = static_cast<long>(std::lround((time + vco) / (vco / 4))) % 4;
-        const double value = quarter == 1 ? 0.3 : quarter == 3 ? -0.3 : 0.0;
-        positive.add(time, 1.5 + value / 2);
-        negative.add(time, 1.5 - value / 2);
-    }
-    waves["v(xtop.ph0_p)"] = positive;
-    waves["v(xtop.ph0_n)"] = negative;
+    Waves waves{{"v(refclk)", clock(ref, stop)}, {"v(divclk)", clock(div, stop)}};
+    add_codes(waves, div, c, p, slip_code, stop);
+    add_vco(waves, vco, stop);
+    add_supplies(waves, stop);
 
     // vctrl: a slow ramp and one step of the error's sign after each comparison
     Wave vctrl;
@@ -269,15 +292,6 @@ LockRun lock_run(int slip_code, bool wrong_sign) {
     }
     vctrl.add(stop, 1.4 + 1e5 * stop + offset);
     waves["v(xtop.vctrl)"] = vctrl;
-
-    // supplies: 10 mA from 3.3 V, 5 mA from 1.2 V
-    Wave vdda, vddd_current;
-    vdda.add(0, -10e-3);
-    vdda.add(stop, -10e-3);
-    vddd_current.add(0, -5e-3);
-    vddd_current.add(stop, -5e-3);
-    waves["vdda#branch"] = vdda;
-    waves["vddd#branch"] = vddd_current;
 
     double locked = 0.0;
     for (std::size_t k = errors.size() - 10; k < errors.size(); ++k) locked += errors[k] / 10;
@@ -341,4 +355,75 @@ TEST_CASE("helper commands: first edge, state, ring fit and totals") {
     CHECK(sum.status == 0);
     CHECK(sum.figures.at("step_errors") == 5);
     CHECK(tool("total step_errors 2 nan").status != 0);
+}
+
+// ------------------------------------------------------------------------------------------------
+// Whole loop: the modulator's pattern in the detector error
+// ------------------------------------------------------------------------------------------------
+
+namespace {
+
+struct WholeRun {
+    std::string path;
+    double      t_step, stop, first_error;
+};
+
+// Run A's step response with a first-order pattern of C and P on top: divider edge j sits the
+// accumulated pattern's VCO cycles away from its reference edge.
+WholeRun whole_run(double pattern_sign) {
+    const double vco = t_ref / nf, first = 20e-9, settled = 200e-12;
+    const std::size_t cycles = 260, at_step = 130;
+
+    std::vector<int> c, p;
+    double fraction = 0.0;
+    for (std::size_t m = 0; m < cycles + 2; ++m) {
+        fraction += 0.6;
+        c.push_back(fraction >= 1.0 ? 26 : 25);
+        if (fraction >= 1.0) fraction -= 1.0;
+        p.push_back(static_cast<int>((3 * m) % 8));
+    }
+
+    std::vector<double> ref, div{first - 2 * t_ref, first - t_ref};
+    double pattern = 0.0;
+    for (std::size_t k = 0; k < cycles; ++k) {
+        const std::size_t j = k + 2;
+        pattern += c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0 - nf;
+        double error = settled;
+        if (k >= at_step && k < at_step + 10) error = settled - step;
+        else if (k >= at_step + 10 && k < at_step + 20) error = settled + step / 2;
+        else if (k >= at_step + 20 && k < at_step + 25) error = settled + 0.15 * step;
+        ref.push_back(first + t_ref * static_cast<double>(k) + (k >= at_step ? step : 0.0));
+        div.push_back(ref.back() + error + pattern_sign * pattern * vco);
+    }
+    const double stop = ref.back() + t_ref;
+
+    Waves waves{{"v(refclk)", clock(ref, stop)}, {"v(divclk)", clock(div, stop)}};
+    add_codes(waves, div, c, p, -1, stop);
+    add_vco(waves, vco, stop);
+    add_supplies(waves, stop);
+    return {write_raw("whole.raw", waves, stop), ref[at_step], stop, div[2] - ref[0]};
+}
+
+}  // namespace
+
+TEST_CASE("loop-whole takes the modulator's pattern out of the error before the step figures") {
+    const auto run = whole_run(1.0);
+    const auto result = tool("loop-whole --raw " + run.path + " --vddd 1.2 --vdda 3.3 --tstop " + number(run.stop) +
+                             " --tstep " + number(run.t_step) + " --nf 25.6");
+    REQUIRE(result.status == 0);
+    const auto& figure = result.figures;
+    CHECK(std::abs(figure.at("freq_err_ppm")) < 1e-2);
+    CHECK(figure.at("count_errors") == 0);
+    CHECK(figure.at("step_peak_ps") == near(150, 1e-4));
+    CHECK(figure.at("step_settle_ns") == near(200, 1e-4));
+    CHECK(std::abs(figure.at("settle_before_step_ps")) < 1e-3);
+    CHECK(std::abs(figure.at("step_baseline_shift_ps")) < 1e-3);
+    CHECK(figure.at("first_error_ps") == near(run.first_error * 1e12, 1e-4));
+    CHECK(figure.at("power_mw") == near(39, 1e-6));
+
+    // the pattern the other way round is not the logic's
+    const auto reversed = whole_run(-1.0);
+    const auto wrong = tool("loop-whole --raw " + reversed.path + " --vddd 1.2 --vdda 3.3 --tstop " +
+                            number(reversed.stop) + " --tstep " + number(reversed.t_step) + " --nf 25.6");
+    CHECK((wrong.status != 0 || wrong.figures.at("step_peak_ps") != near(150, 1e-2)));
 }
