@@ -22,7 +22,8 @@ struct Unmeasured : std::runtime_error {
 // Simulator output
 // ------------------------------------------------------------------------------------------------
 
-// names in lower case; imaginary parts only for a complex plot
+// Names are lower case, with v(x) read as x and x#branch as i(x). Imaginary parts are kept for a
+// complex plot only.
 struct Raw {
     std::vector<std::string>         names;
     std::vector<std::vector<double>> columns;
@@ -36,7 +37,7 @@ Raw read_raw(const std::string& path);
 // columns of a wrdata file, named in the order given
 Raw read_wrdata(const std::string& path, const std::vector<std::string>& names);
 
-// exact name first, then v(name), then the branch current of i(name)
+// vector by name, spelled either way
 const std::vector<double>& column(const Raw& raw, const std::string& name);
 bool has_column(const Raw& raw, const std::string& name);
 
@@ -84,9 +85,9 @@ std::vector<double> time_errors(const std::vector<Pair>& pairs);
 // Count and sign checks
 // ------------------------------------------------------------------------------------------------
 
-// Divider cycle m ends at div[m]. At divider edge j the logic had registered C and P for cycle j
-// two cycles earlier (C[m+2], P[m+1] at edge m), so the VCO count of cycle j ought to be
-// c[j-2] + (p[j-1] - p[j-2]) / 8. Returns the judged edges whose count misses by over 1/16.
+// Cycle m runs from div[m] to div[m+1], and c[m], p[m] are the codes read in it. The logic
+// registers C[m+2] and P[m+1] at divider edge m, so the cycle that ends at edge j lasts
+// c[j-2] + (p[j-1] - p[j-2]) / 8 VCO cycles. Returns how many judged edges miss by over 1/16.
 int count_errors(const std::vector<double>& vco_edges, const std::vector<double>& div,
                  const std::vector<int>& c, const std::vector<int>& p, const std::vector<std::size_t>& judged);
 
@@ -134,7 +135,7 @@ double bandwidth_3db(std::function<std::complex<double>(double)> closed_loop, do
 double integrate_rms_jitter(const std::vector<double>& f, const std::vector<double>& l_dbc_hz, double f_lo,
                             double f_hi, double f_carrier);
 
-// single-sided density of a series, Hann window; bin k at k * sample_rate / size
+// single-sided density of a series, mean removed, Hann window (bin k at k * sample_rate / size)
 std::vector<double> psd(const std::vector<double>& series, double sample_rate);
 
 // tone level at f_tone of a phase series in radians, dBc
