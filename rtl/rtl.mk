@@ -8,7 +8,9 @@
 #                    (short windows) and built with Verilator (full windows)
 #   make logic-demo  benches/logic_demo.sp at tt in build/logic_demo
 
-RTL_SRC     := rtl/fracn_rst_sync.sv rtl/fracn_mash.sv rtl/fracn_ptr.sv rtl/fracn_logic.sv
+RTL_SRC     := rtl/fracn_rst_sync.sv rtl/fracn_sync.sv rtl/fracn_handshake.sv rtl/fracn_divcount.sv \
+               rtl/fracn_watchdog.sv rtl/fracn_apb.sv rtl/fracn_seq.sv rtl/fracn_pump.sv \
+               rtl/fracn_mash.sv rtl/fracn_ptr.sv rtl/fracn_logic.sv
 RTL_TOP     := fracn_logic
 RTL_OUT     := $(BUILD)/rtl
 COSIM_DIR   := $(BUILD)/cosim

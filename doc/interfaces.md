@@ -56,8 +56,8 @@ bench drives a block through these levels and loads it with its real next stage.
 Edge n is the n-th rising edge of DIV (and of DIVCLK, its CMOS copy). C[n] and P[n] act on the
 same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
 
-- **The logic** registers, at DIVCLK rising edge m, `c<5:0>` ← C[m+2] and `p<2:0>` ← P[m+1]
-  (P passes one more register than C). Both settle within 0.5 ns of the edge.
+- **The logic** registers, at DIVCLK rising edge m, `c<5:0>` ← C[m+2] and `p<2:0>` ← P[m+2]
+  from the same edge (S4). Both settle within 0.5 ns of the edge.
 - **The counters** load `c<5:0>` at the reload that starts a cycle: the terminal count of cycle
   m+1, which makes edge m+1 arrive at DIVCLK 1.5–2.5 ns later. They take C[m+2] there.
 - **tc** (counters to phmux) changes only after a rising edge of `pck` (through the counters'
@@ -66,3 +66,63 @@ same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
 - **The select register** in phmux takes `p<2:0>` after edge m+1 once every ladder rung is low
   again (at least T/2 after the last rung, r2, has fallen; second review, case 2) and well before the
   next terminal count. It takes P[m+2] there, which shapes edge m+2.
+
+## Logic registers
+
+The logic's register block is an APB slave on REFCLK with no wait states (`pready` is always
+high). Words sit at byte addresses that are multiples of 4. A write is taken in the access phase.
+A write whose value is out of range is refused: the register keeps its old value, `pslverr` is
+asserted in that access phase and STATUS.refused is set. An access to an address that holds no
+register reads zero and asserts `pslverr` without setting STATUS.refused. The registers are listed
+in the following table.
+
+| addr | name   | bits    | field      | reset    | access | meaning |
+|------|--------|---------|------------|----------|--------|---------|
+| 0x00 | CTRL   | 0       | start      | 0        | rw     | start-up runs while set; clearing it returns the sequencer to idle |
+|      |        | 1       | fallback   | 0        | rw     | 1 selects the pulse-swallow fallback mode |
+|      |        | 2       | manual     | 0        | rw     | band taken from BAND, no search and no drift tracking |
+|      |        | 3       | track      | 1        | rw     | drift tracking on |
+| 0x04 | NF     | 28:24   | N          | 20       | rw     | integer part of N.F |
+|      |        | 23:0    | F          | 0        | rw     | fractional part, N.F = N + F/2^24 |
+| 0x08 | BAND   | 8:0     | band       | 0x108    | rw     | manual band code, [8:4] coarse and [3:0] fine |
+| 0x0C | SETTLE | 15:0    | settle     | 12500    | rw     | REFCLK cycles of the settle wait (12500 is 100 us) |
+| 0x10 | STATUS | 0       | lock       | 0        | ro     | loop locked |
+|      |        | 1       | lol        | 0        | w1c    | loss of lock seen (sticky) |
+|      |        | 2       | cal_err    | 0        | ro     | calibration cannot succeed, sequencer stopped |
+|      |        | 3       | refused    | 0        | w1c    | a write was refused (sticky) |
+|      |        | 7:4     | state      | 0        | ro     | sequencer state, see below |
+|      |        | 15:8    | lol_count  | 0        | ro     | losses of lock, saturating at 255 |
+|      |        | 24:16   | band_now   | 0x108    | ro     | band code on the `band` port |
+| 0x14 | PUMP   | 3:0     | icp        | 5        | rw     | pump current code used when manual is set |
+|      |        | 5:4     | bleed      | 0        | rw     | bleed code used when manual is set |
+|      |        | 8       | manual     | 0        | rw     | pump codes from this register instead of the table |
+
+The following writes are refused. An NF word is refused when N.F lies below 16.0 or above 25.6.
+Because 25.6 has no exact 24-bit fraction, the largest accepted word is N = 25, F = 0x99999A
+(10066330), which is 25.6 rounded up to the next step. A BAND word is refused when it exceeds 511.
+A SETTLE word is refused when it is below 12500 or above 65535. Bits of CTRL and PUMP that hold no
+field are ignored, and a write to STATUS only clears the sticky bits written with 1.
+
+A write to NF or CTRL.fallback while the loop runs reaches the DIVCLK domain through the settings
+handshake within about six cycles of each clock, so the modulator and pointer change to the new
+word at once. The sequencer does not search again by itself after such a write.
+
+The sequencer states read in STATUS.state are given in the following table.
+
+| code | state    | hold | en | band on the port |
+|------|----------|------|----|------------------|
+| 0    | idle     | 1    | 0  | 0x108 |
+| 1    | settle   | 1    | 1  | 0x108 |
+| 2    | search   | 1    | 1  | the trial code |
+| 3    | acquire  | 0    | 1  | the search result, or BAND in manual mode |
+| 4    | locked   | 0    | 1  | as in acquire, then moved by drift tracking |
+| 5    | stopped  | 0    | 1  | as at the calibration error |
+
+The pump table sets the current code from round(N.F) so that Icp is proportional to N, about
+135 µA at N.F = 20.8, with code k giving about 80 + 11.33·k µA. Its entries are given in the
+following table. The bleed code is 1 in the phase-switched mode and 0 in fallback, and `wsel`
+follows CTRL.fallback.
+
+| round(N.F) | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 |
+|------------|----|----|----|----|----|----|----|----|----|----|----|
+| icp code   | 2  | 3  | 3  | 4  | 4  | 5  | 6  | 6  | 7  | 7  | 8  |
