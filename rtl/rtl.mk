@@ -1,12 +1,6 @@
-# The logic (rtl/): its d_cosim library for the loop decks, its checks and its tests.
-# Included by the top Makefile (which sets BUILD and PY).
-#
-#   make cosim       build/cosim/fracn_cosim.so: benches/logic_cosim.sv and the RTL through
-#                    ngspice's Verilator script, for benches/logic.inc
-#   make test-rtl    lint (Verilator -Wall), synthesis (yosys read_slang), Icarus compile, then the
-#                    tests of tests/rtl/: the reset test in Icarus and the sequence test in Icarus
-#                    (short windows) and built with Verilator (full windows)
-#   make logic-demo  benches/logic_demo.sp at tt in build/logic_demo
+# ------------------------------------------------------------------------------------------------
+# rtl.mk: builds and tests of the logic
+# ------------------------------------------------------------------------------------------------
 
 RTL_SRC     := rtl/fracn_rst_sync.sv rtl/fracn_sync.sv rtl/fracn_handshake.sv rtl/fracn_divcount.sv \
                rtl/fracn_watchdog.sv rtl/fracn_apb.sv rtl/fracn_seq.sv rtl/fracn_pump.sv \
@@ -24,7 +18,7 @@ YOSYS       ?= yosys
 RTL_SHORT   := +cycles_phase=4096 +cycles_fallback=4096
 RTL_LONG    := +cycles_phase=65536 +cycles_fallback=262144
 
-.PHONY: cosim test-rtl lint-rtl synth-rtl logic-demo
+.PHONY: cosim test-rtl lint-rtl synth-rtl
 
 # --- the d_cosim library -------------------------------------------------------------------
 # vlnggen works in the folder it is started in ($(COSIM_DIR)/vlnggen, its own) and names its
@@ -90,10 +84,3 @@ test-rtl: lint-rtl synth-rtl $(RTL_OUT)/tb_reset.vvp $(RTL_OUT)/tb_seq.vvp $(RTL
 	  | sed -n 's/^rtl_[a-z_]*: \([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' \
 	  | awk -v f=$$fail '{p += $$1; q += $$2; n++} END {if (n != 3) {q += 3 - n; print "test-rtl: a run printed no totals"} \
 	      print "test-rtl: " p " passed, " q " failed"; exit (q > 0 || f) ? 1 : 0}'
-
-# --- the demonstration deck ------------------------------------------------------------------
-logic-demo: $(COSIM_SO)
-	mkdir -p $(BUILD)/logic_demo
-	ln -sf $(CURDIR)/$(COSIM_SO) $(BUILD)/logic_demo/fracn_cosim.so
-	cp tests/cases/logic_demo_presets.txt $(BUILD)/logic_demo/presets.txt
-	$(PY) benches/sim benches/logic_demo.sp --corner tt --out $(BUILD)/logic_demo

@@ -1,53 +1,23 @@
 `timescale 1ns/1ps
-// tb_fracn_seq: self-checking test of the logic's division sequence (fracn_logic with fracn_mash
-// and fracn_ptr) against a model of architecture section 2's equations written here from their
-// definitions, for every word of tests/cases/nf_words.txt in both modes.
-//
-// The model does not reuse the RTL's bit slicing: it rounds N.F, takes floor(8 Fr) and the
-// remainder in integer units of 2^-24, runs the textbook (unpipelined) MASH 1-1-1 and the
-// equations for P and C with true floor division. The only thing it takes from the design is the
-// documented start of the sequence (rtl/fracn_ptr.sv): output edge m = 1 is the fourth rising
-// DIVCLK edge after rst_n rises, c = C_RESET and p = 0 before it, and s[n] = k + y_mash[n-8]
-// (phase-switched) or C[n] = N + y_mash[n-8] (fallback) for n >= 3.
-//
-// Checks, each counted once per word and mode (a check that fails on any edge fails):
-//   reset_hold  c = C_RESET and p = 0 in reset and on the three edges of the release
-//   seq_c       c at edge m is the model's C[m+2]                    (registration, R2/R3)
-//   seq_p       p at edge m is the model's P[m+1]                    (registration, R2/R3)
-//   c_range     C[n] in Nr-1 .. Nr+1 and 15 .. 27 (phase-switched); N-3 .. N+4 and 13 .. 29 (fallback)
-//   s_range     s[n] = 8 (C[n] - Nr) + P[n] - P[n-1], from the outputs alone, in -7 .. 7
-//               (fallback: C[n] - N in -3 .. 4)
-//   identity    C[n] T + (P[n] - P[n-1]) T/8 = (Nr + s[n]/8) T with the model's s[n]
-//               (fallback: C[n] = N + y[n])
-//   wrap        P[n] = (P[n-1] + s[n]) mod 8 and C[n] - Nr = floor((P[n-1] + s[n]) / 8) on the
-//               outputs, a forward wrap (C = Nr+1) moving P down and a backward one up, and the
-//               wraps' count over the run equal to (sum of s - (P_end - P_start)) / 8
-//               (fallback: P frozen at 0)
-//   mean        mean period over the window's divider cycles, from the outputs, against N.F:
-//               within 1e-6 relative. Judged only on a window of at least 2^16 cycles
-//               (phase-switched) or 2^18 (fallback); on a shorter one it is printed as not judged
-//               and counted neither way. (The MASH's sum is off by less than 4 steps, so 2^16
-//               cycles bound the error to 4/8/(2^16 * 16) = 4.8e-7 phase-switched, while fallback,
-//               whose step is T, needs 2^18 for 9.5e-7.)
-//   mash_bound  the same sum within the MASH's exact bound: less than 4 eighths of T off
-//               (phase-switched) or 4 T (fallback) from cycles * N.F, on any window
-//   presets     the REFCLK-domain outputs equal the presets while running
-// A failing check listed in tests/cases/known_misses.txt ("N F mode check  # reason") is printed
-// as a listed miss and not counted as a failure. The last line is "rtl_seq: P passed, F failed";
-// the simulation ends with $fatal (exit code 1) if any check failed.
-//
-// Plusargs: +words=FILE (default tests/cases/nf_words.txt), +misses=FILE (default
-// tests/cases/known_misses.txt), +cycles_phase=M and +cycles_fallback=M (divider cycles in the
-// mean window, defaults 2^16 and 2^18), +tag=NAME (the summary's first word, default rtl_seq).
-// rtl/rtl.mk runs it twice: in Icarus on short windows (every check but the mean), and built
-// with Verilator on the full windows, for speed (Icarus takes about 80 us a DIVCLK edge here).
+// -------------------------------------------------------------------------------------------------
+// tb_fracn_seq: division sequence of fracn_logic against section 2's equations
+// -------------------------------------------------------------------------------------------------
+
+// The model is written from the definitions (true floor division, textbook MASH 1-1-1) and takes
+// one thing from the design: the run starts as after reset. The pointer's search hold falls after
+// DIVCLK edge E, c = 26 and p = 0 hold on edge E+1, and output edge m = 1 is edge E+2. Then c at
+// edge m is C[m+2], p is P[m+2], and s[n] = k + y_mash[n-8] (fallback C[n] = N + y_mash[n-8]).
+// Checks, each counted once per word and mode: reset_hold, seq_c, seq_p, c_range, s_range,
+// identity, wrap, mean (judged on at least 2^16 cycles phase-switched, 2^18 fallback), mash_bound
+// and presets. A failing check listed in tests/cases/known_misses.txt is printed as a listed miss.
+// Plusargs: +words=FILE, +misses=FILE, +cycles_phase=M, +cycles_fallback=M, +tag=NAME.
 
 module tb_fracn_seq;
 
   localparam real    T_DIV   = 3.0;          // ns: DIVCLK's shortest period, during band search (R3)
   localparam real    T_REF   = 8.0;          // ns: REFCLK, 125 MHz
   localparam longint TWO24   = 64'd16777216;
-  localparam longint C_RESET = 20;           // rtl/fracn_ptr.sv
+  localparam longint C_RESET = 26;           // search count, held in reset and search
   localparam longint N_FIRST = 16;           // first divider cycle n of the mean window
   localparam int     MEAN_MIN_PHASE    = 65536;
   localparam int     MEAN_MIN_FALLBACK = 262144;
@@ -56,28 +26,38 @@ module tb_fracn_seq;
   logic        refclk = 1'b0;
   logic        divclk = 1'b0;
   logic        rst_n  = 1'b1;                // each case asserts it
-  logic [4:0]  preset_n        = 5'd16;
-  logic [23:0] preset_f        = 24'd0;
-  logic        preset_fallback = 1'b0;
-  logic [8:0]  preset_band     = 9'd0;
-  logic [3:0]  preset_icp      = 4'd0;
-  logic [1:0]  preset_bleed    = 2'd0;
-  logic        preset_hold     = 1'b0;
-  logic        preset_en       = 1'b0;
-  logic        preset_wsel     = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = 8'h10;
+  logic [31:0] pwdata = '0;
+  logic        pe_ok = 1'b0, vc_hi = 1'b0, vc_lo = 1'b0;
+  logic [8:0]  preset_band  = 9'd0;
+  logic [3:0]  preset_icp   = 4'd0;
+  logic [1:0]  preset_bleed = 2'd0;
+  logic        preset_wsel  = 1'b0;
+  wire  [31:0] prdata;
+  wire         pready, pslverr;
   wire  [5:0]  c;
   wire  [2:0]  p;
   wire  [8:0]  band;
   wire  [3:0]  icp;
   wire  [1:0]  bleed;
-  wire         hold, en, wsel;
+  wire         hold, en, wsel, lock, lol, cal_err;
 
   fracn_logic dut (
-    .refclk, .divclk, .rst_n,
-    .preset_n, .preset_f, .preset_fallback, .preset_band, .preset_icp, .preset_bleed,
-    .preset_hold, .preset_en, .preset_wsel,
-    .c, .p, .band, .icp, .bleed, .hold, .en, .wsel
+    .refclk, .divclk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .pslverr, .pe_ok, .vc_hi, .vc_lo, .c, .p, .band, .icp, .bleed, .hold, .en, .wsel, .lock,
+    .lol, .cal_err
   );
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] value);
+    @(negedge refclk);
+    psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = value;
+    @(negedge refclk);
+    penable = 1'b1;
+    @(negedge refclk);
+    if (pslverr) $fatal(1, "write of %h to %h refused", value, address);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = 8'h10;
+  endtask
 
   always #(T_REF / 2.0) refclk = ~refclk;
   always #(T_DIV / 2.0) divclk = ~divclk;
@@ -152,10 +132,10 @@ module tb_fracn_seq;
   task automatic run_case(input longint n_int, input longint f_frac, input longint fb,
                           input string label, input longint cycles, input bit judge_mean);
     longint nf24, nr, fr24, q24, k, x24, yv, m, n, m_last;
-    longint p_model, c_model, s_model, s_prev, t;
+    longint p_model, c_model, s_model, t;
     longint cn, pn, pn_1, per8, s_out, c_now, p_now;
     longint sum8, sum_s, p_start, err24, wraps_up, wraps_dn;
-    longint c_prev, p_prev;
+    longint p_prev;
     real    rel;
     string  key;
 
@@ -176,37 +156,39 @@ module tb_fracn_seq;
       x24  = f_frac;
     end
 
-    // Presets, then an asynchronous reset between clock edges.
-    preset_n        = n_int[4:0];
-    preset_f        = f_frac[23:0];
-    preset_fallback = fb[0];
-    preset_band     = 9'(n_int * 37 + fb);        // arbitrary codes, checked at the outputs
-    preset_icp      = 4'(n_int + 3);
-    preset_bleed    = 2'(n_int);
-    preset_hold     = fb[0];
-    preset_en       = 1'b1;
-    preset_wsel     = fb[0];
+    // Reset between clock edges, then the settings through APB in manual mode
+    preset_band  = 9'(n_int * 37 + fb);           // arbitrary codes, checked at the outputs
+    preset_icp   = 4'(n_int + 3);
+    preset_bleed = 2'(n_int);
+    preset_wsel  = fb[0];
     @(negedge divclk);
     #0.37 rst_n = 1'b0;
     #0.01;
     if (c !== 6'(C_RESET) || p !== 3'd0) fail(0, $sformatf("in reset c=%0d p=%0d", c, p));
     repeat (3) @(posedge refclk);
-    @(posedge divclk);
-    #0.9 rst_n = 1'b1;                            // between edges
+    #0.9 rst_n = 1'b1;
+    repeat (4) @(posedge refclk);
+    apb_write(8'h04, 32'((n_int << 24) + f_frac));
+    apb_write(8'h08, 32'(preset_band));
+    apb_write(8'h14, {23'd0, 1'b1, 2'd0, preset_bleed, preset_icp});
+    apb_write(8'h00, {28'd0, 1'b1, 1'b1, fb[0], 1'b1});
 
-    // The release: three edges with the outputs held.
-    for (int i = 1; i <= 3; i++) begin
+    // Search held until the settle wait ends, and on the edge after the hold falls
+    @(posedge divclk);
+    #(T_DIV / 2.0);
+    while (dut.u_ptr.hunt !== 1'b0) begin
+      if (c !== 6'(C_RESET) || p !== 3'd0) fail(0, $sformatf("in search: c=%0d p=%0d", c, p));
       @(posedge divclk);
       #(T_DIV / 2.0);
-      if (c !== 6'(C_RESET) || p !== 3'd0) fail(0, $sformatf("edge %0d of the release: c=%0d p=%0d", i, c, p));
     end
+    @(posedge divclk);
+    #(T_DIV / 2.0);
+    if (c !== 6'(C_RESET) || p !== 3'd0) fail(0, $sformatf("edge after search: c=%0d p=%0d", c, p));
 
-    // Model from the documented start: P[1] = P[2] = 0, C[2] = C_RESET.
+    // Model from the documented start: P[1] = P[2] = 0, C[2] = C_RESET
     acc1 = 0; acc2 = 0; acc3 = 0; c2_1 = 0; c3_1 = 0; c3_2 = 0;
     p_model = 0;                                  // P[n-1] for the next n
-    s_prev  = 0;
-    c_prev  = C_RESET;                            // c at edge m-1, that is C[m+1]
-    p_prev  = 0;                                  // p at edge m-1, that is P[m]
+    p_prev  = 0;                                  // p at edge m-1, that is P[m+1]
     sum8 = 0; sum_s = 0; p_start = 0; wraps_up = 0; wraps_dn = 0;
     m_last = N_FIRST + cycles;
 
@@ -224,58 +206,57 @@ module tb_fracn_seq;
         s_model = k + yv;
         t       = p_model + s_model;
         c_model = nr + floordiv(t, 8);
-        if (p_now != p_model) fail(2, $sformatf("edge %0d: p=%0d, model P[%0d]=%0d", m, p_now, m + 1, p_model));
         p_model = t - 8 * floordiv(t, 8);
+        if (p_now != p_model) fail(2, $sformatf("edge %0d: p=%0d, model P[%0d]=%0d", m, p_now, n, p_model));
       end else begin
         s_model = yv;
         c_model = n_int + yv;
-        if (p_now != 0) fail(2, $sformatf("edge %0d: p=%0d, model P[%0d]=0", m, p_now, m + 1));
+        if (p_now != 0) fail(2, $sformatf("edge %0d: p=%0d, model P[%0d]=0", m, p_now, n));
         p_model = 0;
       end
       if (c_now != c_model) fail(1, $sformatf("edge %0d: c=%0d, model C[%0d]=%0d", m, c_now, n, c_model));
       if ((^{c, p}) === 1'bx) fail(1, $sformatf("edge %0d: unknown output", m));
 
-      // Checks on the outputs alone for divider cycle m+1: C[m+1] = c at edge m-1,
-      // P[m+1] = p at edge m, P[m] = p at edge m-1; s_prev is the model's s[m+1].
-      if (m >= 2) begin
-        cn   = c_prev;
+      // Checks on the outputs alone for divider cycle n = m+2: C[n] = c and P[n] = p at edge m,
+      // P[n-1] = p at edge m-1
+      begin
+        cn   = c_now;
         pn   = p_now;
         pn_1 = p_prev;
         per8 = 8 * cn + pn - pn_1;                // the period in eighths of T
         if (fb == 0) begin
           s_out = 8 * (cn - nr) + pn - pn_1;
           if (cn < nr - 1 || cn > nr + 1 || cn < 15 || cn > 27)
-            fail(3, $sformatf("C[%0d]=%0d with Nr=%0d", m + 1, cn, nr));
+            fail(3, $sformatf("C[%0d]=%0d with Nr=%0d", n, cn, nr));
           if (s_out < -7 || s_out > 7)
-            fail(4, $sformatf("s[%0d]=%0d from the outputs", m + 1, s_out));
-          if (per8 != 8 * nr + s_prev)
-            fail(5, $sformatf("cycle %0d: 8C+dP=%0d, 8Nr+s=%0d", m + 1, per8, 8 * nr + s_prev));
-          if (pn != (pn_1 + s_prev) - 8 * floordiv(pn_1 + s_prev, 8) || cn - nr != floordiv(pn_1 + s_prev, 8)
+            fail(4, $sformatf("s[%0d]=%0d from the outputs", n, s_out));
+          if (per8 != 8 * nr + s_model)
+            fail(5, $sformatf("cycle %0d: 8C+dP=%0d, 8Nr+s=%0d", n, per8, 8 * nr + s_model));
+          if (pn != (pn_1 + s_model) - 8 * floordiv(pn_1 + s_model, 8) || cn - nr != floordiv(pn_1 + s_model, 8)
               || (cn == nr + 1 && !(pn < pn_1)) || (cn == nr - 1 && !(pn > pn_1)))
-            fail(6, $sformatf("cycle %0d: P %0d->%0d, s=%0d, C=%0d, Nr=%0d", m + 1, pn_1, pn, s_prev, cn, nr));
+            fail(6, $sformatf("cycle %0d: P %0d->%0d, s=%0d, C=%0d, Nr=%0d", n, pn_1, pn, s_model, cn, nr));
         end else begin
           if (cn < n_int - 3 || cn > n_int + 4 || cn < 13 || cn > 29)
-            fail(3, $sformatf("C[%0d]=%0d with N=%0d", m + 1, cn, n_int));
+            fail(3, $sformatf("C[%0d]=%0d with N=%0d", n, cn, n_int));
           if (cn - n_int < -3 || cn - n_int > 4)
-            fail(4, $sformatf("y[%0d]=%0d from the outputs", m + 1, cn - n_int));
-          if (cn != n_int + s_prev)
-            fail(5, $sformatf("cycle %0d: C=%0d, N+y=%0d", m + 1, cn, n_int + s_prev));
+            fail(4, $sformatf("y[%0d]=%0d from the outputs", n, cn - n_int));
+          if (cn != n_int + s_model)
+            fail(5, $sformatf("cycle %0d: C=%0d, N+y=%0d", n, cn, n_int + s_model));
           if (pn != 0 || pn_1 != 0)
-            fail(6, $sformatf("cycle %0d: P %0d->%0d in fallback", m + 1, pn_1, pn));
+            fail(6, $sformatf("cycle %0d: P %0d->%0d in fallback", n, pn_1, pn));
         end
-        // The mean window: divider cycles N_FIRST .. N_FIRST+cycles-1.
-        if (m + 1 == N_FIRST) p_start = pn_1;
-        if (m + 1 >= N_FIRST && m + 1 < N_FIRST + cycles) begin
+
+        // The mean window: divider cycles N_FIRST .. N_FIRST+cycles-1
+        if (n == N_FIRST) p_start = pn_1;
+        if (n >= N_FIRST && n < N_FIRST + cycles) begin
           sum8  = sum8 + per8;
-          sum_s = sum_s + s_prev;
+          sum_s = sum_s + s_model;
           if (fb == 0 && cn == nr + 1) wraps_up++;
           if (fb == 0 && cn == nr - 1) wraps_dn++;
-          if (m + 1 == N_FIRST + cycles - 1 && fb == 0 && 8 * (wraps_up - wraps_dn) != sum_s - (pn - p_start))
+          if (n == N_FIRST + cycles - 1 && fb == 0 && 8 * (wraps_up - wraps_dn) != sum_s - (pn - p_start))
             fail(6, $sformatf("wraps +%0d -%0d against sum s=%0d, P %0d->%0d", wraps_up, wraps_dn, sum_s, p_start, pn));
         end
       end
-      s_prev = s_model;
-      c_prev = c_now;
       p_prev = p_now;
     end
 
@@ -287,8 +268,8 @@ module tb_fracn_seq;
     if ((fb == 0 && (err24 >= 4 * (TWO24 / 8) || err24 <= -4 * (TWO24 / 8))) ||
         (fb != 0 && (err24 >= 4 * TWO24 || err24 <= -4 * TWO24)))
       fail(8, $sformatf("sum off by %0.4f T over %0d cycles", real'(err24) / real'(TWO24), cycles));
-    if (band !== preset_band || icp !== preset_icp || bleed !== preset_bleed || hold !== preset_hold
-        || en !== preset_en || wsel !== preset_wsel)
+    if (band !== preset_band || icp !== preset_icp || bleed !== preset_bleed || hold !== 1'b0
+        || en !== 1'b1 || wsel !== preset_wsel)
       fail(9, "a REFCLK-domain output differs from its preset");
 
     // Tally.
