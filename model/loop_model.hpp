@@ -110,13 +110,14 @@ struct Codes {
 };
 
 struct Options {
-    double               ring_scale = 1.0;       // ring frequency factor (0.75, 1.25 for the spread cases)
-    double               celsius    = 27.0;
-    Divider              divider    = Divider::logic;
-    double               ratio      = 0;         // constant_ratio only
+    double               ring_scale  = 1.0;      // ring frequency factor (0.75, 1.25 for the spread cases)
+    double               celsius     = 27.0;
+    Divider              divider     = Divider::logic;
+    double               ratio       = 0;        // constant_ratio only
     std::optional<Codes> codes;                  // fixed codes instead of the logic's outputs
-    double               vctrl      = -1;        // start voltage of both filter nodes, vmid if negative
-    bool                 record     = true;      // keep comparisons and divider edges
+    double               vctrl       = -1;       // start voltage of both filter nodes, vmid if negative
+    double               start_error = 0;        // first divider edge minus first reference edge, s
+    bool                 record      = true;     // keep comparisons and divider edges
 };
 
 // One detector comparison
@@ -124,6 +125,8 @@ struct Comparison {
     double t_ref = 0;       // reference edge, s
     double t_div = 0;       // divider edge, s
     double error = 0;       // t_div - t_ref, s (positive: divider late)
+    double phase = 0;       // VCO phase at the reference edge, cycles
+    double vctrl = 0;       // at the end of the comparison, V
     bool   pe_ok = false;
 };
 
