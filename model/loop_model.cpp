@@ -617,6 +617,8 @@ long   LoopModel::lol_events() const { return engine->lol_events; }
 const std::vector<Comparison>&  LoopModel::comparisons() const { return engine->comparisons; }
 const std::vector<DividerEdge>& LoopModel::divider_edges() const { return engine->edges; }
 
+void LoopModel::set_recording(bool on) { engine->options.record = on; }
+
 void LoopModel::clear_history()
 {
     engine->comparisons.clear();

@@ -191,6 +191,7 @@ public:
     const std::vector<Comparison>&  comparisons() const;
     const std::vector<DividerEdge>& divider_edges() const;
     void                            clear_history();
+    void                            set_recording(bool on);
 
 private:
     struct Engine;

@@ -1,0 +1,415 @@
+// ------------------------------------------------------------------------------------------------
+// analysis.cpp: the model's figures from the loop model
+// ------------------------------------------------------------------------------------------------
+#include "analysis.hpp"
+
+#include "measure/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace fracn::model {
+
+namespace {
+
+constexpr double pi          = 3.14159265358979323846;
+constexpr double boltzmann   = 1.380649e-23;
+constexpr double jitter_low  = 10e3;
+constexpr double jitter_high = 40e6;
+constexpr double settle_time = 20e-6;       // after LOCK, before the phase is kept
+
+std::complex<double> laplace(double frequency) { return {0.0, 2 * pi * frequency}; }
+
+// filter impedance at vctrl
+std::complex<double> filter(const Params& params, std::complex<double> s)
+{
+    const double c_sum = params.lpf_c1 + params.lpf_c2;
+    const double tau   = params.lpf_r1 * params.lpf_c1 * params.lpf_c2 / c_sum;
+    return (1.0 + s * params.lpf_r1 * params.lpf_c1) / (s * c_sum * (1.0 + s * tau));
+}
+
+// log grid for the noise integrals
+std::vector<double> log_grid(double low, double high, int points)
+{
+    std::vector<double> grid;
+    for (int k = 0; k < points; ++k)
+        grid.push_back(low * std::pow(high / low, k / double(points - 1)));
+    return grid;
+}
+
+// log-log interpolation of a noise table, held at its ends
+double table_at(const std::vector<double>& f, const std::vector<double>& value, double at)
+{
+    if (at <= f.front())
+        return value.front();
+    if (at >= f.back())
+        return value.back();
+    std::size_t k = 1;
+    while (at > f[k])
+        ++k;
+    const double lo = std::max(value[k - 1], 1e-300), hi = std::max(value[k], 1e-300);
+    const double w  = std::log(at / f[k - 1]) / std::log(f[k] / f[k - 1]);
+    return std::exp(std::log(lo) + w * (std::log(hi) - std::log(lo)));
+}
+
+// rms jitter of a single-sided phase density S_phi (rad^2/Hz), through the measuring library
+double jitter_of(const std::vector<double>& f, const std::vector<double>& s_phi, double carrier)
+{
+    std::vector<double> level;
+    for (double s : s_phi)
+        level.push_back(10 * std::log10(std::max(s / 2, 1e-30)));
+    return measure::integrate_rms_jitter(f, level, jitter_low, jitter_high, carrier);
+}
+
+// ring gain dF/dI at the lock point
+double ring_slope(const Params& params, const Tuning& tuning, const LockPoint& point, double scale)
+{
+    const double current = itune(params, tuning, point.band, point.vctrl);
+    return scale * (tuning.fit_a1 + 2 * tuning.fit_a2 * current);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------------------------
+// Words
+// ------------------------------------------------------------------------------------------------
+
+Word word_of(double nf)
+{
+    Word word;
+    word.n = static_cast<int>(std::floor(nf));
+    word.f = static_cast<std::uint32_t>(std::lround((nf - word.n) * 16777216.0));
+    if (word.f >= 16777216u) {
+        word.n += 1;
+        word.f = 0;
+    }
+    return word;
+}
+
+// The pump table steps where round(N.F) moves, at every half, so the last word below each half
+// joins the grid, whose halves are the first words above
+std::vector<Word> loop_words()
+{
+    std::vector<Word> words;
+    for (int k = 160; k <= 256; ++k)
+        words.push_back(word_of(k / 10.0));
+    for (int n = 16; n <= 24; ++n)
+        words.push_back(Word{n, 8388607u});
+    return words;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Lock point
+// ------------------------------------------------------------------------------------------------
+
+namespace {
+
+void start_up(LoopModel& model, Word word, bool fallback, double limit)
+{
+    model.reset();
+    model.apb_write(reg::nf, (std::uint32_t(word.n) << 24) | word.f);
+    if (model.last_apb_error())
+        throw std::runtime_error("N.F = " + std::to_string(word.value()) + " refused by the logic");
+    model.apb_write(reg::ctrl, 1u | (fallback ? 2u : 0u) | 8u);
+    if (!model.run_until_lock(limit))
+        throw std::runtime_error("no lock at N.F = " + std::to_string(word.value())
+                                 + (fallback ? " in fallback" : " phase-switched"));
+}
+
+// VCO phase at consecutive reference edges less its straight line, rad
+std::vector<double> phase_error(const std::vector<Comparison>& comparisons, double f_ref)
+{
+    const std::size_t count = comparisons.size();
+    if (count < 64)
+        throw std::runtime_error("too few detector comparisons to take the phase");
+    std::vector<double> index(count), phase(count);
+    for (std::size_t k = 0; k < count; ++k) {
+        index[k] = std::round((comparisons[k].t_ref - comparisons[0].t_ref) * f_ref);
+        phase[k] = comparisons[k].phase - comparisons[0].phase;
+        if (k > 0 && index[k] != index[k - 1] + 1)
+            throw std::runtime_error("a reference edge had no comparison while locked");
+    }
+
+    // least-squares line
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        sx += index[k];
+        sy += phase[k];
+        sxx += index[k] * index[k];
+        sxy += index[k] * phase[k];
+    }
+    const double slope  = (count * sxy - sx * sy) / (count * sxx - sx * sx);
+    const double offset = (sy - slope * sx) / count;
+    std::vector<double> error(count);
+    for (std::size_t k = 0; k < count; ++k)
+        error[k] = 2 * pi * (phase[k] - offset - slope * index[k]);
+    return error;
+}
+
+}  // namespace
+
+LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSettings& settings)
+{
+    Options options;
+    options.ring_scale = settings.ring_scale;
+    options.celsius    = settings.celsius;
+    options.record     = false;
+    LoopModel model(params, options);
+
+    start_up(model, word, fallback, settings.lock_limit);
+    model.run_for(settle_time);
+    if (!model.lock())
+        throw std::runtime_error("lock lost while settling at N.F = " + std::to_string(word.value()));
+
+    // phase at the reference edges
+    model.set_recording(true);
+    model.clear_history();
+    model.run_cycles(settings.record);
+    if (!model.lock() || model.lol_events() > 0)
+        throw std::runtime_error("lock lost while recording at N.F = " + std::to_string(word.value()));
+
+    LockPoint point;
+    point.word     = word;
+    point.fallback = fallback;
+    point.band     = model.band();
+    point.icp      = model.icp();
+    point.bleed    = model.bleed();
+    if (settings.record > 0) {
+        point.phase = phase_error(model.comparisons(), params.f_ref);
+        double sum  = 0;
+        for (const auto& comparison : model.comparisons())
+            sum += comparison.vctrl;
+        point.vctrl = sum / model.comparisons().size();
+    } else {
+        point.vctrl = model.vctrl();
+    }
+
+    const Tuning tuning = tuning_at(params, settings.celsius);
+    point.icp_a     = 0.5 * (pump_up(params, point.icp, point.vctrl) + pump_dn(params, point.icp, point.vctrl));
+    point.ring_gain = ring_slope(params, tuning, point, settings.ring_scale);
+    point.kvco      = point.ring_gain * tuning.v2i_gm;
+    point.f_out     = word.value() * params.f_ref;
+    return point;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Linear loop
+// ------------------------------------------------------------------------------------------------
+
+std::complex<double> open_loop(const Params& params, const LockPoint& point, double frequency)
+{
+    const std::complex<double> s = laplace(frequency);
+    const double detector        = point.icp_a / (2 * pi);
+    const double oscillator      = 2 * pi * point.kvco;
+    const auto   sampling        = std::exp(-s * 0.5 / params.f_ref);
+    return detector * filter(params, s) * oscillator / s / point.word.value() * sampling;
+}
+
+std::complex<double> closed_loop(const Params& params, const LockPoint& point, double frequency)
+{
+    const auto gain = open_loop(params, point, frequency);
+    return gain / (1.0 + gain);
+}
+
+Dynamics dynamics(const Params& params, const LockPoint& point)
+{
+    Dynamics result;
+    result.bandwidth = measure::bandwidth_3db(
+        [&](double f) { return closed_loop(params, point, f); }, 1e3, 100e6);
+    result.phase_margin = measure::phase_margin_deg(
+        [&](double f) { return open_loop(params, point, f); }, 1e3, 1e9);
+    return result;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Jitter
+// ------------------------------------------------------------------------------------------------
+
+std::map<std::string, double> jitter_by_source(const Params& params, const LockPoint& point)
+{
+    const std::vector<double> grid = log_grid(jitter_low, jitter_high, 400);
+    const double carrier           = point.f_out;
+    const double n                 = point.word.value();
+
+    // ring impulse sensitivity
+    double isf_mean = 0, isf_square = 0;
+    for (double value : params.ring_isf) {
+        isf_mean += value;
+        isf_square += value * value;
+    }
+    isf_mean /= params.ring_isf.size();
+    isf_square /= params.ring_isf.size();
+
+    std::map<std::string, std::vector<double>> density;
+    for (double f : grid) {
+        const auto   gain      = open_loop(params, point, f);
+        const double high_pass = std::norm(1.0 / (1.0 + gain));
+        const double low_pass  = std::norm(gain / (1.0 + gain));
+        const double omega     = 2 * pi * f;
+        const auto   table     = [&](const std::vector<double>& values) { return table_at(params.noise_freq, values, f); };
+
+        // free-running sources, shaped by the loop's high-pass
+        const double ring = params.ring_nodes
+                          * (isf_square * params.ring_noise_white + isf_mean * isf_mean * table(params.ring_noise_flicker))
+                          / (2 * params.ring_qmax * params.ring_qmax * omega * omega);
+        density["ring"].push_back(ring * high_pass);
+
+        const double gain2 = point.ring_gain * point.ring_gain;
+        density["dac"].push_back(gain2 * table(params.noise_dac) / (f * f) * high_pass);
+
+        const double c_sum    = params.lpf_c1 + params.lpf_c2;
+        const auto   r1_share = params.lpf_c1 / (c_sum + laplace(f) * params.lpf_c1 * params.lpf_c2 * params.lpf_r1);
+        const double r1_volts = 4 * boltzmann * 300.15 * params.lpf_r1 * std::norm(r1_share);
+        const double r1_v2i   = gain2 * table(params.noise_v2i) + point.kvco * point.kvco * r1_volts;
+        density["r1_v2i"].push_back(r1_v2i / (f * f) * high_pass);
+
+        const double supply = params.ring_supply_sens * params.ring_supply_sens * table(params.noise_vreg);
+        density["ldo"].push_back(supply / (f * f) * high_pass);
+
+        // detector-side sources, shaped by the low-pass
+        const double pump = table(params.noise_cp) * std::pow(2 * pi / point.icp_a, 2) * n * n;
+        density["cp"].push_back(pump * low_pass);
+
+        const double edge = std::pow(2 * pi * carrier, 2) * table(params.noise_edge) / (params.edge_slew * params.edge_slew);
+        density["edge"].push_back(edge * low_pass);
+    }
+
+    std::map<std::string, double> jitter;
+    for (const auto& [name, values] : density)
+        jitter[name] = jitter_of(grid, values, carrier);
+
+    // the divider sequence through the loop, from the model's own VCO phase
+    if (point.phase.empty())
+        throw std::runtime_error("no recorded phase for the quantisation jitter");
+    const std::vector<double> spectrum = measure::psd(point.phase, params.f_ref);
+    const double bin = params.f_ref / point.phase.size();
+    std::vector<double> f_bins, s_bins;
+    for (std::size_t k = 1; k < spectrum.size(); ++k) {
+        const double f = k * bin;
+        if (f > jitter_high + bin)
+            break;
+        f_bins.push_back(f);
+        s_bins.push_back(spectrum[k]);
+    }
+    jitter["quantisation"] = jitter_of(f_bins, s_bins, carrier);
+
+    double sum = 0;
+    for (const auto& [name, value] : jitter)
+        sum += value * value;
+    jitter["total"] = std::sqrt(sum);
+    return jitter;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Spurs and ripple
+// ------------------------------------------------------------------------------------------------
+
+// The pointer turns once in 1/|Fr| reference cycles, so its pattern's tones sit at k |Fr| f_ref
+double fractional_spur(const Params& params, const LockPoint& point)
+{
+    const double nf       = point.word.value();
+    const double fraction = std::abs(nf - std::floor(nf + 0.5));
+    if (fraction == 0)
+        throw std::runtime_error("an integer word has no fractional spur");
+    double worst = -400;
+    for (int k = 1; k <= 8; ++k) {
+        double tone = std::fmod(k * fraction, 1.0) * params.f_ref;
+        if (tone > params.f_ref / 2)
+            tone = params.f_ref - tone;
+        if (tone < 2 * params.f_ref / point.phase.size())
+            continue;
+        worst = std::max(worst, measure::spur_dbc(point.phase, params.f_ref, tone));
+    }
+    return worst;
+}
+
+// Ripple of peak V at f_ref moves the frequency by Kvco V, a phase index of Kvco V / f_ref
+double reference_spur(const Params& params, const LockPoint& point)
+{
+    const double ripple = point.fallback ? params.ref_ripple_fb : params.ref_ripple_ps;
+    const double index  = point.kvco * ripple / params.f_ref;
+    return 20 * std::log10(index / 2);
+}
+
+// 20 mV at 1 MHz on VDDA through the regulator and the ring's supply gain, less the loop's
+// suppression of oscillator phase at 1 MHz
+double ripple_error(const Params& params, const LockPoint& point)
+{
+    const double tone      = 1e6;
+    const double deviation = params.ring_supply_sens * 0.020 * params.ldo_psrr_1m;
+    const double cycles    = deviation / tone * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
+    return 2 * cycles / point.f_out;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Reference step
+// ------------------------------------------------------------------------------------------------
+
+// Run A's configuration: N.F = 25.6 divided at a constant ratio, icp 8, bleed 2, the band the
+// model's own search finds, a start error of 500 ps, 1 us of settling, then the step
+StepFigures reference_step(const Params& params, double step)
+{
+    const Word      word  = word_of(25.6);
+    RunSettings     quick;
+    quick.record          = 0;
+    const LockPoint point = lock_point(params, word, false, quick);
+
+    Options options;
+    options.divider     = Divider::constant_ratio;
+    options.ratio       = word.value();
+    options.codes       = Codes{point.band, 8, 2, false, false};
+    options.vctrl       = params.vmid;
+    options.start_error = 500e-12;
+    LoopModel model(params, options);
+    model.run_for(1.0e-6);
+    const double t_step = model.time();
+    model.step_reference(step);
+    model.run_for(2.6e-6);
+
+    // error about its settled value, the mean of the last 32 cycles
+    const auto& comparisons = model.comparisons();
+    if (comparisons.size() < 96)
+        throw std::runtime_error("too few comparisons in the step run");
+    double settled = 0;
+    for (std::size_t k = comparisons.size() - 32; k < comparisons.size(); ++k)
+        settled += comparisons[k].error;
+    settled /= 32;
+
+    // sign turned so that the step starts positive
+    StepFigures figures;
+    for (const auto& comparison : comparisons) {
+        figures.time.push_back(comparison.t_ref);
+        figures.error.push_back(settled - comparison.error);
+    }
+    const measure::Step result = measure::step_response(figures.time, figures.error, t_step, step, 32);
+    figures.peak   = result.peak;
+    figures.settle = result.settle;
+    return figures;
+}
+
+// ------------------------------------------------------------------------------------------------
+// Temperature ramp
+// ------------------------------------------------------------------------------------------------
+
+long ramp_lol_events(const Params& params, Word word, bool fallback, double duration)
+{
+    Options options;
+    options.celsius = params.temperatures.front();
+    options.record  = false;
+    LoopModel model(params, options);
+    start_up(model, word, fallback, 2e-3);
+    model.run_for(settle_time);
+
+    const long   before = model.lol_events();
+    const double low    = params.temperatures.front();
+    const double high   = params.temperatures.back();
+    const int    steps  = 12500;
+    for (int k = 1; k <= steps; ++k) {
+        model.set_temperature(low + (high - low) * k / steps);
+        model.run_for(duration / steps);
+    }
+    return model.lol_events() - before;
+}
+
+}  // namespace fracn::model

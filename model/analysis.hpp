@@ -1,0 +1,101 @@
+// ------------------------------------------------------------------------------------------------
+// analysis.hpp: the model's figures from the loop model
+// ------------------------------------------------------------------------------------------------
+#pragma once
+
+#include "loop_model.hpp"
+
+#include <complex>
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace fracn::model {
+
+// ------------------------------------------------------------------------------------------------
+// Words and lock points
+// ------------------------------------------------------------------------------------------------
+
+// N.F as the register holds it
+struct Word {
+    int           n = 20;
+    std::uint32_t f = 0;        // 24 bits
+    double value() const { return n + f / 16777216.0; }
+};
+
+Word word_of(double nf);
+
+// Grid of 0.1 from 16.0 to 25.6, and both sides of every step of the pump table
+std::vector<Word> loop_words();
+
+// Operating point after the model's own start-up, band search and lock
+struct LockPoint {
+    Word   word;
+    bool   fallback = false;
+    int    band      = 0;
+    int    icp       = 0;
+    int    bleed     = 0;
+    double vctrl     = 0;       // V
+    double icp_a     = 0;       // mean of UP and DN at vctrl, A
+    double kvco      = 0;       // Hz/V at vctrl
+    double ring_gain = 0;       // Hz/A at vctrl
+    double f_out     = 0;       // Hz
+    std::vector<double> phase;  // VCO phase error at the reference edges, rad
+};
+
+struct RunSettings {
+    double ring_scale  = 1.0;
+    double celsius     = 27.0;
+    long   record      = 32768;     // reference cycles of phase kept after lock
+    double lock_limit  = 2e-3;      // s
+};
+
+// Throws std::runtime_error when the loop does not lock
+LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSettings& settings = {});
+
+// ------------------------------------------------------------------------------------------------
+// Linear loop
+// ------------------------------------------------------------------------------------------------
+
+// Reference phase to output phase over N, with the detector's half-period sampling delay
+std::complex<double> open_loop(const Params& params, const LockPoint& point, double frequency);
+std::complex<double> closed_loop(const Params& params, const LockPoint& point, double frequency);
+
+struct Dynamics {
+    double bandwidth    = 0;    // Hz
+    double phase_margin = 0;    // degrees
+};
+
+Dynamics dynamics(const Params& params, const LockPoint& point);
+
+// ------------------------------------------------------------------------------------------------
+// Jitter, spurs, ripple, step, ramp
+// ------------------------------------------------------------------------------------------------
+
+// rms jitter 10 kHz to 40 MHz by source, s
+std::map<std::string, double> jitter_by_source(const Params& params, const LockPoint& point);
+
+// worst tone of the pointer's pattern in the VCO phase, dBc
+double fractional_spur(const Params& params, const LockPoint& point);
+
+// reference spur from the ripple at the reference rate, dBc
+double reference_spur(const Params& params, const LockPoint& point);
+
+// peak to peak time error for 20 mV at 1 MHz on VDDA, s
+double ripple_error(const Params& params, const LockPoint& point);
+
+// 300 ps reference step at N.F = 25.6 divided at a constant ratio
+struct StepFigures {
+    double              peak   = 0;     // s
+    double              settle = 0;     // s
+    std::vector<double> time;           // reference edges
+    std::vector<double> error;          // detector error less its settled value, s
+};
+
+StepFigures reference_step(const Params& params, double step = 300e-12);
+
+// LOL flags raised over 10 ms from -40 to 125 C after a lock at -40 C
+long ramp_lol_events(const Params& params, Word word, bool fallback, double duration = 10e-3);
+
+}  // namespace fracn::model
