@@ -14,7 +14,9 @@ class VerilatedLogic : public LogicPort {
 public:
     VerilatedLogic() : context(std::make_unique<VerilatedContext>())
     {
-        context->randReset(0);
+        // Start every flop at one, so that the first fall of rst_n and of each domain's
+        // synchronised reset is an edge that the asynchronous resets see
+        context->randReset(1);
         top = std::make_unique<Vfracn_logic>(context.get());
         eval();
     }

@@ -192,7 +192,10 @@ LoopModel::Engine::Engine(const Params& p, const Options& o)
     v1 = start;
     v2 = start;
 
-    // logic held in reset until reset() releases it
+    // Drop rst_n after a high evaluation, because the flops reset on its falling edge and
+    // would otherwise keep Verilator's zeros. The logic stays in reset until reset() releases it.
+    logic->rst_n = true;
+    logic->eval();
     logic->rst_n = false;
     logic->eval();
 
@@ -505,6 +508,9 @@ void LoopModel::reset(int reference_cycles)
     run_cycles(reference_cycles);
     engine->logic->rst_n = true;
     engine->logic->eval();
+
+    // both domains leave reset on their third edge after the release
+    run_cycles(4);
 }
 
 void LoopModel::apb_write(std::uint8_t address, std::uint32_t data)
