@@ -184,8 +184,8 @@ module logic_cosim (
     u_logic.u_handshake.held     = {1'b0, preset_mode, preset_n, preset_f};
     u_logic.u_handshake.settings = {1'b0, preset_mode, preset_n, preset_f};
 
-    u_logic.u_watchdog.u_sync_div.meta = 3'b010;
-    u_logic.u_watchdog.u_sync_div.q    = 3'b010;
+    u_logic.u_watchdog.u_sync_div.meta = 5'b000_10;
+    u_logic.u_watchdog.u_sync_div.q    = 5'b000_10;
 
     u_logic.u_ptr.nr        = nr;
     u_logic.u_ptr.nr_dn     = nr - 6'd1;

@@ -18,7 +18,7 @@ YOSYS       ?= yosys
 RTL_SHORT   := +cycles_phase=4096 +cycles_fallback=4096
 RTL_LONG    := +cycles_phase=65536 +cycles_fallback=262144
 
-.PHONY: cosim test-rtl lint-rtl synth-rtl
+.PHONY: cosim test-rtl lint-rtl synth-rtl logic-bench
 
 # --- the d_cosim library -------------------------------------------------------------------
 # vlnggen works in the folder it is started in ($(COSIM_DIR)/vlnggen, its own) and names its
@@ -84,3 +84,22 @@ test-rtl: lint-rtl synth-rtl $(RTL_OUT)/tb_reset.vvp $(RTL_OUT)/tb_seq.vvp $(RTL
 	  | sed -n 's/^rtl_[a-z_]*: \([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' \
 	  | awk -v f=$$fail '{p += $$1; q += $$2; n++} END {if (n != 3) {q += 3 - n; print "test-rtl: a run printed no totals"} \
 	      print "test-rtl: " p " passed, " q " failed"; exit (q > 0 || f) ? 1 : 0}'
+
+# --- the logic bench -------------------------------------------------------------------------
+# The bench closes the loop model around the Verilated logic on the model's test parameter set,
+# then the Icarus reset test runs. Each prints its figures; a run that does not finish fails the
+# target, while failed cases are left to the figures.
+LOGIC_BENCH := $(BUILD)/logic_bench/logic_bench
+
+logic-bench: $(RTL_OUT)/tb_reset.vvp
+	cmake -S model/bench -B $(BUILD)/logic_bench -DCMAKE_BUILD_TYPE=Release > $(RTL_OUT)/logic_bench_cmake.log 2>&1 \
+	  || { tail -30 $(RTL_OUT)/logic_bench_cmake.log; exit 1; }
+	cmake --build $(BUILD)/logic_bench -j 2 --target logic_bench > $(RTL_OUT)/logic_bench_build.log 2>&1 \
+	  || { tail -30 $(RTL_OUT)/logic_bench_build.log; exit 1; }
+	@set -o pipefail; \
+	$(LOGIC_BENCH) --params tests/cases/model_params.txt --misses tests/cases/logic_bench_misses.txt \
+	  | tee $(RTL_OUT)/logic_bench.log; \
+	$(VVP) -n $(RTL_OUT)/tb_reset.vvp > $(RTL_OUT)/reset.log; \
+	grep -q '^failures = ' $(RTL_OUT)/logic_bench.log && grep -q '^cases = ' $(RTL_OUT)/logic_bench.log \
+	  || { echo "logic-bench: the bench printed no totals" >&2; exit 1; }; \
+	grep '^reset_unknowns = ' $(RTL_OUT)/reset.log || { echo "logic-bench: the reset test printed no count" >&2; exit 1; }

@@ -118,6 +118,25 @@ The sequencer states read in STATUS.state are given in the following table.
 | 4    | locked   | 0    | 1  | as in acquire, then moved by drift tracking |
 | 5    | stopped  | 0    | 1  | as at the calibration error |
 
+The band search holds vctrl at vmid, holds the pointer at 0, clears the modulator and divides by
+26. It sets one code bit per step from the top coarse bit, starting from coarse 16 and fine 8. Each
+step waits 32 REFCLK cycles, counts DIVCLK edges over the next 256 and clears the trial bit when
+the count times 26 exceeds 256·N.F. The code found is the highest whose frequency at vmid lies at
+or below N.F times the reference.
+
+LOCK is set after pe_ok in 64 consecutive REFCLK cycles. Loss of lock is pe_ok false in 8
+consecutive cycles, or no REFCLK edge in 8 DIVCLK cycles while locked. Either sets STATUS.lol,
+counts it, clears LOCK and starts a new search (in manual mode the sequencer goes back to acquire
+with the same band). The `lock` and `lol` ports also follow the DIVCLK watchdog directly, so they
+move while REFCLK is absent. CAL_ERR is set when a search has ended with the band code at 0 or 511,
+LOCK has not come within 1024 REFCLK cycles of the hold release and the comparator on that side
+(`vc_lo` at 0, `vc_hi` at 511) is asserted. The sequencer then stops until CTRL.start is cleared.
+
+Drift tracking runs while locked, with CTRL.track set and CTRL.manual clear. When `vc_hi` or
+`vc_lo` has been asserted for 32 consecutive REFCLK cycles, the fine code moves up or down by one
+and tracking waits 256 cycles. The coarse code is never changed by tracking, because the fine range
+overlaps the next coarse step, and the fine code stops at 0 and 15.
+
 The pump table sets the current code from round(N.F) so that Icp is proportional to N, about
 135 µA at N.F = 20.8, with code k giving about 80 + 11.33·k µA. Its entries are given in the
 following table. The bleed code is 1 in the phase-switched mode and 0 in fallback, and `wsel`
