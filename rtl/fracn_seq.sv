@@ -199,7 +199,8 @@ module fracn_seq (
               cal_timer <= '0;
               timer     <= '0;
               if (manual) begin
-                state <= ACQUIRE;
+                state    <= ACQUIRE;
+                searched <= 1'b0;
               end else begin
                 state     <= SEARCH;
                 band      <= BAND_START;

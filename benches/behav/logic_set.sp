@@ -7,16 +7,22 @@
 * blocks see kit-cell outputs. Leaving d_cosim out of this run also leaves ngspice's trtol at 7:
 * with any XSPICE device it drops to 1 and the run takes nearly three times as many steps.
 
-.subckt logic_cosim vddl vss divclk refclk rst_n c5 c4 c3 c2 c1 c0 p2 p1 p0
-+ b8 b7 b6 b5 b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel
+.subckt logic_cosim vddl vss divclk refclk rst_n pe_ok vc_hi vc_lo c5 c4 c3 c2 c1 c0 p2 p1 p0 b8
++ b7 b6 b5 b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel lock lol cal_err
 
 * input loads
 xlddiv ldiv divclk vddl vss sg13g2_buf_2
 xldref lref refclk vddl vss sg13g2_buf_2
 xldrst lrst rst_n vddl vss sg13g2_buf_1
+xldpe lpe pe_ok vddl vss sg13g2_buf_1
+xldvchi lvchi vc_hi vddl vss sg13g2_buf_1
+xldvclo lvclo vc_lo vddl vss sg13g2_buf_1
 
-* preset levels
+* preset levels, and the status of a locked sequencer
 .include codes_set.inc
+Valock alock vss {vddd}
+Valol alol vss 0
+Vacal_err acal_err vss 0
 
 * output buffers
 xbc5 c5 ac5 vddl vss sg13g2_buf_1
@@ -46,4 +52,7 @@ xbbleed0 bleed0 ableed0 vddl vss sg13g2_buf_1
 xbhold hold ahold vddl vss sg13g2_buf_1
 xben en aen vddl vss sg13g2_buf_1
 xbwsel wsel awsel vddl vss sg13g2_buf_1
+xblock lock alock vddl vss sg13g2_buf_1
+xblol lol alol vddl vss sg13g2_buf_1
+xbcal_err cal_err acal_err vddl vss sg13g2_buf_1
 .ends logic_cosim
