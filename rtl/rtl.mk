@@ -91,7 +91,10 @@ test-rtl: lint-rtl synth-rtl $(RTL_OUT)/tb_reset.vvp $(RTL_OUT)/tb_seq.vvp $(RTL
 # target, while failed cases are left to the figures.
 LOGIC_BENCH := $(BUILD)/logic_bench/logic_bench
 
+# Drop a CMake cache made for another copy of the project, because CMake refuses to reuse it
 logic-bench: $(RTL_OUT)/tb_reset.vvp
+	@grep -qsx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/model/bench' $(BUILD)/logic_bench/CMakeCache.txt \
+	  || rm -rf $(BUILD)/logic_bench
 	cmake -S model/bench -B $(BUILD)/logic_bench -DCMAKE_BUILD_TYPE=Release > $(RTL_OUT)/logic_bench_cmake.log 2>&1 \
 	  || { tail -30 $(RTL_OUT)/logic_bench_cmake.log; exit 1; }
 	cmake --build $(BUILD)/logic_bench -j 2 --target logic_bench > $(RTL_OUT)/logic_bench_build.log 2>&1 \
