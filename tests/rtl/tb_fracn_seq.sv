@@ -3,14 +3,10 @@
 // tb_fracn_seq: division sequence of fracn_logic against section 2's equations
 // -------------------------------------------------------------------------------------------------
 
-// The model is written from the definitions (true floor division, textbook MASH 1-1-1) and takes
-// one thing from the design: the run starts as after reset. The pointer's search hold falls after
+// Write the model from the definitions (true floor division, textbook MASH 1-1-1) and take one
+// thing from the design: the run starts as after reset. The pointer's search hold falls after
 // DIVCLK edge E, c = 26 and p = 0 hold on edge E+1, and output edge m = 1 is edge E+2. Then c at
 // edge m is C[m+2], p is P[m+2], and s[n] = k + y_mash[n-8] (fallback C[n] = N + y_mash[n-8]).
-// Checks, each counted once per word and mode: reset_hold, seq_c, seq_p, c_range, s_range,
-// identity, wrap, mean (judged on at least 2^16 cycles phase-switched, 2^18 fallback), mash_bound
-// and presets. A failing check listed in tests/cases/known_misses.txt is printed as a listed miss.
-// Plusargs: +words=FILE, +misses=FILE, +cycles_phase=M, +cycles_fallback=M, +tag=NAME.
 
 module tb_fracn_seq;
 
