@@ -25,6 +25,7 @@ namespace {
 
 constexpr std::uint32_t ctrl_start    = 1u << 0;
 constexpr std::uint32_t ctrl_fallback = 1u << 1;
+constexpr std::uint32_t ctrl_manual   = 1u << 2;
 constexpr std::uint32_t ctrl_track    = 1u << 3;
 
 constexpr int state_search  = 2;
@@ -96,15 +97,17 @@ double frequency_error(LoopModel& model, Word word, const Params& params)
 // Cases
 // ------------------------------------------------------------------------------------------------
 
-// S6: top band too slow for N.F = 25.6, so vctrl rails high and LOCK never comes
-Verdict calibration_fails(const Params& params)
+// S6: the end band cannot reach N.F, so vctrl rails at that end and LOCK never comes. The
+// bottom case takes a ring twice as fast, because the model's V-to-I has no window and still
+// locks a ring 60% fast at vctrl 0.5 V.
+Verdict calibration_fails(const Params& params, Word word, double ring_scale, int end_band)
 {
     Verdict verdict;
     Options options;
-    options.ring_scale = 0.6;
+    options.ring_scale = ring_scale;
     LoopModel model(params, options);
     model.reset();
-    model.apb_write(reg::nf, nf_25_6.reg());
+    model.apb_write(reg::nf, word.reg());
     model.apb_write(reg::ctrl, ctrl_start | ctrl_track);
 
     const double start = model.time();
@@ -115,8 +118,8 @@ Verdict calibration_fails(const Params& params)
         verdict.fail(format("no CAL_ERR within 300 us (band %.0f)", model.band()));
     else if (model.lock())
         verdict.fail("LOCK set beside CAL_ERR");
-    else if (model.band() != 511)
-        verdict.fail(format("search ended at band %.0f, not at the top", model.band()));
+    else if (model.band() != end_band)
+        verdict.fail(format("search ended at band %.0f, not at the limit", model.band()));
     else if (status_state(model) != state_stopped)
         verdict.fail(format("sequencer in state %.0f, not stopped", status_state(model)));
 
@@ -125,6 +128,49 @@ Verdict calibration_fails(const Params& params)
     model.run_for(50e-6);
     if (verdict.pass && (!model.cal_err() || model.lol_events() != lol_before))
         verdict.fail("CAL_ERR not held while stopped");
+    return verdict;
+}
+
+// Manual band: no search, the band held at BAND through a loss of lock
+Verdict manual_band(const Params& params)
+{
+    Verdict verdict;
+    LoopModel model(params);
+    model.reset();
+    model.apb_write(reg::nf, nf_20_8.reg());
+    model.apb_write(reg::band, 184);
+    model.apb_write(reg::ctrl, ctrl_start | ctrl_manual | ctrl_track);
+
+    bool searched = false;
+    const double start = model.time();
+    while (model.time() - start < lock_limit && !model.lock()) {
+        model.run_cycles(16);
+        searched |= status_state(model) == state_search;
+    }
+    if (!model.lock()) {
+        verdict.fail("no lock on the manual band");
+        return verdict;
+    }
+
+    model.step_reference(3e-9);
+    const double step = model.time();
+    while (model.time() - step < 20e-6 && !model.lol())
+        model.run_cycles(1);
+    const bool lost = model.lol();
+    const bool relocked = model.run_until_lock(lock_limit);
+    for (int k = 0; k < 8 && !searched; ++k) {
+        searched |= status_state(model) == state_search;
+        model.run_cycles(1);
+    }
+
+    if (searched)
+        verdict.fail("a search ran in manual mode");
+    else if (!lost)
+        verdict.fail("no LOL after a 3 ns reference step");
+    else if (!relocked)
+        verdict.fail("no relock on the manual band");
+    else if (model.band() != 184)
+        verdict.fail(format("band %.0f, not BAND", model.band()));
     return verdict;
 }
 
@@ -453,18 +499,20 @@ int main(int argc, char** argv)
     }
 
     const std::vector<Case> cases = {
-        {"calibration_fails",  calibration_fails},
-        {"search_16_0_fast",   [](const Params& p) { return search_locks(p, nf_16_0, 1.25); }},
-        {"search_16_0_slow",   [](const Params& p) { return search_locks(p, nf_16_0, 0.75); }},
-        {"search_25_6_fast",   [](const Params& p) { return search_locks(p, nf_25_6, 1.25); }},
-        {"search_25_6_slow",   [](const Params& p) { return search_locks(p, nf_25_6, 0.75); }},
-        {"refused_write",      refused_write},
-        {"reference_loss",     reference_loss},
-        {"phase_loss",         phase_loss},
-        {"mode_switch",        mode_switch},
-        {"select_clocking",    select_clocking},
-        {"search_rate",        search_rate},
-        {"drift_tracking",     drift_tracking},
+        {"calibration_fails_top",      [](const Params& p) { return calibration_fails(p, nf_25_6, 0.6, 511); }},
+        {"calibration_fails_bottom",   [](const Params& p) { return calibration_fails(p, nf_16_0, 2.0, 0); }},
+        {"search_16_0_fast",           [](const Params& p) { return search_locks(p, nf_16_0, 1.25); }},
+        {"search_16_0_slow",           [](const Params& p) { return search_locks(p, nf_16_0, 0.75); }},
+        {"search_25_6_fast",           [](const Params& p) { return search_locks(p, nf_25_6, 1.25); }},
+        {"search_25_6_slow",           [](const Params& p) { return search_locks(p, nf_25_6, 0.75); }},
+        {"refused_write",              refused_write},
+        {"reference_loss",             reference_loss},
+        {"phase_loss",                 phase_loss},
+        {"mode_switch",                mode_switch},
+        {"select_clocking",            select_clocking},
+        {"search_rate",                search_rate},
+        {"drift_tracking",             drift_tracking},
+        {"manual_band",                manual_band},
     };
 
     // A case that throws fails with the message as its reason
