@@ -29,8 +29,8 @@ Vrst rst_n 0 PWL(0 0 20p 0 70p {vddd})
 * ---- IP, logic and load
 xtop vdda vddd 0 ref_in clkout divclk refclk pe_ok vc_hi vc_lo c5 c4 c3 c2 c1 c0 p2 p1 p0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel fracn_top
-xlog vddl 0 divclk refclk rst_n c5 c4 c3 c2 c1 c0 p2 p1 p0 b8 b7 b6 b5 b4 b3 b2 b1 b0
-+ icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel logic_cosim
+xlog vddl 0 divclk refclk rst_n pe_ok vc_hi vc_lo c5 c4 c3 c2 c1 c0 p2 p1 p0 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ icp3 icp2 icp1 icp0 bleed1 bleed0 hold en wsel lock lol cal_err logic_cosim
 * core clock tree input, 100 fF
 Cload clkout 0 100f
 

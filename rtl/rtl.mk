@@ -1,14 +1,10 @@
-# The logic (rtl/): its d_cosim library for the loop decks, its checks and its tests.
-# Included by the top Makefile (which sets BUILD and PY).
-#
-#   make cosim       build/cosim/fracn_cosim.so: benches/logic_cosim.sv and the RTL through
-#                    ngspice's Verilator script, for benches/logic.inc
-#   make test-rtl    lint (Verilator -Wall), synthesis (yosys read_slang), Icarus compile, then the
-#                    tests of tests/rtl/: the reset test in Icarus and the sequence test in Icarus
-#                    (short windows) and built with Verilator (full windows)
-#   make logic-demo  benches/logic_demo.sp at tt in build/logic_demo
+# ------------------------------------------------------------------------------------------------
+# rtl.mk: builds and tests of the logic
+# ------------------------------------------------------------------------------------------------
 
-RTL_SRC     := rtl/fracn_rst_sync.sv rtl/fracn_mash.sv rtl/fracn_ptr.sv rtl/fracn_logic.sv
+RTL_SRC     := rtl/fracn_rst_sync.sv rtl/fracn_sync.sv rtl/fracn_handshake.sv rtl/fracn_divcount.sv \
+               rtl/fracn_watchdog.sv rtl/fracn_apb.sv rtl/fracn_seq.sv rtl/fracn_pump.sv \
+               rtl/fracn_mash.sv rtl/fracn_ptr.sv rtl/fracn_logic.sv
 RTL_TOP     := fracn_logic
 RTL_OUT     := $(BUILD)/rtl
 COSIM_DIR   := $(BUILD)/cosim
@@ -22,7 +18,7 @@ YOSYS       ?= yosys
 RTL_SHORT   := +cycles_phase=4096 +cycles_fallback=4096
 RTL_LONG    := +cycles_phase=65536 +cycles_fallback=262144
 
-.PHONY: cosim test-rtl lint-rtl synth-rtl logic-demo
+.PHONY: cosim test-rtl lint-rtl synth-rtl logic-bench
 
 # --- the d_cosim library -------------------------------------------------------------------
 # vlnggen works in the folder it is started in ($(COSIM_DIR)/vlnggen, its own) and names its
@@ -89,9 +85,24 @@ test-rtl: lint-rtl synth-rtl $(RTL_OUT)/tb_reset.vvp $(RTL_OUT)/tb_seq.vvp $(RTL
 	  | awk -v f=$$fail '{p += $$1; q += $$2; n++} END {if (n != 3) {q += 3 - n; print "test-rtl: a run printed no totals"} \
 	      print "test-rtl: " p " passed, " q " failed"; exit (q > 0 || f) ? 1 : 0}'
 
-# --- the demonstration deck ------------------------------------------------------------------
-logic-demo: $(COSIM_SO)
-	mkdir -p $(BUILD)/logic_demo
-	ln -sf $(CURDIR)/$(COSIM_SO) $(BUILD)/logic_demo/fracn_cosim.so
-	cp tests/cases/logic_demo_presets.txt $(BUILD)/logic_demo/presets.txt
-	$(PY) benches/sim benches/logic_demo.sp --corner tt --out $(BUILD)/logic_demo
+# --- the logic bench -------------------------------------------------------------------------
+# The bench closes the loop model around the Verilated logic on the model's test parameter set,
+# then the Icarus reset test runs. Each prints its figures; a run that does not finish fails the
+# target, while failed cases are left to the figures.
+LOGIC_BENCH := $(BUILD)/logic_bench/logic_bench
+
+# Drop a CMake cache made for another copy of the project, because CMake refuses to reuse it
+logic-bench: $(RTL_OUT)/tb_reset.vvp
+	@grep -qsx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/model/bench' $(BUILD)/logic_bench/CMakeCache.txt \
+	  || rm -rf $(BUILD)/logic_bench
+	cmake -S model/bench -B $(BUILD)/logic_bench -DCMAKE_BUILD_TYPE=Release > $(RTL_OUT)/logic_bench_cmake.log 2>&1 \
+	  || { tail -30 $(RTL_OUT)/logic_bench_cmake.log; exit 1; }
+	cmake --build $(BUILD)/logic_bench -j 2 --target logic_bench > $(RTL_OUT)/logic_bench_build.log 2>&1 \
+	  || { tail -30 $(RTL_OUT)/logic_bench_build.log; exit 1; }
+	@set -o pipefail; \
+	$(LOGIC_BENCH) --params tests/cases/model_params.txt --misses tests/cases/logic_bench_misses.txt \
+	  | tee $(RTL_OUT)/logic_bench.log; \
+	$(VVP) -n $(RTL_OUT)/tb_reset.vvp > $(RTL_OUT)/reset.log; \
+	grep -q '^failures = ' $(RTL_OUT)/logic_bench.log && grep -q '^cases = ' $(RTL_OUT)/logic_bench.log \
+	  || { echo "logic-bench: the bench printed no totals" >&2; exit 1; }; \
+	grep '^reset_unknowns = ' $(RTL_OUT)/reset.log || { echo "logic-bench: the reset test printed no count" >&2; exit 1; }

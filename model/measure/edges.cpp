@@ -117,15 +117,21 @@ std::vector<double> time_errors(const std::vector<Pair>& pairs) {
 // Count and sign checks
 // ------------------------------------------------------------------------------------------------
 
+double cycle_count(const std::vector<int>& c, const std::vector<int>& p, std::size_t j) {
+    if (j < 3 || j - 2 >= c.size() || j - 2 >= p.size())
+        throw Unmeasured("count check: divider edge " + std::to_string(j) + " has no known C and P");
+    return c[j - 2] + (p[j - 2] - p[j - 3]) / 8.0;
+}
+
 int count_errors(const std::vector<double>& vco_edges, const std::vector<double>& div,
                  const std::vector<int>& c, const std::vector<int>& p, const std::vector<std::size_t>& judged) {
     if (c.size() + 1 < div.size() || p.size() + 1 < div.size())
         throw Unmeasured("count check: fewer codes than divider cycles");
     int errors = 0;
     for (const auto j : judged) {
-        if (j < 2 || j >= div.size())
+        if (j >= div.size())
             throw Unmeasured("count check: divider edge " + std::to_string(j) + " has no known C and P");
-        const double expected = c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0;
+        const double expected = cycle_count(c, p, j);
         const auto cycles     = cycles_at(vco_edges, {div[j - 1], div[j]});
         const double measured = cycles[1] - cycles[0];
         if (!(std::abs(measured - expected) <= 1.0 / 16)) ++errors;

@@ -86,8 +86,11 @@ std::vector<double> time_errors(const std::vector<Pair>& pairs);
 // ------------------------------------------------------------------------------------------------
 
 // Cycle m runs from div[m] to div[m+1], and c[m], p[m] are the codes read in it. The logic
-// registers C[m+2] and P[m+1] at divider edge m, so the cycle that ends at edge j lasts
-// c[j-2] + (p[j-1] - p[j-2]) / 8 VCO cycles. Returns how many judged edges miss by over 1/16.
+// registers C[m+2] and P[m+2] at divider edge m, so the cycle that ends at edge j lasts
+// c[j-2] + (p[j-2] - p[j-3]) / 8 VCO cycles (j at least 3).
+double cycle_count(const std::vector<int>& c, const std::vector<int>& p, std::size_t j);
+
+// judged edges whose VCO count misses cycle_count by over 1/16
 int count_errors(const std::vector<double>& vco_edges, const std::vector<double>& div,
                  const std::vector<int>& c, const std::vector<int>& p, const std::vector<std::size_t>& judged);
 

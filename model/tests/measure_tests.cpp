@@ -218,15 +218,15 @@ TEST_CASE("VCO counts match C and P two cycles back and a slipped edge is caught
     const std::vector<int> c{25, 26, 25, 25, 26, 25, 25, 26, 25, 25};
     const std::vector<int> p{0, 5, 2, 7, 1, 1, 6, 3, 0, 4};
 
-    // the divider at C and P: edge j after c[j-2] + (p[j-1] - p[j-2]) / 8 cycles
-    std::vector<double> div{10 * period, 35 * period};
-    for (std::size_t j = 2; j <= c.size(); ++j)
-        div.push_back(div.back() + (c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0) * period);
+    // the divider at C and P: edge j after c[j-2] + (p[j-2] - p[j-3]) / 8 cycles
+    std::vector<double> div{10 * period, 35 * period, 60 * period};
+    for (std::size_t j = 3; j <= c.size(); ++j)
+        div.push_back(div.back() + (c[j - 2] + (p[j - 2] - p[j - 3]) / 8.0) * period);
     const auto vco = range(0, period, 400);
-    const std::vector<std::size_t> judged{2, 3, 4, 5, 6, 7, 8, 9, 10};
+    const std::vector<std::size_t> judged{3, 4, 5, 6, 7, 8, 9, 10};
     CHECK(count_errors(vco, div, c, p, judged) == 0);
 
-    // P read one cycle late
+    // P read one cycle early
     std::vector<int> shifted(p.begin() + 1, p.end());
     shifted.push_back(0);
     CHECK(count_errors(vco, div, c, shifted, judged) > 0);
@@ -235,7 +235,7 @@ TEST_CASE("VCO counts match C and P two cycles back and a slipped edge is caught
     auto slipped = div;
     slipped[5] += period;
     CHECK(count_errors(vco, slipped, c, p, judged) == 2);
-    CHECK_THROWS_AS(count_errors(vco, div, c, p, {1}), Unmeasured);
+    CHECK_THROWS_AS(count_errors(vco, div, c, p, {2}), Unmeasured);
 }
 
 TEST_CASE("a correction against the error's sign counts as a sign error") {

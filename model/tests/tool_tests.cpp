@@ -265,9 +265,9 @@ LockRun lock_run(int slip_code, bool wrong_sign) {
     const std::vector<double> errors{30e-12, -40e-12, 5e-12, 25e-12, -60e-12, 80e-12, -20e-12, 15e-12,
                                      -5e-12, 45e-12,  -35e-12, 20e-12, -25e-12, 30e-12, -45e-12};
 
-    // divider edges: cycle j (ending at edge j) counts c[j-2] + (p[j-1] - p[j-2]) / 8
-    std::vector<double> div{4e-9, 4e-9 + 25 * vco};
-    for (std::size_t j = 2; j < c.size(); ++j) div.push_back(div.back() + (c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0) * vco);
+    // divider edges: cycle j (ending at edge j) counts c[j-2] + (p[j-2] - p[j-3]) / 8
+    std::vector<double> div{4e-9, 4e-9 + 25 * vco, 4e-9 + 50 * vco};
+    for (std::size_t j = 3; j < c.size(); ++j) div.push_back(div.back() + (c[j - 2] + (p[j - 2] - p[j - 3]) / 8.0) * vco);
     const double stop = div.back() + 2e-9;
 
     // reference edges from the second divider edge on
@@ -383,11 +383,11 @@ WholeRun whole_run(double pattern_sign) {
         p.push_back(static_cast<int>((3 * m) % 8));
     }
 
-    std::vector<double> ref, div{first - 2 * t_ref, first - t_ref};
+    std::vector<double> ref, div{first - 3 * t_ref, first - 2 * t_ref, first - t_ref};
     double pattern = 0.0;
     for (std::size_t k = 0; k < cycles; ++k) {
-        const std::size_t j = k + 2;
-        pattern += c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0 - nf;
+        const std::size_t j = k + 3;
+        pattern += c[j - 2] + (p[j - 2] - p[j - 3]) / 8.0 - nf;
         double error = settled;
         if (k >= at_step && k < at_step + 10) error = settled - step;
         else if (k >= at_step + 10 && k < at_step + 20) error = settled + step / 2;
@@ -401,7 +401,7 @@ WholeRun whole_run(double pattern_sign) {
     add_codes(waves, div, c, p, -1, stop);
     add_vco(waves, vco, stop);
     add_supplies(waves, stop);
-    return {write_raw("whole.raw", waves, stop), ref[at_step], stop, div[2] - ref[0]};
+    return {write_raw("whole.raw", waves, stop), ref[at_step], stop, div[3] - ref[0]};
 }
 
 }  // namespace

@@ -256,8 +256,8 @@ void loop_whole(const Options& options) {
     // accumulated pattern at each divider edge, in reference time
     const double nf = options.number("nf"), f_ref = options.number("f-ref", 125e6);
     std::vector<double> pattern(run.div.size(), 0.0);
-    for (std::size_t j = 2; j < run.div.size(); ++j)
-        pattern[j] = pattern[j - 1] + (c[j - 2] + (p[j - 1] - p[j - 2]) / 8.0 - nf);
+    for (std::size_t j = 3; j < run.div.size(); ++j)
+        pattern[j] = pattern[j - 1] + (cycle_count(c, p, j) - nf);
     std::vector<double> corrected(run.errors.size());
     for (std::size_t i = 0; i < corrected.size(); ++i)
         corrected[i] = run.errors[i] - pattern[run.pairs[i].div_index] / (nf * f_ref);
