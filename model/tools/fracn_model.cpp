@@ -31,8 +31,11 @@ int usage()
 // rows
 // ------------------------------------------------------------------------------------------------
 
-void rows(const Params& params, const RunSettings& settings)
+// A word that does not lock or loses lock is counted and named, and fails the command once
+// every other figure is out
+int rows(const Params& params, const RunSettings& settings)
 {
+    int failures = 0;
     double bw_min = 1e30, bw_max = 0, pm_min = 1e30, ripple = 0;
     double bw_min_nf = 0, bw_max_nf = 0, pm_min_nf = 0;
 
@@ -41,10 +44,18 @@ void rows(const Params& params, const RunSettings& settings)
         std::map<std::string, double> worst;
         double worst_nf = 0;
 
+        int missed = 0;
         for (const Word& word : loop_words()) {
-            const LockPoint point   = lock_point(params, word, fallback, settings);
-            const Dynamics  loop    = dynamics(params, point);
-            const auto      jitter  = jitter_by_source(params, point);
+            LockPoint point;
+            try {
+                point = lock_point(params, word, fallback, settings);
+            } catch (const std::runtime_error& error) {
+                std::fprintf(stderr, "fracn_model: %s\n", error.what());
+                ++missed;
+                continue;
+            }
+            const Dynamics loop   = dynamics(params, point);
+            const auto     jitter = jitter_by_source(params, point);
 
             if (loop.bandwidth < bw_min) { bw_min = loop.bandwidth; bw_min_nf = word.value(); }
             if (loop.bandwidth > bw_max) { bw_max = loop.bandwidth; bw_max_nf = word.value(); }
@@ -56,6 +67,10 @@ void rows(const Params& params, const RunSettings& settings)
             ripple = std::max(ripple, ripple_error(params, point));
         }
 
+        out("lock_failures" + suffix, missed);
+        failures += missed;
+        if (worst.empty())
+            continue;
         out("jitter" + suffix + "_ps", worst.at("total") * 1e12);
         out("jitter" + suffix + "_nf", worst_nf);
         for (const auto& [name, value] : worst)
@@ -78,6 +93,7 @@ void rows(const Params& params, const RunSettings& settings)
             events += ramp_lol_events(params, word_of(nf), fallback);
         out(fallback ? "ramp_lol_events_fb" : "ramp_lol_events", double(events));
     }
+    return failures;
 }
 
 // ------------------------------------------------------------------------------------------------
@@ -139,8 +155,13 @@ int main(int argc, char** argv)
     try {
         const Params params = read_params(path);
         std::fprintf(stderr, "fracn_model: figures of the loop model, parameters from %s\n", path.c_str());
-        if (command == "rows")
-            rows(params, settings);
+        if (command == "rows") {
+            const int failures = rows(params, settings);
+            if (failures > 0) {
+                std::fprintf(stderr, "fracn_model: %d words did not hold lock\n", failures);
+                return 1;
+            }
+        }
         else if (command == "step") {
             const StepFigures step = reference_step(params);
             out("step_peak_ps", step.peak * 1e12);
