@@ -317,7 +317,9 @@ double fractional_spur(const Params& params, const LockPoint& point)
         double tone = std::fmod(k * fraction, 1.0) * params.f_ref;
         if (tone > params.f_ref / 2)
             tone = params.f_ref - tone;
-        if (tone < 2 * params.f_ref / point.phase.size())
+        // tones within a few bins of DC or Nyquist can't be told from the window's skirt
+        const double bin = params.f_ref / point.phase.size();
+        if (tone < 16 * bin || tone > params.f_ref / 2 - 16 * bin)
             continue;
         worst = std::max(worst, measure::spur_dbc(point.phase, params.f_ref, tone));
     }

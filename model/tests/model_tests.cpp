@@ -5,6 +5,7 @@
 #include <doctest/doctest.h>
 
 #include "analysis.hpp"
+#include "measure/measure.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -325,4 +326,28 @@ TEST_CASE("a lost reference raises LOL within 2 us")
     model.stop_reference();
     model.run_for(2e-6);
     CHECK(model.lol());
+}
+
+// ------------------------------------------------------------------------------------------------
+// Spur from the per-phase errors
+// ------------------------------------------------------------------------------------------------
+
+// At N.F = 20.125 the modulator's input is zero and the pointer steps by exactly one phase a
+// cycle, so a first-harmonic pattern of 10 ps moves the divider edge by 10 ps at f_ref / 8 and the
+// loop copies it onto the VCO phase through its low-pass. A word with a nonzero modulator input
+// would dither the pointer about its ramp and lower the tone below this closed form.
+TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
+{
+    Params params = test_params();
+    const double amplitude = 10e-12;
+    for (int p = 0; p < 8; ++p) {
+        params.edge_delay_2g0[p] = amplitude * std::cos(2 * M_PI * p / 8);
+        params.edge_delay_3g2[p] = amplitude * std::cos(2 * M_PI * p / 8);
+    }
+    const Word word{20, 1u << 21};
+    const LockPoint point = lock_point(params, word, false);
+    const double tone     = params.f_ref / 8;
+    const double expected = 20 * std::log10(M_PI * point.f_out * amplitude * std::abs(closed_loop(params, point, tone)));
+    CHECK(fracn::measure::spur_dbc(point.phase, params.f_ref, tone) == doctest::Approx(expected).epsilon(0.02));
+    CHECK(fractional_spur(params, point) >= expected - 1.0);
 }

@@ -106,7 +106,7 @@ void spur(const Params& params, const RunSettings& settings)
     double frac_worst = -400, frac_nf = 0;
     double ref_worst[2] = {-400, -400};
     for (int n : {16, 20, 25}) {
-        for (int part : {1, 2, 3, 4, 8, 32, 77, 128, 140}) {
+        for (int part : {1, 2, 3, 4, 8, 32, 77, 120, 140}) {
             const Word word{n, std::uint32_t(part) << 16};
             if (word.value() > 25.6)
                 continue;
@@ -115,9 +115,11 @@ void spur(const Params& params, const RunSettings& settings)
             if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
             ref_worst[0] = std::max(ref_worst[0], reference_spur(params, point));
 
-            RunSettings quick = settings;
-            quick.record      = 0;
-            ref_worst[1] = std::max(ref_worst[1], reference_spur(params, lock_point(params, word, true, quick)));
+            // Fallback's ripple on the same operating point: the search gives the same band in
+            // both modes, and vctrl differs only by the bleed's share
+            LockPoint fallback = point;
+            fallback.fallback  = true;
+            ref_worst[1] = std::max(ref_worst[1], reference_spur(params, fallback));
         }
     }
     out("frac_spur_dbc", frac_worst);
