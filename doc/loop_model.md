@@ -1,0 +1,123 @@
+# Loop model
+
+## 1. Design
+
+The loop model is an event-driven C++ model of the whole synthesizer loop with the Verilated logic
+inside it. Its state is the voltage on each filter capacitor and the phase of the ring in cycles.
+Between two events the pump current is constant, so the filter is advanced in closed form and the
+ring's phase is its frequency integrated exactly over the segment. An event is a reference edge,
+the end of a detector comparison, a divider edge, a reload of the counters, the fall of rung r6' or
+the fall of DIVCLK. Every parameter comes from the blocks bench's parameter file at the corner.
+
+The filter is C2 from vctrl to ground with R1 in series with C1 across it. For a pump current I the
+charge on both capacitors grows as I·t, and the difference of their voltages relaxes towards
+I·R1·C1/(C1 + C2) with the time constant R1·C1·C2/(C1 + C2). The control voltage is then a constant
+plus a ramp plus one exponential, and the tuning current is linear in it.
+
+The ring's frequency is f = a0 + a1·I + a2·I², where I is the band DAC's current for the code plus
+the V-to-I's slope times (vctrl − vmid). The fine code moves the current by one fine LSB a step
+about code 8. The phase over a segment is integrated in closed form, and a divider edge or a reload
+is found as the time at which that phase reaches its count. A bench can scale the ring's frequency
+by a factor for the fast and slow cases of the search rows.
+
+## 2. Division
+
+The counters reload at the terminal count, which the model places at an integer count of φ0
+cycles. At the reload the counters take C and a shadow register takes P from the logic, which
+registered them at the last DIVCLK edge. The select register copies the shadow at the fall of r6',
+2.75 VCO periods after the divider edge that follows. The next divider edge comes when the phase
+reaches the reload's count plus three cycles of the retiming ladder plus P/8, plus the per-P edge
+error of the multiplexer bench, interpolated between 2.0 and 3.2 GHz. A divider period is
+therefore C[n]·T + (P[n] − P[n−1])·T/8 plus the difference of two edge errors, as the architecture
+gives in section 2.
+
+A run of the loop bench's settling form divides at a constant ratio instead. Every divider period
+is then exactly N.F VCO periods, with no pattern and no edge error.
+
+## 3. Detector and pump
+
+The detector is tri-state. A reference edge raises UP and a divider edge raises DN, and both reset
+the measured reset delay after the later of the two. The pump's UP and DN currents follow the
+measured curves against vctrl at icp code 5, scaled to the code by the measured current at vmid.
+Outside the curves' grid they go on along the end segments and never below zero. The bleed pulls
+vctrl down at all times and scales with the pump's code. While the logic asserts hold, both filter
+nodes sit at vmid.
+
+The time error of a comparison is the divider edge less the reference edge, positive when the
+divider is late. The detector's pe_ok is true when that error lies inside the lock window that
+wsel selects, and it holds until the next comparison ends. The window comparators assert vc_hi
+above the upper threshold and vc_lo below the lower one.
+
+## 4. Logic in the loop
+
+The logic is clocked only at the edges of REFCLK and DIVCLK, and its asynchronous inputs are
+sampled at those edges. Verilator starts every flop at one, so that the first fall of rst_n is an
+edge that the asynchronous resets see. The model holds the logic in reset until a bench releases
+it, and then runs four reference cycles so that both clock domains leave reset before the first
+bus transfer. Register transfers are APB on REFCLK, one setup and one access cycle each.
+
+A bench can stop and restart the reference, shift every later reference edge by a step, set the
+temperature and scale the ring. It reads the time error, the VCO phase and vctrl of every
+comparison, the time of every divider edge with the C and P that made it, the band, icp and bleed
+codes, LOCK, LOL, CAL_ERR and the number of LOL flags raised.
+
+## 5. Parameters
+
+The model reads the flat `name = number` file of the blocks bench. A line that is not of that
+form, a value that is not a finite number, a key given twice and a missing key each stop the model
+with a message that names the key. The tuning keys are read at −40, 27 and 125 °C and interpolated
+linearly between them. Every other key is taken at the corner's own temperature.
+
+The test parameter set is a test input built from the architecture's first-cut figures, not a
+measured corner. It is written by its generator beside it in the tests' cases.
+
+## 6. Figures
+
+Every figure is the model's. The command line prints one `name = number` line a figure, and a
+message on the error stream names the parameter file. Its commands are listed in the following
+table.
+
+| command | figures |
+|---|---|
+| rows | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, jitter_fb_ps, the jitter of each source, ramp_lol_events, ramp_lol_events_fb, ripple_dj_ps, lock_failures, lock_failures_fb |
+| step | step_peak_ps, step_settle_ns |
+| spur | frac_spur_dbc, ref_spur_dbc, and the reference spur of each mode |
+
+Each operating point is the model's own start-up at that word: reset, the N.F word and CTRL.start
+written over the bus, the settle wait, band search and lock, then 20 µs of settling and 32768
+recorded reference cycles. Bandwidth and phase margin come from the linear loop at that point, with
+the pump current, the ring's gain and the V-to-I's slope at the point's vctrl, and the detector's
+sampling delay of half a reference period. The words are the grid of 0.1 from 16.0 to 25.6 and the
+last word below every half, where the pump table steps.
+
+Jitter is integrated from 10 kHz to 40 MHz. The ring, band DAC, V-to-I with R1 and LDO sources are
+shaped by the loop's high-pass, the pump and edge-path sources by its low-pass. The ring's phase
+noise is its node noise through the impulse sensitivity, Γrms² for the white part and the ISF's
+mean squared for the flicker table. The quantisation line is the spectrum of the model's own VCO
+phase at the reference edges, which already holds the modulator's sequence through the loop and
+any folding by the pump's curves. The worst word is reported with its table by source.
+
+The fractional spur is the highest tone of the pointer's pattern, at k·|Fr|·f_ref for k = 1 to 8,
+in the spectrum of the VCO phase over fractional words at N = 16, 20 and 25 that include
+near-integer ones. The reference spur treats the peak ripple at the reference rate as a tone on
+vctrl through the ring's gain, in both modes. The ramp locks at −40 °C and raises the temperature
+to 125 °C over 10 ms at N.F = 16.0 and 25.6 and counts the LOL flags. The ripple figure is 20 mV at
+1 MHz through the regulator's rejection and the ring's supply sensitivity, less the loop's
+suppression at 1 MHz, as a peak-to-peak time error. The step runs the loop bench's settling run:
+N.F = 25.6 at a constant ratio, icp code 8, bleed code 2, the band of the model's own search, a
+start error of 500 ps, 1 µs of settling and then the reference delayed by 300 ps.
+
+## 7. Tests
+
+The tests check the model against closed forms. A constant ratio must lock at N.F times the
+reference, a step in the ring's frequency must settle where the ring fit puts it and follow the
+linear loop's error, the divider periods with the logic must follow the division equations in both
+modes, the first detector error must carry the sign of the start error and pull vctrl the right
+way, a lost reference must raise LOL within 2 µs, and a first-harmonic pattern of edge errors must
+give the spur of its phase modulation. A missing, garbled or non-finite key must stop the reader.
+
+## 8. Limits
+
+The window comparators have no hysteresis in the model, and the regulator's enable is not
+modelled. A count below 2 from the logic stops the counters, which try again one VCO cycle later.
+The fallback reference spur is taken on the phase-switched operating point of the same word.
