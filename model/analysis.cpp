@@ -19,6 +19,9 @@ constexpr double jitter_low  = 10e3;
 constexpr double jitter_high = 40e6;
 constexpr double settle_time = 20e-6;       // after LOCK, before the phase is kept
 
+// The ring's supply gain is measured at 3.2 GHz and taken as a constant share of frequency
+constexpr double supply_reference = 3.2e9;
+
 std::complex<double> laplace(double frequency) { return {0.0, 2 * pi * frequency}; }
 
 // filter impedance at vctrl
@@ -264,7 +267,8 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const double r1_v2i   = gain2 * table(params.noise_v2i) + point.kvco * point.kvco * r1_volts;
         density["r1_v2i"].push_back(r1_v2i / (f * f) * high_pass);
 
-        const double supply = params.ring_supply_sens * params.ring_supply_sens * table(params.noise_vreg);
+        const double sensitivity = params.ring_supply_sens * carrier / supply_reference;
+        const double supply      = sensitivity * sensitivity * table(params.noise_vreg);
         density["ldo"].push_back(supply / (f * f) * high_pass);
 
         // detector-side sources, shaped by the low-pass
@@ -335,11 +339,11 @@ double reference_spur(const Params& params, const LockPoint& point)
 }
 
 // 20 mV at 1 MHz on VDDA through the regulator and the ring's supply gain, less the loop's
-// suppression of oscillator phase at 1 MHz
+// suppression of oscillator phase at 1 MHz, peak to peak
 double ripple_error(const Params& params, const LockPoint& point)
 {
     const double tone      = 1e6;
-    const double deviation = params.ring_supply_sens * 0.020 * params.ldo_psrr_1m;
+    const double deviation = params.ring_supply_sens * point.f_out / supply_reference * 0.020 * params.ldo_psrr_1m;
     const double cycles    = deviation / tone * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
     return 2 * cycles / point.f_out;
 }
@@ -403,7 +407,9 @@ long ramp_lol_events(const Params& params, Word word, bool fallback, double dura
     start_up(model, word, fallback, 2e-3);
     model.run_for(settle_time);
 
-    const long   before = model.lol_events();
+    // LOL is sticky, so the flags are counted by the status register's own count
+    const auto   count  = [&model] { return long((model.apb_read(reg::status) >> 8) & 0xff); };
+    const long   before = count();
     const double low    = params.temperatures.front();
     const double high   = params.temperatures.back();
     const int    steps  = 12500;
@@ -411,7 +417,10 @@ long ramp_lol_events(const Params& params, Word word, bool fallback, double dura
         model.set_temperature(low + (high - low) * k / steps);
         model.run_for(duration / steps);
     }
-    return model.lol_events() - before;
+    const long after = count();
+    if (after == 255)
+        throw std::runtime_error("LOL count saturated in the ramp");
+    return after - before;
 }
 
 }  // namespace fracn::model

@@ -185,7 +185,7 @@ public:
     bool   lock() const;
     bool   lol() const;
     bool   cal_err() const;
-    long   lol_events() const;                    // rising edges of LOL seen
+    long   lol_events() const;                    // rising edges of the sticky LOL output
 
     // history
     const std::vector<Comparison>&  comparisons() const;

@@ -101,8 +101,10 @@ The fractional spur is the highest tone of the pointer's pattern, at k·|Fr|·f_
 in the spectrum of the VCO phase over fractional words at N = 16, 20 and 25 that include
 near-integer ones. The reference spur treats the peak ripple at the reference rate as a tone on
 vctrl through the ring's gain, in both modes. The ramp locks at −40 °C and raises the temperature
-to 125 °C over 10 ms at N.F = 16.0 and 25.6 and counts the LOL flags. The ripple figure is 20 mV at
-1 MHz through the regulator's rejection and the ring's supply sensitivity, less the loop's
+to 125 °C over 10 ms at N.F = 16.0 and 25.6 and counts the LOL flags by the status register's
+count, because the LOL output is sticky. The ripple figure is 20 mV at
+1 MHz through the regulator's rejection and the ring's supply sensitivity, taken as a constant
+share of frequency from its value at 3.2 GHz, less the loop's
 suppression at 1 MHz, as a peak-to-peak time error. The step runs the loop bench's settling run:
 N.F = 25.6 at a constant ratio, icp code 8, bleed code 2, the band of the model's own search, a
 start error of 500 ps, 1 µs of settling and then the reference delayed by 300 ps.
