@@ -159,41 +159,48 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
     options.celsius    = settings.celsius;
     options.record     = false;
     LoopModel model(params, options);
-
     start_up(model, word, fallback, settings.lock_limit);
-    model.run_for(settle_time);
-    if (!model.lock())
-        throw std::runtime_error("lock lost while settling at N.F = " + std::to_string(word.value()));
 
-    // phase at the reference edges
-    model.set_recording(true);
-    model.clear_history();
-    model.run_cycles(settings.record);
-    if (!model.lock() || model.lol_events() > 0)
-        throw std::runtime_error("lock lost while recording at N.F = " + std::to_string(word.value()));
-
+    // operating point at LOCK
     LockPoint point;
     point.word     = word;
     point.fallback = fallback;
     point.band     = model.band();
     point.icp      = model.icp();
     point.bleed    = model.bleed();
+    point.vctrl    = model.vctrl();
+    const auto finish = [&] {
+        const Tuning tuning = tuning_at(params, settings.celsius);
+        point.icp_a     = 0.5 * (pump_up(params, point.icp, point.vctrl) + pump_dn(params, point.icp, point.vctrl));
+        point.ring_gain = ring_slope(params, tuning, point, settings.ring_scale);
+        point.kvco      = point.ring_gain * tuning.v2i_gm;
+        point.f_out     = word.value() * params.f_ref;
+        return point;
+    };
+
+    model.run_for(settle_time);
+    if (!model.lock() || model.lol_events() > 0) {
+        point.held = false;
+        return finish();
+    }
+
+    // phase at the reference edges, and the mean vctrl over them
     if (settings.record > 0) {
+        model.set_recording(true);
+        model.clear_history();
+        model.run_cycles(settings.record);
+        if (!model.lock() || model.lol_events() > 0) {
+            point.held = false;
+            return finish();
+        }
         point.phase = phase_error(model.comparisons(), params.f_ref);
         double sum  = 0;
         for (const auto& comparison : model.comparisons())
             sum += comparison.vctrl;
         point.vctrl = sum / model.comparisons().size();
-    } else {
-        point.vctrl = model.vctrl();
+        point.band  = model.band();
     }
-
-    const Tuning tuning = tuning_at(params, settings.celsius);
-    point.icp_a     = 0.5 * (pump_up(params, point.icp, point.vctrl) + pump_dn(params, point.icp, point.vctrl));
-    point.ring_gain = ring_slope(params, tuning, point, settings.ring_scale);
-    point.kvco      = point.ring_gain * tuning.v2i_gm;
-    point.f_out     = word.value() * params.f_ref;
-    return point;
+    return finish();
 }
 
 // ------------------------------------------------------------------------------------------------

@@ -32,7 +32,8 @@ std::vector<Word> loop_words();
 // Operating point after the model's own start-up, band search and lock
 struct LockPoint {
     Word   word;
-    bool   fallback = false;
+    bool   fallback  = false;
+    bool   held      = true;    // lock held through settling and recording
     int    band      = 0;
     int    icp       = 0;
     int    bleed     = 0;
@@ -51,7 +52,8 @@ struct RunSettings {
     double lock_limit  = 2e-3;      // s
 };
 
-// Throws std::runtime_error when the loop does not lock
+// Throws std::runtime_error when the loop does not lock. A point whose lock is lost later keeps
+// its codes and vctrl at LOCK, is marked as not held and has no recorded phase.
 LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSettings& settings = {});
 
 // ------------------------------------------------------------------------------------------------

@@ -351,3 +351,25 @@ TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
     CHECK(fracn::measure::spur_dbc(point.phase, params.f_ref, tone) == doctest::Approx(expected).epsilon(0.02));
     CHECK(fractional_spur(params, point) >= expected - 1.0);
 }
+
+// ------------------------------------------------------------------------------------------------
+// Linear loop
+// ------------------------------------------------------------------------------------------------
+
+// The architecture's first cut (section 4): Icp 135 uA, Kvco 300 MHz/V, N = 20.8 and the
+// first-cut filter give a phase margin of 60 degrees and a -3 dB bandwidth of 2.81 MHz
+TEST_CASE("the linear loop gives the first cut's bandwidth and phase margin")
+{
+    const Params params = test_params();
+    LockPoint point;
+    point.word  = word_of(20.8);
+    point.icp_a = 135e-6;
+    point.kvco  = 300e6;
+    const Dynamics loop = dynamics(params, point);
+    CHECK(loop.bandwidth == doctest::Approx(2.81e6).epsilon(0.03));
+    CHECK(loop.phase_margin == doctest::Approx(60.0).epsilon(0.03));
+
+    // gain doubled: the bandwidth must move well past the first cut's
+    point.icp_a = 270e-6;
+    CHECK(dynamics(params, point).bandwidth > 1.5 * 2.81e6);
+}

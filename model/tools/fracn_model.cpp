@@ -32,7 +32,8 @@ int usage()
 // ------------------------------------------------------------------------------------------------
 
 // A word that does not lock or loses lock is counted and named, and fails the command once
-// every other figure is out
+// every other figure is out. Bandwidth and phase margin take a lost word's point at LOCK, and
+// jitter skips it because its phase was not recorded.
 int rows(const Params& params, const RunSettings& settings)
 {
     int failures = 0;
@@ -45,6 +46,7 @@ int rows(const Params& params, const RunSettings& settings)
         double worst_nf = 0;
 
         int missed = 0;
+        int lost   = 0;
         for (const Word& word : loop_words()) {
             LockPoint point;
             try {
@@ -54,21 +56,28 @@ int rows(const Params& params, const RunSettings& settings)
                 ++missed;
                 continue;
             }
-            const Dynamics loop   = dynamics(params, point);
-            const auto     jitter = jitter_by_source(params, point);
-
+            const Dynamics loop = dynamics(params, point);
             if (loop.bandwidth < bw_min) { bw_min = loop.bandwidth; bw_min_nf = word.value(); }
             if (loop.bandwidth > bw_max) { bw_max = loop.bandwidth; bw_max_nf = word.value(); }
             if (loop.phase_margin < pm_min) { pm_min = loop.phase_margin; pm_min_nf = word.value(); }
+            ripple = std::max(ripple, ripple_error(params, point));
+            if (!point.held) {
+                std::fprintf(stderr, "fracn_model: lock lost after LOCK at N.F = %.7f%s\n", word.value(),
+                             fallback ? " in fallback" : "");
+                ++lost;
+                continue;
+            }
+            const auto jitter = jitter_by_source(params, point);
+
             if (worst.empty() || jitter.at("total") > worst.at("total")) {
                 worst    = jitter;
                 worst_nf = word.value();
             }
-            ripple = std::max(ripple, ripple_error(params, point));
         }
 
         out("lock_failures" + suffix, missed);
-        failures += missed;
+        out("lock_lost" + suffix, lost);
+        failures += missed + lost;
         if (worst.empty())
             continue;
         out("jitter" + suffix + "_ps", worst.at("total") * 1e12);
@@ -111,6 +120,8 @@ void spur(const Params& params, const RunSettings& settings)
             if (word.value() > 25.6)
                 continue;
             const LockPoint point = lock_point(params, word, false, settings);
+            if (!point.held)
+                throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value()));
             const double    level = fractional_spur(params, point);
             if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
             ref_worst[0] = std::max(ref_worst[0], reference_spur(params, point));
@@ -160,7 +171,7 @@ int main(int argc, char** argv)
         if (command == "rows") {
             const int failures = rows(params, settings);
             if (failures > 0) {
-                std::fprintf(stderr, "fracn_model: %d words did not hold lock\n", failures);
+                std::fprintf(stderr, "fracn_model: %d word runs did not lock or hold lock\n", failures);
                 return 1;
             }
         }
