@@ -4,7 +4,8 @@
 
 find_package(verilator REQUIRED HINTS $ENV{VERILATOR_ROOT})
 
-set(RTL_DIR ${CMAKE_CURRENT_SOURCE_DIR}/../rtl)
+# a copy with a fault applied can stand in for the logic
+set(RTL_DIR ${CMAKE_CURRENT_SOURCE_DIR}/../rtl CACHE PATH "folder of the logic's sources")
 set(RTL_SOURCES
   ${RTL_DIR}/fracn_rst_sync.sv  ${RTL_DIR}/fracn_sync.sv    ${RTL_DIR}/fracn_handshake.sv
   ${RTL_DIR}/fracn_divcount.sv  ${RTL_DIR}/fracn_watchdog.sv ${RTL_DIR}/fracn_apb.sv

@@ -64,14 +64,14 @@ module fracn_apb (
     endcase
   end
 
-  always_comb begin
-    case (paddr)
-      ADDR_NF:     refuse = pwdata[31:29] != 3'd0 || pwdata[28:0] < NF_LOW || pwdata[28:0] > NF_HIGH;
-      ADDR_BAND:   refuse = pwdata[31:9] != 23'd0;
-      ADDR_SETTLE: refuse = pwdata[31:16] != 16'd0 || pwdata[15:0] < SETTLE_MIN;
-      default:     refuse = 1'b0;
-    endcase
-  end
+  logic refuse_nf, refuse_band, refuse_settle;
+
+  assign refuse_nf     = pwdata[31:29] != 3'd0 || pwdata[28:0] < NF_LOW || pwdata[28:0] > NF_HIGH;
+  assign refuse_band   = pwdata[31:9] != 23'd0;
+  assign refuse_settle = pwdata[31:16] != 16'd0 || pwdata[15:0] < SETTLE_MIN;
+  assign refuse        = (paddr == ADDR_NF     && refuse_nf)
+                       | (paddr == ADDR_BAND   && refuse_band)
+                       | (paddr == ADDR_SETTLE && refuse_settle);
 
   assign pready  = 1'b1;
   assign pslverr = access & (!mapped | (pwrite & refuse));

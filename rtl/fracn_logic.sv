@@ -189,26 +189,28 @@ module fracn_logic (
   // ---------------------------------------------------------------------------------- modulator and pointer
   logic [23:0]       mash_x;
   logic signed [3:0] mash_y;
+  logic              mash_clear;
 
   fracn_mash u_mash (
     .clk   (divclk),
     .rst_n (rstd_n),
-    .clear (set_search),
+    .clear (mash_clear),
     .x     (mash_x),
     .y     (mash_y)
   );
 
   fracn_ptr u_ptr (
-    .clk      (divclk),
-    .rst_n    (rstd_n),
-    .search   (set_search),
-    .n_int    (set_n),
-    .f_frac   (set_f),
-    .fallback (set_fallback),
-    .x        (mash_x),
-    .y        (mash_y),
-    .c        (c),
-    .p        (p)
+    .clk        (divclk),
+    .rst_n      (rstd_n),
+    .search     (set_search),
+    .n_int      (set_n),
+    .f_frac     (set_f),
+    .fallback   (set_fallback),
+    .mash_clear (mash_clear),
+    .x          (mash_x),
+    .y          (mash_y),
+    .c          (c),
+    .p          (p)
   );
 
   // ---------------------------------------------------------------------------------- status

@@ -6,7 +6,8 @@
 // Phase-switched mode, N.F = N + F/2^24:
 //   Nr = N + F[23]   k = signed(F[23:21])   x = {F[20:0], 3'b000}
 //   s[n] = k + y[n]  P[n] = (P[n-1] + s[n]) mod 8  C[n] = Nr + floor((P[n-1] + s[n]) / 8)
-// Fallback mode: P = 0, x = F, C[n] = N + y[n]. Search: P = 0, C = 26, modulator cleared.
+// Fallback mode: P = 0, x = F, C[n] = N + y[n]. Search: P = 0, C = 26, modulator cleared, and
+// the run after search starts as the run after reset does.
 //
 // At DIVCLK rising edge m, c and p both take step m+2 (c = C[m+2], p = P[m+2]). The counters
 // take C into their count and P into their shadow on the same reload, so the two registers must
@@ -21,6 +22,7 @@ module fracn_ptr #(
   input  logic [4:0]        n_int,
   input  logic [23:0]       f_frac,
   input  logic              fallback,
+  output logic              mash_clear,
   output logic [23:0]       x,
   input  logic signed [3:0] y,
   output logic [5:0]        c,
@@ -44,12 +46,19 @@ module fracn_ptr #(
     x      <= fallback ? f_frac : {f_frac[20:0], 3'b000};
   end
 
+  // Leave search as a reset is left, one edge after the decode has taken the new word: the
+  // modulator and step stage on the first edge, the pointer on the second
+  assign mash_clear = hunt;
+
   // ---------------------------------------------------------------------------------- step
   logic signed [3:0] s_q;
   logic        [5:0] cfb_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      s_q   <= 4'sd0;
+      cfb_q <= 6'd0;
+    end else if (hunt) begin
       s_q   <= 4'sd0;
       cfb_q <= 6'd0;
     end else begin
@@ -59,11 +68,16 @@ module fracn_ptr #(
   end
 
   // Release the pointer one edge after the step stage, so that its first step sees k + y
-  logic rst_ptr_n;
+  logic rst_ptr_n, hunt_ptr;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) rst_ptr_n <= 1'b0;
-    else        rst_ptr_n <= 1'b1;
+    if (!rst_n) begin
+      rst_ptr_n <= 1'b0;
+      hunt_ptr  <= 1'b1;
+    end else begin
+      rst_ptr_n <= 1'b1;
+      hunt_ptr  <= hunt;
+    end
   end
 
   // ---------------------------------------------------------------------------------- pointer
@@ -86,7 +100,7 @@ module fracn_ptr #(
     if (!rst_ptr_n) begin
       c <= C_SEARCH;
       p <= 3'd0;
-    end else if (hunt) begin
+    end else if (hunt_ptr) begin
       c <= C_SEARCH;
       p <= 3'd0;
     end else begin
