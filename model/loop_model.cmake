@@ -2,6 +2,9 @@
 # loop_model.cmake: loop model, its command line and tests
 # ------------------------------------------------------------------------------------------------
 
+if(POLICY CMP0144)
+  cmake_policy(SET CMP0144 NEW)
+endif()
 find_package(verilator REQUIRED HINTS $ENV{VERILATOR_ROOT})
 
 # a copy with a fault applied can stand in for the logic
@@ -42,3 +45,10 @@ target_compile_definitions(model_tests PRIVATE
   TEST_PARAMS="${CMAKE_CURRENT_SOURCE_DIR}/../tests/cases/model_params.txt"
   TEST_CASES="${CMAKE_CURRENT_SOURCE_DIR}/../tests/cases")
 add_test(NAME model_tests COMMAND model_tests)
+
+# command line on the test set, and refusing a garbled one
+set(TEST_CASES ${CMAKE_CURRENT_SOURCE_DIR}/../tests/cases)
+add_test(NAME model_cli_step COMMAND fracn_model step --params ${TEST_CASES}/model_params.txt)
+set_tests_properties(model_cli_step PROPERTIES PASS_REGULAR_EXPRESSION "step_settle_ns = [0-9.]+")
+add_test(NAME model_cli_garbled COMMAND fracn_model step --params ${TEST_CASES}/model_params_garbled.txt)
+set_tests_properties(model_cli_garbled PROPERTIES PASS_REGULAR_EXPRESSION "key lpf_r1 is not a number")
