@@ -259,10 +259,11 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const double omega     = 2 * pi * f;
         const auto   table     = [&](const std::vector<double>& values) { return table_at(params.noise_freq, values, f); };
 
-        // free-running sources, shaped by the loop's high-pass
+        // free-running sources, shaped by the loop's high-pass; the ring's single-sided phase
+        // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2)
         const double ring = params.ring_nodes
                           * (isf_square * params.ring_noise_white + isf_mean * isf_mean * table(params.ring_noise_flicker))
-                          / (2 * params.ring_qmax * params.ring_qmax * omega * omega);
+                          / (params.ring_qmax * params.ring_qmax * omega * omega);
         density["ring"].push_back(ring * high_pass);
 
         const double gain2 = point.ring_gain * point.ring_gain;

@@ -373,3 +373,38 @@ TEST_CASE("the linear loop gives the first cut's bandwidth and phase margin")
     point.icp_a = 270e-6;
     CHECK(dynamics(params, point).bandwidth > 1.5 * 2.81e6);
 }
+
+// ------------------------------------------------------------------------------------------------
+// Jitter
+// ------------------------------------------------------------------------------------------------
+
+// With the loop's gain made negligible the ring's white node noise gives a phase density of
+// nodes Grms^2 S / (qmax^2 w^2), whose integral from 10 kHz to 40 MHz is closed
+TEST_CASE("free-running ring and DAC jitter follow their closed forms")
+{
+    Params params = test_params();
+    for (auto& value : params.ring_noise_flicker)
+        value = 0;
+    for (auto& value : params.noise_dac)
+        value = 4e-25;
+
+    LockPoint point;
+    point.word      = word_of(20.8);
+    point.icp_a     = 1e-15;
+    point.kvco      = 300e6;
+    point.ring_gain = 7e12;
+    point.f_out     = point.word.value() * params.f_ref;
+    point.phase.assign(32768, 0.0);
+    const auto jitter = jitter_by_source(params, point);
+
+    double isf_square = 0;
+    for (double value : params.ring_isf)
+        isf_square += value * value / params.ring_isf.size();
+    const double span   = 1 / 10e3 - 1 / 40e6;
+    const double ring   = params.ring_nodes * isf_square * params.ring_noise_white
+                        / (params.ring_qmax * params.ring_qmax * 4 * M_PI * M_PI) * span;
+    const double dac    = point.ring_gain * point.ring_gain * 4e-25 * span;
+    const double radian = 2 * M_PI * point.f_out;
+    CHECK(jitter.at("ring") == doctest::Approx(std::sqrt(ring) / radian).epsilon(0.02));
+    CHECK(jitter.at("dac") == doctest::Approx(std::sqrt(dac) / radian).epsilon(0.02));
+}
