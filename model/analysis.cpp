@@ -193,7 +193,8 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
             point.held = false;
             return finish();
         }
-        point.phase = phase_error(model.comparisons(), params.f_ref);
+        point.phase        = phase_error(model.comparisons(), params.f_ref);
+        point.record_start = model.comparisons().front().t_ref;
         double sum  = 0;
         for (const auto& comparison : model.comparisons())
             sum += comparison.vctrl;
@@ -318,24 +319,48 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
 // ------------------------------------------------------------------------------------------------
 
 // The pointer turns once in 1/|Fr| reference cycles, so its pattern's tones sit at k |Fr| f_ref
-double fractional_spur(const Params& params, const LockPoint& point)
+namespace {
+
+double pattern_tone(const Params& params, const std::vector<double>& phase, double nf)
 {
-    const double nf       = point.word.value();
     const double fraction = std::abs(nf - std::floor(nf + 0.5));
     if (fraction == 0)
         throw std::runtime_error("an integer word has no fractional spur");
+    if (phase.empty())
+        throw std::runtime_error("no recorded phase for the fractional spur");
     double worst = -400;
     for (int k = 1; k <= 8; ++k) {
         double tone = std::fmod(k * fraction, 1.0) * params.f_ref;
         if (tone > params.f_ref / 2)
             tone = params.f_ref - tone;
+
         // tones within a few bins of DC or Nyquist can't be told from the window's skirt
-        const double bin = params.f_ref / point.phase.size();
+        const double bin = params.f_ref / phase.size();
         if (tone < 16 * bin || tone > params.f_ref / 2 - 16 * bin)
             continue;
-        worst = std::max(worst, measure::spur_dbc(point.phase, params.f_ref, tone));
+        worst = std::max(worst, measure::spur_dbc(phase, params.f_ref, tone));
     }
     return worst;
+}
+
+}  // namespace
+
+double fractional_spur(const Params& params, const LockPoint& point)
+{
+    return pattern_tone(params, point.phase, point.word.value());
+}
+
+// Both runs share the logic's sequence, so the difference of their phases is the edge errors'
+// own share. Runs whose recordings start on different reference edges can't be compared.
+double edge_error_spur(const Params& params, const LockPoint& point, const LockPoint& ideal)
+{
+    if (std::abs(point.record_start - ideal.record_start) > 0.5 / params.f_ref
+        || point.phase.size() != ideal.phase.size())
+        throw std::runtime_error("the runs with and without edge errors are not aligned");
+    std::vector<double> difference(point.phase.size());
+    for (std::size_t k = 0; k < difference.size(); ++k)
+        difference[k] = point.phase[k] - ideal.phase[k];
+    return pattern_tone(params, difference, point.word.value());
 }
 
 // Ripple of peak V at f_ref moves the frequency by Kvco V, a phase index of Kvco V / f_ref

@@ -43,6 +43,7 @@ struct LockPoint {
     double ring_gain = 0;       // Hz/A at vctrl
     double f_out     = 0;       // Hz
     std::vector<double> phase;  // VCO phase error at the reference edges, rad
+    double record_start = 0;    // first recorded reference edge, s
 };
 
 struct RunSettings {
@@ -80,6 +81,9 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
 
 // worst tone of the pointer's pattern in the VCO phase, dBc
 double fractional_spur(const Params& params, const LockPoint& point);
+
+// the same from the phase difference to a run without per-P edge errors
+double edge_error_spur(const Params& params, const LockPoint& point, const LockPoint& ideal);
 
 // reference spur from the ripple at the reference rate, dBc
 double reference_spur(const Params& params, const LockPoint& point);

@@ -350,6 +350,13 @@ TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
     const double expected = 20 * std::log10(M_PI * point.f_out * amplitude * std::abs(closed_loop(params, point, tone)));
     CHECK(fracn::measure::spur_dbc(point.phase, params.f_ref, tone) == doctest::Approx(expected).epsilon(0.02));
     CHECK(fractional_spur(params, point) >= expected - 1.0);
+
+    // the same tone from the difference to a run without the pattern
+    Params flat = params;
+    flat.edge_delay_2g0.fill(0);
+    flat.edge_delay_3g2.fill(0);
+    const LockPoint ideal = lock_point(flat, word, false);
+    CHECK(edge_error_spur(params, point, ideal) == doctest::Approx(expected).epsilon(0.02));
 }
 
 // ------------------------------------------------------------------------------------------------

@@ -112,8 +112,11 @@ int rows(const Params& params, const RunSettings& settings)
 // Near-integer words put the pattern's tone on the loop's peaking
 void spur(const Params& params, const RunSettings& settings)
 {
-    double frac_worst = -400, frac_nf = 0;
+    double frac_worst = -400, frac_nf = 0, edge_worst = -400;
     double ref_worst[2] = {-400, -400};
+    Params flat = params;
+    flat.edge_delay_2g0.fill(0);
+    flat.edge_delay_3g2.fill(0);
     for (int n : {16, 20, 25}) {
         for (int part : {1, 2, 3, 4, 8, 32, 77, 120, 140}) {
             const Word word{n, std::uint32_t(part) << 16};
@@ -122,8 +125,15 @@ void spur(const Params& params, const RunSettings& settings)
             const LockPoint point = lock_point(params, word, false, settings);
             if (!point.held)
                 throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value()));
-            const double    level = fractional_spur(params, point);
+            const double level = fractional_spur(params, point);
             if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
+
+            // share of the per-P edge errors
+            const LockPoint ideal = lock_point(flat, word, false, settings);
+            if (!ideal.held)
+                throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value())
+                                         + " without edge errors");
+            edge_worst = std::max(edge_worst, edge_error_spur(params, point, ideal));
             ref_worst[0] = std::max(ref_worst[0], reference_spur(params, point));
 
             // Fallback's ripple on the same operating point: the search gives the same band in
@@ -135,6 +145,7 @@ void spur(const Params& params, const RunSettings& settings)
     }
     out("frac_spur_dbc", frac_worst);
     out("frac_spur_nf", frac_nf);
+    out("frac_spur_edge_dbc", edge_worst);
     out("ref_spur_ps_dbc", ref_worst[0]);
     out("ref_spur_fb_dbc", ref_worst[1]);
     out("ref_spur_dbc", std::max(ref_worst[0], ref_worst[1]));

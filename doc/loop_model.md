@@ -81,7 +81,7 @@ table.
 |---|---|
 | rows | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, jitter_fb_ps, the jitter of each source, ramp_lol_events, ramp_lol_events_fb, ripple_dj_ps, lock_failures, lock_failures_fb |
 | step | step_peak_ps, step_settle_ns |
-| spur | frac_spur_dbc, ref_spur_dbc, and the reference spur of each mode |
+| spur | frac_spur_dbc, frac_spur_edge_dbc, ref_spur_dbc, and the reference spur of each mode |
 
 Each operating point is the model's own start-up at that word: reset, the N.F word and CTRL.start
 written over the bus, the settle wait, band search and lock, then 20 µs of settling and 32768
@@ -99,7 +99,10 @@ any folding by the pump's curves. The worst word is reported with its table by s
 
 The fractional spur is the highest tone of the pointer's pattern, at k·|Fr|·f_ref for k = 1 to 8,
 in the spectrum of the VCO phase over fractional words at N = 16, 20 and 25 that include
-near-integer ones. The reference spur treats the peak ripple at the reference rate as a tone on
+near-integer ones. It holds the modulator's own tones as well as those of the per-P edge errors.
+The edge errors' share alone is the same tone in the difference between the VCO phase of that run
+and of a run of the same word with every edge error set to zero, which shares the logic's sequence.
+The reference spur treats the peak ripple at the reference rate as a tone on
 vctrl through the ring's gain, in both modes. The ramp locks at −40 °C and raises the temperature
 to 125 °C over 10 ms at N.F = 16.0 and 25.6 and counts the LOL flags by the status register's
 count, because the LOL output is sticky. The ripple figure is 20 mV at
