@@ -41,7 +41,7 @@ std::vector<double> log_grid(double low, double high, int points)
     return grid;
 }
 
-// log-log interpolation of a noise table, held at its ends
+// log-log interpolation of a noise table
 double table_at(const std::vector<double>& f, const std::vector<double>& value, double at)
 {
     if (at <= f.front())
@@ -239,6 +239,8 @@ Dynamics dynamics(const Params& params, const LockPoint& point)
 
 std::map<std::string, double> jitter_by_source(const Params& params, const LockPoint& point)
 {
+    if (params.noise_freq.front() > jitter_low || params.noise_freq.back() < jitter_high)
+        throw std::runtime_error("the noise tables do not span 10 kHz to 40 MHz");
     const std::vector<double> grid = log_grid(jitter_low, jitter_high, 400);
     const double carrier           = point.f_out;
     const double n                 = point.word.value();

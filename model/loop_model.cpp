@@ -192,8 +192,8 @@ LoopModel::Engine::Engine(const Params& p, const Options& o)
     v1 = start;
     v2 = start;
 
-    // Drop rst_n after a high evaluation, because the flops reset on its falling edge and
-    // would otherwise keep Verilator's zeros. The logic stays in reset until reset() releases it.
+    // Drop rst_n after a high evaluation, so that its fall is an edge that the asynchronous
+    // resets see. The logic stays in reset until reset() releases it.
     logic->rst_n = true;
     logic->eval();
     logic->rst_n = false;
@@ -208,8 +208,6 @@ LoopModel::Engine::Engine(const Params& p, const Options& o)
         edge_theta = 0;
         theta      = -f0 * first;
     } else {
-        const Codes now = codes();
-        (void)now;
         counting_c   = std::max(2, logic->c);
         reload_theta = 0;
         theta        = ladder_cycles + edge_delay(params, 0, f0) * f0 - f0 * first;
@@ -343,7 +341,7 @@ void LoopModel::Engine::clock_logic()
 
 void LoopModel::Engine::on_reference_rise()
 {
-    // transfer completes on this edge when the slave is ready
+    // transfer ends on this edge when the register block is ready
     const bool completing = bus == Bus::access && logic->pready;
     if (completing) {
         bus_data  = logic->prdata;
@@ -425,7 +423,7 @@ void LoopModel::Engine::on_divider_edge()
     }
 }
 
-// The counters take C and the shadow takes P at the terminal count (S4). A count below 2 (the
+// The counters take C and the shadow takes P at the terminal count. A count below 2 (the
 // logic in reset) stops the counters, so the reload is tried again one VCO cycle later.
 void LoopModel::Engine::on_reload()
 {

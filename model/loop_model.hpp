@@ -17,7 +17,7 @@ namespace fracn::model {
 // Parameters
 // ------------------------------------------------------------------------------------------------
 
-// Raised for a missing, garbled or non-finite key; what() names the key
+// Raised for a missing, garbled or non-finite key, which what() names
 struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -84,7 +84,7 @@ struct Params {
     double ref_ripple_fb = 0;
 };
 
-// Read params.txt; throws ParamError on any missing or bad key
+// Reader of params.txt, throwing ParamError on a missing or bad key
 Params read_params(const std::string& path);
 
 // Tuning at a temperature, piecewise linear between the three measured ones
