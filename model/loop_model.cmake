@@ -44,7 +44,7 @@ target_link_libraries(model_tests PRIVATE fracnmodel doctest::doctest)
 target_compile_definitions(model_tests PRIVATE
   TEST_PARAMS="${CMAKE_CURRENT_SOURCE_DIR}/../tests/cases/model_params.txt"
   TEST_CASES="${CMAKE_CURRENT_SOURCE_DIR}/../tests/cases")
-add_test(NAME model_tests COMMAND model_tests)
+doctest_discover_tests(model_tests TEST_PREFIX "model: ")
 
 # command line on the test set, and refusing a garbled one
 set(TEST_CASES ${CMAKE_CURRENT_SOURCE_DIR}/../tests/cases)
