@@ -79,7 +79,7 @@ table.
 
 | command | figures |
 |---|---|
-| rows | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, jitter_fb_ps, the jitter of each source, ramp_lol_events, ramp_lol_events_fb, ripple_dj_ps, lock_failures, lock_failures_fb |
+| rows | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, jitter_fb_ps, the jitter of each source, ramp_lol_events, ramp_lol_events_fb, ripple_dj_ps, lock_failures, lock_lost and their fallback lines |
 | step | step_peak_ps, step_settle_ns |
 | spur | frac_spur_dbc, frac_spur_edge_dbc, ref_spur_dbc, and the reference spur of each mode |
 
@@ -88,7 +88,10 @@ written over the bus, the settle wait, band search and lock, then 20 µs of sett
 recorded reference cycles. Bandwidth and phase margin come from the linear loop at that point, with
 the pump current, the ring's gain and the V-to-I's slope at the point's vctrl, and the detector's
 sampling delay of half a reference period. The words are the grid of 0.1 from 16.0 to 25.6 and the
-last word below every half, where the pump table steps.
+last word below every half, where the pump table steps. A word that never locks is counted in lock_failures. A word that
+locks and then loses lock is counted in lock_lost, gives its bandwidth and phase margin at the
+moment of LOCK, and has no jitter figure. Either count above zero makes the command exit with an
+error once every figure is printed, because the jitter sweep is then incomplete.
 
 Jitter is integrated from 10 kHz to 40 MHz. The ring, band DAC, V-to-I with R1 and LDO sources are
 shaped by the loop's high-pass, the pump and edge-path sources by its low-pass. The ring's phase
