@@ -31,26 +31,26 @@ std::vector<Word> loop_words();
 
 // Operating point after the model's own start-up, band search and lock
 struct LockPoint {
-    Word   word;
-    bool   fallback  = false;
-    bool   held      = true;    // lock held through settling and recording
-    int    band      = 0;
-    int    icp       = 0;
-    int    bleed     = 0;
-    double vctrl     = 0;       // V
-    double icp_a     = 0;       // mean of UP and DN at vctrl, A
-    double kvco      = 0;       // Hz/V at vctrl
-    double ring_gain = 0;       // Hz/A at vctrl
-    double f_out     = 0;       // Hz
-    std::vector<double> phase;  // VCO phase error at the reference edges, rad
-    double record_start = 0;    // first recorded reference edge, s
+    Word                word;
+    bool                fallback     = false;
+    bool                held         = true;    // lock held through settling and recording
+    int                 band         = 0;
+    int                 icp          = 0;
+    int                 bleed        = 0;
+    double              vctrl        = 0;       // V
+    double              icp_a        = 0;       // mean of UP and DN at vctrl, A
+    double              kvco         = 0;       // Hz/V at vctrl
+    double              ring_gain    = 0;       // Hz/A at vctrl
+    double              f_out        = 0;       // Hz
+    std::vector<double> phase;                  // VCO phase error at the reference edges, rad
+    double              record_start = 0;       // first recorded reference edge, s
 };
 
 struct RunSettings {
-    double ring_scale  = 1.0;
-    double celsius     = 27.0;
-    long   record      = 32768;     // reference cycles of phase kept after lock
-    double lock_limit  = 2e-3;      // s
+    double ring_scale = 1.0;
+    double celsius    = 27.0;
+    long   record     = 32768;      // reference cycles of phase kept after lock
+    double lock_limit = 2e-3;       // s
 };
 
 // Throws std::runtime_error when the loop does not lock. A point whose lock is lost later keeps
