@@ -20,6 +20,11 @@ about code 8. The phase over a segment is integrated in closed form, and a divid
 is found as the time at which that phase reaches its count. A bench can scale the ring's frequency
 by a factor for the fast and slow cases of the search rows.
 
+The model is the library fracnmodel in model/, with the command-line tool build/model/fracn_model
+and the tests model_tests, built by the same CMake project as the measuring library. CMake runs
+Verilator on the logic's sources, so the build also needs Verilator 5. The cache variable RTL_DIR
+points the build at another copy of the logic, for instance one with a planted fault.
+
 ## 2. Division
 
 The counters reload at the terminal count, which the model places at an integer count of φ0
