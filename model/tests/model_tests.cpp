@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -32,7 +33,7 @@ std::string test_text()
 
 std::string write_case(const std::string& name, const std::string& text)
 {
-    const std::string path = "model_tests_" + name + ".txt";
+    const std::string path = (std::filesystem::temp_directory_path() / ("model_tests_" + name + ".txt")).string();
     std::ofstream(path) << text;
     return path;
 }
