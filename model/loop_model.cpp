@@ -253,35 +253,32 @@ double LoopModel::Engine::pump_current() const
 
 Segment LoopModel::Engine::segment() const
 {
-    const Engine& engine = *this;
-    const Params& params = engine.params;
-    Segment segment;
-    segment.tau   = params.lpf_r1 * params.lpf_c1 * params.lpf_c2 / (params.lpf_c1 + params.lpf_c2);
-    segment.c1    = params.lpf_c1;
-    segment.c_sum = params.lpf_c1 + params.lpf_c2;
-    segment.a0    = engine.tuning.fit_a0;
-    segment.a1    = engine.tuning.fit_a1;
-    segment.a2    = engine.tuning.fit_a2;
-    segment.scale = engine.options.ring_scale;
+    Segment piece;
+    piece.tau   = params.lpf_r1 * params.lpf_c1 * params.lpf_c2 / (params.lpf_c1 + params.lpf_c2);
+    piece.c1    = params.lpf_c1;
+    piece.c_sum = params.lpf_c1 + params.lpf_c2;
+    piece.a0    = tuning.fit_a0;
+    piece.a1    = tuning.fit_a1;
+    piece.a2    = tuning.fit_a2;
+    piece.scale = options.ring_scale;
 
-    const Codes now = engine.codes();
+    const Codes now = codes();
     if (now.hold) {
-        segment.alpha = params.vmid;
+        piece.alpha = params.vmid;
     } else {
-        segment.current = engine.pump_current();
-        segment.q_sum   = params.lpf_c1 * engine.v1 + params.lpf_c2 * engine.v2;
-        segment.d_start = engine.v2 - engine.v1;
-        segment.d_final = segment.current * params.lpf_r1 * params.lpf_c1 / segment.c_sum;
-        segment.alpha   = (segment.q_sum + segment.c1 * segment.d_final) / segment.c_sum;
-        segment.beta    = segment.current / segment.c_sum;
-        segment.gamma   = segment.c1 * (segment.d_start - segment.d_final) / segment.c_sum;
+        piece.current = pump_current();
+        piece.q_sum   = params.lpf_c1 * v1 + params.lpf_c2 * v2;
+        piece.d_start = v2 - v1;
+        piece.d_final = piece.current * params.lpf_r1 * params.lpf_c1 / piece.c_sum;
+        piece.alpha   = (piece.q_sum + piece.c1 * piece.d_final) / piece.c_sum;
+        piece.beta    = piece.current / piece.c_sum;
+        piece.gamma   = piece.c1 * (piece.d_start - piece.d_final) / piece.c_sum;
     }
 
-    const double gm = engine.tuning.v2i_gm;
-    segment.p = itune(params, engine.tuning, now.band, segment.alpha);
-    segment.q = gm * segment.beta;
-    segment.r = gm * segment.gamma;
-    return segment;
+    piece.p = itune(params, tuning, now.band, piece.alpha);
+    piece.q = tuning.v2i_gm * piece.beta;
+    piece.r = tuning.v2i_gm * piece.gamma;
+    return piece;
 }
 
 void LoopModel::Engine::advance(double span)
@@ -304,17 +301,17 @@ void LoopModel::Engine::advance(double span)
 double LoopModel::Engine::solve_phase(double target, double span)
 {
     const Segment piece = segment();
-    const double  need    = target - theta;
-    double low = 0, high = span;
-    double s = std::clamp(need / std::max(piece.frequency(0), 1.0), low, high);
+    const double  need  = target - theta;
+    double        low   = 0;
+    double        high  = span;
+    double        s     = std::clamp(need / std::max(piece.frequency(0), 1.0), low, high);
     for (int iteration = 0; iteration < 60; ++iteration) {
         const double miss = piece.phase(s) - need;
         if (miss > 0)
             high = s;
         else
             low = s;
-        const double rate = piece.frequency(s);
-        double next       = s - miss / rate;
+        double next = s - miss / piece.frequency(s);
         if (!(next > low && next < high))
             next = 0.5 * (low + high);
         if (std::abs(next - s) < 1e-18)
