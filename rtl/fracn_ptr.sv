@@ -3,16 +3,6 @@
 // fracn_ptr: phase pointer, count and mode select
 // -------------------------------------------------------------------------------------------------
 
-// Phase-switched mode, N.F = N + F/2^24:
-//   Nr = N + F[23]   k = signed(F[23:21])   x = {F[20:0], 3'b000}
-//   s[n] = k + y[n]  P[n] = (P[n-1] + s[n]) mod 8  C[n] = Nr + floor((P[n-1] + s[n]) / 8)
-// Fallback mode: P = 0, x = F, C[n] = N + y[n]. Search: P = 0, C = 26, modulator cleared, and
-// the run after search starts as the run after reset does.
-//
-// At DIVCLK rising edge m, c and p both take step m+2 (c = C[m+2], p = P[m+2]). The counters
-// take C into their count and P into their shadow on the same reload, so the two registers must
-// stay on the same edge.
-
 module fracn_ptr #(
   parameter logic [5:0] C_SEARCH = 6'd26
 ) (
@@ -30,7 +20,8 @@ module fracn_ptr #(
 );
 
   // ---------------------------------------------------------------------------------- decode
-  // Load on every edge, reset or not, because the settings feeding them are already reset
+  // Nr = round(N.F), k = floor(8 Fr), x = 8 Fr - k in phase-switched mode; x = F in fallback.
+  // Load on every edge, reset or not, because the settings feeding them are already reset.
   logic        [5:0] nr, nr_dn, nr_up, n_base;
   logic signed [2:0] k;
   logic              fb, hunt;
@@ -81,6 +72,9 @@ module fracn_ptr #(
   end
 
   // ---------------------------------------------------------------------------------- pointer
+  // P[n] = (P[n-1] + s[n]) mod 8 and C[n] = Nr + floor((P[n-1] + s[n]) / 8); fallback P = 0 and
+  // C[n] = N + y[n]. Register c and p on the same edge (C[m+2] and P[m+2] at edge m), because
+  // the counters take C and their P shadow on one reload.
   logic signed [4:0] step;
   logic        [1:0] wrap;
   logic        [5:0] c_phase;

@@ -199,7 +199,8 @@ module fracn_seq (
               cal_timer <= '0;
               timer     <= '0;
               if (manual) begin
-                state <= ACQUIRE;
+                state    <= ACQUIRE;
+                searched <= 1'b0;
               end else begin
                 state     <= SEARCH;
                 band      <= BAND_START;
@@ -216,11 +217,13 @@ module fracn_seq (
               end else begin
                 hi_run <= vc_hi ? hi_run + 6'd1 : '0;
                 lo_run <= vc_lo ? lo_run + 6'd1 : '0;
+                // Step the fine code alone and hold it at its ends, because the fine range
+                // overlaps the next coarse step and a carry into coarse would jump backwards
                 if (vc_hi && hi_run == 6'(TRACK_RUN - 1)) begin
-                  if (band != 9'd511) band <= band + 9'd1;
+                  if (band[3:0] != 4'd15) band[3:0] <= band[3:0] + 4'd1;
                   timer <= 16'(TRACK_WAIT);
                 end else if (vc_lo && lo_run == 6'(TRACK_RUN - 1)) begin
-                  if (band != 9'd0) band <= band - 9'd1;
+                  if (band[3:0] != 4'd0) band[3:0] <= band[3:0] - 4'd1;
                   timer <= 16'(TRACK_WAIT);
                 end
               end

@@ -418,14 +418,12 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
 }
 
 // ------------------------------------------------------------------------------------------------
-// Listed misses of the logic with the model
+// Logic in the loop
 // ------------------------------------------------------------------------------------------------
 
-// Listed miss, kept in and allowed to fail. In fallback the detector crosses zero, so divider
-// edges fall before and after the reference edges in alternate cycles. DIVCLK then sees two
-// toggles of the watchdog's REFCLK flop in one cycle and none in the next, the synchronised
-// toggle stops moving, and the watchdog flags a lost reference on a loop that is locked.
-TEST_CASE("fallback holds lock where its detector crosses zero" * doctest::may_fail())
+// In fallback the detector crosses zero, so divider edges fall before and after the reference
+// edges in alternate cycles, and the watchdog must not take that for a lost reference
+TEST_CASE("fallback holds lock where its detector crosses zero")
 {
     const Params params = test_params();
     RunSettings settings;
@@ -434,10 +432,8 @@ TEST_CASE("fallback holds lock where its detector crosses zero" * doctest::may_f
     CHECK(point.held);
 }
 
-// Listed miss, kept in and allowed to fail. Drift tracking adds one to the 9-bit band code, so
-// from fine code 15 it carries into the next coarse code at fine 0, which runs slower by the
-// bands' overlap. The detector error then runs out of the lock window and LOL is raised.
-TEST_CASE("the temperature ramp raises no LOL phase-switched at N.F = 25.6" * doctest::may_fail())
+// The ring slows as it warms, and drift tracking must follow it within the fine code
+TEST_CASE("the temperature ramp raises no LOL phase-switched at N.F = 25.6")
 {
     const Params params = test_params();
     CHECK(ramp_lol_events(params, word_of(25.6), false) == 0);

@@ -129,13 +129,8 @@ modes, the first detector error must carry the sign of the start error and pull 
 way, a lost reference must raise LOL within 2 µs, and a first-harmonic pattern of edge errors must
 give the spur of its phase modulation. A missing, garbled or non-finite key must stop the reader.
 
-Two cases are listed misses, kept in the suite and allowed to fail, because they show faults of the
-logic in the loop rather than of the model. They are listed in the following table.
-
-| case | what fails |
-|---|---|
-| fallback holds lock where its detector crosses zero | DIVCLK sees two toggles of the watchdog's REFCLK flop in one cycle and none in the next, so the watchdog flags a lost reference on a locked loop |
-| the temperature ramp raises no LOL phase-switched at N.F = 25.6 | drift tracking carries from fine code 15 into the next coarse code at fine 0, which runs slower by the bands' overlap, and the detector error leaves the lock window |
+With the logic in the loop, a word in fallback must hold lock while its detector error crosses
+zero, and a phase-switched loop at N.F = 25.6 must raise no LOL over the temperature ramp.
 
 ## 8. Limits
 
