@@ -153,7 +153,8 @@ public:
     LoopModel(const LoopModel&)            = delete;
     LoopModel& operator=(const LoopModel&) = delete;
 
-    // reset and bus, on REFCLK
+    // The logic starts in reset. reset() holds rst_n low for the given cycles, then runs four more
+    // after the release, so that both clock domains are out of reset before the first transfer.
     void          reset(int reference_cycles = 4);
     void          apb_write(std::uint8_t address, std::uint32_t data);
     std::uint32_t apb_read(std::uint8_t address);
@@ -161,7 +162,7 @@ public:
 
     // run
     void run_for(double seconds);
-    void run_cycles(long reference_cycles);
+    void run_cycles(long reference_cycles);       // each to just after a reference edge
     bool run_until_lock(double timeout);
 
     // reference
