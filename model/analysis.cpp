@@ -19,6 +19,9 @@ constexpr double jitter_low  = 10e3;
 constexpr double jitter_high = 40e6;
 constexpr double settle_time = 20e-6;       // after LOCK, before the phase is kept
 
+// The ring's supply gain is measured at 3.2 GHz and taken as a constant share of frequency
+constexpr double supply_reference = 3.2e9;
+
 std::complex<double> laplace(double frequency) { return {0.0, 2 * pi * frequency}; }
 
 // filter impedance at vctrl
@@ -38,7 +41,7 @@ std::vector<double> log_grid(double low, double high, int points)
     return grid;
 }
 
-// log-log interpolation of a noise table, held at its ends
+// log-log interpolation of a noise table
 double table_at(const std::vector<double>& f, const std::vector<double>& value, double at)
 {
     if (at <= f.front())
@@ -156,41 +159,49 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
     options.celsius    = settings.celsius;
     options.record     = false;
     LoopModel model(params, options);
-
     start_up(model, word, fallback, settings.lock_limit);
-    model.run_for(settle_time);
-    if (!model.lock())
-        throw std::runtime_error("lock lost while settling at N.F = " + std::to_string(word.value()));
 
-    // phase at the reference edges
-    model.set_recording(true);
-    model.clear_history();
-    model.run_cycles(settings.record);
-    if (!model.lock() || model.lol_events() > 0)
-        throw std::runtime_error("lock lost while recording at N.F = " + std::to_string(word.value()));
-
+    // operating point at LOCK
     LockPoint point;
     point.word     = word;
     point.fallback = fallback;
     point.band     = model.band();
     point.icp      = model.icp();
     point.bleed    = model.bleed();
+    point.vctrl    = model.vctrl();
+    const auto finish = [&] {
+        const Tuning tuning = tuning_at(params, settings.celsius);
+        point.icp_a     = 0.5 * (pump_up(params, point.icp, point.vctrl) + pump_dn(params, point.icp, point.vctrl));
+        point.ring_gain = ring_slope(params, tuning, point, settings.ring_scale);
+        point.kvco      = point.ring_gain * tuning.v2i_gm;
+        point.f_out     = word.value() * params.f_ref;
+        return point;
+    };
+
+    model.run_for(settle_time);
+    if (!model.lock() || model.lol_events() > 0) {
+        point.held = false;
+        return finish();
+    }
+
+    // phase at the reference edges, and the mean vctrl over them
     if (settings.record > 0) {
-        point.phase = phase_error(model.comparisons(), params.f_ref);
+        model.set_recording(true);
+        model.clear_history();
+        model.run_cycles(settings.record);
+        if (!model.lock() || model.lol_events() > 0) {
+            point.held = false;
+            return finish();
+        }
+        point.phase        = phase_error(model.comparisons(), params.f_ref);
+        point.record_start = model.comparisons().front().t_ref;
         double sum  = 0;
         for (const auto& comparison : model.comparisons())
             sum += comparison.vctrl;
         point.vctrl = sum / model.comparisons().size();
-    } else {
-        point.vctrl = model.vctrl();
+        point.band  = model.band();
     }
-
-    const Tuning tuning = tuning_at(params, settings.celsius);
-    point.icp_a     = 0.5 * (pump_up(params, point.icp, point.vctrl) + pump_dn(params, point.icp, point.vctrl));
-    point.ring_gain = ring_slope(params, tuning, point, settings.ring_scale);
-    point.kvco      = point.ring_gain * tuning.v2i_gm;
-    point.f_out     = word.value() * params.f_ref;
-    return point;
+    return finish();
 }
 
 // ------------------------------------------------------------------------------------------------
@@ -228,6 +239,8 @@ Dynamics dynamics(const Params& params, const LockPoint& point)
 
 std::map<std::string, double> jitter_by_source(const Params& params, const LockPoint& point)
 {
+    if (params.noise_freq.front() > jitter_low || params.noise_freq.back() < jitter_high)
+        throw std::runtime_error("the noise tables do not span 10 kHz to 40 MHz");
     const std::vector<double> grid = log_grid(jitter_low, jitter_high, 400);
     const double carrier           = point.f_out;
     const double n                 = point.word.value();
@@ -249,10 +262,11 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const double omega     = 2 * pi * f;
         const auto   table     = [&](const std::vector<double>& values) { return table_at(params.noise_freq, values, f); };
 
-        // free-running sources, shaped by the loop's high-pass
+        // free-running sources, shaped by the loop's high-pass; the ring's single-sided phase
+        // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2)
         const double ring = params.ring_nodes
                           * (isf_square * params.ring_noise_white + isf_mean * isf_mean * table(params.ring_noise_flicker))
-                          / (2 * params.ring_qmax * params.ring_qmax * omega * omega);
+                          / (params.ring_qmax * params.ring_qmax * omega * omega);
         density["ring"].push_back(ring * high_pass);
 
         const double gain2 = point.ring_gain * point.ring_gain;
@@ -264,7 +278,8 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const double r1_v2i   = gain2 * table(params.noise_v2i) + point.kvco * point.kvco * r1_volts;
         density["r1_v2i"].push_back(r1_v2i / (f * f) * high_pass);
 
-        const double supply = params.ring_supply_sens * params.ring_supply_sens * table(params.noise_vreg);
+        const double sensitivity = params.ring_supply_sens * carrier / supply_reference;
+        const double supply      = sensitivity * sensitivity * table(params.noise_vreg);
         density["ldo"].push_back(supply / (f * f) * high_pass);
 
         // detector-side sources, shaped by the low-pass
@@ -306,22 +321,48 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
 // ------------------------------------------------------------------------------------------------
 
 // The pointer turns once in 1/|Fr| reference cycles, so its pattern's tones sit at k |Fr| f_ref
-double fractional_spur(const Params& params, const LockPoint& point)
+namespace {
+
+double pattern_tone(const Params& params, const std::vector<double>& phase, double nf)
 {
-    const double nf       = point.word.value();
     const double fraction = std::abs(nf - std::floor(nf + 0.5));
     if (fraction == 0)
         throw std::runtime_error("an integer word has no fractional spur");
+    if (phase.empty())
+        throw std::runtime_error("no recorded phase for the fractional spur");
     double worst = -400;
     for (int k = 1; k <= 8; ++k) {
         double tone = std::fmod(k * fraction, 1.0) * params.f_ref;
         if (tone > params.f_ref / 2)
             tone = params.f_ref - tone;
-        if (tone < 2 * params.f_ref / point.phase.size())
+
+        // tones within a few bins of DC or Nyquist can't be told from the window's skirt
+        const double bin = params.f_ref / phase.size();
+        if (tone < 16 * bin || tone > params.f_ref / 2 - 16 * bin)
             continue;
-        worst = std::max(worst, measure::spur_dbc(point.phase, params.f_ref, tone));
+        worst = std::max(worst, measure::spur_dbc(phase, params.f_ref, tone));
     }
     return worst;
+}
+
+}  // namespace
+
+double fractional_spur(const Params& params, const LockPoint& point)
+{
+    return pattern_tone(params, point.phase, point.word.value());
+}
+
+// Both runs share the logic's sequence, so the difference of their phases is the edge errors'
+// own share. Runs whose recordings start on different reference edges can't be compared.
+double edge_error_spur(const Params& params, const LockPoint& point, const LockPoint& ideal)
+{
+    if (std::abs(point.record_start - ideal.record_start) > 0.5 / params.f_ref
+        || point.phase.size() != ideal.phase.size())
+        throw std::runtime_error("the runs with and without edge errors are not aligned");
+    std::vector<double> difference(point.phase.size());
+    for (std::size_t k = 0; k < difference.size(); ++k)
+        difference[k] = point.phase[k] - ideal.phase[k];
+    return pattern_tone(params, difference, point.word.value());
 }
 
 // Ripple of peak V at f_ref moves the frequency by Kvco V, a phase index of Kvco V / f_ref
@@ -333,11 +374,11 @@ double reference_spur(const Params& params, const LockPoint& point)
 }
 
 // 20 mV at 1 MHz on VDDA through the regulator and the ring's supply gain, less the loop's
-// suppression of oscillator phase at 1 MHz
+// suppression of oscillator phase at 1 MHz, peak to peak
 double ripple_error(const Params& params, const LockPoint& point)
 {
     const double tone      = 1e6;
-    const double deviation = params.ring_supply_sens * 0.020 * params.ldo_psrr_1m;
+    const double deviation = params.ring_supply_sens * point.f_out / supply_reference * 0.020 * params.ldo_psrr_1m;
     const double cycles    = deviation / tone * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
     return 2 * cycles / point.f_out;
 }
@@ -401,7 +442,9 @@ long ramp_lol_events(const Params& params, Word word, bool fallback, double dura
     start_up(model, word, fallback, 2e-3);
     model.run_for(settle_time);
 
-    const long   before = model.lol_events();
+    // LOL is sticky, so the flags are counted by the status register's own count
+    const auto   count  = [&model] { return long((model.apb_read(reg::status) >> 8) & 0xff); };
+    const long   before = count();
     const double low    = params.temperatures.front();
     const double high   = params.temperatures.back();
     const int    steps  = 12500;
@@ -409,7 +452,10 @@ long ramp_lol_events(const Params& params, Word word, bool fallback, double dura
         model.set_temperature(low + (high - low) * k / steps);
         model.run_for(duration / steps);
     }
-    return model.lol_events() - before;
+    const long after = count();
+    if (after == 255)
+        throw std::runtime_error("LOL count saturated in the ramp");
+    return after - before;
 }
 
 }  // namespace fracn::model

@@ -17,7 +17,7 @@ namespace fracn::model {
 // Parameters
 // ------------------------------------------------------------------------------------------------
 
-// Raised for a missing, garbled or non-finite key; what() names the key
+// Raised for a missing, garbled or non-finite key, which what() names
 struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -84,7 +84,7 @@ struct Params {
     double ref_ripple_fb = 0;
 };
 
-// Read params.txt; throws ParamError on any missing or bad key
+// Reader of params.txt, throwing ParamError on a missing or bad key
 Params read_params(const std::string& path);
 
 // Tuning at a temperature, piecewise linear between the three measured ones
@@ -153,7 +153,8 @@ public:
     LoopModel(const LoopModel&)            = delete;
     LoopModel& operator=(const LoopModel&) = delete;
 
-    // reset and bus, on REFCLK
+    // The logic starts in reset. reset() holds rst_n low for the given cycles, then runs four more
+    // after the release, so that both clock domains are out of reset before the first transfer.
     void          reset(int reference_cycles = 4);
     void          apb_write(std::uint8_t address, std::uint32_t data);
     std::uint32_t apb_read(std::uint8_t address);
@@ -161,7 +162,7 @@ public:
 
     // run
     void run_for(double seconds);
-    void run_cycles(long reference_cycles);
+    void run_cycles(long reference_cycles);       // each to just after a reference edge
     bool run_until_lock(double timeout);
 
     // reference
@@ -185,7 +186,7 @@ public:
     bool   lock() const;
     bool   lol() const;
     bool   cal_err() const;
-    long   lol_events() const;                    // rising edges of LOL seen
+    long   lol_events() const;                    // rising edges of the sticky LOL output
 
     // history
     const std::vector<Comparison>&  comparisons() const;

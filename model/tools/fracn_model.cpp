@@ -31,8 +31,12 @@ int usage()
 // rows
 // ------------------------------------------------------------------------------------------------
 
-void rows(const Params& params, const RunSettings& settings)
+// A word that does not lock or loses lock is counted and named, and fails the command once
+// every other figure is out. Bandwidth and phase margin take a lost word's point at LOCK, and
+// jitter skips it because its phase was not recorded.
+int rows(const Params& params, const RunSettings& settings)
 {
+    int failures = 0;
     double bw_min = 1e30, bw_max = 0, pm_min = 1e30, ripple = 0;
     double bw_min_nf = 0, bw_max_nf = 0, pm_min_nf = 0;
 
@@ -41,21 +45,41 @@ void rows(const Params& params, const RunSettings& settings)
         std::map<std::string, double> worst;
         double worst_nf = 0;
 
+        int missed = 0;
+        int lost   = 0;
         for (const Word& word : loop_words()) {
-            const LockPoint point   = lock_point(params, word, fallback, settings);
-            const Dynamics  loop    = dynamics(params, point);
-            const auto      jitter  = jitter_by_source(params, point);
-
+            LockPoint point;
+            try {
+                point = lock_point(params, word, fallback, settings);
+            } catch (const std::runtime_error& error) {
+                std::fprintf(stderr, "fracn_model: %s\n", error.what());
+                ++missed;
+                continue;
+            }
+            const Dynamics loop = dynamics(params, point);
             if (loop.bandwidth < bw_min) { bw_min = loop.bandwidth; bw_min_nf = word.value(); }
             if (loop.bandwidth > bw_max) { bw_max = loop.bandwidth; bw_max_nf = word.value(); }
             if (loop.phase_margin < pm_min) { pm_min = loop.phase_margin; pm_min_nf = word.value(); }
+            ripple = std::max(ripple, ripple_error(params, point));
+            if (!point.held) {
+                std::fprintf(stderr, "fracn_model: lock lost after LOCK at N.F = %.7f%s\n", word.value(),
+                             fallback ? " in fallback" : "");
+                ++lost;
+                continue;
+            }
+            const auto jitter = jitter_by_source(params, point);
+
             if (worst.empty() || jitter.at("total") > worst.at("total")) {
                 worst    = jitter;
                 worst_nf = word.value();
             }
-            ripple = std::max(ripple, ripple_error(params, point));
         }
 
+        out("lock_failures" + suffix, missed);
+        out("lock_lost" + suffix, lost);
+        failures += missed + lost;
+        if (worst.empty())
+            continue;
         out("jitter" + suffix + "_ps", worst.at("total") * 1e12);
         out("jitter" + suffix + "_nf", worst_nf);
         for (const auto& [name, value] : worst)
@@ -78,6 +102,7 @@ void rows(const Params& params, const RunSettings& settings)
             events += ramp_lol_events(params, word_of(nf), fallback);
         out(fallback ? "ramp_lol_events_fb" : "ramp_lol_events", double(events));
     }
+    return failures;
 }
 
 // ------------------------------------------------------------------------------------------------
@@ -87,25 +112,40 @@ void rows(const Params& params, const RunSettings& settings)
 // Near-integer words put the pattern's tone on the loop's peaking
 void spur(const Params& params, const RunSettings& settings)
 {
-    double frac_worst = -400, frac_nf = 0;
+    double frac_worst = -400, frac_nf = 0, edge_worst = -400;
     double ref_worst[2] = {-400, -400};
+    Params flat = params;
+    flat.edge_delay_2g0.fill(0);
+    flat.edge_delay_3g2.fill(0);
     for (int n : {16, 20, 25}) {
-        for (int part : {1, 2, 3, 4, 8, 32, 77, 128, 140}) {
+        for (int part : {1, 2, 3, 4, 8, 32, 77, 120, 140}) {
             const Word word{n, std::uint32_t(part) << 16};
             if (word.value() > 25.6)
                 continue;
             const LockPoint point = lock_point(params, word, false, settings);
-            const double    level = fractional_spur(params, point);
+            if (!point.held)
+                throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value()));
+            const double level = fractional_spur(params, point);
             if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
+
+            // share of the per-P edge errors
+            const LockPoint ideal = lock_point(flat, word, false, settings);
+            if (!ideal.held)
+                throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value())
+                                         + " without edge errors");
+            edge_worst = std::max(edge_worst, edge_error_spur(params, point, ideal));
             ref_worst[0] = std::max(ref_worst[0], reference_spur(params, point));
 
-            RunSettings quick = settings;
-            quick.record      = 0;
-            ref_worst[1] = std::max(ref_worst[1], reference_spur(params, lock_point(params, word, true, quick)));
+            // Fallback's ripple on the same operating point: the search gives the same band in
+            // both modes, and vctrl differs only by the bleed's share
+            LockPoint fallback = point;
+            fallback.fallback  = true;
+            ref_worst[1] = std::max(ref_worst[1], reference_spur(params, fallback));
         }
     }
     out("frac_spur_dbc", frac_worst);
     out("frac_spur_nf", frac_nf);
+    out("frac_spur_edge_dbc", edge_worst);
     out("ref_spur_ps_dbc", ref_worst[0]);
     out("ref_spur_fb_dbc", ref_worst[1]);
     out("ref_spur_dbc", std::max(ref_worst[0], ref_worst[1]));
@@ -139,8 +179,13 @@ int main(int argc, char** argv)
     try {
         const Params params = read_params(path);
         std::fprintf(stderr, "fracn_model: figures of the loop model, parameters from %s\n", path.c_str());
-        if (command == "rows")
-            rows(params, settings);
+        if (command == "rows") {
+            const int failures = rows(params, settings);
+            if (failures > 0) {
+                std::fprintf(stderr, "fracn_model: %d word runs did not lock or hold lock\n", failures);
+                return 1;
+            }
+        }
         else if (command == "step") {
             const StepFigures step = reference_step(params);
             out("step_peak_ps", step.peak * 1e12);
