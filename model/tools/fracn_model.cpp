@@ -23,7 +23,8 @@ void out(const std::string& name, double value)
 
 int usage()
 {
-    std::fprintf(stderr, "usage: fracn_model rows|step|spur --params params.txt [--ring-scale X]\n");
+    std::fprintf(stderr, "usage: fracn_model rows|step|spur --params params.txt [--ring-scale X]\n"
+                         "       [--transistor-peak-ps X --transistor-settle-ns Y]   (step)\n");
     return 2;
 }
 
@@ -164,12 +165,17 @@ int main(int argc, char** argv)
     const std::string command = argv[1];
     std::string path;
     RunSettings settings;
+    double transistor_peak = std::nan(""), transistor_settle = std::nan("");
     for (int k = 2; k < argc; ++k) {
         const std::string option = argv[k];
         if (option == "--params" && k + 1 < argc)
             path = argv[++k];
         else if (option == "--ring-scale" && k + 1 < argc)
             settings.ring_scale = std::stod(argv[++k]);
+        else if (option == "--transistor-peak-ps" && k + 1 < argc)
+            transistor_peak = std::stod(argv[++k]);
+        else if (option == "--transistor-settle-ns" && k + 1 < argc)
+            transistor_settle = std::stod(argv[++k]);
         else
             return usage();
     }
@@ -188,8 +194,18 @@ int main(int argc, char** argv)
         }
         else if (command == "step") {
             const StepFigures step = reference_step(params);
-            out("step_peak_ps", step.peak * 1e12);
-            out("step_settle_ns", step.settle * 1e9);
+            out("model_step_peak_ps", step.peak * 1e12);
+            out("model_step_settle_ns", step.settle * 1e9);
+
+            // agreement with the transistor run of the same step
+            if (std::isnan(transistor_peak) != std::isnan(transistor_settle))
+                return usage();
+            if (!std::isnan(transistor_peak)) {
+                if (!(transistor_peak > 0 && transistor_settle > 0))
+                    throw std::runtime_error("the transistor run's step figures must be positive");
+                out("agree_peak_pct", 100 * std::abs(step.peak * 1e12 - transistor_peak) / transistor_peak);
+                out("agree_settle_pct", 100 * std::abs(step.settle * 1e9 - transistor_settle) / transistor_settle);
+            }
         } else if (command == "spur")
             spur(params, settings);
         else

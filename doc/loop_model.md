@@ -85,7 +85,7 @@ table.
 | command | figures |
 |---|---|
 | rows | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, jitter_fb_ps, the jitter of each source, ramp_lol_events, ramp_lol_events_fb, ripple_dj_ps, lock_failures, lock_lost and their fallback lines |
-| step | step_peak_ps, step_settle_ns |
+| step | model_step_peak_ps, model_step_settle_ns, and with the transistor run's figures agree_peak_pct, agree_settle_pct |
 | spur | frac_spur_dbc, frac_spur_edge_dbc, ref_spur_dbc, and the reference spur of each mode |
 
 Each operating point is the model's own start-up at that word: reset, the N.F word and CTRL.start
