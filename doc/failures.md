@@ -3,7 +3,7 @@
 Each design failure met while building the IP: what failed, its cause, its fix. Newest at the
 end of each part.
 
-## Loop and benches
+## 1. Loop and benches
 
 - **The whole transistor loop is far over 30 minutes a corner (R10).** The kit's PSP103 MOS
   model (OSDI) costs about 13 µs an evaluation on this machine and the npn13G2 (VBIC with
@@ -40,7 +40,7 @@ end of each part.
   libraries with the same class names). So each deck holds one d_cosim instance: the logic; the
   behavioural dividers are XSPICE gates.
 
-## Device tables (benches/tables.py)
+## 2. Device tables (benches/tables.py)
 
 - `wrdata` with negated names (`-i(vc0) -i(vc1)`) is read as one subtraction, giving a single
   column. Fix: write `i(vc)` and negate in Python.
@@ -58,7 +58,7 @@ end of each part.
 - A 1:1 hv mirror with the diode at Vds = Vgs gives tails 4% high at 2.2 V and 15% high at 3.3 V
   (channel-length modulation). The table bench trims its reference; blocks match Vds or cascode.
 
-## Logic (rtl/)
+## 3. Logic (rtl/)
 
 - A 24-bit ripple accumulator arrived at 5.3 ns against DIVCLK's 3.0 ns (trial synthesis, slow
   Liberty). Fix: registered stage inputs and 8-bit segments with pipelined carries (1.9 ns).
@@ -76,12 +76,12 @@ end of each part.
 - With rst_n low from time 0 the asynchronous-reset flops see no edge and stay unknown (Icarus)
   or zero (Verilator) until their first clock. Fix: the testbenches assert rst_n with an edge.
 
-## Wire loads
+## 4. Wire loads
 
 - `C… a b cparasitic c=…` fails in ngspice ("unknown parameter"): the kit's cparasitic is a
   subcircuit. Fix: an X line, as the kit's schematic symbol writes it.
 
-## Bias, regulator, window comparators
+## 5. Bias, regulator, window comparators
 
 - A two-loop bandgap (PTAT core and a scaler op-amp) gave 36–40 dB of output-current PSRR at
   1 MHz: the scaler loop answered coupling into its 120 kΩ node by moving every mirror gate. Fix:
@@ -105,7 +105,7 @@ end of each part.
   fallback ended unsettled (VREG 0.08 V). Fix: `.nodeset` guesses in the blocks; benches use
   `optran 1 1 1 10n 100u 0` with DC supplies for the operating point.
 
-## Prescaler, counters, converters, output buffer
+## 6. Prescaler, counters, converters, output buffer
 
 - cml2cmos with one mirror-loaded comparator: duty 54% at 2.3 GHz (tt); the mirror gives unequal
   rise and fall delays. Fix: two comparators of opposite sense with cross-coupled keepers.
@@ -132,7 +132,7 @@ end of each part.
 - Benches: ideal current-source tails in stand-ins made operating points go NaN through the
   kit's HBT self-heating model. Fix: rppd tails or kit mirrors in stand-ins.
 
-## Detector, pump, filter
+## 7. Detector, pump, filter
 
 - A cross-coupled hv level shifter could not pass a 300 ps UP pulse (rise up to about 1 ns):
   1.2 V barely drives an hv NMOS. Fix: lv switches under hv cascodes, the UP gates driven by
@@ -153,12 +153,12 @@ end of each part.
 - A large jump of the div edge in the window bench left the tri-state detector in the "ref leads
   by T − Δ" state. The stimulus now steps gradually.
 
-## Runner
+## 8. Runner
 
 - A failed `.meas … param=` prints "name = failed": the runner did not count it as a failed
   measure, so a figure could silently vanish. Fix: benches/spicekit.py counts it.
 
-## Run time (R10)
+## 9. Run time (R10)
 
 The whole transistor loop at tt has not been run to its end. Its cost is measured instead on run
 B, which is the same whole transistor deck with the logic in the loop (benches/measure loop, tt,
@@ -173,7 +173,7 @@ then run A (41 minutes) beside run B's chain (its start 3 minutes, run A again t
 minutes, run B's probe 5 minutes and run B 21 minutes). In the landing's `.ci/run` on a clean
 clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minutes.
 
-## Loop runs
+## 10. Loop runs
 
 - **Run A stalled at divider edges.** "Timestep too small" blamed on the bias's npn13G2 at 118
   and 264 ns, each time on a falling edge of the behavioural DIV: a 100 ps step crossed the 60 ps
@@ -248,7 +248,7 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   from run A, one block behavioural at a time, where the detector is on transistors or sees no
   such edge.
 
-## Tuning and divider-step benches
+## 11. Tuning and divider-step benches
 
 - **The tuning bench's DC sweep failed at tt, 125 °C** ("Transient op failed" at band 9). The
   nested sweep restarted every inner sweep from a fresh junction initialisation, and each band

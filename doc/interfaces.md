@@ -3,7 +3,7 @@
 How the leaf blocks of `blocks/` meet. `top/fracn_top.sp` wires them exactly so; every block
 bench drives a block through these levels and loads it with its real next stage.
 
-## Supplies and conventions
+## 1. Supplies and conventions
 
 | net | level | notes |
 |---|---|---|
@@ -28,7 +28,7 @@ bench drives a block through these levels and loads it with its real next stage.
 - **Wire loads**: each block carries the estimated load of its own internal wires, and
   `top/fracn_top.sp` the load of each wire between blocks, as the kit's `cparasitic`.
 
-## Blocks and ports
+## 2. Blocks and ports
 
 | block | ports (in order) | function |
 |---|---|---|
@@ -51,7 +51,7 @@ bench drives a block through these levels and loads it with its real next stage.
 `b*`, `icp*`, `bleed*`, `hold`, `en`, `wsel`) and its inputs (`divclk`, `refclk`, `pe_ok`,
 `vc_hi`, `vc_lo`) as ports of the IP.
 
-## Division timing (architecture section 2, R2, R3)
+## 3. Division timing (architecture section 2, R2, R3)
 
 Edge n is the n-th rising edge of DIV (and of DIVCLK, its CMOS copy). C[n] and P[n] act on the
 same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
@@ -67,7 +67,7 @@ same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
   again (at least T/2 after the last rung, r2, has fallen; second review, case 2) and well before the
   next terminal count. It takes P[m+2] there, which shapes edge m+2.
 
-## Logic registers
+## 4. Logic registers
 
 The logic's register block is an APB slave on REFCLK with no wait states (`pready` is always
 high). Words sit at byte addresses that are multiples of 4. A write is taken in the access phase.
