@@ -144,8 +144,7 @@ module fracn_logic (
   fracn_pump u_pump (
     .clk         (refclk),
     .rst_n       (rstr_n),
-    .nf_n        (nf_n),
-    .nf_round    (nf_f[23]),
+    .band        (band),
     .fallback    (ctrl_fallback),
     .pump_manual (pump_manual),
     .pump_icp    (pump_icp),
