@@ -75,6 +75,14 @@ end of each part.
   `.so`. Fix: build in a folder of its own and rename the library.
 - With rst_n low from time 0 the asynchronous-reset flops see no edge and stay unknown (Icarus)
   or zero (Verilator) until their first clock. Fix: the testbenches assert rst_n with an edge.
+- With a ring 25% slow the loop model's lowest bandwidth was 1.87 MHz, under the 2 MHz row, and
+  with a ring 25% fast it ran from 3.43 to 3.98 MHz (test parameter set, all N.F). Cause:
+  the pump table was indexed by round(N.F), so Icp followed N but not the ring's tuning gain, and a
+  slow ring's lower gain went straight into the loop gain. Fix: the table is indexed by the band
+  code in use, with Icp proportional to the band's frequency at vmid from the tuning bench at tt.
+  A slow ring locks on a higher band and gets more current. The model then gives 2.62 to 3.00 MHz
+  (slow), 2.75 to 3.09 MHz (typical) and 2.53 to 3.08 MHz (fast), with at least 60° of phase
+  margin.
 
 ## Wire loads
 

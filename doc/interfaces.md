@@ -137,11 +137,20 @@ Drift tracking runs while locked, with CTRL.track set and CTRL.manual clear. Whe
 and tracking waits 256 cycles. The coarse code is never changed by tracking, because the fine range
 overlaps the next coarse step, and the fine code stops at 0 and 15.
 
-The pump table sets the current code from round(N.F) so that Icp is proportional to N, about
-135 µA at N.F = 20.8, with code k giving about 80 + 11.33·k µA. Its entries are given in the
-following table. The bleed code is 1 in the phase-switched mode and 0 in fallback, and `wsel`
-follows CTRL.fallback.
+The pump table sets the current code from the nine-bit band code in use, so that Icp follows the
+band's frequency at vmid, about 6.49 µA per 125 MHz (135 µA at 2.6 GHz), with code k giving about
+80 + 11.33·k µA. A slow or fast ring then locks a given N.F on a higher or lower band, and the
+current moves against its tuning gain, which cancels the ring's spread to first order. The band
+frequencies are those of the tuning bench at tt on the schematic, the mean of its −40 °C and
+125 °C runs. The pump code is registered on REFCLK and follows every change of the band code
+(search, drift tracking, manual band) one cycle later. The bleed code is 1 in the phase-switched
+mode and 0 in fallback, and `wsel` follows CTRL.fallback. PUMP.manual replaces both codes by the
+register's.
 
-| round(N.F) | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 |
-|------------|----|----|----|----|----|----|----|----|----|----|----|
-| icp code   | 2  | 3  | 3  | 4  | 4  | 5  | 6  | 6  | 7  | 7  | 8  |
+The first band code of each pump code is given in the following table, with the band's frequency
+at vmid there. Band codes below 32 give code 0.
+
+| icp code  | 1    | 2    | 3    | 4    | 5    | 6    | 7    | 8    | 9    | 10   | 11   | 12   | 13   |
+|-----------|------|------|------|------|------|------|------|------|------|------|------|------|------|
+| band code | 32   | 61   | 91   | 122  | 154  | 188  | 224  | 261  | 299  | 339  | 380  | 422  | 466  |
+| f (GHz)   | 1.65 | 1.87 | 2.09 | 2.30 | 2.52 | 2.74 | 2.96 | 3.18 | 3.40 | 3.61 | 3.83 | 4.05 | 4.27 |

@@ -93,7 +93,7 @@ written over the bus, the settle wait, band search and lock, then 20 µs of sett
 recorded reference cycles. Bandwidth and phase margin come from the linear loop at that point, with
 the pump current, the ring's gain and the V-to-I's slope at the point's vctrl, and the detector's
 sampling delay of half a reference period. The words are the grid of 0.1 from 16.0 to 25.6 and the
-last word below every half, where the pump table steps. A word that never locks is counted in lock_failures. A word that
+last word below every half. A word that never locks is counted in lock_failures. A word that
 locks and then loses lock is counted in lock_lost, gives its bandwidth and phase margin at the
 moment of LOCK, and has no jitter figure. Either count above zero makes the command exit with an
 error once every figure is printed, because the jitter sweep is then incomplete.
