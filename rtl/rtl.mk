@@ -61,6 +61,10 @@ $(RTL_OUT)/tb_reset.vvp: $(RTL_SRC) tests/rtl/tb_fracn_reset.sv
 	mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL_SRC) tests/rtl/tb_fracn_reset.sv
 
+$(RTL_OUT)/tb_pump.vvp: rtl/fracn_pump.sv tests/rtl/tb_fracn_pump.sv
+	mkdir -p $(RTL_OUT)
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/fracn_pump.sv tests/rtl/tb_fracn_pump.sv
+
 $(RTL_OUT)/tb_seq.vvp: $(RTL_SRC) tests/rtl/tb_fracn_seq.sv
 	mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL_SRC) tests/rtl/tb_fracn_seq.sv
@@ -72,17 +76,18 @@ $(RTL_OUT)/vl_seq/tb_seq: $(RTL_SRC) tests/rtl/tb_fracn_seq.sv
 	  -o tb_seq $(RTL_SRC) tests/rtl/tb_fracn_seq.sv > $(RTL_OUT)/vl_seq.log 2>&1 \
 	  || { tail -30 $(RTL_OUT)/vl_seq.log; exit 1; }
 
-# Each run's log is kept in $(RTL_OUT); the last line is the totals of all three runs.
-test-rtl: lint-rtl synth-rtl $(RTL_OUT)/tb_reset.vvp $(RTL_OUT)/tb_seq.vvp $(RTL_OUT)/vl_seq/tb_seq
+# Each run's log is kept in $(RTL_OUT); the last line is the totals of all four runs.
+test-rtl: lint-rtl synth-rtl $(RTL_OUT)/tb_reset.vvp $(RTL_OUT)/tb_pump.vvp $(RTL_OUT)/tb_seq.vvp $(RTL_OUT)/vl_seq/tb_seq
 	@set -o pipefail; fail=0; \
 	$(VVP) -n $(RTL_OUT)/tb_reset.vvp | tee $(RTL_OUT)/reset.log | grep -v '^  ' || fail=1; \
+	$(VVP) -n $(RTL_OUT)/tb_pump.vvp | tee $(RTL_OUT)/pump.log || fail=1; \
 	$(VVP) -n $(RTL_OUT)/tb_seq.vvp +tag=rtl_seq_icarus $(RTL_SHORT) > $(RTL_OUT)/seq_icarus.log || fail=1; \
 	grep -E '^(rtl_seq|  (FAIL|LISTED))' $(RTL_OUT)/seq_icarus.log; \
 	$(RTL_OUT)/vl_seq/tb_seq +tag=rtl_seq_verilator $(RTL_LONG) > $(RTL_OUT)/seq_verilator.log || fail=1; \
 	grep -E '^(rtl_seq|  (FAIL|LISTED))' $(RTL_OUT)/seq_verilator.log; \
-	cat $(RTL_OUT)/reset.log $(RTL_OUT)/seq_icarus.log $(RTL_OUT)/seq_verilator.log \
+	cat $(RTL_OUT)/reset.log $(RTL_OUT)/pump.log $(RTL_OUT)/seq_icarus.log $(RTL_OUT)/seq_verilator.log \
 	  | sed -n 's/^rtl_[a-z_]*: \([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p' \
-	  | awk -v f=$$fail '{p += $$1; q += $$2; n++} END {if (n != 3) {q += 3 - n; print "test-rtl: a run printed no totals"} \
+	  | awk -v f=$$fail '{p += $$1; q += $$2; n++} END {if (n != 4) {q += 4 - n; print "test-rtl: a run printed no totals"} \
 	      print "test-rtl: " p " passed, " q " failed"; exit (q > 0 || f) ? 1 : 0}'
 
 # --- the logic bench -------------------------------------------------------------------------
