@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------------------------
 #include "analysis.hpp"
 
+#include "logic_port.hpp"
 #include "measure/measure.hpp"
 
 #include <algorithm>
@@ -90,15 +91,110 @@ Word word_of(double nf)
     return word;
 }
 
-// The pump table steps where round(N.F) moves, at every half, so the last word below each half
-// joins the grid, whose halves are the first words above
-std::vector<Word> loop_words()
+namespace {
+
+// One REFCLK period of the logic alone, DIVCLK still
+void reference_cycle(LogicPort& logic)
+{
+    logic.refclk = true;
+    logic.eval();
+    logic.refclk = false;
+    logic.eval();
+}
+
+// The transfer ends on the first rising edge that sees pready in the access phase
+void bus_write(LogicPort& logic, std::uint8_t address, std::uint32_t data)
+{
+    logic.psel    = true;
+    logic.penable = false;
+    logic.pwrite  = true;
+    logic.paddr   = address;
+    logic.pwdata  = data;
+    logic.eval();
+    reference_cycle(logic);
+
+    logic.penable = true;
+    logic.eval();
+    for (int cycle = 0; cycle < 64; ++cycle) {
+        const bool ready = logic.pready;
+        const bool error = logic.pslverr;
+        reference_cycle(logic);
+        if (!ready)
+            continue;
+        logic.psel    = false;
+        logic.penable = false;
+        logic.eval();
+        if (error)
+            throw std::runtime_error("the logic refused a write at address " + std::to_string(address));
+        return;
+    }
+    throw std::runtime_error("APB write not acknowledged within 64 reference cycles");
+}
+
+// Run until the band output shows the code, then one edge more for the registered pump code
+int pump_code(LogicPort& logic, int band, int limit)
+{
+    for (int cycle = 0; cycle < limit && logic.band != band; ++cycle)
+        reference_cycle(logic);
+    if (logic.band != band)
+        throw std::runtime_error("the logic's band output did not reach code " + std::to_string(band));
+    reference_cycle(logic);
+    return logic.icp;
+}
+
+}  // namespace
+
+// Manual band with CTRL.start set: after the settle wait the sequencer waits for pe_ok, which
+// stays low, and its band output follows the BAND register. Start at code 0, because the band
+// output sits at the search's start code 264 until the wait ends.
+std::vector<int> pump_steps()
+{
+    const auto logic = make_logic();
+    logic->rst_n = false;
+    logic->eval();
+    for (int cycle = 0; cycle < 4; ++cycle)
+        reference_cycle(*logic);
+    logic->rst_n = true;
+    logic->eval();
+    for (int cycle = 0; cycle < 4; ++cycle)
+        reference_cycle(*logic);
+
+    bus_write(*logic, reg::band, 0);
+    bus_write(*logic, reg::ctrl, 1u | 4u);
+    int last = pump_code(*logic, 0, 20000);
+
+    std::vector<int> steps;
+    for (int band = 1; band < 512; ++band) {
+        bus_write(*logic, reg::band, std::uint32_t(band));
+        const int code = pump_code(*logic, band, 8);
+        if (code != last)
+            steps.push_back(band);
+        last = code;
+    }
+    return steps;
+}
+
+// The pump code follows the band in use, so a word whose band search can end on either side of a
+// step gets its own loop gain on each side. Both bands' words at vmid join the grid.
+std::vector<Word> loop_words(const Params& params)
 {
     std::vector<Word> words;
     for (int k = 160; k <= 256; ++k)
         words.push_back(word_of(k / 10.0));
-    for (int n = 16; n <= 24; ++n)
-        words.push_back(Word{n, 8388607u});
+
+    const Tuning tuning = tuning_at(params, 27.0);
+    for (int step : pump_steps()) {
+        for (int band : {step - 1, step}) {
+            const double nf = ring_frequency(tuning, itune(params, tuning, band, params.vmid)) / params.f_ref;
+            if (nf >= 16.0 && nf <= 25.6)
+                words.push_back(word_of(nf));
+        }
+    }
+
+    const auto order = [](const Word& a, const Word& b) { return a.n != b.n ? a.n < b.n : a.f < b.f; };
+    const auto same  = [](const Word& a, const Word& b) { return a.n == b.n && a.f == b.f; };
+    std::sort(words.begin(), words.end(), order);
+    words.erase(std::unique(words.begin(), words.end(), same), words.end());
     return words;
 }
 

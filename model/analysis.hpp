@@ -26,8 +26,11 @@ struct Word {
 
 Word word_of(double nf);
 
-// Grid of 0.1 from 16.0 to 25.6, and both sides of every step of the pump table
-std::vector<Word> loop_words();
+// Band codes b whose pump code differs from that of b - 1, read from the Verilated logic
+std::vector<int> pump_steps();
+
+// Grid of 0.1 from 16.0 to 25.6, and the words at vmid of the bands beside each pump step
+std::vector<Word> loop_words(const Params& params);
 
 // Operating point after the model's own start-up, band search and lock
 struct LockPoint {

@@ -361,6 +361,82 @@ TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
 }
 
 // ------------------------------------------------------------------------------------------------
+// Word grid
+// ------------------------------------------------------------------------------------------------
+
+// The same codes through the loop model's own bus and clocks, with the loop running: the pump
+// code changes at every step and holds between steps
+TEST_CASE("the pump steps read from the logic agree with the loop model's pump code")
+{
+    const Params params = test_params();
+    const std::vector<int> steps = pump_steps();
+    REQUIRE(steps.size() >= 4);
+    CHECK(std::is_sorted(steps.begin(), steps.end()));
+    CHECK(steps.front() >= 1);
+    CHECK(steps.back() <= 511);
+
+    Options options;
+    options.record = false;
+    LoopModel model(params, options);
+    model.reset();
+    model.apb_write(reg::band, 0);
+    model.apb_write(reg::ctrl, 1u | 4u);
+    model.run_for(110e-6);
+    REQUIRE(model.band() == 0);
+    const auto code_at = [&model](int band) {
+        model.apb_write(reg::band, std::uint32_t(band));
+        model.run_cycles(3);
+        REQUIRE(model.band() == band);
+        return model.icp();
+    };
+
+    int below = code_at(0);
+    for (int step : steps) {
+        CAPTURE(step);
+        CHECK(code_at(step - 1) == below);
+        below = code_at(step);
+        CHECK(below != code_at(step - 1));
+    }
+    CHECK(code_at(511) == below);
+}
+
+TEST_CASE("the word grid holds the words of both bands at every pump step")
+{
+    const Params params = test_params();
+    const std::vector<Word> words = loop_words(params);
+    const auto holds = [&words](const Word& word) {
+        return std::any_of(words.begin(), words.end(),
+                           [&word](const Word& w) { return w.n == word.n && w.f == word.f; });
+    };
+
+    // grid of 0.1
+    for (int k = 160; k <= 256; ++k)
+        CHECK(holds(word_of(k / 10.0)));
+
+    // step words inside the range
+    const Tuning tuning = tuning_at(params, 27.0);
+    int inside = 0;
+    for (int step : pump_steps()) {
+        for (int band : {step - 1, step}) {
+            const double nf = ring_frequency(tuning, itune(params, tuning, band, params.vmid)) / params.f_ref;
+            if (nf < 16.0 || nf > 25.6)
+                continue;
+            CAPTURE(band);
+            CHECK(holds(word_of(nf)));
+            ++inside;
+        }
+    }
+    CHECK(inside >= 8);
+
+    // ordered, once each, inside the range
+    for (std::size_t k = 1; k < words.size(); ++k)
+        CHECK(words[k - 1].value() < words[k].value());
+    CHECK(words.front().value() >= 16.0);
+    CHECK(words.back().value() <= 25.6 + 1e-7);
+    CHECK(words.size() == std::size_t(97 + inside));
+}
+
+// ------------------------------------------------------------------------------------------------
 // Linear loop
 // ------------------------------------------------------------------------------------------------
 

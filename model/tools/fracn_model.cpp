@@ -41,6 +41,7 @@ int rows(const Params& params, const RunSettings& settings)
     double bw_min = 1e30, bw_max = 0, pm_min = 1e30, ripple = 0;
     double bw_min_nf = 0, bw_max_nf = 0, pm_min_nf = 0;
 
+    const std::vector<Word> words = loop_words(params);
     for (bool fallback : {false, true}) {
         const std::string suffix = fallback ? "_fb" : "";
         std::map<std::string, double> worst;
@@ -48,7 +49,7 @@ int rows(const Params& params, const RunSettings& settings)
 
         int missed = 0;
         int lost   = 0;
-        for (const Word& word : loop_words()) {
+        for (const Word& word : words) {
             LockPoint point;
             try {
                 point = lock_point(params, word, fallback, settings);

@@ -92,8 +92,14 @@ Each operating point is the model's own start-up at that word: reset, the N.F wo
 written over the bus, the settle wait, band search and lock, then 20 µs of settling and 32768
 recorded reference cycles. Bandwidth and phase margin come from the linear loop at that point, with
 the pump current, the ring's gain and the V-to-I's slope at the point's vctrl, and the detector's
-sampling delay of half a reference period. The words are the grid of 0.1 from 16.0 to 25.6 and the
-last word below every half. A word that never locks is counted in lock_failures. A word that
+sampling delay of half a reference period. The words are the grid of 0.1 from 16.0 to 25.6 and
+the words at every step of the logic's pump table, which is indexed by the band code. The model
+finds the steps in the Verilated logic itself. It sets a manual band over the bus for every code
+from 0 to 511, reads the icp output one REFCLK edge after the band output shows the code, and
+marks each code b whose pump code differs from that of b − 1. For each step both bands, b − 1 and
+b, give a word whose frequency N.F × f_ref is the band's frequency at vmid, from the band DAC and
+the ring fit at 27 °C with the fine code the band code holds. Such words join the grid when they
+lie inside 16.0 to 25.6. A word that never locks is counted in lock_failures. A word that
 locks and then loses lock is counted in lock_lost, gives its bandwidth and phase margin at the
 moment of LOCK, and has no jitter figure. Either count above zero makes the command exit with an
 error once every figure is printed, because the jitter sweep is then incomplete.
@@ -128,6 +134,10 @@ linear loop's error, the divider periods with the logic must follow the division
 modes, the first detector error must carry the sign of the start error and pull vctrl the right
 way, a lost reference must raise LOL within 2 µs, and a first-harmonic pattern of edge errors must
 give the spur of its phase modulation. A missing, garbled or non-finite key must stop the reader.
+
+The pump steps read from the logic must agree with the pump code that the loop model's own bus
+and clocks give at each step and between steps. On the test parameter set the word grid must hold
+the grid of 0.1 and the words of both bands at every step whose words lie inside the range.
 
 With the logic in the loop, a word in fallback must hold lock while its detector error crosses
 zero, and a phase-switched loop at N.F = 25.6 must raise no LOL over the temperature ramp.
