@@ -81,8 +81,8 @@ end of each part.
   slow ring's lower gain went straight into the loop gain. Fix: the table is indexed by the band
   code in use, with Icp proportional to the band's frequency at vmid from the tuning bench at tt.
   A slow ring locks on a higher band and gets more current. The model then gives 2.62 to 3.00 MHz
-  (slow), 2.75 to 3.09 MHz (typical) and 2.53 to 3.08 MHz (fast), with at least 60° of phase
-  margin.
+  (slow), 2.74 to 3.09 MHz (typical) and 2.53 to 3.08 MHz (fast), with at least 60° of phase
+  margin, over a word grid that holds the words of both bands beside every step of the table.
 
 ## 4. Wire loads
 
