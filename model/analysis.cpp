@@ -144,12 +144,14 @@ int pump_code(LogicPort& logic, int band, int limit)
 
 }  // namespace
 
-// Manual band with CTRL.start set: after the settle wait the sequencer waits for pe_ok, which
-// stays low, and its band output follows the BAND register. Start at code 0, because the band
-// output sits at the search's start code 264 until the wait ends.
+// With CTRL.start and CTRL.manual set the sequencer waits for pe_ok after the settle wait, and
+// pe_ok stays low, so the band output follows the BAND register. Start at code 0, because the
+// band output holds the search's start code until the wait ends.
 std::vector<int> pump_steps()
 {
     const auto logic = make_logic();
+
+    // reset
     logic->rst_n = false;
     logic->eval();
     for (int cycle = 0; cycle < 4; ++cycle)
@@ -159,10 +161,12 @@ std::vector<int> pump_steps()
     for (int cycle = 0; cycle < 4; ++cycle)
         reference_cycle(*logic);
 
+    // manual band, start
     bus_write(*logic, reg::band, 0);
     bus_write(*logic, reg::ctrl, 1u | 4u);
     int last = pump_code(*logic, 0, 20000);
 
+    // every code
     std::vector<int> steps;
     for (int band = 1; band < 512; ++band) {
         bus_write(*logic, reg::band, std::uint32_t(band));
@@ -178,10 +182,12 @@ std::vector<int> pump_steps()
 // step gets its own loop gain on each side. Both bands' words at vmid join the grid.
 std::vector<Word> loop_words(const Params& params)
 {
+    // grid of 0.1
     std::vector<Word> words;
     for (int k = 160; k <= 256; ++k)
         words.push_back(word_of(k / 10.0));
 
+    // bands beside each step
     const Tuning tuning = tuning_at(params, 27.0);
     for (int step : pump_steps()) {
         for (int band : {step - 1, step}) {
@@ -191,6 +197,7 @@ std::vector<Word> loop_words(const Params& params)
         }
     }
 
+    // ordered, once each
     const auto order = [](const Word& a, const Word& b) { return a.n != b.n ? a.n < b.n : a.f < b.f; };
     const auto same  = [](const Word& a, const Word& b) { return a.n == b.n && a.f == b.f; };
     std::sort(words.begin(), words.end(), order);

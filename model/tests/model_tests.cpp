@@ -364,8 +364,8 @@ TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
 // Word grid
 // ------------------------------------------------------------------------------------------------
 
-// The same codes through the loop model's own bus and clocks, with the loop running: the pump
-// code changes at every step and holds between steps
+// Read the same codes through the loop model's own bus and clocks with the loop running. The
+// pump code must change at every step and hold between steps.
 TEST_CASE("the pump steps read from the logic agree with the loop model's pump code")
 {
     const Params params = test_params();
@@ -375,6 +375,7 @@ TEST_CASE("the pump steps read from the logic agree with the loop model's pump c
     CHECK(steps.front() >= 1);
     CHECK(steps.back() <= 511);
 
+    // manual band, start
     Options options;
     options.record = false;
     LoopModel model(params, options);
@@ -390,6 +391,7 @@ TEST_CASE("the pump steps read from the logic agree with the loop model's pump c
         return model.icp();
     };
 
+    // each step and the codes between
     int below = code_at(0);
     for (int step : steps) {
         CAPTURE(step);
