@@ -36,12 +36,15 @@ xrsd esd vss vss rppd w=2u l=41.5u
 xwck1 ck_p vss cparasitic c=10f
 xwck2 ck_n vss cparasitic c=10f
 xpre vdda vddd vss ck_p ck_n mc ibp pck_p pck_n presc
-xcnt vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ibc mc tc counters
+xcnt vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 vss vss vss ibc mc tc ps2 ps1 ps0 counters
 * wires between the blocks (as top/fracn_top.sp)
 xwp pck_p vss cparasitic c=10f
 xwn pck_n vss cparasitic c=10f
 xwtc tc vss cparasitic c=10f
 xwmc mc vss cparasitic c=10f
+xwps2 ps2 vss cparasitic c=10f
+xwps1 ps1 vss cparasitic c=10f
+xwps0 ps0 vss cparasitic c=10f
 * stand-in of phmux's TC retimer clock input
 xl1 vdda pck_p lp1 vss npn13G2 Nx=1
 xl2 vdda pck_n ln1 vss npn13G2 Nx=1

@@ -1,8 +1,9 @@
-*------------------------------------------------------------------------------------------------
+* counters_start bench
+* ------------------------------------------------------------------------------------------
 * counters_start: the counters' state that run B starts from
-*------------------------------------------------------------------------------------------------
-* The measuring script sets the prescaler's output levels (pckp, pckn) and the bias node (vib)
-* from benches/loop_start.sp and the first C (c5 .. c0) from the logic's presets.
+* ------------------------------------------------------------------------------------------
+
+* prescaler levels and bias node from loop_start, C from the presets, set by benches/measure
 
 .param pckp=3.3 pckn=3.0 vib=0.8
 .param c5=0 c4=1.2 c3=1.2 c2=0 c1=1.2 c0=0
@@ -31,9 +32,17 @@ xb2 c2 k2 vddd 0 sg13g2_buf_1
 xb1 c1 k1 vddd 0 sg13g2_buf_1
 xb0 c0 k0 vddd 0 sg13g2_buf_1
 
-xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 ib mc tc counters
+* P held at 0, as the configured start
+xbp2 p2 0 vddd 0 sg13g2_buf_1
+xbp1 p1 0 vddd 0 sg13g2_buf_1
+xbp0 p0 0 vddd 0 sg13g2_buf_1
+
+xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ib mc tc ps2 ps1 ps0 counters
 xctcw tc 0 cparasitic c=10f
 xcmcw mc 0 cparasitic c=10f
+xcps2 ps2 0 cparasitic c=10f
+xcps1 ps1 0 cparasitic c=10f
+xcps0 ps0 0 cparasitic c=10f
 
 * the last 50 ps only
 .option method=trap

@@ -48,7 +48,7 @@ xcr3p ph3_p 0 cparasitic c=5f
 xcr3n ph3_n 0 cparasitic c=5f
 
 * the block
-xm vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2 p1 p0 ib
+xm vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc ps2 ps1 ps0 ib
 + ck0_p ck0_n ck2_p ck2_n div_p div_n phmux
 
 * its loads, as in the loop (top/fracn_top.sp): the prescaler on ck0, the counters on pck
@@ -56,7 +56,7 @@ xm vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2
 * from the select register's change to the next edge), DIV into cml2cmos, ck2 into the output
 * buffer with its 100 fF; the wires of top/fracn_top.sp
 xpresc vdda vddd 0 ck0_p ck0_n mc ibp pck_p pck_n presc
-xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 ibc mc tc counters
+xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ibc mc tc ps2 ps1 ps0 counters
 xdivc vdda vddd 0 div_p div_n ibd divclk cml2cmos
 xob vdda vddd 0 ck2_p ck2_n ibo clkout outbuf
 cload clkout 0 100f
@@ -66,6 +66,9 @@ xcdivp div_p 0 cparasitic c=5f
 xcdivn div_n 0 cparasitic c=5f
 xctcw tc 0 cparasitic c=10f
 xcmcw mc 0 cparasitic c=10f
+xcps2 ps2 0 cparasitic c=10f
+xcps1 ps1 0 cparasitic c=10f
+xcps0 ps0 0 cparasitic c=10f
 xcdivclk divclk 0 cparasitic c=30f
 * C = 13 = 001101
 vc1 c1s 0 {vddd}
@@ -84,9 +87,9 @@ xbc1 c1 c1a vddd 0 sg13g2_buf_1
 xbc0 c0 c0a vddd 0 sg13g2_buf_1
 
 * P from bench sources (50 ps edges behind 1 k) through kit buffers: P = 0 until ts + 2 tp,
-* then P = k from ts + (k+1) tp, k = 1 ... 7. The select register takes P at most one divider cycle
-* after it changes, for the edge after that; each window measures the edge 2 cycles (26 T)
-* after the change.
+* then P = k from ts + (k+1) tp, k = 1 ... 7. The counters' shadow takes P at the first reload
+* after it changes, and the select register copies it after the edge that follows, for the
+* edge after that.
 vp0 p0s 0 pwl(0 0 {ts+2*tp} 0 {ts+2*tp+50p} {vddd} {ts+3*tp} {vddd} {ts+3*tp+50p} 0 {ts+4*tp} 0
 + {ts+4*tp+50p} {vddd} {ts+5*tp} {vddd} {ts+5*tp+50p} 0 {ts+6*tp} 0 {ts+6*tp+50p} {vddd}
 + {ts+7*tp} {vddd} {ts+7*tp+50p} 0 {ts+8*tp} 0 {ts+8*tp+50p} {vddd})

@@ -1,6 +1,7 @@
-*================================================================================================
-* spur_steps.sp  Divider pointer steps on transistors
-*================================================================================================
+* spur_steps bench
+* ------------------------------------------------------------------------------------------
+* spur_steps: divider pointer steps on transistors
+* ------------------------------------------------------------------------------------------
 
 * frequency, set by benches/measure
 * 0 runs 2.0 GHz with Nr = 16, and 1 runs 3.2 GHz with Nr = 26.
@@ -43,10 +44,13 @@ xcr3p ph3_p 0 cparasitic c=5f
 xcr3n ph3_n 0 cparasitic c=5f
 
 * ---- divider, wired as top/fracn_top.sp
-xm vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2 p1 p0 ibm
+xm vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc ps2 ps1 ps0 ibm
 + ck0_p ck0_n ck2_p ck2_n div_p div_n phmux
 xpresc vdda vddd 0 ck0_p ck0_n mc ibp pck_p pck_n presc
-xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 ibc mc tc counters
+xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ibc mc tc ps2 ps1 ps0 counters
+xcps2 ps2 0 cparasitic c=10f
+xcps1 ps1 0 cparasitic c=10f
+xcps0 ps0 0 cparasitic c=10f
 xdivc vdda vddd 0 div_p div_n ibd divclk cml2cmos
 xcpckp pck_p 0 cparasitic c=10f
 xcpckn pck_n 0 cparasitic c=10f
@@ -105,6 +109,7 @@ xcwc0 c0 0 cparasitic c=10f
 .ic v(xring.xsw.vref)=-0.46
 .tran 6.25p {tstop} 0 6.25p uic
 .save v(div_p) v(div_n) v(ph0_p) v(ph0_n) v(mark) v(done) v(xm.r0_p) v(xm.r0_n)
+.save v(xm.r2_p) v(xm.r2_n) v(xm.q0_p) v(xm.q0_n) v(xm.q1_p) v(xm.q1_n) v(xm.q2_p) v(xm.q2_n)
 
 .control
 stop when v(done) > 0.6
@@ -269,6 +274,75 @@ if measured
   let edge_latency_p0_ps = mlat[0]*1e12
   print edge_delay_p0_ps edge_delay_p1_ps edge_delay_p2_ps edge_delay_p3_ps
   print edge_delay_p4_ps edge_delay_p5_ps edge_delay_p6_ps edge_delay_p7_ps edge_latency_p0_ps
+end
+
+* ---- select margin
+* Time a select bit's move from r2's fall after the edge before, to its first 0.1 V of the
+* 0.7 V differential swing. Every bit that changes must move before the next edge.
+if measured
+  let dq0 = v(xm.q0_p) - v(xm.q0_n)
+  let dq1 = v(xm.q1_p) - v(xm.q1_n)
+  let dq2 = v(xm.q2_p) - v(xm.q2_n)
+  let margin = 1
+  let moves = 0
+  let i = 1
+  while i < 65
+    let from = xs[i - 1]
+    let to = xs[i]
+    let tw = edges[i - 1]
+    let tr2 = -1
+    meas tran tr2 when v(xm.r2_p)=v(xm.r2_n) fall=1 td=$&tw
+    if tr2 < 0
+      let measured = 0
+      break
+    end
+    let k = 0
+    while k < 3
+      let weight = 2^k
+      let bit_from = floor(from/weight) - 2*floor(from/(2*weight))
+      let bit_to = floor(to/weight) - 2*floor(to/(2*weight))
+      if bit_from <> bit_to
+        let tmove = -1
+        if k = 0 & bit_to = 1
+          meas tran tmove when dq0=-0.25 rise=1 td=$&tw
+        end
+        if k = 0 & bit_to = 0
+          meas tran tmove when dq0=0.25 fall=1 td=$&tw
+        end
+        if k = 1 & bit_to = 1
+          meas tran tmove when dq1=-0.25 rise=1 td=$&tw
+        end
+        if k = 1 & bit_to = 0
+          meas tran tmove when dq1=0.25 fall=1 td=$&tw
+        end
+        if k = 2 & bit_to = 1
+          meas tran tmove when dq2=-0.25 rise=1 td=$&tw
+        end
+        if k = 2 & bit_to = 0
+          meas tran tmove when dq2=0.25 fall=1 td=$&tw
+        end
+        if tmove < 0 | tmove > edges[i]
+          let measured = 0
+          break
+        end
+        let moves = moves + 1
+        if tmove - tr2 < margin
+          let margin = tmove - tr2
+        end
+      end
+      let k = k + 1
+    end
+    if measured = 0
+      break
+    end
+    let i = i + 1
+  end
+  if moves < 1
+    let measured = 0
+  end
+  let sel_margin_ps = margin*1e12
+  let sel_moves = moves
+  print sel_margin_ps sel_moves
 end
 print measured
 .endc

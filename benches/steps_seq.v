@@ -1,19 +1,15 @@
-//==============================================================================================
-// steps_seq.v  Pointer sequencer of the spur_steps bench
-//==============================================================================================
-//
-// At DIVCLK rising edge m it registers c <- C[m+2] and p <- P[m+1], as the logic does, so that
-// C[n] and P[n] act on the same divider edge n. P walks a de Bruijn sequence of order 2 over
-// 0..7 after W warm-up edges. mark is high from edge W-1 to edge W+63, and done rises 1.5 ns
-// after edge W+64, when the bench has every edge it needs.
-//
-// in[0] is DIVCLK and in[1] selects Nr (0: 16 at 2.0 GHz, 1: 26 at 3.2 GHz). out[5:0] is c,
-// out[8:6] is p, out[9] is mark and out[10] is done.
+// ------------------------------------------------------------------------------------------
+// steps_seq: pointer sequencer of the spur_steps bench
+// ------------------------------------------------------------------------------------------
+
+// Register c = C[m+2] and p = P[m+2] at DIVCLK edge m, as the logic does. P walks a de Bruijn
+// sequence of order 2 over 0..7 after W warm-up edges.
 `timescale 1ps/1ps
 module steps_seq (input [1:0] in, output [10:0] out);
   parameter integer W = 4;
   parameter integer TQ = 490;
 
+  // in: DIVCLK, and Nr 16 (low) or 26 (high)
   wire divclk = in[0];
   wire fast = in[1];
 
@@ -21,6 +17,7 @@ module steps_seq (input [1:0] in, output [10:0] out);
   reg [2:0] p;
   reg mark;
   reg done;
+  // mark spans edges W-1 to W+63, done rises 1.5 ns after edge W+64
   assign out = {done, mark, p, c};
 
   reg [2:0] x [0:63];
@@ -68,7 +65,7 @@ module steps_seq (input [1:0] in, output [10:0] out);
     m = m + 1;
     nr = fast ? 26 : 16;
     c <= #TQ count(m + 2, nr);
-    p <= #TQ pointer(m + 1);
+    p <= #TQ pointer(m + 2);
     mark <= #TQ (m >= W - 1) && (m <= W + 63);
     done <= #(TQ + 1000) (m >= W + 64);
   end

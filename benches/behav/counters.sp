@@ -1,8 +1,9 @@
-* counters_bhv: behavioural pulse-swallow counters. Program counter q counts pck rising edges
-* down from PC = C>>1 to 1, where it reloads (load = q==1, which is also tc); the swallow bit
-* sw = S = C&1 is set at the reload and holds mc high for the next pck cycle, so a cycle is
-* 3*S + 2*(PC - S) = C VCO periods.
-.subckt counters_bhv vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ib mc tc dly=40p
+* ------------------------------------------------------------------------------------------
+* counters_bhv: behavioural pulse-swallow counters with the P shadow
+* ------------------------------------------------------------------------------------------
+* q counts pck down from PC to 1 and reloads there (load, also tc); the swallow bit holds mc
+* high for the cycle after the reload, so a cycle is C VCO periods.
+.subckt counters_bhv vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ib mc tc ps2 ps1 ps0 dly=40p
 Rib ib vss 40k
 Bpk pkd vss V = v(pck_p) - v(pck_n)
 Apk [pkd] [ck] counters_bhv_adcd
@@ -48,7 +49,21 @@ Ad5 [la5 lb5] n5 counters_bhv_or
 Aq5 n5 ck NULL NULL q5 qb5 counters_bhv_ff
 Asw0 [load d0] nsw counters_bhv_and
 Asw nsw ck NULL NULL sw swb counters_bhv_ff
-Aout [sw load] [mc tc] counters_bhv_dac
+* P shadow, loaded at the reload
+Ap [p2 p1 p0] [e2 e1 e0] counters_bhv_adc
+Aha0 [load e0] ha0 counters_bhv_and
+Ahb0 [~load h0] hb0 counters_bhv_and
+Ahd0 [ha0 hb0] hn0 counters_bhv_or
+Ah0 hn0 ck NULL NULL h0 hq0 counters_bhv_ff
+Aha1 [load e1] ha1 counters_bhv_and
+Ahb1 [~load h1] hb1 counters_bhv_and
+Ahd1 [ha1 hb1] hn1 counters_bhv_or
+Ah1 hn1 ck NULL NULL h1 hq1 counters_bhv_ff
+Aha2 [load e2] ha2 counters_bhv_and
+Ahb2 [~load h2] hb2 counters_bhv_and
+Ahd2 [ha2 hb2] hn2 counters_bhv_or
+Ah2 hn2 ck NULL NULL h2 hq2 counters_bhv_ff
+Aout [sw load h2 h1 h0] [mc tc ps2 ps1 ps0] counters_bhv_dac
 .model counters_bhv_adcd adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=5p fall_delay=5p)
 .model counters_bhv_adc adc_bridge(in_low={0.5*vddd-0.05} in_high={0.5*vddd+0.05} rise_delay=5p fall_delay=5p)
 .model counters_bhv_zero d_pulldown(load=0)

@@ -6,7 +6,7 @@
 * Keep the edge near 0.6 ns at 125 MHz (g = 6): with g = 30 (about 60 ps) a 100 ps time step
 * crossed a falling edge in one step, and the converter's keepers then stalled ngspice
 * (timestep 1e-22 at 118 ns and 264 ns, tt). The converter's gain restores a sharp DIVCLK.
-.subckt phmux_set vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2 p1 p0 ib
+.subckt phmux_set vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc ps2 ps1 ps0 ib
 + ck0_p ck0_n ck2_p ck2_n div_p div_n nf=25.6 g=6
 Rib ib vss 40k
 Bdp dpi vss V = v(vdda) - 0.2 + 0.2*tanh({g}*sin(6.283185307*v(bhv_theta)/{nf}))
