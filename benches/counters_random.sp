@@ -1,13 +1,11 @@
-* counters_random: the counted cycle of prescaler and counters over a fixed pseudo-random sequence of C
-* in 13..40 (Python random, seed 20261220), C changing at every cycle.
-* The ring phase phi0 reaches the prescaler through a stand-in of phmux's auxiliary buffer (npn CML
-* pair of kit devices, rppd tail and loads, driven by pulse sources with finite edges behind 100 ohm). c<5:0> come from
-* a stand-in of the logic: PWL levels behind 1 kohm into kit buffers, changed 5 VCO periods after
-* each tc rising edge (after the reload that tc announces, long before the next one).
-* tc drives a stand-in of phmux's tc input (a kit buffer input plus 10 fF of wire); pck drives a
-* stand-in of phmux's TC retimer clock input (an npn emitter-follower pair) and 10 fF a side.
-* The VCO rate is 4.6 GHz (the fastest ring code) at tt and fast, 3.2 GHz at slow (vdda 3.135 V).
-* Both blocks are the real ones (blocks/presc.sp, blocks/counters.sp with its cml2cmos).
+* counters_random bench
+* ------------------------------------------------------------------------------------------
+* counters_random: counted cycle of prescaler and counters, C random
+* ------------------------------------------------------------------------------------------
+
+* C pseudo-random in 13..40 (Python random, seed 20261220), a new C every cycle
+* Change C five VCO periods after each tc rise, after the reload that tc announces. Run at
+* 4.6 GHz, the fastest ring code, at tt and fast, and at 3.2 GHz at slow. P is held at 0.
 .param fck=4.6e9 tck={1/fck} tr={0.12/fck}
 .csparam vddv={vdd}
 .csparam vdddv={vddd}

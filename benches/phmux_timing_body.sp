@@ -1,11 +1,9 @@
-* phmux_timing_body: the circuit and measurements of the phmux timing benches
-* (phmux_t2g0.sp, phmux_t3g2.sp, phmux_t4g4.sp set fsel and include this file).
-* The phase multiplexer alone, fed by the ring (blocks/ring.sp) at fsel GHz: per-P edge delays,
-* the timing margins of every hop (TC -> pck, pck -> phi4, the ladder, rung -> final flop, select
-* register against the rungs). Schematic, no layout parasitics. (phmux_power.sp gives the
-* current of each part.)
-* itune of the ring for each frequency with phmux as its load (benches/ring_tune.sp at tt:
-* 231 uA for 2.0 GHz, 400 uA for 3.2 GHz; 4.4 GHz near 605 uA); the run measures T itself
+* ------------------------------------------------------------------------------------------
+* phmux_timing_body: circuit and measures of the phmux timing benches
+* ------------------------------------------------------------------------------------------
+
+* ring itune for each frequency with phmux as its load
+* ring_tune at tt: 231 uA for 2.0 GHz, 400 uA for 3.2 GHz, near 605 uA for 4.4 GHz
 .param itn={fsel < 2.5 ? 231u : (fsel < 3.8 ? 400u : 605u)}
 * nominal period (the measurements use the ring's period measured in the run)
 .param tnom={1n/fsel}

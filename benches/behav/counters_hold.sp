@@ -1,4 +1,6 @@
-* counters_hold: the counters' place in the loop's operating-point run: mc, tc and ps low.
+* ------------------------------------------------------------------------------------------
+* counters_hold: counters held for the operating-point run
+* ------------------------------------------------------------------------------------------
 .subckt counters_hold vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ib mc tc ps2 ps1 ps0
 Rib ib vss 40k
 Rmc mc vss 1k

@@ -1,4 +1,6 @@
-* counters_set: the counters' place in the settling run (phmux_set divides θ itself): mc, tc, ps low.
+* ------------------------------------------------------------------------------------------
+* counters_set: counters held in the settling run
+* ------------------------------------------------------------------------------------------
 .subckt counters_set vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ib mc tc ps2 ps1 ps0
 Rib ib vss 40k
 Rmc mc vss 1k

@@ -1,8 +1,7 @@
-* phmux_set: the divider of the settling run (the two-run form). DIV rises each time θ/N.F
-* passes an integer (θ from ring_set, in VCO cycles), so it divides by N.F on average: the
-* modulator's pattern is left out of this run (the transistor run carries it). DIV leaves at
-* VDDA CML levels through 1 kohm into 10 fF. ck0 and ck2 are held static: nothing in this run
-* needs the phases.
+* ------------------------------------------------------------------------------------------
+* phmux_set: divider of the settling run
+* ------------------------------------------------------------------------------------------
+* Raise DIV each time theta/N.F passes an integer, theta from ring_set in VCO cycles.
 * Keep the edge near 0.6 ns at 125 MHz (g = 6): with g = 30 (about 60 ps) a 100 ps time step
 * crossed a falling edge in one step, and the converter's keepers then stalled ngspice
 * (timestep 1e-22 at 118 ns and 264 ns, tt). The converter's gain restores a sharp DIVCLK.

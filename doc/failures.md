@@ -285,3 +285,16 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   10% of the step, before those cycles. The shift is printed (step_baseline_shift_ps). Open: the
   drift itself, which a start nearer the run's own steady state would remove.
 
+
+## Phase multiplexer and counters (second review)
+
+- **A bench deck whose title line had no comment star crashed ngspice** ("malloc: can't
+  allocate -8 bytes", phmux_power by hand). The hand runner drops a deck's first line only when
+  it starts with `*`, so the title `phmux_power` stayed in the deck and ngspice read it as a
+  coupled-line (P) element. Fix: every deck's title line starts with `*`.
+- **The band DAC's and the V-to-I's filtered references cannot settle in a divider transient**
+  (25–35 µs time constants against a run of a few hundred nanoseconds), and ngspice finds no
+  Newton operating point for the whole divider path. Fix: the search divider run takes both
+  filtered nodes from a separate operating point of the two blocks alone at the same codes
+  (benches/search_op.sp) and starts from them under uic, the DAC's node 2.2 V under its level so
+  that the VREG ramp lifts it through its cmim.
