@@ -1,13 +1,11 @@
-* counters_sweep: the counted cycle of prescaler and counters for C = 13, 14, ..., 29, then 40, 13, 40,
-* C changing at every cycle.
-* The ring phase phi0 reaches the prescaler through a stand-in of phmux's auxiliary buffer (npn CML
-* pair of kit devices, rppd tail and loads, driven by pulse sources with finite edges behind 100 ohm). c<5:0> come from
-* a stand-in of the logic: PWL levels behind 1 kohm into kit buffers, changed 5 VCO periods after
-* each tc rising edge (after the reload that tc announces, long before the next one).
-* tc drives a stand-in of phmux's tc input (a kit buffer input plus 10 fF of wire); pck drives a
-* stand-in of phmux's TC retimer clock input (an npn emitter-follower pair) and 10 fF a side.
-* The VCO rate is 4.6 GHz (the fastest ring code) at tt and fast, 3.2 GHz at slow (vdda 3.135 V).
-* Both blocks are the real ones (blocks/presc.sp, blocks/counters.sp with its cml2cmos).
+* counters_sweep bench
+* ------------------------------------------------------------------------------------------
+* counters_sweep: counted cycle of prescaler and counters, C swept
+* ------------------------------------------------------------------------------------------
+
+* C = 13, 14, ..., 29, then 40, 13, 40, a new C every cycle
+* Change C five VCO periods after each tc rise, after the reload that tc announces. Run at
+* 4.6 GHz, the fastest ring code, at tt and fast, and at 3.2 GHz at slow. P is held at 0.
 .param fck=4.6e9 tck={1/fck} tr={0.12/fck}
 .csparam vddv={vdd}
 .csparam vdddv={vddd}
@@ -36,12 +34,15 @@ xrsd esd vss vss rppd w=2u l=41.5u
 xwck1 ck_p vss cparasitic c=10f
 xwck2 ck_n vss cparasitic c=10f
 xpre vdda vddd vss ck_p ck_n mc ibp pck_p pck_n presc
-xcnt vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ibc mc tc counters
+xcnt vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 vss vss vss ibc mc tc ps2 ps1 ps0 counters
 * wires between the blocks (as top/fracn_top.sp)
 xwp pck_p vss cparasitic c=10f
 xwn pck_n vss cparasitic c=10f
 xwtc tc vss cparasitic c=10f
 xwmc mc vss cparasitic c=10f
+xwps2 ps2 vss cparasitic c=10f
+xwps1 ps1 vss cparasitic c=10f
+xwps0 ps0 vss cparasitic c=10f
 * stand-in of phmux's TC retimer clock input
 xl1 vdda pck_p lp1 vss npn13G2 Nx=1
 xl2 vdda pck_n ln1 vss npn13G2 Nx=1

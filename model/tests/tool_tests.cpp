@@ -355,6 +355,13 @@ TEST_CASE("helper commands: first edge, state, ring fit and totals") {
     CHECK(sum.status == 0);
     CHECK(sum.figures.at("step_errors") == 5);
     CHECK(tool("total step_errors 2 nan").status != 0);
+
+    // least of unequal values in both orders
+    CHECK(tool("least sel_margin_ps 313.2 213.8").figures.at("sel_margin_ps") == 213.8);
+    CHECK(tool("least sel_margin_ps 213.8 313.2").figures.at("sel_margin_ps") == 213.8);
+    CHECK(tool("least sel_margin_ps 213.8 -5").figures.at("sel_margin_ps") == -5);
+    CHECK(tool("least sel_margin_ps 213.8 garbled").status != 0);
+    CHECK(tool("least sel_margin_ps").status != 0);
 }
 
 // ------------------------------------------------------------------------------------------------

@@ -344,13 +344,22 @@ void total(const Options& options) {
     print_count(words[0], sum);
 }
 
+// least of the given values, for a figure that the worst of several runs sets
+void least(const Options& options) {
+    const auto& words = options.positional;
+    if (words.size() < 2) throw Unmeasured("least takes a name and one value or more");
+    std::vector<double> values;
+    for (std::size_t k = 1; k < words.size(); ++k) values.push_back(Options::parse(words[k], words[0]));
+    print(words[0], lowest(values).value);
+}
+
 }  // namespace
 
 int main(int count, char** words) {
     const std::map<std::string, void (*)(const Options&)> commands{
         {"loop-settle", loop_settle}, {"settle-state", settle_state}, {"loop-lock", loop_lock},
         {"loop-whole", loop_whole},   {"first-edge", first_edge},     {"state", state},
-        {"ring-fit", ring_fit},       {"total", total}};
+        {"ring-fit", ring_fit},       {"total", total},               {"least", least}};
     if (count < 2) {
         std::cerr << usage;
         return 2;
