@@ -1,6 +1,8 @@
-* phmux_standins: the bench stand-ins that the phmux benches include (not a bench, not IP).
-* They stand for blocks that other helpers are designing, until blocks/ring.sp, presc.sp and
-* counters.sp exist; each is named as a stand-in where it is used.
+* ------------------------------------------------------------------------------------------
+* phmux_standins: bench ring and dividers of the multiplexer benches
+* ------------------------------------------------------------------------------------------
+* Keep these bench stand-ins apart from blocks/: the multiplexer's timing benches predate
+* the ring and counters and still run on them
 
 * Stand-in ring (NOT blocks/ring.sp): four differential npn13G2 CML stages on VREG, pairs of
 * four unit devices, rppd loads of length rl (w=1u), tails mirrored (x ~3) from the current

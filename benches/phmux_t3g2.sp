@@ -1,4 +1,6 @@
-* phmux_t3g2: the phase multiplexer alone at 3.2 GHz (stand-in ring): per-P edge delays, timing
-* margins and current of each part; the circuit and measurements are in phmux_timing_body.sp
+* phmux_t3g2
+* ------------------------------------------------------------------------------------------
+* phmux_t3g2: multiplexer timing alone at 3.2 GHz
+* ------------------------------------------------------------------------------------------
 .param fsel=3.2
 .include benches/phmux_timing_body.sp
