@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------------------------------
+# blocks: block decks for the loop model's parameters
+# ------------------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import spicekit
+
+ROOT = spicekit.ROOT
+MODEL = ROOT / "build/model/fracn_model"
+TEMPERATURES = {"m40": -40, "27": 27, "125": 125}
+MINUTES = 11                                   # a deck's time-out, inside the bench's 12
+
+
+class MissingKey(KeyError):
+    """A key of the parameter file that no deck printed."""
+
+
+# ------------------------------------------------------------------------------------------
+# decks
+# ------------------------------------------------------------------------------------------
+
+def runs():
+    """Every deck run of the bench: (run name, deck file, text substitutions, temperature).
+    Longest first, so that the pool starts them first."""
+    table = [("edge_3g2", "blocks_edge.sp", {".param fast=1": ".param fast=1"}, None),
+             ("edge_2g0", "blocks_edge.sp", {".param fast=1": ".param fast=0"}, None),
+             ("ring", "blocks_ring.sp", {}, None)]
+    for tag, celsius in TEMPERATURES.items():
+        table.append((f"tune_{tag}", "blocks_tune.sp",
+                      {"set tag = 27": f"set tag = {tag}", "\"27_c0\"": f"\"{tag}_c0\"",
+                       "\"27_c\"": f"\"{tag}_c\""}, celsius))
+    for name in ("cp", "vwin", "ripple", "ldo", "noise_dac", "noise_v2i", "noise_cp", "noise_edge",
+                 "pfd", "lpf"):
+        table.append((name, f"blocks_{name}.sp", {}, None))
+    return table
+
+
+def deck_text(deck, substitutions):
+    """A deck without its title line and .end, its substitutions made and its includes of
+    benches/ made absolute (ngspice runs in the run's own folder)."""
+    lines = (ROOT / "benches" / deck).read_text().split("\n")
+    body = re.sub(r"(?im)^\.end\s*$", "", "\n".join(lines[1:]))
+    for old, new in substitutions.items():
+        if body.count(old) < 1:
+            raise spicekit.SimError(f"{deck} has no '{old}' to set")
+        body = body.replace(old, new)
+    return body.replace(".include benches/", f".include {ROOT}/benches/")
+
+
+def run_deck(where, run):
+    """One deck in its own folder: its 'name = number' lines, in print order, and its minutes."""
+    name, deck, substitutions, celsius = run
+    start = time.monotonic()
+    text = spicekit.run(deck_text(deck, substitutions), where / name, name, temp=celsius,
+                        timeout_min=MINUTES)
+    lines = []
+    for line in text.split("\n"):
+        match = spicekit.VALUE.match(line)
+        if match:
+            lines.append((match[1].lower(), match[2]))
+    return lines, (time.monotonic() - start) / 60
+
+
+def run_all(where, selected):
+    """The selected runs side by side, one ngspice each, at most BLOCKS_JOBS (8) at once."""
+    jobs = int(os.environ.get("BLOCKS_JOBS", "8"))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {run[0]: pool.submit(run_deck, where, run) for run in selected}
+        results = {}
+        for name, future in futures.items():
+            results[name] = future.result()
+    return results
+
+
+# ------------------------------------------------------------------------------------------
+# parameter file
+# ------------------------------------------------------------------------------------------
+
+def required():
+    """Every key of the parameter file, as the interface contract lists them."""
+    keys = ["f_ref", "vmid", "vwin_lo", "vwin_hi", "pfd_reset", "pe_window_ps", "pe_window_fb",
+            "lpf_r1", "lpf_c1", "lpf_c2", "edge_slew", "ring_supply_sens", "ldo_psrr_1m", "ring_qmax",
+            "ring_noise_white", "ring_nodes", "ref_ripple_ps", "ref_ripple_fb"]
+    for tag in TEMPERATURES:
+        keys += [f"ring_fit_a0_{tag}", f"ring_fit_a1_{tag}", f"ring_fit_a2_{tag}",
+                 f"dac_fine_lsb_{tag}", f"v2i_gm_{tag}"]
+        keys += [f"dac_itune_{tag}_c{code:02d}" for code in range(32)]
+    keys += [f"cp_{kind}_{k:02d}" for k in range(19) for kind in ("vgrid", "up", "dn")]
+    keys += [f"cp_icp_{code:02d}" for code in range(16)]
+    keys += [f"cp_bleed_{code:02d}" for code in range(4)]
+    keys += [f"edge_delay_{rate}_{p:02d}" for rate in ("2g0", "3g2") for p in range(8)]
+    keys += [f"noise_{kind}_{k:02d}" for k in range(21)
+             for kind in ("freq", "dac", "v2i", "cp", "vreg", "edge")]
+    keys += [f"ring_noise_flicker_{k:02d}" for k in range(21)]
+    keys += [f"ring_isf_{k:02d}" for k in range(20)]
+    return keys
+
+
+def write_params(where, results, keys):
+    """params.txt: the keys' lines copied as the decks printed them (a deck's last line of a
+    key wins; its other lines are the decks' own working). A key from two decks, or from none,
+    fails."""
+    wanted = set(keys)
+    found = {}
+    for name, (lines, _) in results.items():
+        for key, text in lines:
+            if key not in wanted:
+                continue
+            if key in found and found[key][0] != name:
+                raise MissingKey(f"{key} printed by two decks ({found[key][0]} and {name})")
+            found[key] = (name, text)
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MissingKey(f"no deck printed {', '.join(missing[:8])}" + (" ..." if len(missing) > 8 else ""))
+    text = "".join(f"{key} = {found[key][1]}\n" for key in keys)
+    (where / "params.txt").write_text(text)
+    return where / "params.txt"
+
+
+def model(params, command):
+    """build/model/fracn_model COMMAND on the parameter file: its 'name = number' lines."""
+    if not MODEL.is_file():
+        raise spicekit.SimError(f"{MODEL} is not built")
+    try:
+        done = subprocess.run([str(MODEL), command, "--params", str(params)], text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise spicekit.SimError(f"fracn_model {command} ran past {MINUTES} min") from None
+    (params.parent / f"model_{command}.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise spicekit.SimError(f"fracn_model {command} failed (exit {done.returncode}): {done.stdout.strip()[-300:]}")
+    lines = [line for line in done.stdout.split("\n") if spicekit.VALUE.match(line)]
+    if not lines:
+        raise spicekit.SimError(f"fracn_model {command} printed no 'name = number' line")
+    return lines
+
+
+def folder(args):
+    place = os.environ.get("SIGNOFF_DIR") or getattr(args, "out", None) or ROOT / "build/blocks" / spicekit.corner_name()
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    return place
+
+
+# ------------------------------------------------------------------------------------------
+# benches
+# ------------------------------------------------------------------------------------------
+
+def blocks(args):
+    """The blocks bench: every deck at the corner, params.txt, then the model's rows."""
+    where = folder(args)
+    start = time.monotonic()
+    results = run_all(where, runs())
+    params = write_params(where, results, required())
+    for name, (_, minutes) in results.items():
+        print(f"deck {name}: {minutes:.1f} min", flush=True)
+    for line in model(params, "rows"):
+        print(line, flush=True)
+    print(f"blocks_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
+
+
+def spur_model(where):
+    """The spur bench's model half: the decks in their own folder, params.txt, and the model's
+    spur lines (frac_spur_dbc, ref_spur_dbc). The model reads every key, so every deck runs."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    results = run_all(where, runs())
+    params = write_params(where, results, required())
+    return model(params, "spur")

@@ -1,0 +1,281 @@
+* ------------------------------------------------------------------------------------------
+* blocks_ring: ring impulse sensitivity, node noise and supply sensitivity
+* ------------------------------------------------------------------------------------------
+* The ring at 3.2 GHz, loaded by phmux's twelve phase buffers as in benches/tuning.sp. VREG
+* comes from a bench source through 1 ohm and itune from a bench current source through 200 k
+* (stand-ins of the regulator and of the band DAC with the V-to-I, named so): the sensitivities
+* below hold itune while VREG moves.
+
+vvdda vdda 0 {vdd}
+vreg  vreg_s 0 2.2
+rvreg vreg_s vreg 1
+vit   vit_s 0 2.2
+iit   vit_s itune dc 400u
+rit   vit_s itune 200k
+xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
+xcwit itune 0 cparasitic c=10f
+
+* ring to phmux route
+xw0p ph0_p 0 cparasitic c=5f
+xw0n ph0_n 0 cparasitic c=5f
+xw1p ph1_p 0 cparasitic c=5f
+xw1n ph1_n 0 cparasitic c=5f
+xw2p ph2_p 0 cparasitic c=5f
+xw2n ph2_n 0 cparasitic c=5f
+xw3p ph3_p 0 cparasitic c=5f
+xw3n ph3_n 0 cparasitic c=5f
+
+* ------------------------------------------------------------------------------------------
+* load: phmux's phase buffers and their bias
+* ------------------------------------------------------------------------------------------
+* The phmux reference node is named phmux, which also lets the bench find blocks/phmux.sp.
+iib  vdda phmux 20u
+xpmb vdda 0 phmux vtb vtbl vcas phmux_bias
+xbm0 vdda 0 ph0_p ph0_n vtb vcas m0_p m0_n phmux_phbuf
+xbm4 vdda 0 ph0_n ph0_p vtb vcas m4_p m4_n phmux_phbuf
+xbm1 vdda 0 ph1_p ph1_n vtb vcas m1_p m1_n phmux_phbuf
+xbm5 vdda 0 ph1_n ph1_p vtb vcas m5_p m5_n phmux_phbuf
+xbm2 vdda 0 ph2_p ph2_n vtb vcas m2_p m2_n phmux_phbuf
+xbm6 vdda 0 ph2_n ph2_p vtb vcas m6_p m6_n phmux_phbuf
+xbm3 vdda 0 ph3_p ph3_n vtb vcas m3_p m3_n phmux_phbuf
+xbm7 vdda 0 ph3_n ph3_p vtb vcas m7_p m7_n phmux_phbuf
+xba0 vdda 0 ph0_p ph0_n vtb vcas a0_p a0_n phmux_phbuf
+xba1 vdda 0 ph1_p ph1_n vtb vcas a1_p a1_n phmux_phbuf
+xba2 vdda 0 ph2_p ph2_n vtb vcas a2_p a2_n phmux_phbuf
+xba3 vdda 0 ph3_p ph3_n vtb vcas a3_p a3_n phmux_phbuf
+xwm0p m0_p 0 cparasitic c=10f
+xwm0n m0_n 0 cparasitic c=10f
+xwm1p m1_p 0 cparasitic c=10f
+xwm1n m1_n 0 cparasitic c=10f
+xwm2p m2_p 0 cparasitic c=10f
+xwm2n m2_n 0 cparasitic c=10f
+xwm3p m3_p 0 cparasitic c=10f
+xwm3n m3_n 0 cparasitic c=10f
+xwm4p m4_p 0 cparasitic c=10f
+xwm4n m4_n 0 cparasitic c=10f
+xwm5p m5_p 0 cparasitic c=10f
+xwm5n m5_n 0 cparasitic c=10f
+xwm6p m6_p 0 cparasitic c=10f
+xwm6n m6_n 0 cparasitic c=10f
+xwm7p m7_p 0 cparasitic c=10f
+xwm7n m7_n 0 cparasitic c=10f
+xwa0p a0_p 0 cparasitic c=10f
+xwa0n a0_n 0 cparasitic c=10f
+xwa1p a1_p 0 cparasitic c=10f
+xwa1n a1_n 0 cparasitic c=10f
+xwa2p a2_p 0 cparasitic c=10f
+xwa2n a2_n 0 cparasitic c=10f
+xwa3p a3_p 0 cparasitic c=10f
+xwa3n a3_n 0 cparasitic c=10f
+
+* ------------------------------------------------------------------------------------------
+* instruments on the kicked node ph0_p
+* ------------------------------------------------------------------------------------------
+* ikick: the charge kicks, set by the control section
+* cshort: 1e-18 F in the transients; the noise run sets it to 1 F, an AC short that leaves the
+* operating point alone, so that hsense reads the node's short-circuit noise current (1 V/A)
+ikick  0 ph0_p pwl(0 0 1n 0)
+cshort ph0_p nshort 1e-18
+vshort nshort 0 0
+hsense nsense 0 vshort 1
+rsense nsense 0 1k
+
+* ring outputs near their DC level
+.nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
++ v(ph3_p)=2.0 v(ph3_n)=2.0
+
+.option method=trap
+.control
+set noaskquit
+
+* ------------------------------------------------------------------------------------------
+* 1) probe at 400 uA, then the current for 3.2 GHz
+* ------------------------------------------------------------------------------------------
+* 7.1 MHz/uA: the ring's gain near 3.2 GHz at tt (231 and 400 uA give 2.0 and 3.2 GHz)
+let ta = -1
+let tb = -1
+tran 6.25p 8.5n 0 6.25p
+let d0 = v(ph0_p) - v(ph0_n)
+meas tran ta when d0=0 td=5n rise=1
+meas tran tb when d0=0 td=5n rise=9
+if ta < 0 | tb < 0
+  echo "Error: blocks_ring: the probe run gave no 9 rising edges"
+  quit 1
+end
+let fprobe = 8/(tb - ta)
+let itarget = 400e-6 + (3.2e9 - fprobe)/7.1e12
+destroy
+setplot const
+alter iit dc = $&itarget
+
+* ------------------------------------------------------------------------------------------
+* 2) impulse sensitivity: an unkicked run, then one transient with twenty kicks
+* ------------------------------------------------------------------------------------------
+* Kick k lands k/20 of a period after edge 5k + 16 and is read at edge 5k + 21, five cycles
+* on, against the same edge of the unkicked run. Each kick is 50 uA for 9 ps (0.45 fC).
+let nkick = 20
+let cycles = 5
+let first = 16
+let amp = 50e-6
+let qkick = amp*9e-12
+let tmax = 1/(3.2e9*100)
+let tstop = 4e-9 + (first + cycles*nkick + 4)/3.2e9
+tran $&tmax $&tstop 0 $&tmax
+let d0 = v(ph0_p) - v(ph0_n)
+let eref = vector(nkick + 1)
+let k = 0
+while k <= nkick
+  let n = first + cycles*k
+  let ek = -1
+  meas tran ek when d0=0 rise=$&n td=4n
+  if ek < 0
+    echo "Error: blocks_ring: the unkicked run gave no edge $&n"
+    quit 1
+  end
+  let eref[k] = ek
+  let k = k + 1
+end
+let ta = -1
+let tb = -1
+meas tran ta when d0=0 rise=1 td=4n
+let span = first + cycles*nkick
+meas tran tb when d0=0 rise=$&span td=4n
+let period = (tb - ta)/(span - 1)
+meas tran vhi max v(ph0_p) from=$&ta to=$&tb
+meas tran vlo min v(ph0_p) from=$&ta to=$&tb
+let swing = vhi - vlo
+
+* the kick times, and the node voltage of the unkicked run at the end of each kick
+let kicks = vector(8*nkick + 4)*0
+let vref = vector(nkick)
+let k = 0
+while k < nkick
+  let tk = eref[k] + k/nkick*period - 6e-12
+  let kicks[8*k + 2] = tk
+  let kicks[8*k + 4] = tk + 3e-12
+  let kicks[8*k + 5] = amp
+  let kicks[8*k + 6] = tk + 9e-12
+  let kicks[8*k + 7] = amp
+  let kicks[8*k + 8] = tk + 12e-12
+  let tend = tk + 12e-12
+  let vk = -1
+  meas tran vk find v(ph0_p) at=$&tend
+  let vref[k] = vk
+  let k = k + 1
+end
+let kicks[8*nkick + 2] = tstop
+destroy
+setplot const
+
+alter @ikick[pwl] = kicks
+tran $&tmax $&tstop 0 $&tmax
+let d0 = v(ph0_p) - v(ph0_n)
+let ekick = vector(nkick + 1)
+let vkick = vector(nkick)
+let k = 0
+while k <= nkick
+  let n = first + cycles*k
+  let ek = -1
+  meas tran ek when d0=0 rise=$&n td=4n
+  if ek < 0
+    echo "Error: blocks_ring: the kicked run gave no edge $&n"
+    quit 1
+  end
+  let ekick[k] = ek
+  if k < nkick
+    let tend = kicks[8*k + 8]
+    let vk = -1
+    meas tran vk find v(ph0_p) at=$&tend
+    let vkick[k] = vk
+  end
+  let k = k + 1
+end
+destroy
+setplot const
+let zero = vector(4)*0
+let zero[2] = 1e-9
+alter @ikick[pwl] = zero
+
+* Gamma = dphi*qmax/q with dphi = -2 pi dt/T (a late edge is a phase lag); qmax is the node's
+* capacitance, from the voltage step at each kick's end, times its single-ended swing.
+let shift = vector(nkick)
+let k = 0
+while k < nkick
+  let shift[k] = (ekick[k + 1] - eref[k + 1]) - (ekick[k] - eref[k])
+  let k = k + 1
+end
+let cnode = qkick/mean(vkick - vref)
+let qmax = cnode*swing
+let isf = -2*pi*shift/period*qmax/qkick
+
+* ------------------------------------------------------------------------------------------
+* 3) supply sensitivity at 3.2 GHz, itune held: VREG 2.15 and 2.25 V
+* ------------------------------------------------------------------------------------------
+compose vlist values 2.15 2.25
+let fv = vector(2)
+let j = 0
+while j < 2
+  let vv = vlist[j]
+  alter vreg dc = $&vv
+  tran 6.25p 8.5n 0 6.25p
+  let d0 = v(ph0_p) - v(ph0_n)
+  let ta = -1
+  let tb = -1
+  meas tran ta when d0=0 td=5n rise=1
+  meas tran tb when d0=0 td=5n rise=9
+  if ta < 0 | tb < 0
+    echo "Error: blocks_ring: the supply run at $&vv V gave no 9 rising edges"
+    quit 1
+  end
+  let const.fv[const.j] = 8/(tb - ta)
+  destroy
+  setplot const
+  let j = j + 1
+end
+alter vreg dc = 2.2
+let kvreg = (fv[1] - fv[0])/0.1
+
+* ------------------------------------------------------------------------------------------
+* 4) node noise at the ring's operating point
+* ------------------------------------------------------------------------------------------
+alter cshort c = 1
+noise v(nsense) vit dec 4 1k 100meg
+setplot const
+let inoise = noise1.onoise_spectrum*noise1.onoise_spectrum
+let npoints = length(inoise)
+if npoints <> 21
+  echo "Error: blocks_ring: the noise run gave $&npoints points, not 21"
+  quit 1
+end
+
+* ------------------------------------------------------------------------------------------
+* keys
+* ------------------------------------------------------------------------------------------
+let fring = 1/period
+echo "ring_qmax = $&qmax"
+echo "ring_nodes = 8"
+echo "ring_supply_sens = $&kvreg"
+let white = inoise[20]
+echo "ring_noise_white = $&white"
+let k = 0
+while k < 21
+  let nk = inoise[k]
+  if k < 10
+    echo "ring_noise_flicker_0$&k = $&nk"
+  else
+    echo "ring_noise_flicker_$&k = $&nk"
+  end
+  let k = k + 1
+end
+let k = 0
+while k < nkick
+  let gk = isf[k]
+  if k < 10
+    echo "ring_isf_0$&k = $&gk"
+  else
+    echo "ring_isf_$&k = $&gk"
+  end
+  let k = k + 1
+end
+echo "ring run: $&fring Hz at $&itarget A, node $&cnode F, swing $&swing V"
+.endc
