@@ -92,6 +92,8 @@ set noaskquit
 * 1) probe at 400 uA, then the current for 3.2 GHz
 * ------------------------------------------------------------------------------------------
 * 7.1 MHz/uA: the ring's gain near 3.2 GHz at tt (231 and 400 uA give 2.0 and 3.2 GHz)
+let fprobe = 0
+let itarget = 0
 let ta = -1
 let tb = -1
 tran 6.25p 8.5n 0 6.25p
@@ -102,8 +104,8 @@ if ta < 0 | tb < 0
   echo "Error: blocks_ring: the probe run gave no 9 rising edges"
   quit 1
 end
-let fprobe = 8/(tb - ta)
-let itarget = 400e-6 + (3.2e9 - fprobe)/7.1e12
+let const.fprobe = 8/(tb - ta)
+let const.itarget = 400e-6 + (3.2e9 - const.fprobe)/7.1e12
 destroy
 setplot const
 alter iit dc = $&itarget
@@ -113,6 +115,8 @@ alter iit dc = $&itarget
 * ------------------------------------------------------------------------------------------
 * Kick k lands k/20 of a period after edge 5k + 16 and is read at edge 5k + 21, five cycles
 * on, against the same edge of the unkicked run. Each kick is 50 uA for 9 ps (0.45 fC).
+* Vectors that outlive a run live in the const plot and are written through const.
+setplot const
 let nkick = 20
 let cycles = 5
 let first = 16
@@ -120,73 +124,80 @@ let amp = 50e-6
 let qkick = amp*9e-12
 let tmax = 1/(3.2e9*100)
 let tstop = 4e-9 + (first + cycles*nkick + 4)/3.2e9
+let eref = vector(nkick + 1)
+let ekick = vector(nkick + 1)
+let vref = vector(nkick)
+let vkick = vector(nkick)
+let kicks = vector(8*nkick + 4)*0
+let period = 0
+let swing = 0
+
 tran $&tmax $&tstop 0 $&tmax
 let d0 = v(ph0_p) - v(ph0_n)
-let eref = vector(nkick + 1)
 let k = 0
-while k <= nkick
-  let n = first + cycles*k
+while k <= const.nkick
+  let n = const.first + const.cycles*k
   let ek = -1
   meas tran ek when d0=0 rise=$&n td=4n
   if ek < 0
     echo "Error: blocks_ring: the unkicked run gave no edge $&n"
     quit 1
   end
-  let eref[k] = ek
+  let const.eref[k] = ek
   let k = k + 1
 end
 let ta = -1
 let tb = -1
 meas tran ta when d0=0 rise=1 td=4n
-let span = first + cycles*nkick
+let span = const.first + const.cycles*const.nkick
 meas tran tb when d0=0 rise=$&span td=4n
-let period = (tb - ta)/(span - 1)
+if ta < 0 | tb < 0
+  echo "Error: blocks_ring: the unkicked run gave no period"
+  quit 1
+end
+let const.period = (tb - ta)/(span - 1)
 meas tran vhi max v(ph0_p) from=$&ta to=$&tb
 meas tran vlo min v(ph0_p) from=$&ta to=$&tb
-let swing = vhi - vlo
+let const.swing = vhi - vlo
 
 * the kick times, and the node voltage of the unkicked run at the end of each kick
-let kicks = vector(8*nkick + 4)*0
-let vref = vector(nkick)
 let k = 0
-while k < nkick
-  let tk = eref[k] + k/nkick*period - 6e-12
-  let kicks[8*k + 2] = tk
-  let kicks[8*k + 4] = tk + 3e-12
-  let kicks[8*k + 5] = amp
-  let kicks[8*k + 6] = tk + 9e-12
-  let kicks[8*k + 7] = amp
-  let kicks[8*k + 8] = tk + 12e-12
+while k < const.nkick
+  let tk = const.eref[k] + k/const.nkick*const.period - 6e-12
+  let const.kicks[8*k + 2] = tk
+  let const.kicks[8*k + 4] = tk + 3e-12
+  let const.kicks[8*k + 5] = const.amp
+  let const.kicks[8*k + 6] = tk + 9e-12
+  let const.kicks[8*k + 7] = const.amp
+  let const.kicks[8*k + 8] = tk + 12e-12
   let tend = tk + 12e-12
   let vk = -1
   meas tran vk find v(ph0_p) at=$&tend
-  let vref[k] = vk
+  let const.vref[k] = vk
   let k = k + 1
 end
-let kicks[8*nkick + 2] = tstop
+let const.kicks[8*const.nkick + 2] = const.tstop
 destroy
 setplot const
 
 alter @ikick[pwl] = kicks
 tran $&tmax $&tstop 0 $&tmax
 let d0 = v(ph0_p) - v(ph0_n)
-let ekick = vector(nkick + 1)
-let vkick = vector(nkick)
 let k = 0
-while k <= nkick
-  let n = first + cycles*k
+while k <= const.nkick
+  let n = const.first + const.cycles*k
   let ek = -1
   meas tran ek when d0=0 rise=$&n td=4n
   if ek < 0
     echo "Error: blocks_ring: the kicked run gave no edge $&n"
     quit 1
   end
-  let ekick[k] = ek
-  if k < nkick
-    let tend = kicks[8*k + 8]
+  let const.ekick[k] = ek
+  if k < const.nkick
+    let tend = const.kicks[8*k + 8]
     let vk = -1
     meas tran vk find v(ph0_p) at=$&tend
-    let vkick[k] = vk
+    let const.vkick[k] = vk
   end
   let k = k + 1
 end
@@ -208,6 +219,7 @@ let cnode = qkick/mean(vkick - vref)
 let qmax = cnode*swing
 let isf = -2*pi*shift/period*qmax/qkick
 
+* ------------------------------------------------------------------------------------------
 * ------------------------------------------------------------------------------------------
 * 3) supply sensitivity at 3.2 GHz, itune held: VREG 2.15 and 2.25 V
 * ------------------------------------------------------------------------------------------
@@ -238,7 +250,7 @@ let kvreg = (fv[1] - fv[0])/0.1
 * ------------------------------------------------------------------------------------------
 * 4) node noise at the ring's operating point
 * ------------------------------------------------------------------------------------------
-alter cshort c = 1
+alter cshort = 1
 noise v(nsense) vit dec 4 1k 100meg
 setplot const
 let inoise = noise1.onoise_spectrum*noise1.onoise_spectrum

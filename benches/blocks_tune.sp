@@ -319,13 +319,13 @@ let gmv = 0
 alter vstep dc = 16.625
 dc vctl -0.05 0.05 0.05
 let igm = i(vim)
-setplot const
-if length(dc2.igm) <> 3
+if length(igm) <> 3
   echo "Error: blocks_tune: the V-to-I sweep stopped before its end"
   quit 1
 end
-let gmv = (dc2.igm[2] - dc2.igm[0])/0.1
-destroy dc2
+let const.gmv = (igm[2] - igm[0])/0.1
+destroy
+setplot const
 
 * ------------------------------------------------ 4) ring fit f = a0 + a1*I + a2*I^2
 * Least squares over the six transients, in mA and GHz so that the sums stay well scaled.
