@@ -127,18 +127,22 @@ let efirst = -1
 let elast = -1
 meas tran efirst when v(div_p)=v(div_n) rise=1
 meas tran elast when v(div_p)=v(div_n) rise=last
+let tgap = elast - 4e-9
 let tga = -1
 let tgb = -1
-meas tran tga when v(ph0_p)=v(ph0_n) rise=1 td=$&efirst
-meas tran tgb when v(ph0_p)=v(ph0_n) rise=11 td=$&efirst
+meas tran tga when v(ph0_p)=v(ph0_n) rise=1 td=$&tgap
+meas tran tgb when v(ph0_p)=v(ph0_n) rise=9 td=$&tgap
 if efirst < 0 | elast < 0 | tga < 0 | tgb < 0
   let measured = 0
 end
 let edges = vector(9)*0
 let lat = vector(9)*0
+
+* The ring starts slow: take its period from the run's end. Eight divider periods hold seven
+* steps of +T/8 and one wrap of -7T/8, so 128 T in all.
 if measured
-  let tguess = (tgb - tga)/10
-  let tw = elast - 8*16.25*tguess - 4*tguess
+  let tguess = (tgb - tga)/8
+  let tw = elast - 128*tguess - 4*tguess
   if tw < efirst + tguess
     echo "Error: blocks_edge: too few divider edges after the first"
     let measured = 0

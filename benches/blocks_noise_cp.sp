@@ -6,7 +6,7 @@
 * conduct into vctrl. vctrl is held at 1.4 V by the ammeter vvc alone (a series resistor would
 * add its own noise), and hsense reads vvc's current as volts (1 V/A).
 
-vdda  vdda 0 {vdd}
+vdda  vdda 0 {vdd} ac 1
 vddd  vddd 0 {vddd}
 
 * bias and regulator; bias outputs that feed no block here sink into kit devices

@@ -10,7 +10,7 @@
 
 vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
-vreg  vreg_s 0 2.2
+vreg  vreg_s 0 2.2 ac 1
 rvreg vreg_s vreg 1
 
 * bias; outputs that feed no block here sink into diode-connected kit devices

@@ -9,7 +9,7 @@
 * followers of bench CML levels. Each 2:1 level takes the level below on both inputs. The
 * output noise is differential, v(fk_p, fk_n); edge_slew is measured at the same node.
 
-vdda  vdda 0 {vdd}
+vdda  vdda 0 {vdd} ac 1
 vph   ph 0 2.0
 iib   vdda phmux 20u
 xpmb  vdda 0 phmux vtb vtbl vcas phmux_bias

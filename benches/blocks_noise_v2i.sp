@@ -7,7 +7,7 @@
 * vctrl and vmid from bench sources, ib (20 uA) and the band DAC's share of itune (300 uA)
 * from bench current sources.
 
-vreg  vreg_s 0 2.2
+vreg  vreg_s 0 2.2 ac 1
 rvreg vreg_s vreg 1
 vctl  vctrl 0 1.4
 vmids vmid 0 1.4

@@ -9,7 +9,7 @@
 vvdda vdda 0 {vdd}
 vreg  vreg_s 0 2.2
 rvreg vreg_s vreg 1
-vit   vit_s 0 2.2
+vit   vit_s 0 2.2 ac 1
 iit   vit_s itune dc 400u
 rit   vit_s itune 200k
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
@@ -114,7 +114,7 @@ alter iit dc = $&itarget
 * 2) impulse sensitivity: an unkicked run, then one transient with twenty kicks
 * ------------------------------------------------------------------------------------------
 * Kick k lands k/20 of a period after edge 5k + 16 and is read at edge 5k + 21, five cycles
-* on, against the same edge of the unkicked run. Each kick is 50 uA for 9 ps (0.45 fC).
+* on, against the same edges of the unkicked run. Each kick is 50 uA for 9 ps (0.45 fC).
 * Vectors that outlive a run live in the const plot and are written through const.
 setplot const
 let nkick = 20
@@ -125,7 +125,8 @@ let qkick = amp*9e-12
 let tmax = 1/(3.2e9*100)
 let tstop = 4e-9 + (first + cycles*nkick + 4)/3.2e9
 let eref = vector(nkick + 1)
-let ekick = vector(nkick + 1)
+let dref = vector(nkick)
+let dkick = vector(nkick)
 let vref = vector(nkick)
 let vkick = vector(nkick)
 let kicks = vector(8*nkick + 4)*0
@@ -144,6 +145,12 @@ while k <= const.nkick
     quit 1
   end
   let const.eref[k] = ek
+  if k < const.nkick
+    let n2 = n + const.cycles
+    let dk = -1
+    meas tran dk trig d0 val=0 rise=$&n td=4n targ d0 val=0 rise=$&n2 td=4n
+    let const.dref[k] = dk
+  end
   let k = k + 1
 end
 let ta = -1
@@ -184,15 +191,16 @@ alter @ikick[pwl] = kicks
 tran $&tmax $&tstop 0 $&tmax
 let d0 = v(ph0_p) - v(ph0_n)
 let k = 0
-while k <= const.nkick
+while k < const.nkick
   let n = const.first + const.cycles*k
-  let ek = -1
-  meas tran ek when d0=0 rise=$&n td=4n
-  if ek < 0
-    echo "Error: blocks_ring: the kicked run gave no edge $&n"
+  let n2 = n + const.cycles
+  let dk = -1
+  meas tran dk trig d0 val=0 rise=$&n td=4n targ d0 val=0 rise=$&n2 td=4n
+  if dk < 0
+    echo "Error: blocks_ring: the kicked run gave no edge $&n2"
     quit 1
   end
-  let const.ekick[k] = ek
+  let const.dkick[k] = dk
   if k < const.nkick
     let tend = const.kicks[8*k + 8]
     let vk = -1
@@ -209,12 +217,9 @@ alter @ikick[pwl] = zero
 
 * Gamma = dphi*qmax/q with dphi = -2 pi dt/T (a late edge is a phase lag); qmax is the node's
 * capacitance, from the voltage step at each kick's end, times its single-ended swing.
-let shift = vector(nkick)
-let k = 0
-while k < nkick
-  let shift[k] = (ekick[k + 1] - eref[k + 1]) - (ekick[k] - eref[k])
-  let k = k + 1
-end
+* Each kick's shift is the time from the edge before it to the edge five cycles on, less the
+* same time in the unkicked run: a short interval, which meas reports to full precision.
+let shift = dkick - dref
 let cnode = qkick/mean(vkick - vref)
 let qmax = cnode*swing
 let isf = -2*pi*shift/period*qmax/qkick
