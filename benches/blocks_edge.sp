@@ -48,10 +48,13 @@ xcr3n ph3_n 0 cparasitic c=5f
 * ------------------------------------------------------------------------------------------
 * divider, wired as top/fracn_top.sp
 * ------------------------------------------------------------------------------------------
-xmux   vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2 p1 p0 ibm
+xmux   vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc ps2 ps1 ps0 ibm
 + ck0_p ck0_n ck2_p ck2_n div_p div_n phmux
 xpresc vdda vddd 0 ck0_p ck0_n mc ibp pck_p pck_n presc
-xcnt   vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 ibc mc tc counters
+xcnt   vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ibc mc tc ps2 ps1 ps0 counters
+xcps2    ps2    0 cparasitic c=10f
+xcps1    ps1    0 cparasitic c=10f
+xcps0    ps0    0 cparasitic c=10f
 xdivc  vdda vddd 0 div_p div_n ibd divclk cml2cmos
 xcpckp   pck_p  0 cparasitic c=10f
 xcpckn   pck_n  0 cparasitic c=10f
@@ -83,7 +86,7 @@ xbc0 c0 lo vddd 0 sg13g2_buf_1
 
 * pointer counter
 * P steps by one eighth at every DIVCLK edge, so that one run holds every P. A ripple counter
-* of kit flops settles well inside the 0.5 ns that the select register allows after DIVCLK.
+* of kit flops settles long before the counters' reload takes P into their shadow.
 vrst  rsts 0 pwl(0 0 3n 0 3.1n {vddd})
 rrst  rsts rstb 1k
 xcnt0 q0 qn0 pfdin qn0 rstb vddd 0 sg13g2_dfrbp_1
