@@ -30,15 +30,15 @@ xldo    vdda 0 vbg ib_ldo en vreg vmid ldo
 * ------------------------------------------------------------------------------------------
 * schedule (ns)
 * ------------------------------------------------------------------------------------------
-*   0-870      UP on, icp 5, vctrl 0.5 to 2.3 V in 0.1 V steps of 30 ns from 300 ns
+*   20-870     UP on, icp 5, vctrl 0.5 to 2.3 V in 0.1 V steps of 30 ns from 300 ns
 *   870-1540   DN on, icp 5, the same staircase from 970 ns
 *   1540-5540  UP on, vctrl 1.4 V, icp 0 to 15, 250 ns each (the UP bias node settles)
 *   5540-6140  UP and DN off, icp 5, bleed 0 to 3, 150 ns each
 bvc  vcw 0 v = (time < 870n) ? 0.5 + 0.1*min(18, max(0, floor((time - 300n)/30n)))
 + : ((time < 1540n) ? 0.5 + 0.1*min(18, max(0, floor((time - 970n)/30n))) : 1.4)
-vvc  vcw vcs 0
+vvc  vcs vcw 0
 rvc  vctrl vcs 10
-bup  sup 0 v = {vddd}*(((time < 870n) || (time >= 1540n && time < 5540n)) ? 1 : 0)
+bup  sup 0 v = {vddd}*(((time >= 20n && time < 870n) || (time >= 1540n && time < 5540n)) ? 1 : 0)
 bdn  sdn 0 v = {vddd}*((time >= 870n && time < 1540n) ? 1 : 0)
 bic3 sic3 0 v = {vddd}*((time >= 1540n && time < 5540n) ? floor(floor((time - 1540n)/250n)/8) - 2*floor(floor((time - 1540n)/250n)/16) : 0)
 bic2 sic2 0 v = {vddd}*((time >= 1540n && time < 5540n) ? floor(floor((time - 1540n)/250n)/4) - 2*floor(floor((time - 1540n)/250n)/8) : 1)
@@ -72,7 +72,8 @@ xh   hold   lo   vddd 0 sg13g2_buf_1
 xcp vdda vddd 0 up upb dn dnb icp3 icp2 icp1 icp0 bleed1 bleed0 hold vmid ib_cp vctrl cp
 xcvw vctrl 0 cparasitic c=20f
 
-* The UP switch latch starts in its dump state, as the logic's hold leaves it.
+* The UP switch latch starts in its dump state, as the logic's hold leaves it; UP must then
+* rise (at 20 ns) to switch it.
 .ic v(xcp.gon)={vdd} v(xcp.goff)={vdd-1.1}
 .option method=trap
 .control

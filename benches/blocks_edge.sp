@@ -5,7 +5,7 @@
 * frequency, set by benches/blocks.py
 * 0 runs 2.0 GHz and 1 runs 3.2 GHz, both dividing by C = 16.
 .param fast=1
-.param tstop={130n - 40n*fast}
+.param tstop={100n - 28n*fast}
 .param tstep={10p - 3.75p*fast}
 .csparam fast_v={fast}
 
@@ -28,9 +28,11 @@ iibo  vdda ibo 20u
 * oscillator
 * ------------------------------------------------------------------------------------------
 * Tune by a bench current through 200 k in place of the band DAC and V-to-I, because the DAC's
-* reference filter cannot settle in a transient. 231 uA and 400 uA are 2.0 and 3.2 GHz at tt.
+* reference filter cannot settle in a transient. 231 uA and 400 uA are 2.0 and 3.2 GHz at tt;
+* the control section trims iadj at 12 and 22 ns to the target at the run's corner.
 vit   vit_s 0 pwl(0 0 2n 2.2)
 iit   vit_s itune pwl(0 0 2n {231u + 169u*fast})
+iadj  vit_s itune dc 0
 rit   vit_s itune 200k
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xcwit itune 0 cparasitic c=10f
@@ -111,16 +113,51 @@ xcwc0 c0 0 cparasitic c=10f
 * transient at T/50
 * ------------------------------------------------------------------------------------------
 * Start the swing reference at -0.46 V, so that the 2 ns VREG ramp lifts it through its 2.4 pF
-* to its settled 1.70 V.
+* to its settled 1.70 V. The nine edges are read from the run's last 45 ns (3.2 GHz) or 70 ns
+* (2.0 GHz), after the trims have settled.
 .option method=trap klu
 .ic v(xring.xsw.vref)=-0.46
 .tran {tstep} {tstop} 0 {tstep} uic
 .save v(div_p) v(div_n) v(ph0_p) v(ph0_n) v(xmux.r0_p) v(xmux.r0_n) v(xmux.fk_p) v(xmux.fk_n)
 
 .control
-run
 let fast = fast_v
 let measured = 1
+
+* ------------------------------------------------------------------------------------------
+* frequency trims at 12 and 22 ns
+* ------------------------------------------------------------------------------------------
+* 7.1 MHz/uA: the ring's gain between 2.0 and 3.2 GHz at tt. A pause keeps its stop condition,
+* so each one is deleted before the run resumes.
+let target = 2.0e9 + 1.2e9*fast
+let trim = 0
+stop when time > 12n
+run
+let tfa = -1
+let tfb = -1
+meas tran tfa when v(ph0_p)=v(ph0_n) rise=1 td=7n
+meas tran tfb when v(ph0_p)=v(ph0_n) rise=9 td=7n
+if tfa < 0 | tfb < 0
+  echo "Error: blocks_edge: the ring gave no 9 edges before the first trim"
+  quit 1
+end
+let trim = trim + (target - 8/(tfb - tfa))/7.1e12
+alter iadj dc = $&trim
+delete all
+stop when time > 22n
+resume
+let tfa = -1
+let tfb = -1
+meas tran tfa when v(ph0_p)=v(ph0_n) rise=1 td=17n
+meas tran tfb when v(ph0_p)=v(ph0_n) rise=9 td=17n
+if tfa < 0 | tfb < 0
+  echo "Error: blocks_edge: the ring gave no 9 edges before the second trim"
+  quit 1
+end
+let trim = trim + (target - 8/(tfb - tfa))/7.1e12
+alter iadj dc = $&trim
+delete all
+resume
 
 * ------------------------------------------------------------------------------------------
 * the last nine divider edges and the ring period over them
@@ -146,8 +183,8 @@ let lat = vector(9)*0
 if measured
   let tguess = (tgb - tga)/8
   let tw = elast - 128*tguess - 4*tguess
-  if tw < efirst + tguess
-    echo "Error: blocks_edge: too few divider edges after the first"
+  if tw < 25e-9
+    echo "Error: blocks_edge: the nine edges start before the trims have settled"
     let measured = 0
   end
 end
@@ -256,7 +293,7 @@ if measured
     end
     let k = k + 1
   end
-  echo "ring frequency of the edge run: $&fring Hz"
+  echo "ring frequency of the edge run: $&fring Hz, trim $&trim A"
 end
 
 * ------------------------------------------------------------------------------------------
