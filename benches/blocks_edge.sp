@@ -212,9 +212,10 @@ if measured
   let span = floor((edges[8] - edges[0])/tguess) - 2
   let ta = -1
   let tb = -1
-  meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=$&edges[0]
+  let e0 = edges[0]
+  meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=$&e0
   let rises = span + 1
-  meas tran tb when v(ph0_p)=v(ph0_n) rise=$&rises td=$&edges[0]
+  meas tran tb when v(ph0_p)=v(ph0_n) rise=$&rises td=$&e0
   if ta < 0 | tb < 0
     let measured = 0
   end
