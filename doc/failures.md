@@ -285,3 +285,20 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   10% of the step, before those cycles. The shift is printed (step_baseline_shift_ps). Open: the
   drift itself, which a start nearer the run's own steady state would remove.
 
+
+## Blocks bench (benches/blocks.py)
+
+- **The ring fit stopped at "no such function as sum".** ngspice's control language has no
+  sum(). Fix: the least-squares sums of blocks_tune are six times mean().
+- **The impulse sensitivity came out in steps of 0.017.** Each kick's phase shift was first the
+  difference of two absolute edge times near 40 ns, and meas reports a time to seven digits
+  (10 fs there). Fix: each shift is a trig/targ interval of five ring cycles less the same
+  interval of the unkicked run, which meas reports to 1 fs (steps of 0.0017 in the ISF).
+- **The ring's node noise run stopped at once.** ngspice's noise analysis needs an AC value on
+  its input source, even where only the output noise is read. Fix: ac 1 on each noise deck's
+  input source.
+- **The edge run looked for its edges in the wrong place.** Its first divider edge comes at
+  0.17 ns, a start-up glitch, and the ring runs 40% slow for its first 6 ns; a period taken
+  there put the nine-edge window 20 ns early. Fix: the period is taken in the run's last 4 ns.
+- **The pump's UP current read zero.** With UP high from the first time point, the UP switch
+  latch stayed in the dump state that its initial condition sets. Fix: UP rises at 20 ns.
