@@ -57,8 +57,7 @@ echo "VREG at the 9 mA load: $&vregv V"
 reset
 optran 1 1 1 10n 100u 0
 ac lin 1 1meg 1meg
-let ratio = mag(v(vreg)/v(vdda))
-let psrr = ratio[0]
+let psrr = mag(v(vreg)/v(vdda))
 echo "ldo_psrr_1m = $&psrr"
 
 reset

@@ -20,6 +20,10 @@ xload itr itr 0 0 sg13_hv_nmos w=40u l=1u ng=4
 hsense nsense 0 vim 1
 rsense nsense 0 1k
 
+* Start ib and the filtered tail line near their working level: from zero, the operating point
+* ngspice finds leaves the V-to-I off, with its filter node at 1e13 V.
+.nodeset v(ib)=0.9 v(xv2i.vtf)=0.9
+
 .control
 noise v(nsense) vreg dec 4 1k 100meg
 setplot const
