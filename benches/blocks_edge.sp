@@ -5,7 +5,7 @@
 * frequency, set by benches/blocks.py
 * 0 runs 2.0 GHz and 1 runs 3.2 GHz, both dividing by C = 16.
 .param fast=1
-.param tstop={100n - 28n*fast}
+.param tstop={115n - 25n*fast}
 .param tstep={10p - 3.75p*fast}
 .csparam fast_v={fast}
 
@@ -29,7 +29,7 @@ iibo  vdda ibo 20u
 * ------------------------------------------------------------------------------------------
 * Tune by a bench current through 200 k in place of the band DAC and V-to-I, because the DAC's
 * reference filter cannot settle in a transient. 231 uA and 400 uA are 2.0 and 3.2 GHz at tt;
-* the control section trims iadj at 12 and 22 ns to the target at the run's corner.
+* the control section trims iadj at 25 and 35 ns to the target at the run's corner.
 vit   vit_s 0 pwl(0 0 2n 2.2)
 iit   vit_s itune pwl(0 0 2n {231u + 169u*fast})
 iadj  vit_s itune dc 0
@@ -113,8 +113,8 @@ xcwc0 c0 0 cparasitic c=10f
 * transient at T/50
 * ------------------------------------------------------------------------------------------
 * Start the swing reference at -0.46 V, so that the 2 ns VREG ramp lifts it through its 2.4 pF
-* to its settled 1.70 V. The nine edges are read from the run's last 45 ns (3.2 GHz) or 70 ns
-* (2.0 GHz), after the trims have settled.
+* to its settled 1.70 V. The ring then speeds up for some 20 ns. The nine edges are read from
+* the run's last 45 ns (3.2 GHz) or 70 ns (2.0 GHz), after the trims have settled.
 .option method=trap klu
 .ic v(xring.xsw.vref)=-0.46
 .tran {tstep} {tstop} 0 {tstep} uic
@@ -125,18 +125,18 @@ let fast = fast_v
 let measured = 1
 
 * ------------------------------------------------------------------------------------------
-* frequency trims at 12 and 22 ns
+* frequency trims at 25 and 35 ns
 * ------------------------------------------------------------------------------------------
 * 7.1 MHz/uA: the ring's gain between 2.0 and 3.2 GHz at tt. A pause keeps its stop condition,
 * so each one is deleted before the run resumes.
 let target = 2.0e9 + 1.2e9*fast
 let trim = 0
-stop when time > 12n
+stop when time > 25n
 run
 let tfa = -1
 let tfb = -1
-meas tran tfa when v(ph0_p)=v(ph0_n) rise=1 td=7n
-meas tran tfb when v(ph0_p)=v(ph0_n) rise=9 td=7n
+meas tran tfa when v(ph0_p)=v(ph0_n) rise=1 td=20n
+meas tran tfb when v(ph0_p)=v(ph0_n) rise=9 td=20n
 if tfa < 0 | tfb < 0
   echo "Error: blocks_edge: the ring gave no 9 edges before the first trim"
   quit 1
@@ -144,12 +144,12 @@ end
 let trim = trim + (target - 8/(tfb - tfa))/7.1e12
 alter iadj dc = $&trim
 delete all
-stop when time > 22n
+stop when time > 35n
 resume
 let tfa = -1
 let tfb = -1
-meas tran tfa when v(ph0_p)=v(ph0_n) rise=1 td=17n
-meas tran tfb when v(ph0_p)=v(ph0_n) rise=9 td=17n
+meas tran tfa when v(ph0_p)=v(ph0_n) rise=1 td=30n
+meas tran tfb when v(ph0_p)=v(ph0_n) rise=9 td=30n
 if tfa < 0 | tfb < 0
   echo "Error: blocks_edge: the ring gave no 9 edges before the second trim"
   quit 1
@@ -183,7 +183,7 @@ let lat = vector(9)*0
 if measured
   let tguess = (tgb - tga)/8
   let tw = elast - 128*tguess - 4*tguess
-  if tw < 25e-9
+  if tw < 40e-9
     echo "Error: blocks_edge: the nine edges start before the trims have settled"
     let measured = 0
   end
