@@ -302,3 +302,13 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   there put the nine-edge window 20 ns early. Fix: the period is taken in the run's last 4 ns.
 - **The pump's UP current read zero.** With UP high from the first time point, the UP switch
   latch stayed in the dump state that its initial condition sets. Fix: UP rises at 20 ns.
+- **The V-to-I's noise run found the block off.** From zero, the operating point that ngspice
+  returned held ib at 3.1 V and the filtered tail line at 1e13 V, so the output noise was
+  1e-31 A²/Hz. Fix: a nodeset of both nodes at 0.9 V; the block then sources its 40 µA.
+- **The edge run's first frequency trim found too few ring edges.** The ring speeds up over its
+  first 20 ns (the swing reference settling from its start), so a trim at 12 ns saw it near
+  2 GHz. Fix: the trims come at 25 and 35 ns, and the nine edges must start after 40 ns.
+- **The edge runs take about 10 minutes each** (tt, 3.2 GHz: 90 ns of ring, multiplexer,
+  prescaler, counters and converter at T/50, 10.6 minutes on the shared machine), and the
+  detector deck of the window bench 12 minutes. The blocks bench's 10 minutes a corner is not
+  met while they run beside each other and other benches.
