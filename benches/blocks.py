@@ -70,11 +70,15 @@ def run_deck(where, run):
 def run_all(where, selected):
     """The selected runs side by side, one ngspice each, at most BLOCKS_JOBS (8) at once."""
     jobs = int(os.environ.get("BLOCKS_JOBS", "8"))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run[0]: pool.submit(run_deck, where, run) for run in selected}
-        results = {}
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    futures = {run[0]: pool.submit(run_deck, where, run) for run in selected}
+    results = {}
+    try:
         for name, future in futures.items():
             results[name] = future.result()
+    finally:
+        # a failed deck fails the bench: the decks not yet started are dropped
+        pool.shutdown(wait=True, cancel_futures=True)
     return results
 
 
