@@ -126,3 +126,43 @@ follows CTRL.fallback.
 | round(N.F) | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 |
 |------------|----|----|----|----|----|----|----|----|----|----|----|
 | icp code   | 2  | 3  | 3  | 4  | 4  | 5  | 6  | 6  | 7  | 7  | 8  |
+
+## Model parameters (the blocks bench)
+
+The blocks bench (`benches/measure blocks`, code in benches/blocks.py) runs the block decks
+benches/blocks_*.sp at the corner, one ngspice each, and copies every key that they print into
+params.txt in its run folder. It then runs the loop model's rows on that file. A deck that fails,
+a key that no deck prints or a key that two decks print fails the bench. The decks and their
+keys are listed in the following table.
+
+| deck | keys | circuit and method |
+|------|------|--------------------|
+| blocks_tune (at −40, 27 and 125 °C) | ring_fit_a0/a1/a2_T, dac_itune_T_cNN, dac_fine_lsb_T, v2i_gm_T | the tuning bench's circuit; itune of every coarse code at fine 8 and vctrl = vmid from its DC sweep; the fit is the least-squares quadratic through its six transients; the fine LSB is the coarse span over 496; the V-to-I slope is taken over vmid ± 50 mV at band 16 |
+| blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; node noise at the operating point with ph0_p shorted for AC |
+| blocks_cp | cp_vgrid_NN, cp_up_NN, cp_dn_NN, cp_icp_NN, cp_bleed_NN | the pump with its bias and regulator, vctrl held by an ammeter; the curves at icp code 5 from 0.5 to 2.3 V, the bleed at icp code 5 |
+| blocks_pfd | pfd_reset, pe_window_ps, pe_window_fb | the detector window bench; each window is the narrower of its two signs |
+| blocks_lpf | lpf_r1, lpf_c1, lpf_c2, f_ref | the filter's admittance at 1 kHz and 200 MHz |
+| blocks_ldo | vmid, ldo_psrr_1m, noise_vreg_NN, noise_freq_NN | the regulator with its bias at a 9 mA load |
+| blocks_vwin | vwin_lo, vwin_hi | the comparators on a slow ramp; each key is the asserting threshold |
+| blocks_edge (2.0 and 3.2 GHz) | edge_delay_2g0_NN, edge_delay_3g2_NN, edge_slew | ring, multiplexer, prescaler, counters and converter at C = 16, P stepped by one each divider cycle by a counter of kit flops |
+| blocks_noise_dac, _v2i, _cp, _edge | noise_dac_NN, noise_v2i_NN, noise_cp_NN, noise_edge_NN | .noise of each source at its bias point |
+| blocks_ripple | ref_ripple_ps, ref_ripple_fb | detector, pump and filter near lock in both modes; the 125 MHz component of vctrl |
+
+The noise grid is 1 kHz to 100 MHz at four points a decade (21 points) in every noise deck.
+
+Several keys hold definitions that the key's name does not show.
+- edge_delay is the whole latency from the φ0 edge that launches rung r0 to the divider's
+  crossing, less P·T/8. It holds a common part of about 145 ps besides the per-P errors.
+- ring_isf is Γ = Δφ·qmax/q at twenty points of a cycle, the first at the rising differential
+  crossing of φ0. ring_qmax is the node's capacitance, from the voltage step of the kicks, times
+  its single-ended swing. The ratio Γ/qmax is the measured one whatever qmax is.
+- ring_noise_white is the node's short-circuit noise at 100 MHz, the top of the grid.
+- noise_cp is the pump's output noise with UP and DN both on (the reset pulse) at icp code 8
+  and bleed 2, not weighted by the time that the sources conduct.
+- noise_edge is the differential noise at the multiplexer's output follower (fk), the clock of
+  the final flop, with a phase buffer and the three 2:1 levels before it, each at its balanced
+  point; edge_slew is the slope of the same node at its crossing. The final flop and the
+  converter are not in it, and the chain's gain at balance counts the early stages' noise in
+  full, so the figure is an estimate that errs high.
+- The decks of the tuning bench, the ring, the edge runs and the ripple take VREG, vmid, the
+  20 µA references or the tune current from bench sources, as their own comments say.
