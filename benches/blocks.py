@@ -30,13 +30,14 @@ def runs():
     Longest first, so that the pool starts them first."""
     table = [("edge_3g2", "blocks_edge.sp", {".param fast=1": ".param fast=1"}, None),
              ("edge_2g0", "blocks_edge.sp", {".param fast=1": ".param fast=0"}, None),
+             ("pfd_fb", "blocks_pfd_fb.sp", {}, None),
+             ("pfd_ps", "blocks_pfd_ps.sp", {}, None),
              ("ring", "blocks_ring.sp", {}, None)]
     for tag, celsius in TEMPERATURES.items():
         table.append((f"tune_{tag}", "blocks_tune.sp",
                       {"set tag = 27": f"set tag = {tag}", "\"27_c0\"": f"\"{tag}_c0\"",
                        "\"27_c\"": f"\"{tag}_c\""}, celsius))
-    for name in ("cp", "vwin", "ripple", "ldo", "noise_dac", "noise_v2i", "noise_cp", "noise_edge",
-                 "pfd", "lpf"):
+    for name in ("cp", "vwin", "ripple", "ldo", "noise_dac", "noise_v2i", "noise_cp", "noise_edge", "lpf"):
         table.append((name, f"blocks_{name}.sp", {}, None))
     return table
 
