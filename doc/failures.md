@@ -312,3 +312,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   prescaler, counters and converter at T/50, 10.6 minutes on the shared machine), and the
   detector deck of the window bench 12 minutes. The blocks bench's 10 minutes a corner is not
   met while they run beside each other and other benches.
+- **The blocks bench stopped at the detector deck's time-out** (tt, two decks at a time: the
+  window bench's four detectors ran past 11 minutes while every other deck had finished). Fix:
+  the two windows in two decks of two detectors each (3.5 and 5.0 minutes at tt), with the same
+  figures as the single deck (reset pulse 614 ps, windows 795 ps and 1.96 ns).
+- **The 2.0 GHz edge run ends at 2.07 GHz.** The ring still speeds up after its trims at 25 and
+  35 ns (3.4% at 2.0 GHz, 0.1% at 3.2 GHz), so its delays belong to 2.07 GHz. Open.
