@@ -309,9 +309,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   first 20 ns (the swing reference settling from its start), so a trim at 12 ns saw it near
   2 GHz. Fix: the trims come at 25 and 35 ns, and the nine edges must start after 40 ns.
 - **The edge runs take about 10 minutes each** (tt, 3.2 GHz: 90 ns of ring, multiplexer,
-  prescaler, counters and converter at T/50, 10.6 minutes on the shared machine), and the
-  detector deck of the window bench 12 minutes. The blocks bench's 10 minutes a corner is not
-  met while they run beside each other and other benches.
+  prescaler, counters and converter at T/50, 9.5 to 10.6 minutes on the shared machine). The
+  blocks bench's 10 minutes a corner is not met while they run beside the other decks and
+  other benches. Open.
 - **The blocks bench stopped at the detector deck's time-out** (tt, two decks at a time: the
   window bench's four detectors ran past 11 minutes while every other deck had finished). Fix:
   the two windows in two decks of two detectors each (3.5 and 5.0 minutes at tt), with the same
