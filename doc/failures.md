@@ -294,7 +294,7 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   drift itself, which a start nearer the run's own steady state would remove.
 
 
-## Phase multiplexer and counters (second review)
+## 12. Phase multiplexer and counters (second review)
 
 - **A bench deck whose title line had no comment star crashed ngspice** ("malloc: can't
   allocate -8 bytes", phmux_power by hand). The hand runner drops a deck's first line only when
@@ -306,3 +306,36 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   filtered nodes from a separate operating point of the two blocks alone at the same codes
   (benches/search_op.sp) and starts from them under uic, the DAC's node 2.2 V under its level so
   that the VREG ramp lifts it through its cmim.
+
+## 13. Blocks bench (benches/blocks.py)
+
+- **The ring fit stopped at "no such function as sum".** ngspice's control language has no
+  sum(). Fix: the least-squares sums of blocks_tune are six times mean().
+- **The impulse sensitivity came out in steps of 0.017.** Each kick's phase shift was first the
+  difference of two absolute edge times near 40 ns, and meas reports a time to seven digits
+  (10 fs there). Fix: each shift is a trig/targ interval of five ring cycles less the same
+  interval of the unkicked run, which meas reports to 1 fs (steps of 0.0017 in the ISF).
+- **The ring's node noise run stopped at once.** ngspice's noise analysis needs an AC value on
+  its input source, even where only the output noise is read. Fix: ac 1 on each noise deck's
+  input source.
+- **The edge run looked for its edges in the wrong place.** Its first divider edge comes at
+  0.17 ns, a start-up glitch, and the ring runs 40% slow for its first 6 ns; a period taken
+  there put the nine-edge window 20 ns early. Fix: the period is taken in the run's last 4 ns.
+- **The pump's UP current read zero.** With UP high from the first time point, the UP switch
+  latch stayed in the dump state that its initial condition sets. Fix: UP rises at 20 ns.
+- **The V-to-I's noise run found the block off.** From zero, the operating point that ngspice
+  returned held ib at 3.1 V and the filtered tail line at 1e13 V, so the output noise was
+  1e-31 A²/Hz. Fix: a nodeset of both nodes at 0.9 V; the block then sources its 40 µA.
+- **The edge run's first frequency trim found too few ring edges.** The ring speeds up over its
+  first 20 ns (the swing reference settling from its start), so a trim at 12 ns saw it near
+  2 GHz. Fix: the trims come at 25 and 35 ns, and the nine edges must start after 40 ns.
+- **The edge runs take about 10 minutes each** (tt, 3.2 GHz: 90 ns of ring, multiplexer,
+  prescaler, counters and converter at T/50, 9.5 to 10.6 minutes on the shared machine). The
+  blocks bench's 10 minutes a corner is not met while they run beside the other decks and
+  other benches. Open.
+- **The blocks bench stopped at the detector deck's time-out** (tt, two decks at a time: the
+  window bench's four detectors ran past 11 minutes while every other deck had finished). Fix:
+  the two windows in two decks of two detectors each (3.5 and 5.0 minutes at tt), with the same
+  figures as the single deck (reset pulse 614 ps, windows 795 ps and 1.96 ns).
+- **The 2.0 GHz edge run ends at 2.07 GHz.** The ring still speeds up after its trims at 25 and
+  35 ns (3.4% at 2.0 GHz, 0.1% at 3.2 GHz), so its delays belong to 2.07 GHz. Open.
