@@ -179,17 +179,3 @@ def blocks(args):
     for line in model(params, "rows"):
         print(line, flush=True)
     print(f"blocks_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
-
-
-def spur_model(where):
-    """The spur bench's model half: the decks in their own folder, params.txt, and the model's
-    spur lines (frac_spur_dbc, ref_spur_dbc). The model reads every key, so every deck runs."""
-    params, _ = parameters(where, 3)
-    return model(params, "spur")
-
-
-def loop_model(where, peak_ps, settle_ns):
-    """The loop bench's model half: the decks in their own folder, params.txt, and the model's
-    run of run A's step against run A's figures (model_step_*, agree_peak_pct, agree_settle_pct)."""
-    params, _ = parameters(where, 3)
-    return model(params, "step", "--transistor-peak-ps", peak_ps, "--transistor-settle-ns", settle_ns)
