@@ -507,7 +507,7 @@ StepFigures reference_step(const Params& params, double step)
     options.start_error = 500e-12;
     LoopModel model(params, options);
     model.run_for(1.0e-6);
-    const double t_step = model.time();
+    const double t_order = model.time();
     model.step_reference(step);
     model.run_for(2.6e-6);
 
@@ -515,6 +515,14 @@ StepFigures reference_step(const Params& params, double step)
     const auto& comparisons = model.comparisons();
     if (comparisons.size() < 96)
         throw std::runtime_error("too few comparisons in the step run");
+
+    // Take the step's time from the first delayed reference edge, as the transistor bench does.
+    // The time of the order lies nearer the edge before it, whose error is not yet stepped.
+    const auto stepped = std::find_if(comparisons.begin(), comparisons.end(),
+                                      [t_order](const Comparison& comparison) { return comparison.t_ref >= t_order; });
+    if (stepped == comparisons.end())
+        throw std::runtime_error("no reference edge after the step in the step run");
+    const double t_step = stepped->t_ref;
     double settled = 0;
     for (std::size_t k = comparisons.size() - 32; k < comparisons.size(); ++k)
         settled += comparisons[k].error;
