@@ -281,6 +281,8 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
         return point;
     };
 
+    if (settings.ideal_edges)
+        model.clear_edge_errors();
     model.run_for(settle_time);
     if (!model.lock() || model.lol_events() > 0) {
         point.held = false;
@@ -456,7 +458,8 @@ double fractional_spur(const Params& params, const LockPoint& point)
 }
 
 // Both runs share the logic's sequence, so the difference of their phases is the edge errors'
-// own share. Runs whose recordings start on different reference edges can't be compared.
+// own share. Runs whose recordings start on different reference edges can't be compared: a run
+// without edge errors from the start locks on another cycle, so the ideal run drops them at LOCK.
 double edge_error_spur(const Params& params, const LockPoint& point, const LockPoint& ideal)
 {
     if (std::abs(point.record_start - ideal.record_start) > 0.5 / params.f_ref
@@ -535,6 +538,7 @@ StepFigures reference_step(const Params& params, double step)
         figures.error.push_back(settled - comparison.error);
     }
     const measure::Step result = measure::step_response(figures.time, figures.error, t_step, step, 32);
+    figures.t_step = t_step;
     figures.peak   = result.peak;
     figures.settle = result.settle;
     return figures;

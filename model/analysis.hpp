@@ -54,6 +54,7 @@ struct RunSettings {
     double celsius    = 27.0;
     long   record     = 32768;      // reference cycles of phase kept after lock
     double lock_limit = 2e-3;       // s
+    bool   ideal_edges = false;     // every per-P edge error set to zero at LOCK
 };
 
 // Throws std::runtime_error when the loop does not lock. A point whose lock is lost later keeps
@@ -85,7 +86,8 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
 // worst tone of the pointer's pattern in the VCO phase, dBc
 double fractional_spur(const Params& params, const LockPoint& point);
 
-// the same from the phase difference to a run without per-P edge errors
+// the same from the phase difference to the run of the same word whose per-P edge errors are set
+// to zero at LOCK (RunSettings::ideal_edges), so that both share their start-up to LOCK
 double edge_error_spur(const Params& params, const LockPoint& point, const LockPoint& ideal);
 
 // reference spur from the ripple at the reference rate, dBc
@@ -98,6 +100,7 @@ double ripple_error(const Params& params, const LockPoint& point);
 struct StepFigures {
     double              peak   = 0;     // s
     double              settle = 0;     // s
+    double              t_step = 0;     // first delayed reference edge, s
     std::vector<double> time;           // reference edges
     std::vector<double> error;          // detector error less its settled value, s
 };

@@ -602,6 +602,12 @@ void LoopModel::set_temperature(double celsius)
 
 void LoopModel::set_ring_scale(double factor) { engine->options.ring_scale = factor; }
 
+void LoopModel::clear_edge_errors()
+{
+    engine->params.edge_delay_2g0.fill(0);
+    engine->params.edge_delay_3g2.fill(0);
+}
+
 double LoopModel::time() const { return engine->time; }
 double LoopModel::vctrl() const { return engine->v2; }
 double LoopModel::vco_frequency() const { return engine->frequency_at(engine->v2); }

@@ -173,6 +173,7 @@ public:
     // conditions
     void set_temperature(double celsius);
     void set_ring_scale(double factor);
+    void clear_edge_errors();                     // per-P edge errors zero from the next reload
 
     // state
     double time() const;

@@ -311,6 +311,26 @@ TEST_CASE("divider periods follow the division equations in both modes")
     }
 }
 
+// The step is timed at the first delayed reference edge. Timed at the order instead, the sample
+// nearest it can be the edge before, whose error is not stepped, and its small residue of the
+// start's settling then counts as the first crossing and the whole step as overshoot.
+TEST_CASE("the reference step starts at the first delayed edge and overshoots less than it")
+{
+    for (const char* path : {TEST_PARAMS, TEST_CASES "/params_tt_blocks.txt"}) {
+        CAPTURE(path);
+        const Params      params  = read_params(path);
+        const double      step    = 300e-12;
+        const StepFigures figures = reference_step(params, step);
+        const auto first = std::find(figures.time.begin(), figures.time.end(), figures.t_step);
+        REQUIRE(first != figures.time.end());
+        REQUIRE(first != figures.time.begin());
+        const std::size_t at = std::size_t(first - figures.time.begin());
+        CHECK(figures.error[at] == doctest::Approx(step).epsilon(0.1));
+        CHECK(std::abs(figures.error[at - 1]) < 0.1 * step);
+        CHECK(figures.peak < 0.3 * step);
+    }
+}
+
 TEST_CASE("a lost reference raises LOL within 2 us")
 {
     const Params params = test_params();
@@ -353,11 +373,27 @@ TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
     CHECK(fractional_spur(params, point) >= expected - 1.0);
 
     // the same tone from the difference to a run without the pattern
-    Params flat = params;
-    flat.edge_delay_2g0.fill(0);
-    flat.edge_delay_3g2.fill(0);
-    const LockPoint ideal = lock_point(flat, word, false);
+    RunSettings ideal_edges;
+    ideal_edges.ideal_edges = true;
+    const LockPoint ideal   = lock_point(params, word, false, ideal_edges);
     CHECK(edge_error_spur(params, point, ideal) == doctest::Approx(expected).epsilon(0.02));
+}
+
+// The multiplexer's edge errors share a common delay near 150 ps. A run without it from the
+// start locks on another reference cycle, so the two recordings would not line up. With the
+// errors dropped at LOCK they do, and a delay equal at every P leaves no tone in the difference.
+TEST_CASE("a common edge delay leaves the edge runs aligned and gives no edge spur")
+{
+    Params params = test_params();
+    params.edge_delay_2g0.fill(150e-12);
+    params.edge_delay_3g2.fill(150e-12);
+    const Word word{16, 4u << 16};
+    const LockPoint point = lock_point(params, word, false);
+    RunSettings ideal_edges;
+    ideal_edges.ideal_edges = true;
+    const LockPoint ideal   = lock_point(params, word, false, ideal_edges);
+    CHECK(point.record_start == ideal.record_start);
+    CHECK(edge_error_spur(params, point, ideal) < -90.0);
 }
 
 // ------------------------------------------------------------------------------------------------

@@ -116,9 +116,8 @@ void spur(const Params& params, const RunSettings& settings)
 {
     double frac_worst = -400, frac_nf = 0, edge_worst = -400;
     double ref_worst[2] = {-400, -400};
-    Params flat = params;
-    flat.edge_delay_2g0.fill(0);
-    flat.edge_delay_3g2.fill(0);
+    RunSettings ideal_settings = settings;
+    ideal_settings.ideal_edges = true;
     for (int n : {16, 20, 25}) {
         for (int part : {1, 2, 3, 4, 8, 32, 77, 120, 140}) {
             const Word word{n, std::uint32_t(part) << 16};
@@ -131,7 +130,7 @@ void spur(const Params& params, const RunSettings& settings)
             if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
 
             // share of the per-P edge errors
-            const LockPoint ideal = lock_point(flat, word, false, settings);
+            const LockPoint ideal = lock_point(params, word, false, ideal_settings);
             if (!ideal.held)
                 throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value())
                                          + " without edge errors");
