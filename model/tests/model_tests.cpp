@@ -537,6 +537,28 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
 
 // In fallback the detector crosses zero, so divider edges fall before and after the reference
 // edges in alternate cycles, and the watchdog must not take that for a lost reference
+// The ring slows as its supply rises, so the blocks bench prints a negative supply gain. The time
+// error is a magnitude: 20 mV through the rejection moves the frequency by |gain| 20 mV psrr, a
+// phase of that over 1 MHz in cycles, less the loop's suppression, twice for peak to peak.
+TEST_CASE("ripple on the supply gives a time error of either sign of the ring's supply gain")
+{
+    Params params = test_params();
+    LockPoint point;
+    point.word  = word_of(25.6);
+    point.icp_a = 135e-6;
+    point.kvco  = 300e6;
+    point.f_out = point.word.value() * params.f_ref;
+    const double suppression = std::abs(1.0 / (1.0 + open_loop(params, point, 1e6)));
+    for (double gain : {-6e8, 6e8}) {
+        CAPTURE(gain);
+        params.ring_supply_sens = gain;
+        const double deviation  = 6e8 * point.f_out / 3.2e9 * 0.020 * params.ldo_psrr_1m;
+        const double expected   = 2 * deviation / 1e6 * suppression / point.f_out;
+        CHECK(expected > 0);
+        CHECK(ripple_error(params, point) == doctest::Approx(expected).epsilon(1e-9));
+    }
+}
+
 TEST_CASE("fallback holds lock where its detector crosses zero")
 {
     const Params params = test_params();
