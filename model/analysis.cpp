@@ -300,10 +300,13 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
         }
         point.phase        = phase_error(model.comparisons(), params.f_ref);
         point.record_start = model.comparisons().front().t_ref;
-        double sum  = 0;
-        for (const auto& comparison : model.comparisons())
+        double sum = 0, error_sum = 0;
+        for (const auto& comparison : model.comparisons()) {
             sum += comparison.vctrl;
-        point.vctrl = sum / model.comparisons().size();
+            error_sum += std::abs(comparison.error);
+        }
+        point.vctrl     = sum / model.comparisons().size();
+        point.error_abs = error_sum / model.comparisons().size();
         point.band  = model.band();
     }
     return finish();
@@ -359,6 +362,9 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
     isf_mean /= params.ring_isf.size();
     isf_square /= params.ring_isf.size();
 
+    // pump's conducting share of the reference cycle
+    const double pump_duty = std::min(1.0, (params.pfd_reset + 0.5 * point.error_abs) * params.f_ref);
+
     std::map<std::string, std::vector<double>> density;
     for (double f : grid) {
         const auto   gain      = open_loop(params, point, f);
@@ -387,8 +393,11 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const double supply      = sensitivity * sensitivity * table(params.noise_vreg);
         density["ldo"].push_back(supply / (f * f) * high_pass);
 
-        // detector-side sources, shaped by the low-pass
-        const double pump = table(params.noise_cp) * std::pow(2 * pi / point.icp_a, 2) * n * n;
+        // detector-side sources, shaped by the low-pass. The pump's noise is measured with UP
+        // and DN both on, but they conduct only for the reset delay and, one of them, the
+        // error besides: scale by that share of the cycle, as for white noise (flicker would
+        // fall by its square, so this is the larger figure).
+        const double pump = table(params.noise_cp) * pump_duty * std::pow(2 * pi / point.icp_a, 2) * n * n;
         density["cp"].push_back(pump * low_pass);
 
         const double edge = std::pow(2 * pi * carrier, 2) * table(params.noise_edge) / (params.edge_slew * params.edge_slew);

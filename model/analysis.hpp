@@ -45,6 +45,7 @@ struct LockPoint {
     double              kvco         = 0;       // Hz/V at vctrl
     double              ring_gain    = 0;       // Hz/A at vctrl
     double              f_out        = 0;       // Hz
+    double              error_abs    = 0;       // mean |detector error| over the recording, s
     std::vector<double> phase;                  // VCO phase error at the reference edges, rad
     double              record_start = 0;       // first recorded reference edge, s
 };

@@ -559,6 +559,29 @@ TEST_CASE("ripple on the supply gives a time error of either sign of the ring's 
     }
 }
 
+// The pump's noise is measured with UP and DN both on. In the loop they conduct for the reset
+// delay, and one of them for the detector error besides, so a pump on for a quarter of the cycle
+// gives half the jitter of one on all the cycle.
+TEST_CASE("the pump's noise counts for the share of the cycle in which it conducts")
+{
+    Params params = test_params();
+    LockPoint point;
+    point.word  = word_of(20.8);
+    point.icp_a = 135e-6;
+    point.kvco  = 300e6;
+    point.ring_gain = 7e12;
+    point.f_out = point.word.value() * params.f_ref;
+    point.phase.assign(32768, 0.0);
+
+    params.pfd_reset = 1 / params.f_ref;
+    const double always = jitter_by_source(params, point).at("cp");
+    params.pfd_reset = 0.2 / params.f_ref;
+    point.error_abs  = 0.1 / params.f_ref;
+    const double quarter = jitter_by_source(params, point).at("cp");
+    CHECK(always > 0);
+    CHECK(quarter == doctest::Approx(0.5 * always).epsilon(1e-6));
+}
+
 TEST_CASE("fallback holds lock where its detector crosses zero")
 {
     const Params params = test_params();
