@@ -105,7 +105,11 @@ moment of LOCK, and has no jitter figure. Either count above zero makes the comm
 error once every figure is printed, because the jitter sweep is then incomplete.
 
 Jitter is integrated from 10 kHz to 40 MHz. The ring, band DAC, V-to-I with R1 and LDO sources are
-shaped by the loop's high-pass, the pump and edge-path sources by its low-pass. The ring's phase
+shaped by the loop's high-pass, the pump and edge-path sources by its low-pass. The pump's noise
+is measured with UP and DN both on. In the loop both conduct for the reset delay and one of them
+for the detector error besides, so its density is scaled by the reset delay plus half the mean
+detector error, as a share of the reference period. That scaling holds for white noise, and the
+pump's flicker noise, which would fall by the square of the share, is overstated by it. The ring's phase
 noise is its node noise through the impulse sensitivity, Γrms² for the white part and the ISF's
 mean squared for the flicker table. The quantisation line is the spectrum of the model's own VCO
 phase at the reference edges, which already holds the modulator's sequence through the loop and
@@ -115,16 +119,22 @@ The fractional spur is the highest tone of the pointer's pattern, at k·|Fr|·f_
 in the spectrum of the VCO phase over fractional words at N = 16, 20 and 25 that include
 near-integer ones. It holds the modulator's own tones as well as those of the per-P edge errors.
 The edge errors' share alone is the same tone in the difference between the VCO phase of that run
-and of a run of the same word with every edge error set to zero, which shares the logic's sequence.
+and of a second run of the same word whose edge errors are set to zero at LOCK. Both runs share
+their start-up to LOCK and so the logic's sequence and the recorded reference edges. A run without
+edge errors from the start can lock on another reference cycle, and its recording would not line
+up with the first.
 The reference spur treats the peak ripple at the reference rate as a tone on
 vctrl through the ring's gain, in both modes. The ramp locks at −40 °C and raises the temperature
 to 125 °C over 10 ms at N.F = 16.0 and 25.6 and counts the LOL flags by the status register's
 count, because the LOL output is sticky. The ripple figure is 20 mV at
-1 MHz through the regulator's rejection and the ring's supply sensitivity, taken as a constant
-share of frequency from its value at 3.2 GHz, less the loop's
-suppression at 1 MHz, as a peak-to-peak time error. The step runs the loop bench's settling run:
+1 MHz through the regulator's rejection and the magnitude of the ring's supply sensitivity, taken
+as a constant share of frequency from its value at 3.2 GHz, less the loop's
+suppression at 1 MHz, as a peak-to-peak time error. The sensitivity is negative, because the ring
+slows as its supply rises. The step runs the loop bench's settling run:
 N.F = 25.6 at a constant ratio, icp code 8, bleed code 2, the band of the model's own search, a
-start error of 500 ps, 1 µs of settling and then the reference delayed by 300 ps.
+start error of 500 ps, 1 µs of settling and then the reference delayed by 300 ps. The step's time
+is the first delayed reference edge, as in the transistor run, so that the first sample of the
+response is the first stepped comparison.
 
 ## 7. Tests
 
@@ -138,6 +148,12 @@ give the spur of its phase modulation. A missing, garbled or non-finite key must
 The pump steps read from the logic must agree with the pump code that the loop model's own bus
 and clocks give at each step and between steps. On the test parameter set the word grid must hold
 the grid of 0.1 and the words of both bands at every step whose words lie inside the range.
+
+The step's first sample after the step must be the first delayed edge, near the full step, on
+the test set and on a parameter set of the blocks bench. Edge errors common to every P must leave
+the runs with and without them aligned and give no edge spur. The ripple's time error must be the
+same for either sign of the supply sensitivity, and a pump that conducts for a quarter of the cycle
+must give half the jitter of one that conducts all the cycle.
 
 With the logic in the loop, a word in fallback must hold lock while its detector error crosses
 zero, and a phase-switched loop at N.F = 25.6 must raise no LOL over the temperature ramp.
