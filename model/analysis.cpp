@@ -375,8 +375,10 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
 
         // free-running sources, shaped by the loop's high-pass; the ring's single-sided phase
         // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2)
+        // the node's noise table holds its white floor, which the Grms^2 term already takes
+        const double flicker = std::max(0.0, table(params.ring_noise_flicker) - params.ring_noise_white);
         const double ring = params.ring_nodes
-                          * (isf_square * params.ring_noise_white + isf_mean * isf_mean * table(params.ring_noise_flicker))
+                          * (isf_square * params.ring_noise_white + isf_mean * isf_mean * flicker)
                           / (params.ring_qmax * params.ring_qmax * omega * omega);
         density["ring"].push_back(ring * high_pass);
 

@@ -528,6 +528,11 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
     const double dac    = point.ring_gain * point.ring_gain * 4e-25 * span;
     const double radian = 2 * M_PI * point.f_out;
     CHECK(jitter.at("ring") == doctest::Approx(std::sqrt(ring) / radian).epsilon(0.02));
+
+    // the node's table holds its white floor, which must not count twice
+    for (auto& value : params.ring_noise_flicker)
+        value = params.ring_noise_white;
+    CHECK(jitter_by_source(params, point).at("ring") == doctest::Approx(jitter.at("ring")).epsilon(1e-9));
     CHECK(jitter.at("dac") == doctest::Approx(std::sqrt(dac) / radian).epsilon(0.02));
 }
 

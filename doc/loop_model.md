@@ -105,15 +105,16 @@ moment of LOCK, and has no jitter figure. Either count above zero makes the comm
 error once every figure is printed, because the jitter sweep is then incomplete.
 
 Jitter is integrated from 10 kHz to 40 MHz. The ring, band DAC, V-to-I with R1 and LDO sources are
-shaped by the loop's high-pass, the pump and edge-path sources by its low-pass. The pump's noise
-is measured with UP and DN both on. In the loop both conduct for the reset delay and one of them
-for the detector error besides, so its density is scaled by the reset delay plus half the mean
-detector error, as a share of the reference period. That scaling holds for white noise, and the
-pump's flicker noise, which would fall by the square of the share, is overstated by it. The ring's phase
-noise is its node noise through the impulse sensitivity, Γrms² for the white part and the ISF's
-mean squared for the flicker table. The quantisation line is the spectrum of the model's own VCO
-phase at the reference edges, which already holds the modulator's sequence through the loop and
-any folding by the pump's curves. The worst word is reported with its table by source.
+shaped by the loop's high-pass, the pump and edge-path sources by its low-pass. The pump's noise is
+measured with UP and DN both on. In the loop both conduct for the reset delay and one of them for
+the detector error besides, so its density is scaled by the reset delay plus half the mean detector
+error, as a share of the reference period. That scaling holds for white noise, and the pump's
+flicker noise, which would fall by the square of the share, is overstated by it. The ring's phase
+noise is its node noise through the impulse sensitivity, Γrms² for the white part and the ISF's mean
+squared for the flicker table less its white floor, which the white part already holds. The
+quantisation line is the spectrum of the model's own VCO phase at the reference edges, which already
+holds the modulator's sequence through the loop and any folding by the pump's curves. The worst word
+is reported with its table by source.
 
 The fractional spur is the highest tone of the pointer's pattern, at k·|Fr|·f_ref for k = 1 to 8,
 in the spectrum of the VCO phase over fractional words at N = 16, 20 and 25 that include
