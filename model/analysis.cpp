@@ -491,14 +491,15 @@ double reference_spur(const Params& params, const LockPoint& point)
 }
 
 // 20 mV at 1 MHz on VDDA through the regulator and the ring's supply gain, less the loop's
-// suppression of oscillator phase at 1 MHz, peak to peak. Take the gain's magnitude: the ring
+// suppression of oscillator phase at 1 MHz, peak to peak. A deviation df at fm moves the phase
+// by df / (2 pi fm) cycles. Take the gain's magnitude: the ring
 // slows as its supply rises, and a negative deviation would be lost in the rows' maximum.
 double ripple_error(const Params& params, const LockPoint& point)
 {
     const double tone      = 1e6;
     const double deviation = std::abs(params.ring_supply_sens) * point.f_out / supply_reference * 0.020
                            * params.ldo_psrr_1m;
-    const double cycles    = deviation / tone * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
+    const double cycles    = deviation / (2 * pi * tone) * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
     return 2 * cycles / point.f_out;
 }
 

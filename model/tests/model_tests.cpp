@@ -543,8 +543,8 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
 // In fallback the detector crosses zero, so divider edges fall before and after the reference
 // edges in alternate cycles, and the watchdog must not take that for a lost reference
 // The ring slows as its supply rises, so the blocks bench prints a negative supply gain. The time
-// error is a magnitude: 20 mV through the rejection moves the frequency by |gain| 20 mV psrr, a
-// phase of that over 1 MHz in cycles, less the loop's suppression, twice for peak to peak.
+// error is a magnitude: 20 mV through the rejection moves the frequency by df = |gain| 20 mV psrr,
+// a phase of df / (2 pi 1 MHz) cycles, less the loop's suppression, twice for peak to peak.
 TEST_CASE("ripple on the supply gives a time error of either sign of the ring's supply gain")
 {
     Params params = test_params();
@@ -558,10 +558,22 @@ TEST_CASE("ripple on the supply gives a time error of either sign of the ring's 
         CAPTURE(gain);
         params.ring_supply_sens = gain;
         const double deviation  = 6e8 * point.f_out / 3.2e9 * 0.020 * params.ldo_psrr_1m;
-        const double expected   = 2 * deviation / 1e6 * suppression / point.f_out;
+        const double expected   = 2 * deviation / (2 * M_PI * 1e6) * suppression / point.f_out;
         CHECK(expected > 0);
         CHECK(ripple_error(params, point) == doctest::Approx(expected).epsilon(1e-9));
     }
+
+    // with the loop's gain negligible: the span of the integrated deviation over one period
+    point.icp_a            = 1e-15;
+    const double deviation = 6e8 * point.f_out / 3.2e9 * 0.020 * params.ldo_psrr_1m;
+    double cycles = 0, low = 0, high = 0;
+    const int steps = 100000;
+    for (int k = 0; k < steps; ++k) {
+        cycles += deviation * std::cos(2 * M_PI * (k + 0.5) / steps) * 1e-6 / steps;
+        low  = std::min(low, cycles);
+        high = std::max(high, cycles);
+    }
+    CHECK(ripple_error(params, point) == doctest::Approx((high - low) / point.f_out).epsilon(1e-3));
 }
 
 // The pump's noise is measured with UP and DN both on. In the loop they conduct for the reset
