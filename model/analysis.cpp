@@ -307,7 +307,7 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
         }
         point.vctrl     = sum / model.comparisons().size();
         point.error_abs = error_sum / model.comparisons().size();
-        point.band  = model.band();
+        point.band      = model.band();
     }
     return finish();
 }
@@ -374,8 +374,8 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const auto   table     = [&](const std::vector<double>& values) { return table_at(params.noise_freq, values, f); };
 
         // free-running sources, shaped by the loop's high-pass; the ring's single-sided phase
-        // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2)
-        // the node's noise table holds its white floor, which the Grms^2 term already takes
+        // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2). The node's noise
+        // table holds its white floor, which the Grms^2 term already takes.
         const double flicker = std::max(0.0, table(params.ring_noise_flicker) - params.ring_noise_white);
         const double ring = params.ring_nodes
                           * (isf_square * params.ring_noise_white + isf_mean * isf_mean * flicker)
@@ -492,8 +492,8 @@ double reference_spur(const Params& params, const LockPoint& point)
 
 // 20 mV at 1 MHz on VDDA through the regulator and the ring's supply gain, less the loop's
 // suppression of oscillator phase at 1 MHz, peak to peak. A deviation df at fm moves the phase
-// by df / (2 pi fm) cycles. Take the gain's magnitude: the ring
-// slows as its supply rises, and a negative deviation would be lost in the rows' maximum.
+// by df / (2 pi fm) cycles. Take the gain's magnitude: the ring slows as its supply rises, and a
+// negative deviation would be lost in the rows' maximum.
 double ripple_error(const Params& params, const LockPoint& point)
 {
     const double tone      = 1e6;

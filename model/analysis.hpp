@@ -51,10 +51,10 @@ struct LockPoint {
 };
 
 struct RunSettings {
-    double ring_scale = 1.0;
-    double celsius    = 27.0;
-    long   record     = 32768;      // reference cycles of phase kept after lock
-    double lock_limit = 2e-3;       // s
+    double ring_scale  = 1.0;
+    double celsius     = 27.0;
+    long   record      = 32768;     // reference cycles of phase kept after lock
+    double lock_limit  = 2e-3;      // s
     bool   ideal_edges = false;     // every per-P edge error set to zero at LOCK
 };
 

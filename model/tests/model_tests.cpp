@@ -583,11 +583,11 @@ TEST_CASE("the pump's noise counts for the share of the cycle in which it conduc
 {
     Params params = test_params();
     LockPoint point;
-    point.word  = word_of(20.8);
-    point.icp_a = 135e-6;
-    point.kvco  = 300e6;
+    point.word      = word_of(20.8);
+    point.icp_a     = 135e-6;
+    point.kvco      = 300e6;
     point.ring_gain = 7e12;
-    point.f_out = point.word.value() * params.f_ref;
+    point.f_out     = point.word.value() * params.f_ref;
     point.phase.assign(32768, 0.0);
 
     params.pfd_reset = 1 / params.f_ref;
