@@ -281,6 +281,8 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
         return point;
     };
 
+    if (settings.ideal_edges)
+        model.clear_edge_errors();
     model.run_for(settle_time);
     if (!model.lock() || model.lol_events() > 0) {
         point.held = false;
@@ -298,11 +300,14 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
         }
         point.phase        = phase_error(model.comparisons(), params.f_ref);
         point.record_start = model.comparisons().front().t_ref;
-        double sum  = 0;
-        for (const auto& comparison : model.comparisons())
+        double sum = 0, error_sum = 0;
+        for (const auto& comparison : model.comparisons()) {
             sum += comparison.vctrl;
-        point.vctrl = sum / model.comparisons().size();
-        point.band  = model.band();
+            error_sum += std::abs(comparison.error);
+        }
+        point.vctrl     = sum / model.comparisons().size();
+        point.error_abs = error_sum / model.comparisons().size();
+        point.band      = model.band();
     }
     return finish();
 }
@@ -357,6 +362,9 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
     isf_mean /= params.ring_isf.size();
     isf_square /= params.ring_isf.size();
 
+    // pump's conducting share of the reference cycle
+    const double pump_duty = std::min(1.0, (params.pfd_reset + 0.5 * point.error_abs) * params.f_ref);
+
     std::map<std::string, std::vector<double>> density;
     for (double f : grid) {
         const auto   gain      = open_loop(params, point, f);
@@ -366,9 +374,11 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const auto   table     = [&](const std::vector<double>& values) { return table_at(params.noise_freq, values, f); };
 
         // free-running sources, shaped by the loop's high-pass; the ring's single-sided phase
-        // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2)
+        // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2). The node's noise
+        // table holds its white floor, which the Grms^2 term already takes.
+        const double flicker = std::max(0.0, table(params.ring_noise_flicker) - params.ring_noise_white);
         const double ring = params.ring_nodes
-                          * (isf_square * params.ring_noise_white + isf_mean * isf_mean * table(params.ring_noise_flicker))
+                          * (isf_square * params.ring_noise_white + isf_mean * isf_mean * flicker)
                           / (params.ring_qmax * params.ring_qmax * omega * omega);
         density["ring"].push_back(ring * high_pass);
 
@@ -385,8 +395,11 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         const double supply      = sensitivity * sensitivity * table(params.noise_vreg);
         density["ldo"].push_back(supply / (f * f) * high_pass);
 
-        // detector-side sources, shaped by the low-pass
-        const double pump = table(params.noise_cp) * std::pow(2 * pi / point.icp_a, 2) * n * n;
+        // detector-side sources, shaped by the low-pass. The pump's noise is measured with UP
+        // and DN both on, but they conduct only for the reset delay and, one of them, the
+        // error besides: scale by that share of the cycle, as for white noise (flicker would
+        // fall by its square, so this is the larger figure).
+        const double pump = table(params.noise_cp) * pump_duty * std::pow(2 * pi / point.icp_a, 2) * n * n;
         density["cp"].push_back(pump * low_pass);
 
         const double edge = std::pow(2 * pi * carrier, 2) * table(params.noise_edge) / (params.edge_slew * params.edge_slew);
@@ -456,7 +469,8 @@ double fractional_spur(const Params& params, const LockPoint& point)
 }
 
 // Both runs share the logic's sequence, so the difference of their phases is the edge errors'
-// own share. Runs whose recordings start on different reference edges can't be compared.
+// own share. Runs whose recordings start on different reference edges can't be compared: a run
+// without edge errors from the start locks on another cycle, so the ideal run drops them at LOCK.
 double edge_error_spur(const Params& params, const LockPoint& point, const LockPoint& ideal)
 {
     if (std::abs(point.record_start - ideal.record_start) > 0.5 / params.f_ref
@@ -477,12 +491,15 @@ double reference_spur(const Params& params, const LockPoint& point)
 }
 
 // 20 mV at 1 MHz on VDDA through the regulator and the ring's supply gain, less the loop's
-// suppression of oscillator phase at 1 MHz, peak to peak
+// suppression of oscillator phase at 1 MHz, peak to peak. A deviation df at fm moves the phase
+// by df / (2 pi fm) cycles. Take the gain's magnitude: the ring slows as its supply rises, and a
+// negative deviation would be lost in the rows' maximum.
 double ripple_error(const Params& params, const LockPoint& point)
 {
     const double tone      = 1e6;
-    const double deviation = params.ring_supply_sens * point.f_out / supply_reference * 0.020 * params.ldo_psrr_1m;
-    const double cycles    = deviation / tone * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
+    const double deviation = std::abs(params.ring_supply_sens) * point.f_out / supply_reference * 0.020
+                           * params.ldo_psrr_1m;
+    const double cycles    = deviation / (2 * pi * tone) * std::abs(1.0 / (1.0 + open_loop(params, point, tone)));
     return 2 * cycles / point.f_out;
 }
 
@@ -507,7 +524,7 @@ StepFigures reference_step(const Params& params, double step)
     options.start_error = 500e-12;
     LoopModel model(params, options);
     model.run_for(1.0e-6);
-    const double t_step = model.time();
+    const double t_order = model.time();
     model.step_reference(step);
     model.run_for(2.6e-6);
 
@@ -515,6 +532,14 @@ StepFigures reference_step(const Params& params, double step)
     const auto& comparisons = model.comparisons();
     if (comparisons.size() < 96)
         throw std::runtime_error("too few comparisons in the step run");
+
+    // Take the step's time from the first delayed reference edge, as the transistor bench does.
+    // The time of the order lies nearer the edge before it, whose error is not yet stepped.
+    const auto stepped = std::find_if(comparisons.begin(), comparisons.end(),
+                                      [t_order](const Comparison& comparison) { return comparison.t_ref >= t_order; });
+    if (stepped == comparisons.end())
+        throw std::runtime_error("no reference edge after the step in the step run");
+    const double t_step = stepped->t_ref;
     double settled = 0;
     for (std::size_t k = comparisons.size() - 32; k < comparisons.size(); ++k)
         settled += comparisons[k].error;
@@ -527,6 +552,7 @@ StepFigures reference_step(const Params& params, double step)
         figures.error.push_back(settled - comparison.error);
     }
     const measure::Step result = measure::step_response(figures.time, figures.error, t_step, step, 32);
+    figures.t_step = t_step;
     figures.peak   = result.peak;
     figures.settle = result.settle;
     return figures;

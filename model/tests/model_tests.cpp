@@ -311,6 +311,26 @@ TEST_CASE("divider periods follow the division equations in both modes")
     }
 }
 
+// The step is timed at the first delayed reference edge. Timed at the order instead, the sample
+// nearest it can be the edge before, whose error is not stepped, and its small residue of the
+// start's settling then counts as the first crossing and the whole step as overshoot.
+TEST_CASE("the reference step starts at the first delayed edge and overshoots less than it")
+{
+    for (const char* path : {TEST_PARAMS, TEST_CASES "/params_tt_blocks.txt"}) {
+        CAPTURE(path);
+        const Params      params  = read_params(path);
+        const double      step    = 300e-12;
+        const StepFigures figures = reference_step(params, step);
+        const auto first = std::find(figures.time.begin(), figures.time.end(), figures.t_step);
+        REQUIRE(first != figures.time.end());
+        REQUIRE(first != figures.time.begin());
+        const std::size_t at = std::size_t(first - figures.time.begin());
+        CHECK(figures.error[at] == doctest::Approx(step).epsilon(0.1));
+        CHECK(std::abs(figures.error[at - 1]) < 0.1 * step);
+        CHECK(figures.peak < 0.3 * step);
+    }
+}
+
 TEST_CASE("a lost reference raises LOL within 2 us")
 {
     const Params params = test_params();
@@ -353,11 +373,27 @@ TEST_CASE("a per-phase error pattern gives the spur of its phase modulation")
     CHECK(fractional_spur(params, point) >= expected - 1.0);
 
     // the same tone from the difference to a run without the pattern
-    Params flat = params;
-    flat.edge_delay_2g0.fill(0);
-    flat.edge_delay_3g2.fill(0);
-    const LockPoint ideal = lock_point(flat, word, false);
+    RunSettings ideal_edges;
+    ideal_edges.ideal_edges = true;
+    const LockPoint ideal   = lock_point(params, word, false, ideal_edges);
     CHECK(edge_error_spur(params, point, ideal) == doctest::Approx(expected).epsilon(0.02));
+}
+
+// The multiplexer's edge errors share a common delay near 150 ps. A run without it from the
+// start locks on another reference cycle, so the two recordings would not line up. With the
+// errors dropped at LOCK they do, and a delay equal at every P leaves no tone in the difference.
+TEST_CASE("a common edge delay leaves the edge runs aligned and gives no edge spur")
+{
+    Params params = test_params();
+    params.edge_delay_2g0.fill(150e-12);
+    params.edge_delay_3g2.fill(150e-12);
+    const Word word{16, 4u << 16};
+    const LockPoint point = lock_point(params, word, false);
+    RunSettings ideal_edges;
+    ideal_edges.ideal_edges = true;
+    const LockPoint ideal   = lock_point(params, word, false, ideal_edges);
+    CHECK(point.record_start == ideal.record_start);
+    CHECK(edge_error_spur(params, point, ideal) < -90.0);
 }
 
 // ------------------------------------------------------------------------------------------------
@@ -492,6 +528,11 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
     const double dac    = point.ring_gain * point.ring_gain * 4e-25 * span;
     const double radian = 2 * M_PI * point.f_out;
     CHECK(jitter.at("ring") == doctest::Approx(std::sqrt(ring) / radian).epsilon(0.02));
+
+    // the node's table holds its white floor, which must not count twice
+    for (auto& value : params.ring_noise_flicker)
+        value = params.ring_noise_white;
+    CHECK(jitter_by_source(params, point).at("ring") == doctest::Approx(jitter.at("ring")).epsilon(1e-9));
     CHECK(jitter.at("dac") == doctest::Approx(std::sqrt(dac) / radian).epsilon(0.02));
 }
 
@@ -501,6 +542,63 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
 
 // In fallback the detector crosses zero, so divider edges fall before and after the reference
 // edges in alternate cycles, and the watchdog must not take that for a lost reference
+// The ring slows as its supply rises, so the blocks bench prints a negative supply gain. The time
+// error is a magnitude: 20 mV through the rejection moves the frequency by df = |gain| 20 mV psrr,
+// a phase of df / (2 pi 1 MHz) cycles, less the loop's suppression, twice for peak to peak.
+TEST_CASE("ripple on the supply gives a time error of either sign of the ring's supply gain")
+{
+    Params params = test_params();
+    LockPoint point;
+    point.word  = word_of(25.6);
+    point.icp_a = 135e-6;
+    point.kvco  = 300e6;
+    point.f_out = point.word.value() * params.f_ref;
+    const double suppression = std::abs(1.0 / (1.0 + open_loop(params, point, 1e6)));
+    for (double gain : {-6e8, 6e8}) {
+        CAPTURE(gain);
+        params.ring_supply_sens = gain;
+        const double deviation  = 6e8 * point.f_out / 3.2e9 * 0.020 * params.ldo_psrr_1m;
+        const double expected   = 2 * deviation / (2 * M_PI * 1e6) * suppression / point.f_out;
+        CHECK(expected > 0);
+        CHECK(ripple_error(params, point) == doctest::Approx(expected).epsilon(1e-9));
+    }
+
+    // with the loop's gain negligible: the span of the integrated deviation over one period
+    point.icp_a            = 1e-15;
+    const double deviation = 6e8 * point.f_out / 3.2e9 * 0.020 * params.ldo_psrr_1m;
+    double cycles = 0, low = 0, high = 0;
+    const int steps = 100000;
+    for (int k = 0; k < steps; ++k) {
+        cycles += deviation * std::cos(2 * M_PI * (k + 0.5) / steps) * 1e-6 / steps;
+        low  = std::min(low, cycles);
+        high = std::max(high, cycles);
+    }
+    CHECK(ripple_error(params, point) == doctest::Approx((high - low) / point.f_out).epsilon(1e-3));
+}
+
+// The pump's noise is measured with UP and DN both on. In the loop they conduct for the reset
+// delay, and one of them for the detector error besides, so a pump on for a quarter of the cycle
+// gives half the jitter of one on all the cycle.
+TEST_CASE("the pump's noise counts for the share of the cycle in which it conducts")
+{
+    Params params = test_params();
+    LockPoint point;
+    point.word      = word_of(20.8);
+    point.icp_a     = 135e-6;
+    point.kvco      = 300e6;
+    point.ring_gain = 7e12;
+    point.f_out     = point.word.value() * params.f_ref;
+    point.phase.assign(32768, 0.0);
+
+    params.pfd_reset = 1 / params.f_ref;
+    const double always = jitter_by_source(params, point).at("cp");
+    params.pfd_reset = 0.2 / params.f_ref;
+    point.error_abs  = 0.1 / params.f_ref;
+    const double quarter = jitter_by_source(params, point).at("cp");
+    CHECK(always > 0);
+    CHECK(quarter == doctest::Approx(0.5 * always).epsilon(1e-6));
+}
+
 TEST_CASE("fallback holds lock where its detector crosses zero")
 {
     const Params params = test_params();
