@@ -14,7 +14,7 @@ import spicekit
 ROOT = spicekit.ROOT
 MODEL = ROOT / "build/model/fracn_model"
 TEMPERATURES = {"m40": -40, "27": 27, "125": 125}
-MINUTES = 22                                   # a deck's time-out, inside the bench's 25
+MINUTES = 45                                   # a deck's time-out, inside the blocks bench's 50
 
 
 class MissingKey(KeyError):
@@ -173,7 +173,7 @@ def blocks(args):
                                 "decks' trims and the model at slow and fast are not run yet")
     where = folder()
     start = time.monotonic()
-    params, results = parameters(where, 8)
+    params, results = parameters(where, 4)
     for name, (_, minutes) in results.items():
         print(f"deck {name}: {minutes:.1f} min", flush=True)
     for line in model(params, "rows"):
