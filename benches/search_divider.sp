@@ -5,7 +5,7 @@
 
 * filtered references, set by benches/measure from search_op
 .param pg_off=-1.27 vtf=0.67
-.param tstop=300n
+.param tstop=420n
 
 * ---- supplies and stand-ins
 * Ramp the supplies from zero and start with uic, because the kit's self-heating VBIC returns
@@ -94,34 +94,49 @@ xpfdl pfdin divclk vddd 0 sg13g2_buf_1
 .option method=trap klu
 .ic v(xring.xsw.vref)=-0.46 v(xdac.pg)={pg_off} v(xv2i.vtf)={vtf}
 .tran 5p {tstop} 0 5p uic
+.csparam tstop_v={tstop}
 .save v(ph0_p) v(ph0_n) v(divclk) v(vddd)
 
 .control
+* ---- run until 33 divider cycles can be judged
+* Pause every 30 ns from 150 ns and count DIVCLK edges, so that a slow corner runs longer and
+* a fast one no longer than it needs. Skip 20 ns of start-up and two divider cycles. The search
+* past the last edge fails by design, and benches/measure allows that measure (te) alone to fail.
+let tcheck = 150e-9
+stop when time > $&tcheck
 run
-
-* ---- divider edges after the start
-* Skip 20 ns of start-up and two divider cycles. The search past the last edge fails by design,
-* and benches/measure allows that measure (te) alone to fail.
 let measured = 1
-let edges = vector(64)*0
-let count = 0
-let tw = 20e-9
-let skip = 0
-while count < 64
-  let te = -1
-  meas tran te when v(divclk)=0.6 rise=1 td=$&tw
-  if te < 0
-    break
+let edges = vector(40)*0
+let enough = 0
+while enough = 0
+  let count = 0
+  let tw = 20e-9
+  let skip = 0
+  while count < 35
+    let te = -1
+    meas tran te when v(divclk)=0.6 rise=1 td=$&tw
+    if te < 0
+      break
+    end
+    if skip < 2
+      let skip = skip + 1
+    else
+      let edges[count] = te
+      let count = count + 1
+    end
+    let tw = te + 0.1e-9
   end
-  if skip < 2
-    let skip = skip + 1
+  if count >= 35 | tcheck >= tstop_v - 1e-9
+    let enough = 1
   else
-    let edges[count] = te
-    let count = count + 1
+    delete all
+    let tcheck = tcheck + 30e-9
+    stop when time > $&tcheck
+    resume
   end
-  let tw = te + 0.1e-9
 end
-let cycles = count - 1
+* judge no cycle whose 27th ring edge may lie past the data
+let cycles = count - 2
 if cycles < 32
   let measured = 0
 end

@@ -298,3 +298,8 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   filtered nodes from a separate operating point of the two blocks alone at the same codes
   (benches/search_op.sp) and starts from them under uic, the DAC's node 2.2 V under its level so
   that the VREG ramp lifts it through its cmim.
+- **The multiplexer draws 11.8 mA from VDDA** (phmux_power, tt), against a first cut of 7 mA
+  (8.6 mA before the second review). The twelve dummy clock loads of stages 1 and 3 take
+  2.4 mA and their two clock followers 0.6 mA; each dummy copies a ladder latch's clock pair at
+  its 200 µA, since a clock pair's input capacitance follows its current. Open, for the power
+  row.
