@@ -303,3 +303,8 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   2.4 mA and their two clock followers 0.6 mA; each dummy copies a ladder latch's clock pair at
   its 200 µA, since a clock pair's input capacitance follows its current. Open, for the power
   row.
+- **The divider run at the fastest search setting counted 33 errors in 33 cycles** (tt, by hand,
+  32 minutes). It also read the ring at 11.2 GHz over 200 rising ph0 crossings, against about
+  4.5 GHz expected from 630 µA of itune, so either ph0 crosses zero more than once a period at
+  this current or the ring runs in another mode. The cause is not isolated, and the search_divider
+  row stays open. The run also takes about ten times the three minutes set for it.
