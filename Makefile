@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole signoff clean
+.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole search-divider signoff clean
 
 all: tables cosim model
 
@@ -62,6 +62,11 @@ $(BUILD)/swaps/%.log: cosim model
 	@mkdir -p $(BUILD)/swaps
 	-MEASURE_OPTIONS="--settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT))" \
 	  $(SIM) --out $(BUILD)/swaps/$* > $@ 2>&1
+
+# the tuning bench with the divider at the fastest search setting (S3), about 32 minutes
+search-divider: cosim model
+	MEASURE_OPTIONS="--search-divider" signoff sim signoff/fracn.toml tuning --corner tt --samples 0 \
+	  --out $(BUILD)/search_divider_tt
 
 # whole transistor loop in one run (R10)
 loop-whole: cosim model

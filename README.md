@@ -25,14 +25,15 @@ project's own device tables (`make tables`); the logic is synthesisable SystemVe
                    ┌───►│     │       └────▲─────┘  ┌┴──┐ └─────┘   ┌──►│ CML ring on VREG │     │
                    │    └──┬──┘     icp,   │ hold   │LPF│  ┌──────┐ │   └──────────────────┘     ▼
                    │     pe_ok      bleed  │        └───┘  │band  ├─┘      ┌─────┐ ┌──────┐  ┌──────────────┐
-                   │       ▼               │               │DAC+RC│        │ LDO │ │ bias │  │ phmux: 12    │
-                   │  ┌────────────────────┴─────────┐     └──▲───┘        └─────┘ └──────┘  │ phase buffers│
-                   │  │ logic (rtl/, DIVCLK/REFCLK): │ band<8:0>                            │ TC retimer,  │
-                   │  │ MASH 1-1-1, pointer, mode,   ├─────────┘                            │ ladder r4 r6 │
-                   │  │ preset registers             ├── C<5:0> ─► counters ◄─ pck ─ presc ◄─┤ r0 r2, 8:1   │
-                   │  └──────────────▲───────────────┘            (TSPC)    ─ mc ─►  (2/3)  │ mux, select  │
-                   │                 │ DIVCLK          P<2:0> ───────────────── tc ─────────►│ register,    │
-                   └────── cml2cmos ◄┴──────────────────── DIV ◄─────────────────────────────┤ final flop   │
+                   │       ▼               │    vc_hi/lo   │DAC+RC│        │ LDO │ │ bias │  │ phmux: 12    │
+                   │  ┌────────────────────┴─────────┐ ◄── └──▲───┘        └─────┘ └──────┘  │ phase buffers│
+                   │  │ logic (rtl/): sequencer,     │ band<8:0>                            │ TC retimer,  │
+                   │  │ band search, lock and LOL,   ├─────────┘                            │ ladder r4 r6 │
+                   │  │ APB registers, drift         │                                      │ r0 r2 r4' r6'│
+                   │  │ tracking, MASH 1-1-1,        ├── C, P ─► counters ◄─ pck ── presc ◄─┤ 8:1 mux,     │
+                   │  │ pointer and mode             │          (TSPC, P  ── mc ─► (2/3)    │ select reg.  │
+                   │  └──────────────▲───────────────┘           shadow) ── tc, ps ────────►│ on r6', last │
+                   └────── cml2cmos ◄┴─ DIVCLK ◄──────────────── DIV ◄──────────────────────┤ flop on φ_P  │
                                                                                              └──────┬───────┘
                                             CLKOUT 2.0–3.2 GHz ◄── outbuf ◄── φ2 (buffered) ◄───────┘
 ```
