@@ -41,9 +41,9 @@ bench drives a block through these levels and loads it with its real next stage.
 | `pfd` | `vddd vss ref div wsel up upb dn dnb pe_ok` | tri-state PFD of kit flops with a reset delay ≥ 150 ps; `pe_ok` high when the edge-to-edge time of the last cycle was inside the window that `wsel` picks (0 phase-switched, 1 fallback) |
 | `cp` | `vdda vddd vss up upb dn dnb icp3 icp2 icp1 icp0 bleed1 bleed0 hold vmid ib vctrl` | cascoded pump, Icp = 80 + 11.33·code µA; bleed sinks a share of Icp from `vctrl`; `hold` ties vctrl to vmid |
 | `lpf` | `vctrl vss` | R1 rppd in series with C1 cap_cmim, C2 cap_cmim in parallel |
-| `phmux` | `vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc p2 p1 p0 ib ck0_p ck0_n ck2_p ck2_n div_p div_n` | twelve always-on phase buffers (for each stage: two for the multiplexer, one auxiliary), the TC retimer on `pck`, the φ4/φ6/φ0/φ2 ladder, 8:1 CML mux, CML select register, final flop on φ_P; `ck0` (φ0, buffered) feeds the prescaler, `ck2` (φ2, buffered) the output buffer |
+| `phmux` | `vdda vddd vss ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc ps2 ps1 ps0 ib ck0_p ck0_n ck2_p ck2_n div_p div_n` | twelve always-on phase buffers (for each stage: two for the multiplexer, one auxiliary), the TC retimer on `pck`, the ladder r4, r6, r0, r2, r4', r6' clocked from phase-buffer followers with equal dummy clock loads on stages 1 and 3, 8:1 CML mux, CML select register clocked by the fall of r6' from `ps<2:0>`, final flop on φ_P; `ck0` (φ0, buffered) feeds the prescaler, `ck2` (φ2, buffered) the output buffer |
 | `presc` | `vdda vddd vss ck_p ck_n mc ib pck_p pck_n` | CML 2/3 prescaler; `mc` (VDDD CMOS) high = divide by 3 |
-| `counters` | `vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 ib mc tc` | pulse-swallow counters (TSPC) with a `cml2cmos` inside for `pck`; C = 2·PC + S with PC = C>>1 and S = C&1; `tc` (VDDD CMOS) is the terminal-count pulse |
+| `counters` | `vdda vddd vss pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ib mc tc ps2 ps1 ps0` | pulse-swallow counters (TSPC) with a `cml2cmos` inside for `pck`; C = 2·PC + S with PC = C>>1 and S = C&1; `tc` (VDDD CMOS) is the terminal-count pulse; the P shadow register `ps<2:0>` takes `p<2:0>` on the reload clock beside C |
 | `cml2cmos` | `vdda vddd vss in_p in_n ib out` | VDDA CML to VDDD CMOS, duty 45–55% |
 | `outbuf` | `vdda vddd vss in_p in_n ib clkout` | CML to 1.2 V CMOS output driver, 100 fF load |
 
@@ -63,9 +63,11 @@ same edge n: period[n] = C[n]·T + (P[n] − P[n−1])·T/8.
 - **tc** (counters to phmux) changes only after a rising edge of `pck` (through the counters'
   own converter and flops); it is high for one `pck` period, and phmux samples it on the next
   rising edge of `pck` (CML). So it must settle within one `pck` period (625 ps at 3.2 GHz).
-- **The select register** in phmux takes `p<2:0>` after edge m+1 once every ladder rung is low
-  again (at least T/2 after the last rung, r2, has fallen; second review, case 2) and well before the
-  next terminal count. It takes P[m+2] there, which shapes edge m+2.
+- **The P shadow register** in the counters takes `p<2:0>` at the same reload as C, so C[m+2]
+  and P[m+2] are taken at one moment.
+- **The select register** in phmux copies the shadow `ps<2:0>` at the fall of rung r6', which
+  comes half a period after the last rung, r2, has fallen, so every rung is low while a select
+  bit moves (second review, case 2). It holds P[m+2] from there, which shapes edge m+2.
 
 ## 4. Logic registers
 
