@@ -40,7 +40,8 @@ The table below lists every finding.
        shaped edge n+1, one cycle before its C.
      - high
      - C and P act on the same edge. The fix was itself broken (S4) and is replaced there.
-     - Row lock_count (run B) at tt. The logic bench and its fault "C and P a cycle apart".
+     - Row lock_count (run B) at tt. The logic bench's select-clocking case and the fault "C and P
+       a cycle apart", which that case catches.
    * - R3
      - Fallback at N.F = 16.0 (6.5 ns DIVCLK periods) and band search at up to 330 MHz, while the
        flow timed DIVCLK at 8 ns.
@@ -70,7 +71,8 @@ The table below lists every finding.
      - high
      - An RC low-pass of at most 10 kHz on the DAC's reference. V-to-I and vmid on the regulated
        domain.
-     - Row jitter (model, its table by source has the DAC and bias line). Stretch row ripple_dj.
+     - Row jitter (model, blocks bench, its table by source has the DAC and bias line), not met at
+       tt and pending. Stretch row ripple_dj.
    * - R7
      - Locked with modulator peaks. Every UP and DN pulse includes the 150 ps reset delay, so a
        window on both pulse widths fails early.
@@ -120,7 +122,9 @@ The table below lists every finding.
      - high
      - The whole divider path divides at the fastest search setting at every corner. During search
        the counters divide by 26.
-     - Row search_divider (tuning bench, search_count_errors).
+     - Row search_divider (tuning bench, search_count_errors). The divider run at the fastest
+       search setting is built (make search-divider) but counted 33 errors in 33 cycles at tt
+       with a ring reading it does not trust, so the row is pending (search_divider).
    * - S4
      - 2.0 GHz. The select register took P[n+3], not P[n+2], because r6' falls after the logic has
        moved on. At N.F = 16.01 the detector excursion grows to ±515 ps with a −26 dBc tone.
@@ -143,8 +147,8 @@ The table below lists every finding.
      - CAL_ERR is set when a search ended with both codes at one limit and LOCK has not come in
        1024 reference cycles while that side's comparator is asserted. Searches after loss of lock
        count the same.
-     - Logic bench case "calibration can't succeed". The band DAC fault (pending,
-       fault-banddac-mirror).
+     - Logic bench cases "calibration can't succeed" at the top and bottom limits. The band DAC
+       fault is pending (fault-banddac-mirror).
    * - S7
      - DIVCLK at 3.0 ns with a 2.5 ns output delay left 0.5 ns for C and P, about −0.35 ns of
        slack on a path that never exists.
