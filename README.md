@@ -15,7 +15,9 @@ in whole periods. The technique follows the M.Sc. thesis "A Delta-Sigma Fraction
 synthesizer" (Ain Shams University, 2012), chapter 3.
 
 The blocks are hand-written ngspice subcircuits on the kit's devices (blocks/), sized from the
-project's own device tables (`make tables`); the logic is synthesisable SystemVerilog (rtl/).
+project's own device tables (`make tables`); the logic is synthesisable SystemVerilog (rtl/). An
+event-driven C++ model of the loop wraps the Verilated logic and takes its parameters from block
+decks run at the corner (model/). The model and the benches share one C++ measuring library.
 
 ## Block diagram
 
@@ -132,13 +134,18 @@ run A's.
 
 Two commands, from the project's root, after `.ci/run`'s installs (or on this machine as it is):
 
-    make loop     # the main job: the typical-corner loop, runs A and B, figures on stdout
-    make test     # the tests: the logic's lint, synthesis check, reset and sequence tests
+    make loop     # the main job: the typical-corner loop, runs A and B and the model's step
+    make test     # the tests: the logic's lint, synthesis, reset and sequence tests, and the
+                  # measuring code's and the model's tests (ctest)
 
-`make loop-settle` runs run A alone, `make -j8 loop-swaps` the swap series (run A with one block
-behavioural at a time), and `make loop-whole` tries the whole transistor loop in one run, which
-would take about 13 hours (Design failures). `.ci/run` builds everything from source, runs
-`make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make logic-bench` runs the logic bench and the Icarus reset test, `make search-divider` the
+tuning bench with the divider at the fastest search setting (about 32 minutes), `make
+loop-settle` run A alone, `make -j8 loop-swaps` the swap series (run A with one block behavioural
+at a time), and `make loop-whole` tries the whole transistor loop in one run, which would take
+about 13 hours (Design failures). Every bench runs through `signoff sim`, which gives it the
+corner's models. `.ci/run` installs what the build needs (make, NumPy, CMake, g++, FFTW, doctest),
+builds everything from source, runs `make test`, then `signoff run` on each configuration in
+signoff/, and prints signoff/pending.
 
 ## Sign-off
 
@@ -155,10 +162,10 @@ OPEN means that everything that failed is listed, with its reason, in signoff/pe
 |---|---|
 | blocks/ | one SPICE subcircuit a leaf block (Block interfaces gives their ports) |
 | top/ | fracn_top.sp, the IP's analog part wiring the blocks |
-| benches/ | ngspice decks, the one measuring script (benches/measure), behavioural stand-ins (benches/behav/), the device tables' script |
+| benches/ | ngspice decks, the bench driver (benches/measure, with benches/blocks.py for the block decks), behavioural stand-ins (benches/behav/), the device tables' script |
 | rtl/ | the logic in SystemVerilog, and rtl.mk (its build and tests) |
-| model/ | the C++ loop model (not built yet) |
+| model/ | the C++ measuring library and its tool, the loop model around the Verilated logic, the logic bench, and their tests (CMake) |
 | layout/, flow/ | the phmux layout script and the OpenROAD configuration (not built yet) |
 | signoff/ | fracn.toml, the limits copy, pending |
-| tests/ | cases (tests/cases), fixtures, fault patches, the logic's testbenches |
-| doc/ | interfaces, review table, failures, plots |
+| tests/ | test inputs (tests/cases), fault patches (tests/faults), the logic's testbenches (tests/rtl) |
+| doc/ | block interfaces, the design review table (design_review.rst), design failures, the measuring code and the loop model |
