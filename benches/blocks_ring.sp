@@ -72,13 +72,29 @@ xwa3n a3_n 0 cparasitic c=10f
 * instruments on the kicked node ph0_p
 * ------------------------------------------------------------------------------------------
 * ikick: the charge kicks, set by the control section
-* cshort: 1e-18 F in the transients; the noise run sets it to 1 F, an AC short that leaves the
-* operating point alone, so that hsense reads the node's short-circuit noise current (1 V/A)
-ikick  0 ph0_p pwl(0 0 1n 0)
-cshort ph0_p nshort 1e-18
-vshort nshort 0 0
-hsense nsense 0 vshort 1
-rsense nsense 0 1k
+* rhold, vhold: a hold on every output, 1e15 ohm in the transients. The noise run sets 1 mohm,
+* so that each vhold fixes its output at a bias point of the cycle and shorts it for AC: no
+* loop gain remains, and hsense reads ph0_p's short-circuit noise current (1 V/A). The holds
+* are noiseless (noisy=0), so only the ring's and its loads' devices add noise.
+ikick   0      ph0_p  pwl(0 0 1n 0)
+rhold0p ph0_p  hold0p 1e15 noisy=0
+rhold0n ph0_n  hold0n 1e15 noisy=0
+rhold1p ph1_p  hold1p 1e15 noisy=0
+rhold1n ph1_n  hold1n 1e15 noisy=0
+rhold2p ph2_p  hold2p 1e15 noisy=0
+rhold2n ph2_n  hold2n 1e15 noisy=0
+rhold3p ph3_p  hold3p 1e15 noisy=0
+rhold3n ph3_n  hold3n 1e15 noisy=0
+vhold0p hold0p 0      2.0
+vhold0n hold0n 0      2.0
+vhold1p hold1p 0      2.0
+vhold1n hold1n 0      2.0
+vhold2p hold2p 0      2.0
+vhold2n hold2n 0      2.0
+vhold3p hold3p 0      2.0
+vhold3n hold3n 0      2.0
+hsense  nsense 0      vhold0p 1
+rsense  nsense 0      1k
 
 * ring outputs near their DC level
 .nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
@@ -132,6 +148,8 @@ let vkick = vector(nkick)
 let kicks = vector(8*nkick + 4)*0
 let period = 0
 let swing = 0
+let nbias = 16
+let held = vector(8*nbias)
 
 tran $&tmax $&tstop 0 $&tmax
 let d0 = v(ph0_p) - v(ph0_n)
@@ -166,6 +184,24 @@ let const.period = (tb - ta)/(span - 1)
 meas tran vhi max v(ph0_p) from=$&ta to=$&tb
 meas tran vlo min v(ph0_p) from=$&ta to=$&tb
 let const.swing = vhi - vlo
+
+* the eight outputs at sixteen instants of one cycle, bias points of the noise run
+let k = 0
+while k < const.nbias
+  let tk = const.eref[0] + k/const.nbias*const.period
+  let m = 0
+  foreach node ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
+    let vk = -1
+    meas tran vk find v($node) at=$&tk
+    if vk < 0
+      echo "Error: blocks_ring: no voltage of $node at bias point $&k"
+      quit 1
+    end
+    let const.held[8*k + m] = vk
+    let m = m + 1
+  end
+  let k = k + 1
+end
 
 * the kick times, and the node voltage of the unkicked run at the end of each kick
 let k = 0
@@ -253,16 +289,37 @@ alter vreg dc = 2.2
 let kvreg = (fv[1] - fv[0])/0.1
 
 * ------------------------------------------------------------------------------------------
-* 4) node noise at the ring's operating point
+* 4) node noise at sixteen bias points of the cycle
 * ------------------------------------------------------------------------------------------
-alter cshort = 1
-noise v(nsense) vit dec 4 1k 100meg
-setplot const
-let inoise = noise1.onoise_spectrum*noise1.onoise_spectrum
-let npoints = length(inoise)
-if npoints <> 21
-  echo "Error: blocks_ring: the noise run gave $&npoints points, not 21"
-  quit 1
+* Each run holds all eight outputs at their voltages of one instant, so that stage 0's pair
+* passes from balanced to fully switched over the sixteen runs. The table is the mean of the
+* sixteen densities: the model multiplies the node's noise by the ISF's mean square (white) or
+* its mean squared (flicker), and so takes the cycle's average noise, not its modulation.
+foreach node 0p 0n 1p 1n 2p 2n 3p 3n
+  alter rhold$node resistance = 1e-3
+end
+let inoise = vector(21)*0
+let k = 0
+while k < nbias
+  let m = 0
+  foreach node 0p 0n 1p 1n 2p 2n 3p 3n
+    let vk = const.held[8*k + m]
+    alter vhold$node dc = $&vk
+    let m = m + 1
+  end
+  noise v(nsense) vit dec 4 1k 100meg
+  let npoints = length(noise1.onoise_spectrum)
+  if npoints <> 21
+    echo "Error: blocks_ring: the noise run at bias point $&k gave $&npoints points, not 21"
+    quit 1
+  end
+  let const.inoise = const.inoise + noise1.onoise_spectrum*noise1.onoise_spectrum/const.nbias
+  let nk = noise1.onoise_spectrum[0]*noise1.onoise_spectrum[0]
+  let wk = noise1.onoise_spectrum[16]*noise1.onoise_spectrum[16]
+  echo "bias point $&k: $&nk A^2/Hz at 1 kHz, $&wk A^2/Hz at 10 MHz"
+  destroy all
+  setplot const
+  let k = k + 1
 end
 
 * ------------------------------------------------------------------------------------------
@@ -272,7 +329,10 @@ let fring = 1/period
 echo "ring_qmax = $&qmax"
 echo "ring_nodes = 8"
 echo "ring_supply_sens = $&kvreg"
-let white = inoise[20]
+* white floor: the table's least value
+* Take the least value, not the top one: even with every output held the table rises again
+* toward 100 MHz.
+let white = vecmin(inoise)
 echo "ring_noise_white = $&white"
 let k = 0
 while k < 21

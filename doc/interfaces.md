@@ -166,7 +166,7 @@ keys are listed in the following table.
 | deck | keys | circuit and method |
 |------|------|--------------------|
 | blocks_tune (at −40, 27 and 125 °C) | ring_fit_a0/a1/a2_T, dac_itune_T_cNN, dac_fine_lsb_T, v2i_gm_T | the tuning bench's circuit; itune of every coarse code at fine 8 and vctrl = vmid from its DC sweep; the fit is the least-squares quadratic through its six transients; the fine LSB is the coarse span over 496; the V-to-I slope is taken over vmid ± 50 mV at band 16 |
-| blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; node noise at the operating point with ph0_p shorted for AC |
+| blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; ph0_p's short-circuit noise with all eight outputs held by noiseless holds at sixteen bias points of one cycle, the mean of the sixteen densities |
 | blocks_cp | cp_vgrid_NN, cp_up_NN, cp_dn_NN, cp_icp_NN, cp_bleed_NN | the pump with its bias and regulator, vctrl held by an ammeter; the curves at icp code 5 from 0.5 to 2.3 V, the bleed at icp code 5 |
 | blocks_pfd_ps, blocks_pfd_fb | pfd_reset, pe_window_ps, pe_window_fb | the detector window bench, its two windows in two decks; each window is the narrower of its two signs |
 | blocks_lpf | lpf_r1, lpf_c1, lpf_c2, f_ref | the filter's admittance at 1 kHz and 200 MHz |
@@ -184,7 +184,8 @@ Several keys hold definitions that the key's name does not show.
 - ring_isf is Γ = Δφ·qmax/q at twenty points of a cycle, the first at the rising differential
   crossing of φ0. ring_qmax is the node's capacitance, from the voltage step of the kicks, times
   its single-ended swing. The ratio Γ/qmax is the measured one whatever qmax is.
-- ring_noise_white is the node's short-circuit noise at 100 MHz, the top of the grid.
+- ring_noise_white is the least value of the node's mean noise table, its white floor. The table
+  rises again toward 100 MHz, so its top value is not the white floor.
 - noise_cp is the pump's output noise with UP and DN both on (the reset pulse) at icp code 8
   and bleed 2, not weighted by the time that the sources conduct.
 - noise_edge is the differential noise at the multiplexer's output follower (fk), the clock of
