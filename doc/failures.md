@@ -339,3 +339,22 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   figures as the single deck (reset pulse 614 ps, windows 795 ps and 1.96 ns).
 - **The 2.0 GHz edge run ends at 2.07 GHz.** The ring still speeds up after its trims at 25 and
   35 ns (3.4% at 2.0 GHz, 0.1% at 3.2 GHz), so its delays belong to 2.07 GHz. Open.
+- **The ring's node noise held the ring's own loop gain.** The noise run shorted only ph0_p for
+  AC, at the ring's balanced DC point, and took the white value at 100 MHz, the top of the grid,
+  where the table rises. The ring still closed its loop through ph0_n and the other stages, so
+  the one node's current held the other stages' noise amplified around the ring, and the model
+  multiplies it by eight nodes. The deck gave 1.33e-21 A²/Hz white and 1.42e-18 A²/Hz at 1 kHz,
+  and the loop model at tt gave 13.1 ps of jitter against the 8 ps row, 11.8 ps of it from the
+  ring. Fix: the noise run holds all eight outputs through noiseless holds at sixteen bias
+  points of one cycle, the outputs' voltages of the unkicked transient, so that no loop gain
+  remains. The table is the mean of the sixteen densities, and the white value is its least
+  point. At 10 MHz ph0_p's noise runs from 7.6e-23 A²/Hz, with its side of stage 0 off, to
+  7.5e-22 A²/Hz, with that side carrying the whole tail. The mean table holds 4.2e-22 A²/Hz white
+  and 6.6e-19 A²/Hz at 1 kHz. The impulse sensitivity is unchanged within its scatter (Γrms 0.339
+  before, 0.341 after).
+  With these keys the loop model at tt gives 8.83 ps, 0.83 ps over the row (schematic
+  parameters at tt, the other decks' keys of the run before). The ring sets 6.67 ps of it, the
+  regulator 4.17 ps, the band DAC 2.76 ps and R1 with the V-to-I 2.69 ps. The fallback mode gives
+  9.77 ps against its 15 ps row. The model adds the eight nodes' noise as independent sources,
+  while the noise of the swing loop's vbp and of the shared itune line reaches every stage
+  together. The deck does not separate those parts yet. Open.
