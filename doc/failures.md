@@ -352,9 +352,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   7.5e-22 A²/Hz, with that side carrying the whole tail. The mean table holds 4.2e-22 A²/Hz white
   and 6.6e-19 A²/Hz at 1 kHz. The impulse sensitivity is unchanged within its scatter (Γrms 0.339
   before, 0.341 after).
-  With these keys the loop model at tt gives 8.83 ps, 0.83 ps over the row (schematic
-  parameters at tt, the other decks' keys of the run before). The ring sets 6.67 ps of it, the
-  regulator 4.17 ps, the band DAC 2.76 ps and R1 with the V-to-I 2.69 ps. The fallback mode gives
-  9.77 ps against its 15 ps row. The model adds the eight nodes' noise as independent sources,
+  The blocks bench at tt (schematic parameters, only the ring's keys changed) then gives 8.83 ps
+  at N.F = 16.1, 0.83 ps over the row. The ring sets 6.67 ps of it, the regulator 4.17 ps, the
+  band DAC 2.76 ps and R1 with the V-to-I 2.69 ps. The fallback mode gives 9.77 ps against its
+  15 ps row, and the supply ripple row moves from 2.72 to 2.71 ps. The model adds the eight nodes' noise as independent sources,
   while the noise of the swing loop's vbp and of the shared itune line reaches every stage
   together. The deck does not separate those parts yet. Open.
