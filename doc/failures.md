@@ -355,6 +355,6 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   The blocks bench at tt (schematic parameters, only the ring's keys changed) then gives 8.83 ps
   at N.F = 16.1, 0.83 ps over the row. The ring sets 6.67 ps of it, the regulator 4.17 ps, the
   band DAC 2.76 ps and R1 with the V-to-I 2.69 ps. The fallback mode gives 9.77 ps against its
-  15 ps row, and the supply ripple row moves from 2.72 to 2.71 ps. The model adds the eight nodes' noise as independent sources,
-  while the noise of the swing loop's vbp and of the shared itune line reaches every stage
-  together. The deck does not separate those parts yet. Open.
+  15 ps row, and the supply ripple row moves from 2.72 to 2.71 ps. The model adds the eight
+  nodes' noise as independent sources, while the noise of the swing loop's vbp and of the shared
+  itune line reaches every stage together. The deck does not separate those parts yet. Open.
