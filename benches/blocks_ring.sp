@@ -74,8 +74,8 @@ xwa3n a3_n 0 cparasitic c=10f
 * ikick: the charge kicks, set by the control section
 * rhold, vhold: a hold on every output, 1e15 ohm in the transients. The noise run sets 1 mohm,
 * so that each vhold fixes its output at a bias point of the cycle and shorts it for AC: no
-* loop gain remains, and hsense reads ph0_p's short-circuit noise current (1 V/A). The holds
-* are noiseless (noisy=0), so only the ring's and its loads' devices add noise.
+* loop gain remains, and hsense reads ph0_p's short-circuit noise current (1 V/A). Keep the
+* holds noiseless (noisy=0): 1 mohm would otherwise add 4kT/R, far above the node's noise.
 ikick   0      ph0_p  pwl(0 0 1n 0)
 rhold0p ph0_p  hold0p 1e15 noisy=0
 rhold0n ph0_n  hold0n 1e15 noisy=0
