@@ -43,9 +43,11 @@ decks run at the corner (model/). The model and the benches share one C++ measur
 ## Results at the typical corner
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or an extracted layout. All are schematic figures: no block is drawn yet and the loop
-model is not built yet. ngspice has no periodic noise analysis and its devices are silent in a
-transient, so no figure here is random jitter.
+schematic or an extracted layout. No block is drawn yet, so the transistor figures are schematic
+figures, and the model's figures take their parameters from schematic block decks. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so the jitter figures are
+estimates from .noise and the ring's impulse sensitivity, and no transient figure here is random
+jitter.
 
 The loop bench takes the specification's two-run form, because the whole transistor loop would
 take about 13 hours a corner on this machine (R10, recorded in Design failures under "Run
@@ -53,60 +55,96 @@ time"). Run A settles the loop with the oscillator and the dividers behavioural,
 corner to the ring bench, and every other block on transistors. It starts from preset codes and
 a preset control voltage with a 500 ps reference phase error, runs 1.0 µs, takes a 300 ps
 reference phase step and runs 2.6 µs more. Run B has every block on transistors, the
-phase-switched divider in the loop and the logic's C and P through d_cosim. It starts in lock
-from run A's state just before the step and runs thirteen reference cycles, and the last ten are
-judged. Its ring and divider path start from a state that they reach running, because ngspice
-finds no operating point for them in the whole deck (Design failures).
+phase-switched divider in the loop and the whole logic in d_cosim, its C and P driving the
+counters and the P shadow register. It starts in lock from run A's state just before the step
+and runs thirteen reference cycles, and the last ten are judged. The loop model runs the same
+step in run A's configuration on parameters that the block decks measure in the same bench run.
+
+The runs that made the figures are these, each on this landing's sources at tt:
+- the tuning run, `signoff sim signoff/fracn.toml tuning --corner tt` (both temperature ends);
+- the spur run, the same command for the spur bench's divider-step runs (its model half is
+  given by the blocks run below);
+- the blocks run, `signoff sim signoff/fracn.toml blocks --corner tt`, whose parameter file
+  also gives the model's spur and step figures below (`fracn_model spur` and `step` on it);
+- the loop run, `make loop` (runs A and B).
 
 The results at tt are listed in the following table.
 
 | figure | value at tt | run | source |
 |---|---|---|---|
-| tuning range, −40 °C (f_min_ghz, f_max_ghz) | 1.318 to 4.969 GHz | tuning bench | schematic |
-| tuning range, 125 °C | 1.170 to 4.174 GHz | tuning bench | schematic |
-| least band overlap, −40 / 125 °C | 69.7% / 66.3% | tuning bench | schematic |
-| end bands at vmid, fine at mid, −40 °C (f_vmid_low_ghz, f_vmid_high_ghz) | 1.567 and 4.830 GHz | tuning bench | schematic |
-| end bands at vmid, 125 °C | 1.350 and 4.074 GHz | tuning bench | schematic |
-| fine LSB, worst band, −40 / 125 °C | 0.564% / 0.532% of f | tuning bench | schematic |
-| Kvco at the band nearest 3.2 GHz, −40 / 125 °C | 359 / 249 MHz/V | tuning bench | schematic |
-| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 | spur bench | schematic |
-| worst divider step error, 2.0 / 3.2 GHz | 1.72 / 3.64 ps | spur bench | schematic |
-| output frequency error, last 64 reference cycles (freq_err_ppm) | 3.64 ppm | loop bench, run A | schematic, oscillator and dividers behavioural |
-| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.39 ps | loop bench, run A | same |
-| detector error at lock, at the end of the run (locked_error_ps) | 197 ps | loop bench, run A | same |
-| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 48.0 ps | loop bench, run A | same |
-| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 600 ns | loop bench, run A | same |
-| shift of the settled error across the step (step_baseline_shift_ps) | 72 ps | loop bench, run A | same |
-| count errors, last ten reference cycles (count_errors) | 0 | loop bench, run B | schematic, every block on transistors, C and P from the logic |
-| corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop bench, run B | same |
-| power from VDDA and VDDD, last eight cycles (power_mw) | 67.0 mW | loop bench, run B | same |
-| mean detector error, last ten cycles (locked_err_ps) | 1222 ps (first compared error 6 ps) | loop bench, run B | same |
+| tuning range, −40 °C (f_min_ghz, f_max_ghz) | 1.318 to 4.969 GHz | tuning | schematic |
+| tuning range, 125 °C | 1.170 to 4.174 GHz | tuning | schematic |
+| least band overlap, −40 / 125 °C | 69.7% / 66.3% | tuning | schematic |
+| end bands at vmid, fine at mid, −40 °C (f_vmid_low_ghz, f_vmid_high_ghz) | 1.567 and 4.830 GHz | tuning | schematic |
+| end bands at vmid, 125 °C | 1.350 and 4.074 GHz | tuning | schematic |
+| fine LSB, worst band, −40 / 125 °C | 0.564% / 0.532% of f | tuning | schematic |
+| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 | spur | schematic |
+| worst divider step error, 2.0 / 3.2 GHz | 2.02 / 3.25 ps | spur | schematic |
+| select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 313.2 / 213.8 ps | spur | schematic |
+| closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.90 to 3.76 MHz | blocks | model |
+| least phase margin (pm_min_deg) | 59.1° | blocks | model |
+| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 8.83 ps at N.F = 16.1 (limit 8 ps, not met) | blocks | model, estimate |
+| rms jitter, fallback (jitter_fb_ps) | 9.77 ps | blocks | model, estimate |
+| LOL flags in the 10 ms ramp, phase-switched / fallback | 0 / 0 | blocks | model |
+| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.71 ps (stretch limit 2 ps, not met) | blocks | model |
+| worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | blocks parameters | model |
+| reference spur, phase-switched / fallback (ref_spur_dbc) | −48.0 / −73.4 dBc | blocks parameters | model, pump ripple from transistors |
+| output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
+| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 3.29 ps | loop, run A | same |
+| detector error at lock, at the end of the run (locked_error_ps) | 194 ps | loop, run A | same |
+| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 51.1 ps | loop, run A | same |
+| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 744 ns | loop, run A | same |
+| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 52.7 ps and 488 ns, 3% and 34% from run A | blocks parameters | model |
+| count errors, last ten reference cycles (count_errors) | 0 | loop, run B | schematic, every block on transistors, C and P from the whole logic |
+| corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop, run B | same |
+| power from VDDA and VDDD, last eight cycles (power_mw) | 77.8 mW | loop, run B | same |
+| mean detector error, last ten cycles (locked_err_ps) | 2039 ps (start 125 ps) | loop, run B | same |
 
-Every figure in the table comes from one `.ci/run` on a clean clone of this landing (`signoff
-run signoff/fracn.toml`, tt; the tuning bench at −40 and 125 °C): the tuning and divider-step
-benches on transistors, run A with its oscillator fitted by its own ring bench in the same run,
-and run B from run A's state in the same run. That `.ci/run` took 60 minutes on this machine's 8
-cores, most of it the loop bench (run A 41 minutes, beside it run A again to the step 14 minutes
-and run B 23 minutes) and the divider-step runs (55 minutes, side by side). The plan's aim of 30
-minutes is not met (Design failures, "Run time"). The same run met the rows range_low,
-range_high, band_overlap, search_low and search_high at every corner and both temperatures,
-divider_steps at tt, lock_typical, lock_phase_typical and power, and lock_count and lock_sign at
-tt (these two stay open at slow and fast, where the loop has no preset start yet).
+The jitter estimate at the worst N.F (16.1) is split by source in the following table (blocks
+run, model on schematic parameters). The ring's share sets most of the miss. Its node noise is
+taken with every ring output held at its bias point, averaged over sixteen points of the cycle,
+and the model adds the eight nodes as independent, which may count the noise of the shared bias
+lines eight times (Design failures, "Blocks bench").
 
-Run B's detector error grew from 6 ps at its first compared edge to about 1.5 ns in its first
-cycles and was falling back by 30 to 130 ps a cycle when it ended. The logic's configured start
-clears the modulator, whose pipeline then fills with carries, while run A divides by N.F without
-the modulator's pattern. Its reference edges also arrive about 120 ps later than run A's settled
-error of 125 ps asks, delayed by the reference's input path (Design failures). Every count of the judged cycles matched the logic's C and P, and every
-correction had the right sign.
+| source | phase-switched (ps) | fallback (ps) | budget (ps) |
+|---|---|---|---|
+| ring | 6.67 | 6.67 | 2.5 |
+| LDO into the ring | 4.17 | 4.17 | 1.0 |
+| band DAC, its reference and bias | 2.76 | 2.76 | 1.0 |
+| R1 and V-to-I | 2.69 | 2.69 | 1.5 |
+| pump and detector | 0.70 | 0.74 | 2.0 |
+| multiplexer, retiming, converter | 0.68 | 0.68 | 0.5 |
+| modulator quantisation | 0.54 | 4.21 | 1.0 / 3.5 |
+| total | 8.83 | 9.77 | 3.9 / 5.2 |
+
+The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
+tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
+unknown output. The blocks run took 13.5 minutes, over the 10 minutes a corner aimed at, because
+each divider-edge deck takes 10 to 15 minutes. The spur bench's two divider-step runs take about
+62 minutes each.
+
+The model's overshoot lies within 20% of run A's, and its settling time does not: run A's
+settling time moved from 600 ns in the last landing's CI run to 744 ns in this loop run, a small
+residue near the 30 ps band deciding it, while the model's settles in 488 ns. The row
+agree_settle stays open (signoff/pending). Run B's power rose from 67.0 to 77.8 mW against the
+80 mW row, most of it the multiplexer's new dummy clock loads (Design failures). Run B's
+detector error grew from its start to about 2 ns in its first cycles, as in the last landing,
+where the modulator's pipeline fills after the logic's configured start while run A divides
+without the modulator's pattern. Every count of the judged cycles matched the logic's C and P,
+and every correction had the right sign.
+
+The last landing's `.ci/run` took 60 minutes. This landing adds the blocks bench and the model
+halves of the loop and spur benches, so CI takes longer. The plan's aim of 30 minutes is not met
+(Design failures, "Run time").
+
 
 ## Swap series
 
 The swap series runs run A with one block behavioural at a time (its stand-in of
 benches/behav/), every other block as in run A. The ring and the dividers are behavioural in
 every run A and on transistors together in run B. Each run was made by hand at tt with the
-command that `make loop-swaps` runs for its block, on this landing's sources, up to eight runs
-side by side. The bias and regulator runs take the ring fit of run A in the CI run of 3d1fc13,
+command that `make loop-swaps` runs for its block, on the sources of the last landing (145fbbf),
+up to eight runs side by side, before the second review's circuits and the whole logic. The bias and regulator runs take the ring fit of run A in the CI run of 3d1fc13,
 since the ring bench needs their transistors.
 All figures are schematic figures with the named block behavioural. The runs are listed in the
 following table.
