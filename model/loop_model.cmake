@@ -58,3 +58,8 @@ add_test(NAME model_cli_agree COMMAND fracn_model step --params ${TEST_CASES}/mo
          --transistor-peak-ps 101.0994 --transistor-settle-ns 528)
 set_tests_properties(model_cli_agree PROPERTIES
   PASS_REGULAR_EXPRESSION "agree_peak_pct = (50|49\\.99[0-9]*|50\\.00[0-9]*)\nagree_settle_pct = [0-9.]+e-[0-9]+\n")
+
+# a garbled number on the command line is refused with the usage line, not a crash
+add_test(NAME model_cli_garbled_option COMMAND fracn_model step --params ${TEST_CASES}/model_params.txt
+         --transistor-peak-ps '51.078' --transistor-settle-ns 744)
+set_tests_properties(model_cli_garbled_option PROPERTIES PASS_REGULAR_EXPRESSION "usage: fracn_model")

@@ -166,16 +166,30 @@ int main(int argc, char** argv)
     std::string path;
     RunSettings settings;
     double transistor_peak = std::nan(""), transistor_settle = std::nan("");
+    // a garbled number on the command line is a usage error, not a crash
+    const auto number = [](const char* text, double& value) {
+        std::size_t used = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            return false;
+        }
+        return used == std::strlen(text);
+    };
     for (int k = 2; k < argc; ++k) {
         const std::string option = argv[k];
         if (option == "--params" && k + 1 < argc)
             path = argv[++k];
-        else if (option == "--ring-scale" && k + 1 < argc)
-            settings.ring_scale = std::stod(argv[++k]);
-        else if (option == "--transistor-peak-ps" && k + 1 < argc)
-            transistor_peak = std::stod(argv[++k]);
-        else if (option == "--transistor-settle-ns" && k + 1 < argc)
-            transistor_settle = std::stod(argv[++k]);
+        else if (option == "--ring-scale" && k + 1 < argc) {
+            if (!number(argv[++k], settings.ring_scale))
+                return usage();
+        } else if (option == "--transistor-peak-ps" && k + 1 < argc) {
+            if (!number(argv[++k], transistor_peak))
+                return usage();
+        } else if (option == "--transistor-settle-ns" && k + 1 < argc) {
+            if (!number(argv[++k], transistor_settle))
+                return usage();
+        }
         else
             return usage();
     }

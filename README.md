@@ -133,9 +133,12 @@ where the modulator's pipeline fills after the logic's configured start while ru
 without the modulator's pattern. Every count of the judged cycles matched the logic's C and P,
 and every correction had the right sign.
 
-The last landing's `.ci/run` took 60 minutes. This landing adds the blocks bench and the model
-halves of the loop and spur benches, so CI takes longer. The plan's aim of 30 minutes is not met
-(Design failures, "Run time").
+A `.ci/run` on a clean clone of b2f3ad4 gave the same figures for the tuning, spur, blocks and
+loop runs and took 80 minutes, against 60 minutes for the last landing, because the blocks bench
+and the model halves of the loop and spur benches run the block decks three times at tt. Its
+loop bench then stopped at the model's step, which refused the transistor figures as they were
+passed (quoted), and the fix came after it. The plan's aim of 30 minutes is not met (Design
+failures, "Run time").
 
 
 ## Swap series

@@ -368,3 +368,8 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   15 ps row, and the supply ripple row moves from 2.72 to 2.71 ps. The model adds the eight
   nodes' noise as independent sources, while the noise of the swing loop's vbp and of the shared
   itune line reaches every stage together. The deck does not separate those parts yet. Open.
+- **The loop bench stopped at the model's step in CI** (clean clone of b2f3ad4). The driver passed
+  run A's figures to fracn_model quoted, as Python's repr of their text, and the tool's number
+  parser threw past its error handling. Fix: the figures go as printed, and the tool refuses a
+  garbled number with its usage line (test model_cli_garbled_option).
+
