@@ -83,6 +83,15 @@ end of each part.
   A slow ring locks on a higher band and gets more current. The model then gives 2.62 to 3.00 MHz
   (slow), 2.74 to 3.09 MHz (typical) and 2.53 to 3.08 MHz (fast), with at least 60° of phase
   margin, over a word grid that holds the words of both bands beside every step of the table.
+- The REFCLK watchdog raised LOL on a locked loop in fallback (88 of 107 words in the loop model,
+  test parameter set). Cause: it sampled a REFCLK toggle on DIVCLK, and a locked DIVCLK whose
+  edges fall alternately before and after the REFCLK edges sees that toggle stand still. Fix:
+  the watchdog counts REFCLK edges in a 3-bit Gray code and flags only a count that stands for 8
+  DIVCLK cycles.
+- Drift tracking lost lock during the model's temperature ramp. Cause: it stepped the nine-bit
+  band code as one number, so a carry from fine code 15 went into the next coarse code, which
+  runs slower because the fine range overlaps the coarse step. Fix: tracking steps the fine code
+  alone and stops at 0 and 15.
 
 ## 4. Wire loads
 
@@ -372,4 +381,24 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   run A's figures to fracn_model quoted, as Python's repr of their text, and the tool's number
   parser threw past its error handling. Fix: the figures go as printed, and the tool refuses a
   garbled number with its usage line (test model_cli_garbled_option).
+
+## 14. Loop model
+
+Each fault below was found on the parameter file of the blocks bench at tt (schematic), and each
+fix has a test that would have caught it.
+
+- The model's step overshoot was 290 ps against run A's 48 ps. Cause: the step's time was the
+  moment the model ordered it, so the last reference edge before the step, still 10 ps from the
+  settled value, was taken as the first zero crossing and the whole step scored as overshoot.
+  Fix: the step's time is the first delayed reference edge, as the transistor bench takes it
+  (52.7 ps after).
+- The spur sweep stopped with "the runs with and without edge errors are not aligned". Cause:
+  the run without edge errors started afresh and could reach LOCK on another reference cycle.
+  Fix: both runs share the start-up, and the edge errors are dropped at LOCK.
+- ripple_dj_ps read 0. Cause: the ring's supply sensitivity is negative and the deviation was
+  lost in a maximum. Fix: its magnitude. The phase from a frequency deviation was also 2π too
+  large (Δf/fm taken as cycles). Fix: Δf/(2π·fm).
+- The pump's noise was applied for the whole reference period, though it is measured with UP and
+  DN both on. Fix: scaled by the share of the period in which the pump conducts (pump jitter
+  2.4 ps before, 0.70 ps after).
 
