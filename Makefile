@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole search-divider signoff clean
+.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole search-divider ldo-bench signoff clean
 
 all: tables cosim model
 
@@ -67,6 +67,13 @@ $(BUILD)/swaps/%.log: cosim model
 search-divider: cosim model
 	MEASURE_OPTIONS="--search-divider" signoff sim signoff/fracn.toml tuning --corner tt --samples 0 \
 	  --out $(BUILD)/search_divider_tt
+
+# the regulator's own bench (benches/ldo_tb.sp) at one corner, by hand: make ldo-bench CORNER=slow
+# signoff reports the blocks bench's rows as not measured, since only the deck runs
+CORNER ?= tt
+ldo-bench:
+	-MEASURE_OPTIONS="--decks ldo_tb" signoff sim signoff/fracn.toml blocks --corner $(CORNER) --samples 0 \
+	  --out $(BUILD)/ldo_tb_$(CORNER)
 
 # whole transistor loop in one run (R10)
 loop-whole: cosim model

@@ -42,6 +42,11 @@ def runs():
     return table
 
 
+def hand_runs():
+    """Decks of --decks alone, outside the bench: the regulator's own bench."""
+    return [("ldo_tb", "ldo_tb.sp", {}, None)]
+
+
 def deck_text(deck, substitutions):
     """A deck without its title line and .end, its substitutions made and its includes of
     benches/ made absolute (ngspice runs in the run's own folder)."""
@@ -103,6 +108,9 @@ def required():
              for kind in ("freq", "dac", "v2i", "cp", "vreg", "edge")]
     keys += [f"ring_noise_flicker_{k:02d}" for k in range(21)]
     keys += [f"ring_isf_{k:02d}" for k in range(20)]
+    keys += ["ring_vbp_sens", "ring_itune_sens"]
+    keys += [f"ring_noise_{line}_{k:02d}" for k in range(21) for line in ("vbp", "itune")]
+    keys += [f"ring_point_{kind}_{k:02d}" for k in range(20) for kind in ("white", "flicker")]
     return keys
 
 
@@ -167,13 +175,25 @@ def parameters(where, jobs):
 
 def blocks(args):
     """The blocks bench: every deck at the corner, params.txt, then the model's rows."""
+    # by hand: some decks alone at any corner, their lines as printed
+    if args.decks:
+        names = args.decks.split(",")
+        selected = [run for run in runs() + hand_runs() if run[0] in names]
+        if len(selected) != len(names):
+            raise spicekit.SimError(f"no such blocks run among {args.decks}")
+        for name, (lines, minutes) in run_all(folder(), selected, args.jobs).items():
+            for key, text in lines:
+                print(f"{key} = {text}", flush=True)
+            print(f"deck {name}: {minutes:.1f} min", flush=True)
+        return
+
     corner = spicekit.corner_name()
     if corner != "tt":
         raise spicekit.SimError(f"corner {corner}: the model's parameters are taken at tt alone so far; the "
                                 "decks' trims and the model at slow and fast are not run yet")
     where = folder()
     start = time.monotonic()
-    params, results = parameters(where, 4)
+    params, results = parameters(where, args.jobs)
     for name, (_, minutes) in results.items():
         print(f"deck {name}: {minutes:.1f} min", flush=True)
     for line in model(params, "rows"):

@@ -1,17 +1,18 @@
 * ------------------------------------------------------------------------------------------
-* blocks_ring: ring impulse sensitivity, node noise and supply sensitivity
+* blocks_ring: ring impulse sensitivity, node and line noise, sensitivities
 * ------------------------------------------------------------------------------------------
 * The ring at 3.2 GHz, loaded by phmux's twelve phase buffers as in benches/tuning.sp. VREG
 * comes from a bench source through 1 ohm and itune from a bench current source through 200 k
 * (stand-ins of the regulator and of the band DAC with the V-to-I, named so): the sensitivities
-* below hold itune while VREG moves.
+* below hold itune while VREG moves. rit is noiseless: the band DAC's and the V-to-I's noise
+* are their own sources in the model.
 
 vvdda vdda 0 {vdd}
 vreg  vreg_s 0 2.2
 rvreg vreg_s vreg 1
 vit   vit_s 0 2.2 ac 1
 iit   vit_s itune dc 400u
-rit   vit_s itune 200k
+rit   vit_s itune 200k noisy=0
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xcwit itune 0 cparasitic c=10f
 
@@ -96,6 +97,17 @@ vhold3n hold3n 0      2.0
 hsense  nsense 0      vhold0p 1
 rsense  nsense 0      1k
 
+* shared lines: the swing loop's vbp, inside the ring, and itune
+* ilines: a DC current into vbp for its frequency sensitivity, 0 elsewhere
+* rholdv, rholdi: holds as on the outputs, so that the node noise runs keep the shared lines'
+* noise out of the node's; the lines' own noise is a separate run and reaches the model as a
+* frequency modulation through the measured sensitivities.
+ilines  0          xring.vbp 0
+rholdv  xring.vbp  holdv     1e15 noisy=0
+rholdi  itune      holdi     1e15 noisy=0
+vholdv  holdv      0         0.45
+vholdi  holdi      0         1.0
+
 * ring outputs near their DC level
 .nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
 + v(ph3_p)=2.0 v(ph3_n)=2.0
@@ -148,8 +160,9 @@ let vkick = vector(nkick)
 let kicks = vector(8*nkick + 4)*0
 let period = 0
 let swing = 0
-let nbias = 16
+let nbias = nkick
 let held = vector(8*nbias)
+let lines = vector(2*nbias)
 
 tran $&tmax $&tstop 0 $&tmax
 let d0 = v(ph0_p) - v(ph0_n)
@@ -185,10 +198,21 @@ meas tran vhi max v(ph0_p) from=$&ta to=$&tb
 meas tran vlo min v(ph0_p) from=$&ta to=$&tb
 let const.swing = vhi - vlo
 
-* the eight outputs at sixteen instants of one cycle, bias points of the noise run
+* the eight outputs at twenty instants of one cycle, bias points of the noise run: the kicks'
+* centres, k/20 of a period after a rising edge, so that point k's noise meets isf[k]
 let k = 0
 while k < const.nbias
   let tk = const.eref[0] + k/const.nbias*const.period
+  let vv = -1
+  let vi = -1
+  meas tran vv find v(xring.vbp) at=$&tk
+  meas tran vi find v(itune) at=$&tk
+  if vv < 0 | vi < 0
+    echo "Error: blocks_ring: no shared line voltage at bias point $&k"
+    quit 1
+  end
+  let const.lines[2*k] = vv
+  let const.lines[2*k + 1] = vi
   let m = 0
   foreach node ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
     let vk = -1
@@ -289,16 +313,74 @@ alter vreg dc = 2.2
 let kvreg = (fv[1] - fv[0])/0.1
 
 * ------------------------------------------------------------------------------------------
-* 4) node noise at sixteen bias points of the cycle
+* 3b) shared lines' sensitivities at 3.2 GHz: vbp moved by ilines, itune by iit
 * ------------------------------------------------------------------------------------------
-* Each run holds all eight outputs at their voltages of one instant, so that stage 0's pair
-* passes from balanced to fully switched over the sixteen runs. The table is the mean of the
-* sixteen densities: the model multiplies the node's noise by the ISF's mean square (white) or
-* its mean squared (flicker), and so takes the cycle's average noise, not its modulation.
+* The frequency against each line's mean voltage over the same eight cycles. vbp moves with
+* itune held, its swing loop countering the current; itune moves with the swing loop free, as
+* vbp follows it in the running ring.
+let fl = vector(4)
+let vl = vector(4)
+let steps = vector(4)
+let steps[0] = -1e-6
+let steps[1] = 1e-6
+let steps[2] = itarget - 10e-6
+let steps[3] = itarget + 10e-6
+let j = 0
+while j < 4
+  let sj = steps[j]
+  if j < 2
+    alter ilines dc = $&sj
+  else
+    alter ilines dc = 0
+    alter iit dc = $&sj
+  end
+  tran 6.25p 8.5n 0 6.25p
+  let d0 = v(ph0_p) - v(ph0_n)
+  let ta = -1
+  let tb = -1
+  meas tran ta when d0=0 td=5n rise=1
+  meas tran tb when d0=0 td=5n rise=9
+  if ta < 0 | tb < 0
+    echo "Error: blocks_ring: the shared line run $&j gave no 9 rising edges"
+    quit 1
+  end
+  let vm = -1
+  if const.j < 2
+    meas tran vm avg v(xring.vbp) from=$&ta to=$&tb
+  else
+    meas tran vm avg v(itune) from=$&ta to=$&tb
+  end
+  if vm < 0
+    echo "Error: blocks_ring: the shared line run $&j gave no mean line voltage"
+    quit 1
+  end
+  let const.fl[const.j] = 8/(tb - ta)
+  let const.vl[const.j] = vm
+  destroy
+  setplot const
+  let j = j + 1
+end
+alter iit dc = $&itarget
+let kvbp = (fl[1] - fl[0])/(vl[1] - vl[0])
+let kitune = (fl[3] - fl[2])/(vl[3] - vl[2])
+let dvbp = vl[1] - vl[0]
+let dvit = vl[3] - vl[2]
+echo "shared lines: vbp moved $&dvbp V, itune $&dvit V"
+
+* ------------------------------------------------------------------------------------------
+* 4) node noise at the twenty bias points of the ISF
+* ------------------------------------------------------------------------------------------
+* Each run holds all eight outputs and both shared lines at their voltages of one instant, so
+* that stage 0's pair passes from balanced to fully switched over the twenty runs. Each point's
+* density goes to the model beside isf[k]: the noise is cyclostationary, and the model weighs
+* each point's noise by the ISF at the same point (effective ISF).
 foreach node 0p 0n 1p 1n 2p 2n 3p 3n
   alter rhold$node resistance = 1e-3
 end
+alter rholdv resistance = 1e-3
+alter rholdi resistance = 1e-3
 let inoise = vector(21)*0
+let dens = vector(21*nbias)
 let k = 0
 while k < nbias
   let m = 0
@@ -307,6 +389,10 @@ while k < nbias
     alter vhold$node dc = $&vk
     let m = m + 1
   end
+  let vk = const.lines[2*k]
+  alter vholdv dc = $&vk
+  let vk = const.lines[2*k + 1]
+  alter vholdi dc = $&vk
   noise v(nsense) vit dec 4 1k 100meg
   let npoints = length(noise1.onoise_spectrum)
   if npoints <> 21
@@ -314,6 +400,11 @@ while k < nbias
     quit 1
   end
   let const.inoise = const.inoise + noise1.onoise_spectrum*noise1.onoise_spectrum/const.nbias
+  let m = 0
+  while m < 21
+    let const.dens[21*const.k + m] = noise1.onoise_spectrum[m]*noise1.onoise_spectrum[m]
+    let m = m + 1
+  end
   let nk = noise1.onoise_spectrum[0]*noise1.onoise_spectrum[0]
   let wk = noise1.onoise_spectrum[16]*noise1.onoise_spectrum[16]
   echo "bias point $&k: $&nk A^2/Hz at 1 kHz, $&wk A^2/Hz at 10 MHz"
@@ -322,6 +413,64 @@ while k < nbias
   let k = k + 1
 end
 
+* white floor: the mean table's least value, and each point's density at that frequency
+* Take the least value, not the top one: even with every output held the table rises again
+* toward 100 MHz. A point's flicker is its density at 1 kHz less its white floor.
+let white = vecmin(inoise)
+let iwhite = 0
+let m = 0
+while m < 21
+  if inoise[m] = white
+    let iwhite = m
+  end
+  let m = m + 1
+end
+let pwhite = vector(nbias)
+let pflicker = vector(nbias)
+let k = 0
+while k < nbias
+  let pwhite[k] = dens[21*k + iwhite]
+  let pflicker[k] = dens[21*k] - dens[21*k + iwhite]
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------------------
+* 5) shared lines' own noise, at bias point 0
+* ------------------------------------------------------------------------------------------
+* The outputs held; vbp free with itune held, then itune free. vbp's own run holds itune so
+* that itune's noise, which moves vbp too, counts once, through itune's sensitivity.
+let k = 0
+let m = 0
+foreach node 0p 0n 1p 1n 2p 2n 3p 3n
+  let vk = const.held[m]
+  alter vhold$node dc = $&vk
+  let m = m + 1
+end
+let vk = const.lines[0]
+alter vholdv dc = $&vk
+let vk = const.lines[1]
+alter vholdi dc = $&vk
+let nvbp = vector(21)
+let nitune = vector(21)
+alter rholdv resistance = 1e15
+noise v(xring.vbp) vit dec 4 1k 100meg
+if length(noise1.onoise_spectrum) <> 21
+  echo "Error: blocks_ring: the vbp noise run did not give 21 points"
+  quit 1
+end
+let const.nvbp = noise1.onoise_spectrum*noise1.onoise_spectrum
+destroy all
+setplot const
+alter rholdi resistance = 1e15
+noise v(itune) vit dec 4 1k 100meg
+if length(noise1.onoise_spectrum) <> 21
+  echo "Error: blocks_ring: the itune noise run did not give 21 points"
+  quit 1
+end
+let const.nitune = noise1.onoise_spectrum*noise1.onoise_spectrum
+destroy all
+setplot const
+
 * ------------------------------------------------------------------------------------------
 * keys
 * ------------------------------------------------------------------------------------------
@@ -329,10 +478,8 @@ let fring = 1/period
 echo "ring_qmax = $&qmax"
 echo "ring_nodes = 8"
 echo "ring_supply_sens = $&kvreg"
-* white floor: the table's least value
-* Take the least value, not the top one: even with every output held the table rises again
-* toward 100 MHz.
-let white = vecmin(inoise)
+echo "ring_vbp_sens = $&kvbp"
+echo "ring_itune_sens = $&kitune"
 echo "ring_noise_white = $&white"
 let k = 0
 while k < 21
@@ -341,6 +488,32 @@ while k < 21
     echo "ring_noise_flicker_0$&k = $&nk"
   else
     echo "ring_noise_flicker_$&k = $&nk"
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 21
+  let nv = nvbp[k]
+  let ni = nitune[k]
+  if k < 10
+    echo "ring_noise_vbp_0$&k = $&nv"
+    echo "ring_noise_itune_0$&k = $&ni"
+  else
+    echo "ring_noise_vbp_$&k = $&nv"
+    echo "ring_noise_itune_$&k = $&ni"
+  end
+  let k = k + 1
+end
+let k = 0
+while k < nbias
+  let wk = pwhite[k]
+  let fk = pflicker[k]
+  if k < 10
+    echo "ring_point_white_0$&k = $&wk"
+    echo "ring_point_flicker_0$&k = $&fk"
+  else
+    echo "ring_point_white_$&k = $&wk"
+    echo "ring_point_flicker_$&k = $&fk"
   end
   let k = k + 1
 end

@@ -345,6 +345,22 @@ Dynamics dynamics(const Params& params, const LockPoint& point)
 // Jitter
 // ------------------------------------------------------------------------------------------------
 
+std::pair<double, double> ring_effective_isf(const Params& params)
+{
+    const std::size_t count = params.ring_isf.size();
+    if (params.ring_point_white.size() != count || params.ring_point_flicker.size() != count)
+        throw std::runtime_error("the ring's point noise and its ISF differ in length");
+    double white = 0, flicker_mean = 0, flicker_root = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double gamma = params.ring_isf[k];
+        const double level = std::max(0.0, params.ring_point_flicker[k]);
+        white += gamma * gamma * std::max(0.0, params.ring_point_white[k]) / count;
+        flicker_mean += level / count;
+        flicker_root += gamma * std::sqrt(level) / count;
+    }
+    return {white, flicker_mean > 0 ? flicker_root * flicker_root / flicker_mean : 0.0};
+}
+
 std::map<std::string, double> jitter_by_source(const Params& params, const LockPoint& point)
 {
     if (params.noise_freq.front() > jitter_low || params.noise_freq.back() < jitter_high)
@@ -353,14 +369,10 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
     const double carrier           = point.f_out;
     const double n                 = point.word.value();
 
-    // ring impulse sensitivity
-    double isf_mean = 0, isf_square = 0;
-    for (double value : params.ring_isf) {
-        isf_mean += value;
-        isf_square += value * value;
-    }
-    isf_mean /= params.ring_isf.size();
-    isf_square /= params.ring_isf.size();
+    // ring: the ISF weighed by each point's noise (effective ISF, cyclostationary sources).
+    // White: the cycle's mean of G^2 S. Flicker: (mean of G sqrt(S))^2 at the table's first
+    // frequency, as a share of the mean density there, which the mean table then shapes.
+    const auto [white_effective, flicker_share] = ring_effective_isf(params);
 
     // pump's conducting share of the reference cycle
     const double pump_duty = std::min(1.0, (params.pfd_reset + 0.5 * point.error_abs) * params.f_ref);
@@ -377,10 +389,16 @@ std::map<std::string, double> jitter_by_source(const Params& params, const LockP
         // density is twice the ISF result for L, Grms^2 S / (2 qmax^2 w^2). The node's noise
         // table holds its white floor, which the Grms^2 term already takes.
         const double flicker = std::max(0.0, table(params.ring_noise_flicker) - params.ring_noise_white);
-        const double ring = params.ring_nodes
-                          * (isf_square * params.ring_noise_white + isf_mean * isf_mean * flicker)
+        const double ring = params.ring_nodes * (white_effective + flicker_share * flicker)
                           / (params.ring_qmax * params.ring_qmax * omega * omega);
         density["ring"].push_back(ring * high_pass);
+
+        // the ring's shared lines reach every stage together: a frequency modulation
+        const double scale = carrier / supply_reference;
+        const double lines = scale * scale
+                           * (params.ring_vbp_sens * params.ring_vbp_sens * table(params.ring_noise_vbp)
+                              + params.ring_itune_sens * params.ring_itune_sens * table(params.ring_noise_itune));
+        density["ring_lines"].push_back(lines / (f * f) * high_pass);
 
         const double gain2 = point.ring_gain * point.ring_gain;
         density["dac"].push_back(gain2 * table(params.noise_dac) / (f * f) * high_pass);

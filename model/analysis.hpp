@@ -9,6 +9,7 @@
 #include <cstdint>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace fracn::model {
@@ -83,6 +84,10 @@ Dynamics dynamics(const Params& params, const LockPoint& point);
 
 // rms jitter 10 kHz to 40 MHz by source, s
 std::map<std::string, double> jitter_by_source(const Params& params, const LockPoint& point);
+
+// The ring's effective ISF: the cycle's mean of G^2 S_white (A^2/Hz), and the flicker share
+// (mean of G sqrt(S_flicker))^2 / mean of S_flicker, from the noise at the ISF's points
+std::pair<double, double> ring_effective_isf(const Params& params);
 
 // worst tone of the pointer's pattern in the VCO phase, dBc
 double fractional_spur(const Params& params, const LockPoint& point);

@@ -69,6 +69,8 @@ struct Params {
     std::vector<double> noise_vreg;
     std::vector<double> noise_edge;
     std::vector<double> ring_noise_flicker;
+    std::vector<double> ring_noise_vbp;          // shared lines' voltage noise, V^2/Hz
+    std::vector<double> ring_noise_itune;
 
     double edge_slew        = 0;
     double ring_supply_sens = 0;
@@ -79,6 +81,14 @@ struct Params {
     double              ring_qmax        = 0;
     double              ring_noise_white = 0;
     double              ring_nodes       = 0;
+
+    // node noise at the ISF's points (white, and flicker at the table's first frequency)
+    std::vector<double> ring_point_white;
+    std::vector<double> ring_point_flicker;
+
+    // shared lines' frequency sensitivities at 3.2 GHz, Hz/V
+    double ring_vbp_sens   = 0;
+    double ring_itune_sens = 0;
 
     double ref_ripple_ps = 0;
     double ref_ripple_fb = 0;

@@ -179,6 +179,8 @@ Params read_params(const std::string& path)
     params.noise_vreg         = get_matching(table, "noise_vreg", params.noise_freq.size());
     params.noise_edge         = get_matching(table, "noise_edge", params.noise_freq.size());
     params.ring_noise_flicker = get_matching(table, "ring_noise_flicker", params.noise_freq.size());
+    params.ring_noise_vbp     = get_matching(table, "ring_noise_vbp", params.noise_freq.size());
+    params.ring_noise_itune   = get_matching(table, "ring_noise_itune", params.noise_freq.size());
     for (std::size_t i = 1; i < params.noise_freq.size(); ++i)
         if (!(params.noise_freq[i] > params.noise_freq[i - 1]))
             throw ParamError("parameter " + indexed("noise_freq", static_cast<int>(i)) + " does not rise");
@@ -194,6 +196,10 @@ Params read_params(const std::string& path)
     params.ring_qmax        = get(table, "ring_qmax");
     params.ring_noise_white = get(table, "ring_noise_white");
     params.ring_nodes       = get(table, "ring_nodes");
+    params.ring_point_white   = get_matching(table, "ring_point_white", params.ring_isf.size());
+    params.ring_point_flicker = get_matching(table, "ring_point_flicker", params.ring_isf.size());
+    params.ring_vbp_sens      = get(table, "ring_vbp_sens");
+    params.ring_itune_sens    = get(table, "ring_itune_sens");
 
     params.ref_ripple_ps = get(table, "ref_ripple_ps");
     params.ref_ripple_fb = get(table, "ref_ripple_fb");

@@ -536,6 +536,86 @@ TEST_CASE("free-running ring and DAC jitter follow their closed forms")
     CHECK(jitter.at("dac") == doctest::Approx(std::sqrt(dac) / radian).epsilon(0.02));
 }
 
+// The ring's noise is cyclostationary: each point's noise counts through the ISF at that point.
+// A constant noise gives the stationary answer, mean G^2 and (mean G)^2; a noise that is zero
+// wherever the ISF is not gives no jitter.
+TEST_CASE("the ring's effective ISF weighs each point's noise by the ISF there")
+{
+    Params params = test_params();
+    const std::size_t count = params.ring_isf.size();
+    double isf_mean = 0, isf_square = 0;
+    for (double value : params.ring_isf) {
+        isf_mean += value / count;
+        isf_square += value * value / count;
+    }
+
+    // constant noise
+    for (std::size_t k = 0; k < count; ++k) {
+        params.ring_point_white[k]   = 3e-22;
+        params.ring_point_flicker[k] = 5e-19;
+    }
+    const auto [white, share] = ring_effective_isf(params);
+    CHECK(white == doctest::Approx(isf_square * 3e-22).epsilon(1e-12));
+    CHECK(share == doctest::Approx(isf_mean * isf_mean).epsilon(1e-12));
+
+    // noise only where the ISF is zero
+    for (std::size_t k = 0; k < count; ++k) {
+        params.ring_isf[k]           = k % 2 ? 0.0 : 0.4;
+        params.ring_point_white[k]   = k % 2 ? 3e-22 : 0.0;
+        params.ring_point_flicker[k] = k % 2 ? 5e-19 : 0.0;
+    }
+    const auto [none, no_share] = ring_effective_isf(params);
+    CHECK(none == 0.0);
+    CHECK(no_share == 0.0);
+
+    LockPoint point;
+    point.word      = word_of(20.8);
+    point.icp_a     = 1e-15;
+    point.kvco      = 300e6;
+    point.ring_gain = 7e12;
+    point.f_out     = point.word.value() * params.f_ref;
+    point.phase.assign(32768, 0.0);
+    CHECK(jitter_by_source(params, point).at("ring") < 1e-18);
+
+    // a noise on half the cycle counts half
+    for (std::size_t k = 0; k < count; ++k) {
+        params.ring_isf[k]         = 0.4;
+        params.ring_point_white[k] = k % 2 ? 3e-22 : 0.0;
+    }
+    CHECK(ring_effective_isf(params).first == doctest::Approx(0.16 * 1.5e-22).epsilon(1e-12));
+
+    // lengths must agree
+    params.ring_point_white.pop_back();
+    CHECK_THROWS(ring_effective_isf(params));
+}
+
+// The shared lines modulate the frequency: S_phi = (K_vbp^2 S_vbp + K_itune^2 S_itune) / f^2,
+// with the sensitivities scaled from 3.2 GHz to the carrier
+TEST_CASE("the ring's shared lines give a frequency modulation in closed form")
+{
+    Params params = test_params();
+    for (auto& value : params.ring_noise_vbp)
+        value = 1e-16;
+    for (auto& value : params.ring_noise_itune)
+        value = 4e-17;
+
+    LockPoint point;
+    point.word      = word_of(20.8);
+    point.icp_a     = 1e-15;
+    point.kvco      = 300e6;
+    point.ring_gain = 7e12;
+    point.f_out     = point.word.value() * params.f_ref;
+    point.phase.assign(32768, 0.0);
+
+    const double scale  = point.f_out / 3.2e9;
+    const double span   = 1 / 10e3 - 1 / 40e6;
+    const double lines  = scale * scale
+                        * (params.ring_vbp_sens * params.ring_vbp_sens * 1e-16
+                           + params.ring_itune_sens * params.ring_itune_sens * 4e-17) * span;
+    const double radian = 2 * M_PI * point.f_out;
+    CHECK(jitter_by_source(params, point).at("ring_lines") == doctest::Approx(std::sqrt(lines) / radian).epsilon(0.02));
+}
+
 // ------------------------------------------------------------------------------------------------
 // Logic in the loop
 // ------------------------------------------------------------------------------------------------

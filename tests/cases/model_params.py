@@ -90,6 +90,8 @@ def main():
         put(f"noise_vreg_{k:02d}", 1e-15 * (1 + 1e4 / f))
         put(f"noise_edge_{k:02d}", 1e-17 * (1 + 1e5 / f))
         put(f"ring_noise_flicker_{k:02d}", 2e-23 * 3e5 / f)
+        put(f"ring_noise_vbp_{k:02d}", 1e-16 * (1 + 1e5 / f))
+        put(f"ring_noise_itune_{k:02d}", 4e-17 * (1 + 1e5 / f))
     put("edge_slew", 4e10)
     put("ring_supply_sens", 40e6)
     put("ldo_psrr_1m", 0.01)
@@ -100,6 +102,11 @@ def main():
     put("ring_qmax", 17.5e-15)
     put("ring_noise_white", 2e-23)
     put("ring_nodes", 8)
+    for k in range(32):
+        put(f"ring_point_white_{k:02d}", 2e-23)
+        put(f"ring_point_flicker_{k:02d}", 2e-23 * 3e5 / 1e3 - 2e-23)
+    put("ring_vbp_sens", 2e9)
+    put("ring_itune_sens", 3e9)
 
     put("ref_ripple_ps", 4e-3)
     put("ref_ripple_fb", 1e-3)

@@ -168,7 +168,7 @@ keys are listed in the following table.
 | deck | keys | circuit and method |
 |------|------|--------------------|
 | blocks_tune (at −40, 27 and 125 °C) | ring_fit_a0/a1/a2_T, dac_itune_T_cNN, dac_fine_lsb_T, v2i_gm_T | the tuning bench's circuit; itune of every coarse code at fine 8 and vctrl = vmid from its DC sweep; the fit is the least-squares quadratic through its six transients; the fine LSB is the coarse span over 496; the V-to-I slope is taken over vmid ± 50 mV at band 16 |
-| blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; ph0_p's short-circuit noise with all eight outputs held by noiseless holds at sixteen bias points of one cycle, the mean of the sixteen densities |
+| blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN, ring_point_white_NN, ring_point_flicker_NN, ring_vbp_sens, ring_itune_sens, ring_noise_vbp_NN, ring_noise_itune_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; ph0_p's short-circuit noise with all eight outputs and both shared lines held by noiseless holds at the kicks' twenty points of one cycle; the shared lines' own noise and their frequency sensitivities |
 | blocks_cp | cp_vgrid_NN, cp_up_NN, cp_dn_NN, cp_icp_NN, cp_bleed_NN | the pump with its bias and regulator, vctrl held by an ammeter; the curves at icp code 5 from 0.5 to 2.3 V, the bleed at icp code 5 |
 | blocks_pfd_ps, blocks_pfd_fb | pfd_reset, pe_window_ps, pe_window_fb | the detector window bench, its two windows in two decks; each window is the narrower of its two signs |
 | blocks_lpf | lpf_r1, lpf_c1, lpf_c2, f_ref | the filter's admittance at 1 kHz and 200 MHz |
@@ -188,6 +188,16 @@ Several keys hold definitions that the key's name does not show.
   its single-ended swing. The ratio Γ/qmax is the measured one whatever qmax is.
 - ring_noise_white is the least value of the node's mean noise table, its white floor. The table
   rises again toward 100 MHz, so its top value is not the white floor.
+- ring_point_white_NN and ring_point_flicker_NN are the node's noise at the twenty points of
+  ring_isf, the same instants after the rising crossing of φ0: the density at the mean table's
+  white frequency, and the density at 1 kHz less it. The model weighs each by the ISF at its
+  point (the effective ISF of cyclostationary noise).
+- ring_noise_vbp and ring_noise_itune are the voltage noise of the swing loop's vbp line (itune
+  held) and of the itune line, at bias point 0 with the outputs held. ring_vbp_sens and
+  ring_itune_sens are df/dV of each line at 3.2 GHz, each taken over eight cycles of two
+  transients: vbp moved by ±1 µA into it, itune by ±10 µA of tune current with the swing loop
+  free. These lines reach every stage together, so the model counts their noise as a frequency
+  modulation, not as node noise. The node's runs hold both lines, so that none counts twice.
 - noise_cp is the pump's output noise with UP and DN both on (the reset pulse) at icp code 8
   and bleed 2, not weighted by the time that the sources conduct.
 - noise_edge is the differential noise at the multiplexer's output follower (fk), the clock of

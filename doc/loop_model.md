@@ -110,9 +110,15 @@ measured with UP and DN both on. In the loop both conduct for the reset delay an
 the detector error besides, so its density is scaled by the reset delay plus half the mean detector
 error, as a share of the reference period. That scaling holds for white noise, and the pump's
 flicker noise, which would fall by the square of the share, is overstated by it. The ring's phase
-noise is its node noise through the impulse sensitivity, Γrms² for the white part and the ISF's mean
-squared for the flicker table less its white floor, which the white part already holds. The
-quantisation line is the spectrum of the model's own VCO phase at the reference edges, which already
+noise is its node noise through the impulse sensitivity. The node noise is cyclostationary, so each
+of the ISF's twenty points weighs the noise measured at the same point of the cycle (the effective
+ISF): the white part is the cycle's mean of Γ²·S_white, and the flicker part is the mean table's
+flicker (the table less its white floor) times (mean of Γ·√S_flicker)² over the mean of S_flicker,
+both taken at the points. A constant noise gives Γrms² and the ISF's mean squared. The ring's
+shared lines, the swing loop's vbp and the itune line, reach every stage together, so their noise
+is a frequency modulation (source ring_lines): each line's voltage noise times its measured df/dV,
+scaled to the carrier as the supply sensitivity is, over f². The node noise is measured with both
+lines held, so neither counts twice. The quantisation line is the spectrum of the model's own VCO phase at the reference edges, which already
 holds the modulator's sequence through the loop and any folding by the pump's curves. The worst word
 is reported with its table by source.
 
@@ -154,7 +160,9 @@ The step's first sample after the step must be the first delayed edge, near the 
 the test set and on a parameter set of the blocks bench. Edge errors common to every P must leave
 the runs with and without them aligned and give no edge spur. The ripple's time error must be the
 same for either sign of the supply sensitivity, and a pump that conducts for a quarter of the cycle
-must give half the jitter of one that conducts all the cycle.
+must give half the jitter of one that conducts all the cycle. The ring's effective ISF must give
+the stationary answer for a constant noise, nothing for a noise that is zero wherever the ISF is
+not, and half for a noise on half the cycle; the shared lines' jitter must follow its closed form.
 
 With the logic in the loop, a word in fallback must hold lock while its detector error crosses
 zero, and a phase-switched loop at N.F = 25.6 must raise no LOL over the temperature ramp.
