@@ -83,10 +83,10 @@ The results at tt are listed in the following table.
 | select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 313.2 / 213.8 ps | spur | schematic |
 | closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.90 to 3.76 MHz | blocks | model |
 | least phase margin (pm_min_deg) | 59.1° | blocks | model |
-| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 8.83 ps at N.F = 16.1 (limit 8 ps, not met) | blocks | model, estimate |
-| rms jitter, fallback (jitter_fb_ps) | 9.77 ps | blocks | model, estimate |
+| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 8.73 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
+| rms jitter, fallback (jitter_fb_ps) | 9.64 ps at N.F = 16.1 | blocks | model, estimate |
 | LOL flags in the 10 ms ramp, phase-switched / fallback | 0 / 0 | blocks | model |
-| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.71 ps (stretch limit 2 ps, not met) | blocks | model |
+| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.0045 ps (stretch limit 2 ps, not met) | blocks | model |
 | worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | blocks parameters | model |
 | reference spur, phase-switched / fallback (ref_spur_dbc) | −48.0 / −73.4 dBc | blocks parameters | model, pump ripple from transistors |
 | output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
@@ -100,27 +100,33 @@ The results at tt are listed in the following table.
 | power from VDDA and VDDD, last eight cycles (power_mw) | 77.8 mW | loop, run B | same |
 | mean detector error, last ten cycles (locked_err_ps) | 2039 ps (start 125 ps) | loop, run B | same |
 
-The jitter estimate at the worst N.F (16.1) is split by source in the following table (blocks
-run, model on schematic parameters). The ring's share sets most of the miss. Its node noise is
-taken with every ring output held at its bias point, averaged over sixteen points of the cycle,
-and the model adds the eight nodes as independent, which may count the noise of the shared bias
-lines eight times (Design failures, "Blocks bench").
+The jitter estimate at the worst N.F (16.755 phase-switched, 16.1 in fallback) is split by source
+in the following table (blocks run at tt, model on schematic parameters, with the regulator's
+reference filter). The ring's node noise is taken at the ISF's twenty points with every output
+and both shared lines held, and each point's noise counts through the ISF at that point. The
+shared lines, the swing loop's vbp and the itune line, count as a frequency modulation through
+their measured df/dV, and they set the largest part of the miss (Design failures, "Blocks
+bench").
 
 | source | phase-switched (ps) | fallback (ps) | budget (ps) |
 |---|---|---|---|
-| ring | 6.67 | 6.67 | 2.5 |
-| LDO into the ring | 4.17 | 4.17 | 1.0 |
-| band DAC, its reference and bias | 2.76 | 2.76 | 1.0 |
-| R1 and V-to-I | 2.69 | 2.69 | 1.5 |
-| pump and detector | 0.70 | 0.74 | 2.0 |
-| multiplexer, retiming, converter | 0.68 | 0.68 | 0.5 |
-| modulator quantisation | 0.54 | 4.21 | 1.0 / 3.5 |
-| total | 8.83 | 9.77 | 3.9 / 5.2 |
+| ring, its nodes | 4.17 | 4.25 | 2.5 for the ring |
+| ring, its shared lines (vbp 5.75 ps, itune the rest) | 6.23 | 6.05 | in the ring's |
+| LDO into the ring | 2.20 | 2.14 | 1.0 |
+| band DAC, its reference and bias | 2.68 | 2.76 | 1.0 |
+| R1 and V-to-I | 2.61 | 2.69 | 1.5 |
+| pump and detector | 0.68 | 0.74 | 2.0 |
+| multiplexer, retiming, converter | 0.66 | 0.68 | 0.5 |
+| modulator quantisation | 0.51 | 4.21 | 1.0 / 3.5 |
+| total | 8.73 | 9.64 | 3.9 / 5.2 |
 
 The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
 tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
-unknown output. The blocks run took 13.5 minutes, over the 10 minutes a corner aimed at, because
-each divider-edge deck takes 10 to 15 minutes. The spur bench's two divider-step runs take about
+unknown output. The blocks run took 28.9 minutes at three decks at once on the shared machine
+(13.5 minutes at four in the landing before), over the 10 minutes a corner aimed at, because each
+divider-edge deck takes 10 to 17 minutes. The blocks run, its jitter table and the regulator's
+reference filter are newer than the loop and spur runs above, which ran the regulator without
+the filter. The spur bench's two divider-step runs take about
 62 minutes each.
 
 The model's overshoot lies within 20% of run A's, and its settling time does not: run A's

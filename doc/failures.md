@@ -118,7 +118,21 @@ end of each part.
   into vbg's 120 kΩ. Fix: a cascoded input pair with its cascode gates on the ib node.
 - The window comparator's two-gate hysteresis switch let the reference float while both gates
   were half on (release at 1.736 V, not 1.77 V). Fix: an rhigh keeper and one gate.
-- Operating points of decks holding bias and regulator failed gmin and source stepping, or the
+- VREG's noise gave 4.17 ps of the 8 ps jitter row against its 1.0 ps budget (blocks bench at
+  tt, model). A per-device .noise of VREG (blocks_ldo's circuit at tt, weighted by 1/f² and a
+  3 MHz high-pass) found the bias behind 18% to 46% of it, led by its amplifier and the vbg
+  mirror, while the rest spread over the feedback divider, Rz, the pair and the mirror. Fix: an
+  RC filter on vbg before the pair (rhigh 1.6 MΩ, cmim 5 pF, 20 kHz, τ = 8 µs, no DC current).
+  VREG's noise at 1 MHz fell from 1.37e-14 to 5.0e-15 V²/Hz, and at 100 kHz from 1.4e-12 to
+  5.8e-14 V²/Hz. The blocks bench at tt gives 2.20 ps for the regulator (met in part: the 1.0 ps
+  budget is not), and ldo_psrr_1m improves from 0.0035 to 0.0026. The regulator's own bench
+  (make ldo-bench) at tt, slow and fast gives the same output voltage, turn-on, droop and
+  settling before and after, within 0.5 mV and 0.01 µs. After the load step a slow tail of
+  0.1 mV remains, the filter node recovering from the pair's kick. PSRR at 1 MHz and 9 mA rises
+  by 1.3 to 6.0 dB, and at no load it falls by 0.4 to 2.3 dB (44.4 dB least, against 40 dB).
+  The quiescent current at no load is 318 µA at tt before and after, but at slow it reads 307
+  and then 283 µA and at fast 409 and then 357 µA, with VREG equal to 0.1 mV. The cause of that
+  step is not found.
   fallback ended unsettled (VREG 0.08 V). Fix: `.nodeset` guesses in the blocks; benches use
   `optran 1 1 1 10n 100u 0` with DC supplies for the operating point.
 
@@ -377,6 +391,28 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   15 ps row, and the supply ripple row moves from 2.72 to 2.71 ps. The model adds the eight
   nodes' noise as independent sources, while the noise of the swing loop's vbp and of the shared
   itune line reaches every stage together. The deck does not separate those parts yet. Open.
+- **Third attempt at the jitter row: the ring's noise by point and its shared lines apart.** The
+  model weighed the cycle's mean node noise by Γrms² (white) and the ISF's mean squared
+  (flicker), as if the noise were stationary, and the node's noise held the noise of vbp and
+  itune, counted eight times as independent node noise. Fix: the noise runs sit at the ISF's own
+  twenty points (the kicks' instants) with vbp and itune held as well, and the deck prints each
+  point's white and flicker density. The model takes the cycle's mean of Γ²·S_white and
+  (mean of Γ·√S_flicker)² (effective ISF, Hajimiri and Lee, "A general theory of phase noise in
+  electrical oscillators", cyclostationary sources). The lines' own noise (vbp with itune held,
+  and itune) goes through their measured df/dV as a frequency modulation, a new source
+  ring_lines. With the lines held, the node's mean noise fell from 4.2e-22 to 1.4e-22 A²/Hz white
+  and from 6.6e-19 to 1.6e-19 A²/Hz at 1 kHz. Each point's white density runs from 6.7e-23 to
+  2.4e-22 A²/Hz. vbp moved 3.0 mV for ±1 µA, so df/dV(vbp) is −5.5 GHz/V, and df/dV(itune) is
+  12.0 GHz/V. vbp's noise is 4.8e-13 V²/Hz at 1 kHz and 2.5e-16 V²/Hz near 10 MHz. A check run
+  of the ring deck alone with ±3 µA into vbp gave −5.4 GHz/V, and the lines' noise taken at bias
+  point 10 equalled that at point 0 to six digits. The blocks
+  bench at tt (schematic parameters, model, with the regulator's reference filter of section 5)
+  gives 8.73 ps at N.F = 16.755 against the 8 ps row. The ring's own nodes set 4.17 ps (6.67 ps
+  before) and its shared lines 6.23 ps, 5.75 ps of that from vbp and the rest from itune. The
+  coherent count is the larger one, so the ring's share rose from 6.67 to 7.49 ps. The swing
+  loop's noise on vbp now sets the largest single part of the miss, and the ring circuit was
+  left as it is. The tail's noise still reaches ph0_p and ph0_n as two independent node sources,
+  although it is one source split between them. Open.
 - **The loop bench stopped at the model's step in CI** (clean clone of b2f3ad4). The driver passed
   run A's figures to fracn_model quoted, as Python's repr of their text, and the tool's number
   parser threw past its error handling. Fix: the figures go as printed, and the tool refuses a
