@@ -129,6 +129,7 @@ if -dlo < dhi
   let search_early_swing_v = -dlo
 end
 print search_early_swing_v
+write search_divider.raw
 if search_early_swing_v < swing_v
   echo "search_divider: ph0's differential amplitude is under the bound at 12 ns: the ring does not run"
   let measured = 0
@@ -136,13 +137,23 @@ end
 
 * ---- run until 32 divider cycles can be judged
 * Skip the first 2 ns and two divider cycles (the counters start from power-up), then take 33
-* DIVCLK edges. Pause at tcheck and every 5 ns after it, up to 1.2 tcheck. The edge search past
-* the last edge fails by design, and benches/measure allows that measure (te) alone to fail.
+* DIVCLK edges. Pause at tcheck and every 5 ns after it, up to 1.2 tcheck, and write the saved
+* nodes every 20 ns before it, so that a run cut off by its time limit leaves them. The edge
+* search past the last edge fails by design, and benches/measure allows that measure (te) alone
+* to fail.
 let skipped = vector(2)*0
 let edges = vector(34)*0
 let count = 0
 if measured
   let tlimit = 1.2*tcheck_v
+  let tnow = 12e-9
+  while tnow < tcheck_v - 20e-9
+    let tnow = tnow + 20e-9
+    delete all
+    stop when time > $&tnow
+    resume
+    write search_divider.raw
+  end
   let tnow = tcheck_v
   delete all
   stop when time > $&tnow
@@ -176,6 +187,7 @@ if measured
       let enough = 1
     end
     if enough = 0
+      write search_divider.raw
       delete all
       let tnow = tnow + 5e-9
       stop when time > $&tnow

@@ -325,6 +325,37 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   4.5 GHz expected from 630 µA of itune, so either ph0 crosses zero more than once a period at
   this current or the ring runs in another mode. The cause is not isolated, and the search_divider
   row stays open. The run also takes about ten times the three minutes set for it.
+- **The divider run at the fastest search setting judged a ring that never started** (review
+  T3). Under uic the deck started the band DAC's filtered gate 2.2 V under its level, the DAC
+  never came up, itune sat at 0.6–0.7 V, ph0 swung under 10 mV, and the 11.2 GHz and the 33
+  errors were zero crossings of noise. Fix: the run starts from the DC part's operating point at
+  the search codes, with the bias and the regulator on transistors (benches/search_op.sp), and
+  from a running ring and divider path at that tune current and powered-up counters (run B's
+  benches/loop_start.sp and benches/counters_start.sp), every node held through .ic without
+  uic. The deck refuses to count unless ph0's differential amplitude is at least 0.25 V and the
+  ring runs within 0.95–1.10 of the tuning bench's f_vmid_high_ghz at that temperature, over two
+  divider cycles before the judged ones, and unless every judged cycle keeps that amplitude. In
+  the first 12 ns of its runs at tt the ring ran at 4.89 GHz with 0.31 V at −40 °C and at
+  4.05 GHz with 0.34 V at 125 °C, on 633 and 617 µA of itune.
+- **ngspice's transient operating point left the band DAC's gate 65 mV off its diode**
+  (search_op at tt, −40 °C, 100 µs of transient op): itune read 476 µA, against 633 µA once
+  settled, because the DAC's and the V-to-I's 27–30 µs filters had run only about three time
+  constants. Fix: the transient op runs 400 µs, and benches/measure refuses an operating point
+  whose filter nodes are more than 1 mV off their sources. With a 50 ns step it failed
+  ("timestep too small"). At 125 °C Newton converged without the fallback. The loop's operating
+  point (benches/loop_op.sp) uses the same 100 µs fallback and is not checked this way.
+- **A measure on v(ph0_p,ph0_n) found no vector** (the same runs): ngspice's meas takes no
+  differential pair. Fix: the difference is a vector made before each measure.
+- **The divider run takes over 50 CPU minutes a temperature at tt** (runs by hand with
+  `--search-at`, four attempts). With the ring running, the deck advances about 17 time points
+  a CPU second at T/55, against 44 with the dead ring of the first run, and needs about 50 000
+  points for 34 divider cycles. The runs at −40 and 125 °C were stopped by the bench's
+  60-minute time-out after 47 and 52 CPU minutes of the deck, before they wrote their data.
+  Fix: the deck writes its saved nodes every 20 ns, and the tuning bench runs it only when
+  asked (make search-divider, time-out 100 minutes), since one run is well over the 30 CPU
+  minutes a bench run may take. Open: a shorter deck, for example a divider path without the
+  output buffer's and the dummy phases' transistors, is not honest for this row; the run stays
+  by hand.
 
 ## 13. Blocks bench (benches/blocks.py)
 
