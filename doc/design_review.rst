@@ -123,8 +123,10 @@ The table below lists every finding.
      - The whole divider path divides at the fastest search setting at every corner. During search
        the counters divide by 26.
      - Row search_divider (tuning bench, search_count_errors). The divider run at the fastest
-       search setting is built (make search-divider) but counted 33 errors in 33 cycles at tt
-       with a ring reading it does not trust, so the row is pending (search_divider).
+       search setting (make search-divider) starts the ring running and refuses to count a ring
+       that does not swing at its expected frequency (T3). At tt and −40 °C its first cycles
+       counted 28 ring periods for C = 26, from the counters' modulus loop, and it takes over 50
+       CPU minutes a temperature, so the row is pending (search_divider).
    * - S4
      - 2.0 GHz. The select register took P[n+3], not P[n+2], because r6' falls after the logic has
        moved on. At N.F = 16.01 the detector excursion grows to ±515 ps with a −26 dBc tone.

@@ -353,9 +353,24 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   60-minute time-out after 47 and 52 CPU minutes of the deck, before they wrote their data.
   Fix: the deck writes its saved nodes every 20 ns, and the tuning bench runs it only when
   asked (make search-divider, time-out 100 minutes), since one run is well over the 30 CPU
-  minutes a bench run may take. Open: a shorter deck, for example a divider path without the
-  output buffer's and the dummy phases' transistors, is not honest for this row; the run stays
-  by hand.
+  minutes a bench run may take. Open: no honest shortening was found, since every block on the
+  divider path and the ring's loads stay on transistors; the run stays by hand.
+- **The counters' modulus loop counts 14 prescaler periods instead of 13 at −40 °C** (the run at
+  tt, −40 °C, ring 4.89 GHz, partial: its saved nodes to 32 ns, three divider cycles). TC came
+  every 28 ring periods (5.71–5.73 ns) while the prescaler divided by 2 throughout (mc low), and
+  DIVCLK counted 27, 28 and 28 ring periods against 26. TC rose 288–310 ps after pck's rising
+  crossing, which leaves 121 ps of the 409 ps prescaler period for the reload. At 125 °C (ring
+  4.04 GHz, 495 ps prescaler period, 188 ps left after TC) every one of four cycles counted 26.
+  Not fixed here (no block was changed in this task): the modulus loop exceeds its budget of 75%
+  of 2T at the fastest search frequency, and the search_divider row stays open.
+- **The ladder's first hop sits within 10 ps of its capturing edge** (the same two runs). rtc
+  crossed 0.2–9.1 ps before the fall of c0 that clocks r4's master at 125 °C and 1.1–6.3 ps
+  before it at −40 °C, against the flop's 22 ps of setup; r4's master took the data only in
+  its next transparent phase, one period later, the same in every cycle. The count is right
+  while that holds, but a few picoseconds of shift move DIVCLK by one ring period. This is the
+  T/2 less about 115 ps of clock paths of review T3 (124 ps of half period at 4.04 GHz). Not
+  fixed here: a rung r0x on φ0's buffer between rtc and r4 (architecture, section 1) is for a
+  later change of blocks/phmux.sp.
 
 ## 13. Blocks bench (benches/blocks.py)
 
