@@ -6,7 +6,7 @@
 * Run only through benches/measure. It writes ics.inc (the DC part's operating point from
 * search_op, the ring and divider path running from loop_start, the counters from
 * counters_start) and sets f_expect (the tuning bench's f_vmid_high_ghz at this temperature),
-* tmax and tcheck (the first pause).
+* tmax and tcheck (where the search for DIVCLK edges starts).
 .include ics.inc
 .param f_expect=4.8e9 tmax=3.8e-12 tcheck=200n
 
