@@ -347,7 +347,7 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
 - **A measure on v(ph0_p,ph0_n) found no vector** (the same runs): ngspice's meas takes no
   differential pair. Fix: the difference is a vector made before each measure.
 - **The divider run takes over 50 CPU minutes a temperature at tt** (runs by hand with
-  `--search-at`, four attempts). With the ring running, the deck advances about 17 time points
+  `--search-at`). With the ring running, the deck advances about 17 time points
   a CPU second at T/55, against 44 with the dead ring of the first run, and needs about 50 000
   points for 34 divider cycles. The runs at −40 and 125 °C were stopped by the bench's
   60-minute time-out after 47 and 52 CPU minutes of the deck, before they wrote their data.
@@ -356,21 +356,22 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   minutes a bench run may take. Open: no honest shortening was found, since every block on the
   divider path and the ring's loads stay on transistors; the run stays by hand.
 - **The counters' modulus loop counts 14 prescaler periods instead of 13 at −40 °C** (the run at
-  tt, −40 °C, ring 4.89 GHz, partial: its saved nodes to 32 ns, three divider cycles). TC came
-  every 28 ring periods (5.71–5.73 ns) while the prescaler divided by 2 throughout (mc low), and
-  DIVCLK counted 27, 28 and 28 ring periods against 26. TC rose 288–310 ps after pck's rising
-  crossing, which leaves 121 ps of the 409 ps prescaler period for the reload. At 125 °C (ring
-  4.04 GHz, 495 ps prescaler period, 188 ps left after TC) every one of four cycles counted 26.
-  Not fixed here (no block was changed in this task): the modulus loop exceeds its budget of 75%
-  of 2T at the fastest search frequency, and the search_divider row stays open.
-- **The ladder's first hop sits within 10 ps of its capturing edge** (the same two runs). rtc
-  crossed 0.2–9.1 ps before the fall of c0 that clocks r4's master at 125 °C and 1.1–6.3 ps
-  before it at −40 °C, against the flop's 22 ps of setup; r4's master took the data only in
-  its next transparent phase, one period later, the same in every cycle. The count is right
-  while that holds, but a few picoseconds of shift move DIVCLK by one ring period. This is the
-  T/2 less about 115 ps of clock paths of review T3 (124 ps of half period at 4.04 GHz). Not
-  fixed here: a rung r0x on φ0's buffer between rtc and r4 (architecture, section 1) is for a
-  later change of blocks/phmux.sp.
+  tt, −40 °C, ring 4.89 GHz, partial: its saved nodes to 52 ns, six divider cycles, schematic).
+  TC came every 28 ring periods (5.73 ns) while the prescaler divided by 2 throughout (mc low),
+  and DIVCLK counted 27 and then 28 ring periods in each cycle, against 26. TC rose 285 ps after
+  pck's rising crossing, 124 ps before the next one (a 409 ps prescaler period). At
+  125 °C (ring 4.04 GHz, partial to 92 ns, schematic) TC rose 318 ps after pck, 177 ps before
+  the next, and all thirteen cycles counted 26. Not fixed here (no block was changed in this
+  task): the program counter's reload does not fit in 2T at the fastest search frequency at
+  −40 °C, where the architecture budgets 75% of 2T, and the search_divider row stays open.
+- **The ladder's first hop sits within 12 ps of its capturing edge** (the same two runs). rtc
+  crossed 1–8.3 ps before the fall of c0 that clocks r4's master at −40 °C and 0.2–11.5 ps
+  before it at 125 °C, settling to the larger figure, against the flop's 22 ps of setup. r4's
+  master took the data only in its next transparent phase, one period later, the same in every
+  cycle. The count is right while that holds, but a shift of about 10 ps moves DIVCLK by one
+  ring period. This is the T/2 less about 115 ps of clock paths of review T3 (124 ps of half
+  period at 4.04 GHz). Not fixed here: a rung r0x on φ0's buffer between rtc and r4
+  (architecture, section 1) is for a later change of blocks/phmux.sp.
 
 ## 13. Blocks bench (benches/blocks.py)
 
