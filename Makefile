@@ -63,8 +63,8 @@ $(BUILD)/swaps/%.log: cosim model
 	-MEASURE_OPTIONS="--settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT))" \
 	  $(SIM) --out $(BUILD)/swaps/$* > $@ 2>&1
 
-# the tuning bench with the divider at the fastest search setting (S3, T3), over an hour a temperature
-# at tt: signoff sim runs both of the row's temperatures, -40 and 125 C, side by side
+# the tuning bench with the divider at the fastest search setting (S3, T3), about 75-105 minutes a
+# temperature at tt: signoff sim runs both of the row's temperatures, -40 and 125 C, side by side
 search-divider: cosim model
 	MEASURE_OPTIONS="--search-divider" signoff sim signoff/fracn.toml tuning --corner tt --samples 0 \
 	  --out $(BUILD)/search_divider_tt

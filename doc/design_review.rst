@@ -125,7 +125,7 @@ The table below lists every finding.
      - Row search_divider (tuning bench, search_count_errors). The divider run at the fastest
        search setting (make search-divider) starts the ring running and refuses to count a ring
        that does not swing at its expected frequency (T3). At tt and −40 °C its first cycles
-       counted 28 ring periods for C = 26, from the counters' modulus loop, and it takes over 50
+       counted 28 ring periods for C = 26, from the counters' modulus loop, and it takes 60 to 90
        CPU minutes a temperature, so the row is pending (search_divider).
    * - S4
      - 2.0 GHz. The select register took P[n+3], not P[n+2], because r6' falls after the logic has

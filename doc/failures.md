@@ -346,13 +346,14 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   point (benches/loop_op.sp) uses the same 100 µs fallback and is not checked this way.
 - **A measure on v(ph0_p,ph0_n) found no vector** (the same runs): ngspice's meas takes no
   differential pair. Fix: the difference is a vector made before each measure.
-- **The divider run takes over 50 CPU minutes a temperature at tt** (runs by hand with
-  `--search-at`). With the ring running, the deck advances about 17 time points
-  a CPU second at T/55, against 44 with the dead ring of the first run, and needs about 50 000
-  points for 34 divider cycles. The runs at −40 and 125 °C were stopped by the bench's
-  60-minute time-out after 47 and 52 CPU minutes of the deck, before they wrote their data.
+- **The divider run takes about 60 to 90 CPU minutes a temperature at tt** (runs by hand with
+  `--search-at`). With the ring running, the deck advances 9 time points a CPU
+  second at −40 °C and 14 at 125 °C at T/55 (partial runs below, 25 CPU minutes each), against 44
+  with the dead ring of the first run, and needs about 50 000 points for 34 divider cycles. The runs at −40 and 125 °C were stopped by the bench's
+  60-minute time-out after 47 and 52 CPU minutes of the deck, before they wrote their data. The
+  partial runs below were stopped by hand after 25 CPU minutes of the deck, at 52 and 92 ns.
   Fix: the deck writes its saved nodes every 20 ns, and the tuning bench runs it only when
-  asked (make search-divider, time-out 100 minutes), since one run is well over the 30 CPU
+  asked (make search-divider, time-out 150 minutes), since one run is well over the 30 CPU
   minutes a bench run may take. Open: no honest shortening was found, since every block on the
   divider path and the ring's loads stay on transistors; the run stays by hand.
 - **The counters' modulus loop counts 14 prescaler periods instead of 13 at −40 °C** (the run at
