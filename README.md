@@ -179,14 +179,14 @@ Two commands, from the project's root, after `.ci/run`'s installs (or on this ma
     make test     # the tests: the logic's lint, synthesis, reset and sequence tests, and the
                   # measuring code's and the model's tests (ctest)
 
-`make logic-bench` runs the logic bench and the Icarus reset test, `make search-divider` the
-tuning bench with the divider at the fastest search setting (75 to 105 minutes at each of
-−40 and 125 °C), `make loop-settle` run A alone, `make -j8 loop-swaps` the swap series (run A with one
-block behavioural at a time), and `make loop-whole` tries the whole transistor loop in one run,
-which would take about 13 hours (Design failures). Every bench runs through `signoff sim`, which gives it the
-corner's models. `.ci/run` installs what the build needs (make, NumPy, CMake, g++, FFTW, doctest),
-builds everything from source, runs `make test`, then `signoff run` on each configuration in
-signoff/, and prints signoff/pending.
+`make logic-bench` runs the logic bench and the Icarus reset test, `make search-divider` the tuning
+bench with the divider at the fastest search setting (75 to 105 minutes at each of −40 and 125 °C),
+`make loop-settle` run A alone, `make -j8 loop-swaps` the swap series (run A with one block
+behavioural at a time), and `make loop-whole` tries the whole transistor loop in one run, which
+would take about 13 hours (Design failures). Every bench runs through `signoff sim`, which gives it
+the corner's models. `.ci/run` installs what the build needs (make, NumPy, CMake, g++, FFTW,
+doctest), builds everything from source, runs `make test`, then `signoff run` on each configuration
+in signoff/, and prints signoff/pending.
 
 ## Sign-off
 
