@@ -18,14 +18,7 @@ xnt tl nib vss vss sg13_hv_nmos w=8.8u l=2u ng=2
 * pair
 * gmid_hvn L=2u, 0.69 uA/um: gm/ID 9.9, gm 109 uS
 xn1 c1 fb tl vss sg13_hv_nmos w=16u l=2u ng=4
-xn2 c2 vbgf tl vss sg13_hv_nmos w=16u l=2u ng=4
-
-* reference filter
-* Filter vbg before the pair: the bias's noise set half of VREG's noise at 1-3 MHz, where the
-* loop passes the ring's supply noise (blocks bench .noise, tt). No DC current, no drop.
-* rhigh 1.6 M and cmim 5 pF: 20 kHz, tau 8 us, settled within the sequencer's 100 us
-xrref vbg vbgf vss rhigh w=0.5u l=36u b=14
-xcref vbgf vss cap_cmim w=58u l=58u
+xn2 c2 vbg tl vss sg13_hv_nmos w=16u l=2u ng=4
 
 * pair cascodes
 * Cascode the pair so vbg sees no VDDA ripple through the Cgd of N2.
@@ -124,7 +117,7 @@ xcw3 fb vss cparasitic c=5f
 * ---- operating point guesses
 * Seed the first Newton pass (tt, 3.3 V, 4 mA): the kit's OSDI devices rarely converge from zero.
 .nodeset v(vreg)=2.2 v(vmid)=1.4 v(fb)=1.2 v(a)=1.68 v(az)=1.68 v(d1)=2.41 v(tl)=0.35 v(g)=2.49
-.nodeset v(ib)=1.85 v(nib)=0.92 v(c1)=0.92 v(c2)=0.92 v(vbgf)=1.2
+.nodeset v(ib)=1.85 v(nib)=0.92 v(c1)=0.92 v(c2)=0.92
 .nodeset v(bc)=1.64 v(bd)=0.01 v(n1)=2.79 v(pcl)=1.87 v(pb)=2.31 v(pbc)=0.83 v(pc1)=2.06
 .nodeset v(nm2)=1.0 v(enb)=0.0 v(enh)=3.3
 .ends ldo

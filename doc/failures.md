@@ -133,6 +133,18 @@ end of each part.
   The quiescent current at no load is 318 µA at tt before and after, but at slow it reads 307
   and then 283 µA and at fast 409 and then 357 µA, with VREG equal to 0.1 mV. The cause of that
   step is not found.
+- **The regulator's reference filter moved the loop bench's start off lock.** With the filter in,
+  the DC part's operating point (benches/loop_op.sp, ngspice's 100 µs transient fallback)
+  solved the pump's AC-coupled UP latch on (gon 2.23 V, goff 3.27 V, 325 µA out of the held
+  vctrl) and left the band DAC's filter 49 mV off its input, and run A to the step (make loop by
+  hand at tt, schematic) drove vctrl from 1.40 to 2.18 V in 300 ns. The detector then found no
+  divider edge within 4 ns of reference edge 19, and run B's chain stopped there. Without the
+  filter the same start solves the latch off, as in every landed loop run. Taken out again
+  until run A's start holds the latch in its dump state and its slow filters settled (section
+  10), so the loop bench and the blocks bench run the regulator without it. The blocks bench's
+  model then gives 9.50 ps of jitter at tt (the regulator 4.34 ps), from the parameter file of the
+  run with the filter and the regulator's noise and rejection of the run before it (fracn_model
+  rows, by hand).
   fallback ended unsettled (VREG 0.08 V). Fix: `.nodeset` guesses in the blocks; benches use
   `optran 1 1 1 10n 100u 0` with DC supplies for the operating point.
 
