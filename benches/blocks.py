@@ -173,7 +173,7 @@ def blocks(args):
                                 "decks' trims and the model at slow and fast are not run yet")
     where = folder()
     start = time.monotonic()
-    params, results = parameters(where, 4)
+    params, results = parameters(where, args.jobs or 4)
     for name, (_, minutes) in results.items():
         print(f"deck {name}: {minutes:.1f} min", flush=True)
     for line in model(params, "rows"):

@@ -162,8 +162,13 @@ SettleRun settle_run(double ppm) {
     theta.add(0, 0);
     theta.add(stop, nf * 125e6 * (1 + ppm * 1e-6) * stop);
 
+    // vctrl falling 15 mV/us
+    Wave vctrl;
+    vctrl.add(0, 1.4);
+    vctrl.add(stop, 1.4 - 15e3 * stop);
+
     std::map<std::string, Wave> waves{{"v(refclk)", clock(ref, stop)}, {"v(divclk)", clock(div, stop)},
-                                      {"v(bhv_theta)", theta}};
+                                      {"v(bhv_theta)", theta}, {"v(xtop.vctrl)", vctrl}};
     return {write_raw("settle.raw", waves, stop), ref[at_step], stop};
 }
 
@@ -183,6 +188,8 @@ TEST_CASE("loop-settle gives the known step, error and frequency figures") {
     CHECK(std::abs(figure.at("step_baseline_shift_ps")) < 1e-3);
     CHECK(figure.at("locked_error_ps") == near(200, 1e-4));
     CHECK(figure.at("first_error_ps") == near(500, 1e-4));
+    CHECK(figure.at("vctrl_drift_mv_us") == near(-15, 1e-4));
+    CHECK(figure.at("vctrl_drift_before_step_mv_us") == near(-15, 1e-4));
 }
 
 TEST_CASE("loop-settle fails on a short run, a missing vector or a missing option") {

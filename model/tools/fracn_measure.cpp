@@ -189,6 +189,15 @@ void step_figures(const std::vector<double>& ref, const std::vector<double>& err
     print("step_baseline_shift_ps", (settled - before_step) * 1e12);
 }
 
+// vctrl's slope in mV/us between the means of the two 32-cycle windows that end at reference edge last
+double vctrl_drift_mv_us(const Run& run, std::size_t last) {
+    if (last < 64 || last >= run.ref.size()) throw Unmeasured("fewer than 64 reference cycles before a drift window's end");
+    const auto& vctrl = column(run.raw, "xtop.vctrl");
+    const double t0 = run.ref[last - 64], t1 = run.ref[last - 32], t2 = run.ref[last];
+    const double early = window_mean(*run.t, vctrl, t0, t1), late = window_mean(*run.t, vctrl, t1, t2);
+    return (late - early) / (0.5 * (t2 - t0)) * 1e-3;
+}
+
 // run A: behavioural oscillator, its phase in cycles saved as bhv_theta
 void loop_settle(const Options& options) {
     const auto run = load(options);
@@ -201,6 +210,13 @@ void loop_settle(const Options& options) {
     step_figures(run.ref, run.errors, options);
     print("locked_error_ps", tail_mean(run.errors, 32, 0) * 1e12);
     print("first_error_ps", run.errors.front() * 1e12);
+
+    // drift of the baseline: over the run's last 64 cycles and the 64 before the step
+    std::size_t at = 0;
+    for (std::size_t k = 1; k < run.ref.size(); ++k)
+        if (std::abs(run.ref[k] - options.number("tstep")) < std::abs(run.ref[at] - options.number("tstep"))) at = k;
+    print("vctrl_drift_mv_us", vctrl_drift_mv_us(run, run.ref.size() - 1));
+    print("vctrl_drift_before_step_mv_us", vctrl_drift_mv_us(run, at - 1));
 }
 
 // run A to the step: the filter's state and the detector error for run B's start
