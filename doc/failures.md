@@ -205,8 +205,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   (benches/behav/logic_set.sp): 1466 points for 100 ns against 3900.
 - **Band 262 ran 5.6% low in run A at vmid**, against the tuning bench, which put 3.2 GHz there
   with it. The loop pulled Vctrl to 2.0 V, outside its window, and the start error grew to 3.3 ns
-  before it turned. The start band is now 272 (ten fine steps up). The difference between the
-  tuning bench and the loop is not yet explained.
+  before it turned. The start band was then 272 (ten fine steps up). The difference between the
+  tuning bench and the loop came from the unsettled band DAC filter of the operating point (T17,
+  below).
 - **The step response had not settled 1.2 µs after the step** (run A by hand at tt, 1.2 µs
   before and 1.2 µs after the step). The detector error rose from its lock value of 141 ps (the bleed offset) to
   a peak 112 ps above it and then fell back with a time constant of about 1.3 µs, still 56 ps
@@ -214,6 +215,46 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   and 30 mV over the run) from the operating point towards the run's own. Fix: run A runs 2.6 µs
   after the step. The slow tail itself is a finding for the loop's design (the filter's zero at
   R1·C1 = 348 ns would give a faster one) and goes to the model's comparison.
+
+- **Run A's oscillator drifted through the whole run (T17).** In the third review's run at tt,
+  vctrl fell about 15 mV/µs from the first settled cycles to the end, and the settled detector
+  error was 125 ps before the step and 195 ps after it. Cause: ngspice reaches the DC part's
+  operating point (benches/loop_op.sp) only through its transient fallback, after gmin and source
+  stepping fail, and the fallback's 100 µs leave the band DAC's reference filter (rhigh 1.6 MΩ into
+  about 17 pF, about 27 µs) and the V-to-I's (about 30 µs) unsettled. At band 272 the band DAC's
+  filter output stood 22.8 mV above its input and the V-to-I's 2.7 mV below, and the ring's tune
+  current was 383.5 µA against 411.7 µA at the DC point (hand run at tt, schematic). The band
+  DAC's current then rose through run A with the filter's time constant, and the loop lowered
+  vctrl to follow it. At band 262 the same fallback left 36.8 mV on the filter and 44.6 µA of tune
+  current, which is why band 262 ran low. Fix: benches/measure solves the point a second time,
+  Newton starting from the fallback's point with each filter's output at its input (.nodeset). It
+  converges without stepping in about 4 s, and the bench refuses a point whose filter output lies
+  more than 0.1 mV from its input. Run A starts at the DC point of a preset vctrl near lock, found
+  from the ring fit and the DC part's tune current at two control voltages: band 240 and
+  1.404 V at tt (165 µA plus 0.91 µA a code at vmid against the fit's 382.9 µA at 3.2 GHz). It
+  prints vctrl's drift over its last 64 cycles and over the 64 before the step.
+  Figures of run A2 (by hand at tt, schematic, oscillator and dividers behavioural, 75 CPU
+  minutes): vctrl drifts 0.68 mV/µs over the last 64 cycles (vctrl_drift_mv_us), against about
+  −15 mV/µs before, and the band DAC's filter follows its input within 0.03 mV through the run.
+  Its step figures are not valid: see the next two entries.
+- **Run A2's step fell inside its start transient.** vctrl rose 51 mV/µs over the 64 cycles
+  before the step (vctrl_drift_before_step_mv_us), the detector error was 115 ps at 0.97 µs
+  against its settled 251 ps, and it reached the settled error only about 1.3 µs after the start.
+  So the step figures (step_peak_ps 6.1 ps, step_settle_ns 192 ns, settle_before_step_ps 330 ps,
+  step_baseline_shift_ps 192 ps) were taken on a moving baseline, and their agreement with the
+  model (52.7 ps and 488 ns, 765% and 154%) compares nothing. Cause: the entry below. Not rerun.
+- **Run A started with the pump's UP latch on.** The latch is AC-coupled and may solve in either
+  state; the operating point solved it on (gon 2.23 V, goff 3.27 V), so the held vctrl sank
+  167 µA, a whole Icp. Run A began with the pump charging vctrl: 1.52 V after one reference
+  cycle and 2.13 V after 50 ns, a slip of the detector error through −3.3 ns, and lock only after
+  about 1.3 µs. Fix: the second solve of the operating point guesses the latch in its dump state,
+  and the bench refuses a point with the latch on. The operating point alone was solved this way
+  by hand at tt (band 240, vctrl 1.404 V): Newton without stepping, the latch in its dump state,
+  and 4.4 µA out of the held vctrl (the bleed). Run A from this start has not been run.
+- **The ring fit ran past its 20 minutes** (run A1 by hand at tt, eight ngspice runs of several
+  benches sharing the machine; an earlier hand run took 8 minutes for the operating point and the
+  fit). Not fixed: run A2 took the ring fit of the CI run of 3d1fc13 by hand (`--ring-fit`, as the
+  swap series does), which predates the second review's multiplexer rungs on the ring's load.
 
 - **Run B's deck found no operating point.** gmin stepping, source stepping and ngspice's
   transient operating point all failed: twice in about 25 minutes, then in each trial deck by
