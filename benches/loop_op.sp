@@ -13,8 +13,7 @@
 * The measuring script solves it twice. ngspice reaches the point only through its transient
 * fallback, whose 100 us leave the band DAC's and the V-to-I's 30 us reference filters unsettled
 * (23 mV on the band DAC's at tt, a 28 uA tune current error that drifted through run A, T17), so
-* the second solve starts Newton from the first (.nodeset) with each filter's output at its input,
-* and the pump's AC-coupled UP latch in its dump state.
+* the second solve starts Newton from the first (.nodeset) with each filter's output at its input.
 * written by the measuring script
 .include top_op.inc
 .include codes.inc

@@ -242,15 +242,20 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   against its settled 251 ps, and it reached the settled error only about 1.3 µs after the start.
   So the step figures (step_peak_ps 6.1 ps, step_settle_ns 192 ns, settle_before_step_ps 330 ps,
   step_baseline_shift_ps 192 ps) were taken on a moving baseline, and their agreement with the
-  model (52.7 ps and 488 ns, 765% and 154%) compares nothing. Cause: the entry below. Not rerun.
+  model (52.7 ps and 488 ns, 765% and 154%) compares nothing. Cause: the entry below.
 - **Run A started with the pump's UP latch on.** The latch is AC-coupled and may solve in either
   state; the operating point solved it on (gon 2.23 V, goff 3.27 V), so the held vctrl sank
   167 µA, a whole Icp. Run A began with the pump charging vctrl: 1.52 V after one reference
   cycle and 2.13 V after 50 ns, a slip of the detector error through −3.3 ns, and lock only after
-  about 1.3 µs. Fix: the second solve of the operating point guesses the latch in its dump state,
-  and the bench refuses a point with the latch on. The operating point alone was solved this way
-  by hand at tt (band 240, vctrl 1.404 V): Newton without stepping, the latch in its dump state,
-  and 4.4 µA out of the held vctrl (the bleed). Run A from this start has not been run.
+  about 1.3 µs. Attempt: the second solve of the operating point guessed the latch in its dump
+  state (run A3 by hand at tt, band 240, vctrl 1.404 V). The operating points converged by Newton
+  without stepping, the latch in its dump state and 4.4 µA out of the held vctrl (the bleed), but
+  run A's probe then found no initial point: with every node held at these values, ngspice's
+  gmin, source and transient stepping failed, the bias's npn13G2 receiving NaN in the first
+  iteration (10 CPU minutes). Not fixed: the guess was taken out again, so run A starts with the
+  latch on as in run A2. Next: hold the latch's nodes alone at the dump state, or let the
+  detector's first edges reset it before the loop is judged, and step the reference only after
+  the start transient.
 - **The ring fit ran past its 20 minutes** (run A1 by hand at tt, eight ngspice runs of several
   benches sharing the machine; an earlier hand run took 8 minutes for the operating point and the
   fit). Not fixed: run A2 took the ring fit of the CI run of 3d1fc13 by hand (`--ring-fit`, as the
