@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole search-divider signoff clean
+.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole search-divider ldo-bench signoff clean
 
 all: tables cosim model
 
@@ -63,10 +63,18 @@ $(BUILD)/swaps/%.log: cosim model
 	-MEASURE_OPTIONS="--settle-only --bhv $* $(if $(filter bias ldo,$*),--ring-fit $(RING_FIT))" \
 	  $(SIM) --out $(BUILD)/swaps/$* > $@ 2>&1
 
-# the tuning bench with the divider at the fastest search setting (S3), about 32 minutes
+# the tuning bench with the divider at the fastest search setting (S3, T3), about 75-105 minutes a
+# temperature at tt: signoff sim runs both of the row's temperatures, -40 and 125 C, side by side
 search-divider: cosim model
 	MEASURE_OPTIONS="--search-divider" signoff sim signoff/fracn.toml tuning --corner tt --samples 0 \
 	  --out $(BUILD)/search_divider_tt
+
+# the regulator's own bench (benches/ldo_tb.sp) at one corner, by hand: make ldo-bench CORNER=slow
+# signoff reports the blocks bench's rows as not measured, since only the deck runs
+CORNER ?= tt
+ldo-bench:
+	-MEASURE_OPTIONS="--decks ldo_tb" signoff sim signoff/fracn.toml blocks --corner $(CORNER) --samples 0 \
+	  --out $(BUILD)/ldo_tb_$(CORNER)
 
 # whole transistor loop in one run (R10)
 loop-whole: cosim model
