@@ -10,10 +10,11 @@
 * Hold the fast blocks (detector, multiplexer, prescaler, counters, converters, output buffer) by
 * stand-ins, because their latches and the kit's self-heating npn13G2 stall the Newton iterations
 * (Design failures). They start from rest in the runs.
-* The measuring script solves it twice. ngspice reaches the point only through its transient
-* fallback, whose 100 us leave the band DAC's and the V-to-I's 30 us reference filters unsettled
-* (23 mV on the band DAC's at tt, a 28 uA tune current error that drifted through run A, T17), so
-* the second solve starts Newton from the first (.nodeset) with each filter's output at its input.
+* With --settled-start the measuring script solves it twice. ngspice reaches the point only
+* through its transient fallback, whose 100 us leave the band DAC's and the V-to-I's 30 us
+* reference filters unsettled (23 mV on the band DAC's at tt, a 28 uA tune current error that
+* drifted through run A, T17), so the second solve starts Newton from the first (.nodeset) with
+* each filter's output at its input. Without it nodeset.inc is empty.
 * written by the measuring script
 .include top_op.inc
 .include codes.inc

@@ -240,13 +240,16 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   current was 383.5 µA against 411.7 µA at the DC point (hand run at tt, schematic). The band
   DAC's current then rose through run A with the filter's time constant, and the loop lowered
   vctrl to follow it. At band 262 the same fallback left 36.8 mV on the filter and 44.6 µA of tune
-  current, which is why band 262 ran low. Fix: benches/measure solves the point a second time,
-  Newton starting from the fallback's point with each filter's output at its input (.nodeset). It
-  converges without stepping in about 4 s, and the bench refuses a point whose filter output lies
-  more than 0.1 mV from its input. Run A starts at the DC point of a preset vctrl near lock, found
-  from the ring fit and the DC part's tune current at two control voltages: band 240 and
-  1.404 V at tt (165 µA plus 0.91 µA a code at vmid against the fit's 382.9 µA at 3.2 GHz). It
-  prints vctrl's drift over its last 64 cycles and over the 64 before the step.
+  current, which is why band 262 ran low. Fix, by hand until the entry on the pump's latch below
+  is mended (`make loop-settled`, MEASURE_OPTIONS=--settled-start): benches/measure solves the
+  point a second time, Newton starting from the fallback's point with each filter's output at its
+  input (.nodeset). It converges without stepping in about 4 s, and the bench refuses a point whose
+  filter output lies more than 0.1 mV from its input. Run A then starts at the DC point of a
+  preset vctrl near lock, found from the ring fit and the DC part's tune current at two control
+  voltages: band 240 and 1.404 V at tt (165 µA plus 0.91 µA a code at vmid against the fit's
+  382.9 µA at 3.2 GHz). The loop bench of `signoff run` keeps the fallback's point, band 272 and
+  1.4 V, so its run A still drifts. Every run A prints vctrl's drift over its last 64 cycles and
+  over the 64 before the step (vctrl_drift_mv_us, vctrl_drift_before_step_mv_us).
   Figures of run A2 (by hand at tt, schematic, oscillator and dividers behavioural, 75 CPU
   minutes): vctrl drifts 0.68 mV/µs over the last 64 cycles (vctrl_drift_mv_us), against about
   −15 mV/µs before, and the band DAC's filter follows its input within 0.03 mV through the run.
