@@ -8,8 +8,9 @@ Design review
 1. Findings
 -----------
 
-The plan had two reviews, the first before any circuit (R1 to R10) and the second after the first
-loop had landed (S1 to S7). Each finding below gives the case that failed, its severity, the fix or
+The plan had three reviews, the first before any circuit (R1 to R10), the second after the first
+loop had landed (S1 to S7), and the third on the landed circuits, logic and model (T1 to T17).
+The table holds the third review's findings as far as the design has taken them up so far. Each finding below gives the case that failed, its severity, the fix or
 the reason for none, and the test or run of the project that covers it. A finding is covered only
 where that test exists and runs in ``signoff run``. Where it does not yet, the row names the key of
 ``signoff/pending`` that keeps it open. Severity is high where the case breaks lock, calibration
@@ -157,3 +158,23 @@ The table below lists every finding.
      - medium
      - The output delay is the latency at the fastest search ring, 1.0 ns, leaving 2.0 ns.
      - Rows flow_setup and flow_divclk_period (pending, openroad-flow).
+   * - T3
+     - The divider run at the fastest search setting counted a ring that never started. Its band
+       DAC filter started 2.2 V under its level, itune sat at 0.6 to 0.7 V and the 33 errors were
+       zero crossings of noise. The ladder's first hop has T/2 less about 115 ps of clock paths.
+     - high
+     - The run starts from the DC part's operating point on the IP's own bias and regulator and
+       from a running ring and divider path, and refuses to count a ring that does not swing at
+       its expected frequency. The hop's fix (a rung r0x) and the counters' modulus loop at
+       −40 °C are open.
+     - Row search_divider (make search-divider, pending). Its partial run at tt and −40 °C counts
+       28 ring periods for 26, and the first hop sits within 12 ps of its clock.
+   * - T17
+     - Run A's oscillator drifted through the run, vctrl falling about 15 mV/µs, so the step was
+       measured on a moving baseline.
+     - medium
+     - Cause found. ngspice's transient operating point leaves the band DAC's 27 µs filter 23 to
+       49 mV off its input. A settled start (second Newton solve, preset near lock) removes the
+       drift, but it solves the pump's UP latch on, so it runs by hand only (make loop-settled).
+     - Run A prints vctrl's drift over its last 64 cycles and the 64 before the step. Row
+       agree_settle stays pending.
