@@ -216,6 +216,14 @@ then run A (41 minutes) beside run B's chain (its start 3 minutes, run A again t
 minutes, run B's probe 5 minutes and run B 21 minutes). In the landing's `.ci/run` on a clean
 clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minutes.
 
+- **Deck time-outs stopped a clean-clone `.ci/run`** (2e7939d, every bench side by side, a load
+  of about 15 on 8 cores). The tuning deck ran past its 9 minutes at slow (−40 and 125 °C) and at
+  tt, −40 °C, and the loop bench's ring fit past its 20 minutes, so the tuning and loop rows had
+  no figure. The same decks take about 9 and 8 minutes alone. Fix: time-outs of 30 minutes for
+  the tuning deck, 45 for the ring fit, 20 to 30 for the operating points and start decks, and
+  140 for the loop bench. A time-out only stops a hung run here and never limits a simulation,
+  which every deck bounds by its own stop time.
+
 ## 10. Loop runs
 
 - **Run A stalled at divider edges.** "Timestep too small" blamed on the bias's npn13G2 at 118
