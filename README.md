@@ -60,13 +60,10 @@ counters and the P shadow register. It starts in lock from run A's state just be
 and runs thirteen reference cycles, and the last ten are judged. The loop model runs the same
 step in run A's configuration on parameters that the block decks measure in the same bench run.
 
-The runs that made the figures are these, each on this landing's sources at tt:
-- the tuning run, `signoff sim signoff/fracn.toml tuning --corner tt` (both temperature ends);
-- the spur run, the same command for the spur bench's divider-step runs (its model half is
-  given by the blocks run below);
-- the blocks run, `signoff sim signoff/fracn.toml blocks --corner tt`, whose parameter file
-  also gives the model's spur and step figures below (`fracn_model spur` and `step` on it);
-- the loop run, `make loop` (runs A and B).
+The figures come from one clean-clone `.ci/run` of b367cf6 (`signoff run
+signoff/fracn.toml`, every bench side by side), at tt: the tuning, spur, blocks, loop and logic
+benches. A row that names a hand run comes from `signoff sim signoff/fracn.toml BENCH --corner
+tt` or the make target named there.
 
 The results at tt are listed in the following table.
 
@@ -83,10 +80,10 @@ The results at tt are listed in the following table.
 | select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 313.2 / 213.8 ps | spur | schematic |
 | closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.90 to 3.76 MHz | blocks | model |
 | least phase margin (pm_min_deg) | 59.1° | blocks | model |
-| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 8.73 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
-| rms jitter, fallback (jitter_fb_ps) | 9.64 ps at N.F = 16.1 | blocks | model, estimate |
+| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 9.50 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
+| rms jitter, fallback (jitter_fb_ps) | 10.27 ps at N.F = 16.1 | blocks | model, estimate |
 | LOL flags in the 10 ms ramp, phase-switched / fallback | 0 / 0 | blocks | model |
-| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.0045 ps (stretch limit 2 ps, not met) | blocks | model |
+| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.70 ps (stretch limit 2 ps, not met) | blocks | model |
 | worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | blocks parameters | model |
 | reference spur, phase-switched / fallback (ref_spur_dbc) | −48.0 / −73.4 dBc | blocks parameters | model, pump ripple from transistors |
 | output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
@@ -101,50 +98,58 @@ The results at tt are listed in the following table.
 | mean detector error, last ten cycles (locked_err_ps) | 2039 ps (start 125 ps) | loop, run B | same |
 
 The jitter estimate at the worst N.F (16.755 phase-switched, 16.1 in fallback) is split by source
-in the following table (blocks run at tt, model on schematic parameters, with the regulator's
-reference filter). The ring's node noise is taken at the ISF's twenty points with every output
-and both shared lines held, and each point's noise counts through the ISF at that point. The
-shared lines, the swing loop's vbp and the itune line, count as a frequency modulation through
-their measured df/dV, and they set the largest part of the miss (Design failures, "Blocks
-bench").
+in the following table (blocks bench of the `.ci/run` above, model on schematic parameters). The
+ring's node noise is taken at the ISF's twenty points with every output and both shared lines
+held, and each point's noise counts through the ISF at that point. The shared lines, the swing
+loop's vbp and the itune line, count as a frequency modulation through their measured df/dV, and
+they set the largest part of the miss (Design failures, "Blocks bench"). A reference filter in
+the regulator brought its share to 2.20 ps and the total to 8.73 ps in a hand run of the blocks
+bench, but it moved the loop bench's start off lock and is taken out again (Design failures,
+section 5).
 
 | source | phase-switched (ps) | fallback (ps) | budget (ps) |
 |---|---|---|---|
 | ring, its nodes | 4.17 | 4.25 | 2.5 for the ring |
 | ring, its shared lines (vbp 5.75 ps, itune the rest) | 6.23 | 6.05 | in the ring's |
-| LDO into the ring | 2.20 | 2.14 | 1.0 |
+| LDO into the ring | 4.34 | 4.15 | 1.0 |
 | band DAC, its reference and bias | 2.68 | 2.76 | 1.0 |
 | R1 and V-to-I | 2.61 | 2.69 | 1.5 |
 | pump and detector | 0.68 | 0.74 | 2.0 |
 | multiplexer, retiming, converter | 0.66 | 0.68 | 0.5 |
 | modulator quantisation | 0.51 | 4.21 | 1.0 / 3.5 |
-| total | 8.73 | 9.64 | 3.9 / 5.2 |
+| total | 9.50 | 10.27 | 3.9 / 5.2 |
 
 The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
 tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
-unknown output. The blocks run took 28.9 minutes at three decks at once on the shared machine
-(13.5 minutes at four in the landing before), over the 10 minutes a corner aimed at, because each
-divider-edge deck takes 10 to 17 minutes. The blocks run, its jitter table and the regulator's
-reference filter are newer than the loop and spur runs above, which ran the regulator without
-the filter. The spur bench's two divider-step runs take about
-62 minutes each.
+unknown output. In the `.ci/run` the blocks bench took 27.0 minutes, over the 10 minutes a corner
+aimed at, because each divider-edge deck takes 18 to 21 minutes while every bench runs side by
+side.
 
-The model's overshoot lies within 20% of run A's, and its settling time does not: run A's
-settling time moved from 600 ns in the last landing's CI run to 744 ns in this loop run, a small
-residue near the 30 ps band deciding it, while the model's settles in 488 ns. The row
-agree_settle stays open (signoff/pending). Run B's power rose from 67.0 to 77.8 mW against the
-80 mW row, most of it the multiplexer's new dummy clock loads (Design failures). Run B's
-detector error grew from its start to about 2 ns in its first cycles, as in the last landing,
-where the modulator's pipeline fills after the logic's configured start while run A divides
-without the modulator's pattern. Every count of the judged cycles matched the logic's C and P,
-and every correction had the right sign.
+The model's overshoot lies within 20% of run A's, and its settling time does not. Run A's drift
+comes from its start (review T17). ngspice reaches the DC part's operating point only through its
+transient fallback, which leaves the band DAC's 27 µs reference filter about 23 mV off its input,
+and the ring's tune current then creeps up through the run while the loop lowers vctrl to follow
+it (Design failures, "Loop runs"). A start solved settled removes the drift (0.68 mV/µs at the end
+of run A against about 15 mV/µs), but it solves the pump's AC-coupled UP latch on, so the step
+falls inside the start transient. That start runs by hand (`make loop-settled`) until the latch
+starts in its dump state, and agree_settle stays open. Run A prints vctrl's drift over its last
+64 cycles and over the 64 before the step (vctrl_drift_mv_us, vctrl_drift_before_step_mv_us).
+Run B's detector error grows from its start to about 2 ns in its first cycles, because the
+modulator's pipeline fills after the logic's configured start while run A divides without the
+modulator's pattern (T5, not mended). Every count of the judged cycles matched the logic's C and
+P, and every correction had the right sign.
 
-A `.ci/run` on a clean clone of b2f3ad4 gave the same figures for the tuning, spur, blocks and
-loop runs and took 80 minutes, against 60 minutes for the last landing, because the blocks bench
-and the model halves of the loop and spur benches run the block decks three times at tt. Its
-loop bench then stopped at the model's step, which refused the transistor figures as they were
-passed (quoted), and the fix came after it. The plan's aim of 30 minutes is not met (Design
-failures, "Run time").
+The divider run at the fastest search setting (`make search-divider`) starts from the DC part's
+operating point on the IP's own bias and regulator and from a running ring and divider path, and
+refuses to count a ring that does not swing at its expected frequency (T3). In partial hand runs
+at tt (schematic) it counted 28 ring periods for C = 26 at −40 °C (ring 4.89 GHz, six cycles),
+from the counters' modulus loop, and 26 in all thirteen cycles at 125 °C (ring 4.04 GHz). The
+ladder's first hop sat within 12 ps of its clock at both. A whole run takes 60 to 90 CPU minutes
+a temperature, so the tuning bench runs it only by hand, and search_divider stays open.
+
+A first `.ci/run` of this landing (2e7939d) stopped at deck time-outs under the load of every
+bench side by side, and the time-outs were raised (Design failures, "Run time"). The plan's aim
+of 30 minutes is not met.
 
 
 ## Swap series
