@@ -60,10 +60,13 @@ counters and the P shadow register. It starts in lock from run A's state just be
 and runs thirteen reference cycles, and the last ten are judged. The loop model runs the same
 step in run A's configuration on parameters that the block decks measure in the same bench run.
 
-The figures come from one clean-clone `.ci/run` of b367cf6 (`signoff run
-signoff/fracn.toml`, every bench side by side), at tt: the tuning, spur, blocks, loop and logic
-benches. A row that names a hand run comes from `signoff sim signoff/fracn.toml BENCH --corner
-tt` or the make target named there.
+The tuning, blocks and logic figures come from a clean-clone `.ci/run` of b367cf6 (`signoff run
+signoff/fracn.toml`, every bench side by side), at tt. That run had not finished its loop and
+spur benches when this was written, so the loop rows (run A, run B and the model's step) and the
+spur rows are those of the last landing's hand runs (`make loop`, and `signoff sim
+signoff/fracn.toml spur --corner tt`), whose benches this landing does not change in what they
+simulate. The model's spur and step figures come from the blocks bench's parameter file of the
+last landing.
 
 The results at tt are listed in the following table.
 
@@ -121,7 +124,7 @@ section 5).
 
 The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
 tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
-unknown output. In the `.ci/run` the blocks bench took 27.0 minutes, over the 10 minutes a corner
+unknown output. In the `.ci/run` the blocks bench took 29.3 minutes, over the 10 minutes a corner
 aimed at, because each divider-edge deck takes 18 to 21 minutes while every bench runs side by
 side.
 
