@@ -10,7 +10,7 @@ Design review
 
 The plan had three reviews, the first before any circuit (R1 to R10), the second after the first
 loop had landed (S1 to S7), and the third on the landed circuits, logic and model (T1 to T17).
-The table holds the third review's findings as far as the design has taken them up so far. Each finding below gives the case that failed, its severity, the fix or
+Each finding below gives the case that failed, its severity, the fix or
 the reason for none, and the test or run of the project that covers it. A finding is covered only
 where that test exists and runs in ``signoff run``. Where it does not yet, the row names the key of
 ``signoff/pending`` that keeps it open. Severity is high where the case breaks lock, calibration
@@ -158,6 +158,21 @@ The table below lists every finding.
      - medium
      - The output delay is the latency at the fastest search ring, 1.0 ns, leaving 2.0 ns.
      - Rows flow_setup and flow_divclk_period (pending, openroad-flow).
+   * - T1
+     - Drift tracking moved the fine code alone, while the ring falls 16.5% from −40 to 125 °C at a
+       fixed code. Vctrl rails and LOL follows, and the model hid it with an unbounded V-to-I.
+     - high
+     - Tracking steps the nine-bit code by one LSB and carries into the coarse bits. The tuning
+       bench prints the least frequency step across every coarse boundary.
+     - A project row of the tuning bench for the least step. Rows ramp_lock and
+       ramp_lock_fallback at every corner (pending).
+   * - T2
+     - The tuning and search rows at slow and fast fed ideal 20 µA references and an ideal VREG,
+       so their figures were not the IP's.
+     - high
+     - The tuning bench runs the bias and the regulator on transistors.
+     - Rows range_low, range_high, band_overlap, search_low and search_high at every corner and
+       both temperature ends.
    * - T3
      - The divider run at the fastest search setting counted a ring that never started. Its band
        DAC filter started 2.2 V under its level, itune sat at 0.6 to 0.7 V and the 33 errors were
@@ -169,6 +184,90 @@ The table below lists every finding.
        −40 °C are open.
      - Row search_divider (make search-divider, pending). Its partial run at tt and −40 °C counts
        28 ring periods for 26, and the first hop sits within 12 ps of its clock.
+   * - T4
+     - The pump's UP switch was benched with its gate at a level it has only between pulses. At
+       slow its charge per pulse falls short of the DC figure.
+     - high
+     - UP and DN are measured as the charge of short pulses at 125 MHz against vctrl.
+     - Rows ref_spur and ref_spur_mismatch, the model's pump from the pulse deck.
+   * - T5
+     - Run B is not started in lock. Its modulator's pipeline fills after the handover, and its
+       detector error grows to about 2 ns.
+     - medium
+     - Run A divides by the logic's own sequence and run B continues it (not built yet).
+     - Rows lock_count and lock_sign with run B's error beside run A's (pending at slow and fast).
+   * - T6
+     - The model's curves and constants are not all the benches'. The V-to-I had no window, the
+       pump was extrapolated, and the ladder's timing was constant in the code.
+     - medium
+     - Curves to their measured ends and timing from the multiplexer bench (not built yet).
+     - The model's tests, rows bandwidth_min, bandwidth_max, phase_margin and ramp_lock.
+   * - T7
+     - The loop gain spreads 2.75 to 1 over the corners, so the bandwidth leaves its window at
+       slow and fast.
+     - high
+     - A loop-gain calibration after the band search sets the pump current (not built yet).
+     - Rows bandwidth_min, bandwidth_max and phase_margin at every corner (pending key kvco-spread).
+   * - T8
+     - The output buffer's slow corner and the fine LSB at band 0 missed plan figures with no
+       pending row.
+     - low
+     - Every open miss of the plan or the specification stands in signoff/pending with its figure.
+     - Pending keys outbuf-slow and banddac-fine-lsb, or their rows once met.
+   * - T9
+     - A clean-clone run with every bench at tt alone took 80 minutes, so three corners and eight
+       samples would pass CI's limit.
+     - medium
+     - The divider-step run on ring and multiplexer with a short terminal-count period, and samples
+       that run only the decks their rows read.
+     - The README's table of each bench's CPU minutes a corner beside the run's wall time.
+   * - T10
+     - A tracking carry through the band DAC's slow shifters dips the tail current, about 3 ns of
+       detector error at the carry 255 to 256.
+     - high
+     - Coarse segments or shifters sized to their loads, and a transient across the major carries
+       at every corner with vctrl on the filter.
+     - The tuning bench's worst carry time error, taken by the model's tracking step.
+   * - T11
+     - The gain is calibrated once while tracking follows temperature, so the loop runs at 0.68 to
+       1.47 of its gain after a ramp.
+     - medium
+     - The pump current is the band table's value for the code in use times the calibrated scale
+       (not built yet).
+     - A model case calibrated at one temperature end and ramped to the other (pending).
+   * - T12
+     - The calibration asks for pump currents the pump cannot give, and counts over too few
+       cycles (±6% at slow).
+     - medium
+     - A range bit that halves the pump's unit, a top near 290 µA and a count over 8192 cycles
+       (not built yet).
+     - The model's calibration at fast and slow, each at N.F = 16.0 and 25.6 (pending).
+   * - T13
+     - Run A with the logic through XSPICE would take about 109 minutes, and run B's start decks
+       do not continue run A's C and P.
+     - medium
+     - Run A reads the sequence as a table from a Verilated run, and run B starts at a matching
+       cycle (not built yet).
+     - Run B's judged error beside run A's, and the run's time in the README.
+   * - T14
+     - The pulse bench of T4 must cover the widths the loop makes, from the reset delay to about
+       1.6 ns in fallback at 2.0 GHz.
+     - medium
+     - Pulses from the corner's reset delay to that delay plus 2·T at 2.0 GHz with margin, and a
+       few of 4 to 8 ns.
+     - Rows jitter_fallback, ramp_lock_fallback, agree_peak and agree_settle through the model's pump.
+   * - T15
+     - Phase-switched mode selected bleed code 1, a 122 ps offset inside the modulator's ±156 ps
+       excursion at 3.2 GHz, so the detector crosses zero.
+     - medium
+     - Bleed code 2 (2.55%, about 200 ps) in phase-switched mode, as R9 planned.
+     - Rows ref_spur, frac_spur and jitter.
+   * - T16
+     - The multiplexer draws 11.8 mA against 7 mA budgeted, and the loop reads 77.8 mW against
+       the 80 mW row before the rung r0x is added.
+     - medium
+     - The multiplexer gives current back where its timing at the fastest search frequency allows.
+     - Row power (loop bench, run B).
    * - T17
      - Run A's oscillator drifted through the run, vctrl falling about 15 mV/µs, so the step was
        measured on a moving baseline.
