@@ -2,6 +2,9 @@
 # blocks: block decks for the loop model's parameters
 # ------------------------------------------------------------------------------------------
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -60,17 +63,88 @@ def deck_text(deck, substitutions):
 
 
 def run_deck(where, run):
-    """One deck in its own folder: its 'name = number' lines, in print order, and its minutes."""
+    """One deck in its own folder: its 'name = number' lines, in print order, and its minutes.
+    A deck that another bench of the same signoff run has already run on the same text, corner
+    and sources is read from that run (shared_run)."""
     name, deck, substitutions, celsius = run
-    start = time.monotonic()
-    text = spicekit.run(deck_text(deck, substitutions), where / name, name, temp=celsius,
-                        timeout_min=MINUTES)
+    body = deck_text(deck, substitutions)
+    return shared_run(where / name, name, body, celsius,
+                      lambda: spicekit.run(body, where / name, name, temp=celsius, timeout_min=MINUTES))
+
+
+def lines_of(text):
     lines = []
     for line in text.split("\n"):
         match = spicekit.VALUE.match(line)
         if match:
             lines.append((match[1].lower(), match[2]))
-    return lines, (time.monotonic() - start) / 60
+    return lines
+
+
+# ------------------------------------------------------------------------------------------
+# decks shared between benches
+# ------------------------------------------------------------------------------------------
+
+_SOURCES = None
+
+
+def sources_digest():
+    """One digest of every source a deck can read: benches, blocks, top and the built tools."""
+    global _SOURCES
+    if _SOURCES is None:
+        digest = hashlib.sha256()
+        files = [path for folder in ("benches", "blocks", "top")
+                 for path in sorted((ROOT / folder).rglob("*")) if path.is_file() and "__pycache__" not in path.parts]
+        files += sorted((ROOT / "build/model").glob("fracn_*")) + sorted((ROOT / "build/cosim").glob("*"))
+        files = [path for path in files if path.is_file()]
+        for path in files:
+            digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+        _SOURCES = digest.hexdigest()
+    return _SOURCES
+
+
+def cache_folder():
+    """OUT/deck_cache for a bench run in OUT/spec/BENCH/CORNER (signoff's layout), else None.
+    signoff empties OUT at every run, so nothing outlives the run that wrote it."""
+    place = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if len(place.parents) < 3 or place.parents[1].name != "spec":
+        return None
+    return place.parents[2] / "deck_cache"
+
+
+def shared_run(place, name, body, celsius, simulate):
+    """Run a deck once for every bench of a signoff run that asks for it at the same corner.
+    The first bench to lock its key runs it and keeps its log; the others wait for the lock and
+    read that log. A failed run keeps nothing, so the next bench runs it again."""
+    start = time.monotonic()
+    cache = cache_folder()
+    if cache is None:
+        return lines_of(simulate()), (time.monotonic() - start) / 60
+
+    # key: deck, corner's models, netlist, temperature, sources
+    key = hashlib.sha256("\0".join([body, spicekit.header(celsius), spicekit.netlist(body),
+                                     str(os.environ.get("SIGNOFF_SEED", "")), sources_digest()]).encode()).hexdigest()
+    cache.mkdir(parents=True, exist_ok=True)
+    kept = cache / f"{name}_{key[:20]}.json"
+    with open(cache / f"{name}_{key[:20]}.lock", "w") as lock:
+        # wait at most the deck's own time-out for another bench's run
+        for _ in range(MINUTES * 60 // 5 + 1):
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                break
+            except BlockingIOError:
+                time.sleep(5)
+        else:
+            raise spicekit.SimError(f"{name}: another bench held this deck past {MINUTES} min")
+        if kept.is_file():
+            record = json.loads(kept.read_text())
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "shared_from.txt").write_text(record["folder"] + "\n")
+            return [tuple(pair) for pair in record["lines"]], (time.monotonic() - start) / 60
+        text = simulate()
+        lines = lines_of(text)
+        kept.write_text(json.dumps({"folder": str(place), "lines": lines}))
+        return lines, (time.monotonic() - start) / 60
 
 
 def run_all(where, selected, jobs=8):
@@ -195,7 +269,8 @@ def blocks(args):
     start = time.monotonic()
     params, results = parameters(where, args.jobs)
     for name, (_, minutes) in results.items():
-        print(f"deck {name}: {minutes:.1f} min", flush=True)
+        shared = " (read from another bench's run)" if (where / name / "shared_from.txt").is_file() else ""
+        print(f"deck {name}: {minutes:.1f} min{shared}", flush=True)
     for line in model(params, "rows"):
         print(line, flush=True)
     print(f"blocks_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
