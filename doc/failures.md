@@ -223,6 +223,13 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   the tuning deck, 45 for the ring fit, 20 to 30 for the operating points and start decks, and
   140 for the loop bench. A time-out only stops a hung run here and never limits a simulation,
   which every deck bounds by its own stop time.
+- **The block decks ran three times a corner** (review T9). The blocks, loop and spur benches
+  each ran all seventeen block decks at tt for their model's parameters, about 95 CPU minutes a
+  set, so a `.ci/run` spent about 190 CPU minutes on copies. Fix: a deck runs once a signoff run
+  and corner. The first bench to ask locks a key of the deck's text, the corner's models, the
+  netlist, the sample and every source, runs the deck and keeps its printed lines in the run's
+  own folder. The other benches wait for the lock and read those lines. A failed deck keeps
+  nothing, so a later bench runs it again, and signoff empties the folder at every run.
 
 ## 10. Loop runs
 
