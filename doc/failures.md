@@ -385,6 +385,41 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   10% of the step, before those cycles. The shift is printed (step_baseline_shift_ps). Open: the
   drift itself, which a start nearer the run's own steady state would remove.
 
+- **The tuning bench on the IP's own references found no operating point** (T2; attempts by hand
+  at tt, 125 °C, schematic). With blocks/bias.sp and blocks/ldo.sp in the deck in place of the
+  20 µA and VREG stand-ins, the first DC point failed dynamic and true gmin stepping and source
+  stepping, and the transient operating point stopped ("timestep too small") once the ring
+  oscillated; each failure took 3 to 6 CPU minutes. Attempt 1: the same with the code-change holds
+  active at the first point (itune and VREG held): failed alike. Attempt 2: a node set of every
+  node from converged parts (bias, regulator, band DAC and V-to-I solved with the ring held by
+  benches/behav/ring_hold.sp, the DAC's filter node set to its diode's voltage; the ring and the
+  phase buffers from the stand-in deck): failed alike. Attempt 3: 300 Newton iterations, a 1 TΩ
+  shunt on every node, or the KLU solver: failed alike. Bisection: the bias with the stand-in
+  VREG solves (dynamic gmin stepping, 6 s), and so does the regulator with a stand-in vbg; the
+  bias feeding the regulator's vbg, with the ring in the deck, does not. Without the ring the two
+  solve directly in 2 s. The DC part with the ring held solves only through the transient
+  operating point, which leaves the DAC's reference filter unsettled (pg 0.55 V from its diode)
+  unless pg is set. Cause: open. Every transient of the bench needs its own operating point too,
+  so a start through a supply ramp in the DC sweep alone would not be enough. Open: the bench
+  keeps its stand-ins (pending tuning-bench-ldo), and the slow and fast figures are not the IP's.
+- **One hold source with an enable factor broke the first operating point** (tuning bench, tt,
+  125 °C, ideal references): 1e6·v(hen)·(hold windows)·(v(itr) − 1.0), zero at the point, failed
+  gmin stepping where the same hold without the factor solved in 5 s. Fix: the boundary sweep's
+  second hold is a source of its own, and the carry transients hold vstep at f = 3/8, outside
+  every hold window, and step the code through a pulse.
+- **The carry from code 255 to 256 dips itune by about half for longer than 17 ns** (T10; hand
+  run at tt, 125 °C, schematic, ideal references, vctrl on the loop filter): itune fell from
+  397 µA before the carry to 205 µA averaged over 4 to 10 ns after it, 167 µA at its least
+  (12 ns after) and 215 µA averaged over 12 to 17 ns after, where one LSB more was due. The
+  coarse bits' level shifters pull their switch gates up through a mirrored 5 µA whatever the
+  bit's switch copies (up to 16), so b0 to b7 steer out in a few nanoseconds while b8 steers in
+  over tens. Attempt 1: every shifter device scaled by the bit's switch copies: the tuning
+  bench's operating point at band 8 failed (tt, 125 °C) and the DC sweep failed at band 0 at
+  −40 °C. Attempt 2: only the pull-up and pull-down of the switch gates (xp2, xn2) scaled: band 8
+  solved, but the DC sweep at −40 °C still failed at band 0, vmid, where the unchanged DAC
+  solves. Open: the DAC keeps its shifters, and the tuning bench prints the carries' time error
+  (carry_time_error_ps) for the next issue's model. Next: 31 equal segments of 16 units on a
+  fine bit's shifter each, or a node set of the shifters' nodes in the bench.
 
 ## 12. Phase multiplexer and counters (second review)
 
