@@ -28,48 +28,28 @@ iibm vdda phmux 20u
 * The DC sweep climbs by a quarter band. The code changes at f = 1/8, under the hold below,
 * and f = 3/8, 5/8 and 7/8 are the measured points. Each transient sits at f = 5/8, where
 * vctrl is 1.4 V plus the offset held by vctl.
-* vmode 1 makes the boundary sweep: nine-bit code 16c + 15 at f = 1/8 and 3/8, 16c + 16 at
-* f = 5/8 and 7/8, vctrl at vmid; the code changes under the hold at f = 1/8 and 5/8.
-* In the carry transients vcaren lets vcpulse step the code from 16c + 15 to 16c + 16 at 8 ns
-* with vstep held at f = 3/8, outside every hold; the kit buffers give the bits their edges.
 vstep vstep 0 0.625
-vmode mode 0 0
-vcaren caren 0 0
-vcpulse cpulse 0 pulse(0 1 8n 20p 20p 1 2)
 
 * Vctrl through 6 k (the loop filter's R1)
 * Vctrl is a serpentine (0.9, 1.4, 1.9 V in even bands, back down in odd bands), so that no step
 * of the one sweep moves both the code and Vctrl.
-bctl vctl_w 0 v = (1 - u(v(mode) - 0.5))*(1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
-+ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))) + u(v(mode) - 0.5)*v(vmid)
+bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
++ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))
 vctl vctl_s vctl_w 0
 rctl vctl_s vctrl 6k
 
-* the loop filter on vctrl, as in the loop
-* In the carry transients rctl is 1 G, the idle pump's output, and vctrl rides on the filter.
-xlpf vctrl 0 lpf
-
 * codes
-* Coarse bits are the binary digits of the integer part of vstep, and fine bits hold mid code
-* (8). In the boundary sweep the coarse code steps up at f = 1/2 and fine goes from 15 to 0.
+* Coarse bits are the binary digits of the integer part of vstep, fine bits hold mid code (8).
 * Each bit reaches the DAC through 1 k and a kit buffer on VDDD.
-* Every bit is a step function of the sources alone (floor and u), so no bit couples to a
-* source node in Newton's matrix: with the coarse code and fine flag as nodes of their own,
-* the transient operating point at band 23 failed (tt, -40 C).
-bb8 b8s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/16 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/32 + 1e-6))
-bb7 b7s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/8 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/16 + 1e-6))
-bb6 b6s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/4 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/8 + 1e-6))
-bb5 b5s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/2 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/4 + 1e-6))
-bb4 b4s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/1 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/2 + 1e-6))
-bb3 b3s 0 v = {vddd}*max(1 - u(v(mode) - 0.5), u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5)))
-bb2 b2s 0 v = {vddd}*u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5))
-bb1 b1s 0 v = {vddd}*u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5))
-bb0 b0s 0 v = {vddd}*u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5))
+bb8 b8s 0 v = {vddd}*(floor(v(vstep)/16) - 2*floor(v(vstep)/32))
+bb7 b7s 0 v = {vddd}*(floor(v(vstep)/8) - 2*floor(v(vstep)/16))
+bb6 b6s 0 v = {vddd}*(floor(v(vstep)/4) - 2*floor(v(vstep)/8))
+bb5 b5s 0 v = {vddd}*(floor(v(vstep)/2) - 2*floor(v(vstep)/4))
+bb4 b4s 0 v = {vddd}*(floor(v(vstep)) - 2*floor(v(vstep)/2))
+vb3 b3s 0 {vddd}
+vb2 b2s 0 0
+vb1 b1s 0 0
+vb0 b0s 0 0
 rb8 b8s b8a 1k
 rb7 b7s b7a 1k
 rb6 b6s b6a 1k
@@ -148,23 +128,14 @@ xwa3p a3_p 0 cparasitic c=10f
 xwa3n a3_n 0 cparasitic c=10f
 
 * hold
-* Hold itr at 1.0 V and VREG at its source through 1e6 S at f = 1/8, the sweep
-* step in which the code changes. A code change swings the DAC's level shifters and steering
-* switches through volts in the first Newton iterations, and itune and VREG carry that swing
-* into the ring, whose npn13G2 junctions and self-heating then do not recover within the
-* iteration limit. With both held, the DAC settles alone and the ring then takes the new current
-* as one small step. Both holds carry exactly zero current and conductance at every measured
-* point.
+* Hold itr at 1.0 V and VREG at its source through 1e6 S at f = 1/8, the sweep step in which
+* the code changes. A code change swings the DAC's level shifters and steering switches
+* through volts in the first Newton iterations, and itune and VREG carry that swing into the
+* ring, whose npn13G2 junctions and self-heating then do not recover within the iteration
+* limit. With both held, the DAC settles alone and the ring then takes the new current as one
+* small step. Both holds carry exactly zero current and conductance at every measured point.
 bhold itr 0 i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(itr) - 1.0)
 bholdr vreg vreg_s i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(vreg) - v(vreg_s))
-
-* hold at the boundary sweep's second code change (f = 5/8)
-* Keep it a source of its own: one source for both holds, with an enable factor, failed gmin
-* stepping at the first operating point (tt, 125 C).
-bhold2 itr 0 i = 1e6*u(v(mode) - 0.5)*(u(v(vstep) - floor(v(vstep)) - 0.5) - u(v(vstep) - floor(v(vstep)) - 0.75))
-+ *(v(itr) - 1.0)
-bholdr2 vreg vreg_s i = 1e6*u(v(mode) - 0.5)*(u(v(vstep) - floor(v(vstep)) - 0.5) - u(v(vstep) - floor(v(vstep)) - 0.75))
-+ *(v(vreg) - v(vreg_s))
 
 * ring outputs near their DC level
 * The outputs sit at 1.95-2.04 V over the range and the corners. A nodeset on the inner nodes
@@ -225,36 +196,6 @@ while c < 32
 end
 if bad > 0
   echo "Error: tuning: $&bad DC points are not at the code or Vctrl they stand for"
-  quit 1
-end
-
-* ------------------------------------------------ 1b) DC: the 31 coarse boundaries at vmid
-* One sweep of 123 steps, four a boundary: code 16c + 15, then 16c + 16, each first under the
-* hold and then measured (k = 4c and 4c + 2), vctrl at vmid.
-alter vmode dc = 1
-dc vstep 0.375 30.875 0.25
-let itb = i(vim)
-let codeb = (256*v(b8s) + 128*v(b7s) + 64*v(b6s) + 32*v(b5s) + 16*v(b4s) + 8*v(b3s) + 4*v(b2s) + 2*v(b1s) + v(b0s))/v(vddd)
-setplot const
-alter vmode dc = 0
-let nb = length(dc2.itb)
-if nb <> 123
-  echo "Error: tuning: the boundary sweep stopped before its end"
-  quit 1
-end
-let ib15 = vector(31)
-let ib16 = vector(31)
-let c = 0
-while c < 31
-  let ib15[c] = dc2.itb[4*c]
-  let ib16[c] = dc2.itb[4*c+2]
-  if abs(dc2.codeb[4*c] - 16*c - 15) + abs(dc2.codeb[4*c+2] - 16*c - 16) > 1e-6
-    let bad = bad + 1
-  end
-  let c = c + 1
-end
-if bad > 0
-  echo "Error: tuning: $&bad boundary points are not at the code they stand for"
   quit 1
 end
 
@@ -424,38 +365,6 @@ while c < 32
   let c = c + 1
 end
 
-* least frequency step across a coarse boundary, 16c + 15 to 16c + 16 at vmid, on the curve
-let bstep = vector(31)
-let bmin = 1e12
-let bwhere = 0
-let c = 0
-while c < 31
-  let fa = 0
-  let fb = 0
-  let q = 0
-  while q < 6
-    let la = 1
-    let lb = 1
-    let r = 0
-    while r < 6
-      if r <> q
-        let la = la*(ib15[c] - ti[r])/(ti[q] - ti[r])
-        let lb = lb*(ib16[c] - ti[r])/(ti[q] - ti[r])
-      end
-      let r = r + 1
-    end
-    let fa = fa + tf[q]*la
-    let fb = fb + tf[q]*lb
-    let q = q + 1
-  end
-  let bstep[c] = fb - fa
-  if fb - fa < bmin
-    let bmin = fb - fa
-    let bwhere = c
-  end
-  let c = c + 1
-end
-
 * overlap of adjacent bands, fine LSB (a band's mean fine step: f(c+1) - f(c) at vmid over 16)
 let ovmin = 1e3
 let lsbmax = 0
@@ -498,8 +407,6 @@ let fvh = fmd[31]*1e-9
 let f32 = fmd[b32]*1e-9
 let i0u = ilo[0]*1e6
 let i31u = ihi[31]*1e6
-let bminm = bmin*1e-6
-let bminu = (ib16[bwhere] - ib15[bwhere])*1e9
 echo "f_min_ghz = $&fmin"
 echo "f_max_ghz = $&fmax"
 echo "f_vmid_low_ghz = $&fvl"
@@ -515,9 +422,6 @@ echo "f_band_3g2_ghz = $&f32"
 echo "settle_pct = $&setmax"
 echo "itune_min_ua = $&i0u"
 echo "itune_max_ua = $&i31u"
-echo "coarse_step_min_mhz = $&bminm"
-echo "coarse_step_min_at = $&bwhere"
-echo "coarse_step_min_itune_na = $&bminu"
 let k = 0
 while k < 6
   let bb = tband[k]
@@ -527,85 +431,6 @@ while k < 6
   echo "transient $&k: band $&bb, itune $&iu uA, f $&fg GHz, settle $&st %"
   let k = k + 1
 end
-* ------------------------------------------------ 4) carries: 15->16, 63->64, 127->128,
-* 255->256 and 383->384 in time, vctrl on the filter (T10)
-* Each run settles 5 ns, counts the ring's period up to the carry at 8 ns, and runs 17 ns on.
-* The time error is the last counted edge's time against a ring that steps at 8 ns from the
-* period before the carry to that period times the DC sweep's frequency ratio of the two codes,
-* so a positive error is a ring that lags. The ring's own drift in the window counts in it.
-compose ccar values 0 3 7 15 23
-let cte = vector(5)
-let ctworst = 0
-alter vmode dc = 1
-alter vcaren dc = 1
-alter rctl resistance = 1e9
-let k = 0
-while k < 5
-  let c = ccar[k]
-  let vb = c + 0.375
-  alter vstep dc = $&vb
-  let fa = 0
-  let fb = 0
-  let q = 0
-  while q < 6
-    let la = 1
-    let lb = 1
-    let r = 0
-    while r < 6
-      if r <> q
-        let la = la*(ib15[c] - ti[r])/(ti[q] - ti[r])
-        let lb = lb*(ib16[c] - ti[r])/(ti[q] - ti[r])
-      end
-      let r = r + 1
-    end
-    let fa = fa + tf[q]*la
-    let fb = fb + tf[q]*lb
-    let q = q + 1
-  end
-  let tmx = 1/(40*fa)
-  let tstp = 25e-9
-  tran $&tmx $&tstp 0 $&tmx
-  let d0 = v(ph0_p) - v(ph0_n)
-
-* edges: the count after 5 ns from the samples, whatever the carry did to the ring
-  let nn = length(d0)
-  let sa = d0[1,nn-1] gt 0
-  let sb = d0[0,nn-2] gt 0
-  let tw = time[1,nn-1] gt 5e-9
-  let nrise = mean(((sa - sb) gt 0.5)*tw)*(nn - 1)
-  let npre = floor(3e-9*fa) - 1
-  let npost = floor(nrise + 0.5) - 1
-  let ta = -1
-  let tp = -1
-  let te = -1
-  meas tran ta when d0=0 td=5n rise=1
-  meas tran tp when d0=0 td=5n rise=$&npre
-  meas tran te when d0=0 td=5n rise=$&npost
-  if ta < 0 or tp < 0 or te < 0 or tp > 8e-9 or te < 20e-9
-    echo "Error: tuning: carry transient $&k gave no edges to count"
-    quit 1
-  end
-  let fbef = (npre - 1)/(tp - ta)
-  let faft = fbef*fb/fa
-  let tideal = 8e-9 + ((npost - 1) - (8e-9 - ta)*fbef)/faft
-  let const.cte[const.k] = (te - tideal)*1e12
-  destroy
-  setplot const
-  if abs(cte[k]) > abs(ctworst)
-    let ctworst = cte[k]
-  end
-  let k = k + 1
-end
-echo "carry_time_error_ps = $&ctworst"
-let k = 0
-while k < 5
-  let c = ccar[k]
-  let cv = 16*c + 15
-  let e = cte[k]
-  echo "carry $&cv: time error $&e ps"
-  let k = k + 1
-end
-
 wrdata tuning_bands.dat flo fmd fhi
 wrdata tuning_curve.dat ti tf
 .endc

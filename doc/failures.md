@@ -404,9 +404,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   keeps its stand-ins (pending tuning-bench-ldo), and the slow and fast figures are not the IP's.
 - **One hold source with an enable factor broke the first operating point** (tuning bench, tt,
   125 °C, ideal references): 1e6·v(hen)·(hold windows)·(v(itr) − 1.0), zero at the point, failed
-  gmin stepping where the same hold without the factor solved in 5 s. Fix: the boundary sweep's
-  second hold is a source of its own, and the carry transients hold vstep at f = 3/8, outside
-  every hold window, and step the code through a pulse.
+  gmin stepping where the same hold without the factor solved in 5 s. Fix in the deck of the
+  next note: the boundary sweep's second hold is a source of its own, and the carry transients
+  hold vstep at f = 3/8, outside every hold window, and step the code through a pulse.
 - **The carry from code 255 to 256 dips itune by about half for longer than 17 ns** (T10; hand
   run at tt, 125 °C, schematic, ideal references, vctrl on the loop filter): itune fell from
   397 µA before the carry to 205 µA averaged over 4 to 10 ns after it, 167 µA at its least
@@ -420,6 +420,21 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   solves. Open: the DAC keeps its shifters, and the tuning bench prints the carries' time error
   (carry_time_error_ps) for the next issue's model. Next: 31 equal segments of 16 units on a
   fine bit's shifter each, or a node set of the shifters' nodes in the bench.
+- **The tuning deck with the boundary sweep and the carry transients lost its operating points
+  at −40 °C** (hand runs, tt, schematic, ideal references). The deck added a second DC sweep
+  (codes 16c + 15 and 16c + 16 at vmid for every coarse boundary), five transients across the
+  carries with vctrl on blocks/lpf.sp, and pulse-driven code sources. At 125 °C it ran through
+  in 10.1 CPU minutes: least step across a coarse boundary 4.23 MHz (boundary 30, 0.90 µA of
+  itune), time errors 331, 1033, 2712, 3833 and 1173 ps at the carries from 15, 63, 127, 255 and
+  383, and the locked rows' figures equal to the unchanged deck's (f_vmid_high_ghz 4.0746). At
+  −40 °C attempt 1 (the coarse code and the fine flag as B-source nodes of their own) failed the
+  transient operating point at band 23 (7.1 CPU minutes), and attempt 2 (every bit a step
+  function of the sources alone, which solved that point alone in 4 s) failed the boundary sweep
+  at its code change to 415 (9.4 CPU minutes). Open: the bench keeps its earlier deck, so that
+  the locked rows stay measured, and the boundary row and the carry figure are pending
+  (tuning-coarse-step, banddac-carry). The deck of attempt 2 is in commit 42659b7, with the
+  fault patch banddac_mirror (the MSB's array 224 units, not 256): on a copy with it, the deck
+  read −167.9 MHz for the least boundary step at tt, 125 °C (11.4 CPU minutes).
 
 ## 12. Phase multiplexer and counters (second review)
 
