@@ -48,6 +48,8 @@ module fracn_pump (
   // Register the code, so that search and drift steps of the band reach the pump one REFCLK
   // cycle later as a single clean change of all four bits.
   // Run fallback with no bleed, because its detector crosses zero.
+  // Bleed code 2 in phase-switched mode (2.55% of Icp, about 200 ps of offset): code 1 (122 ps)
+  // sits inside the modulator's +-156 ps excursion at 3.2 GHz (R9, T15).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       icp   <= 4'd5;
@@ -55,7 +57,7 @@ module fracn_pump (
       wsel  <= 1'b0;
     end else begin
       icp   <= pump_manual ? pump_icp   : icp_table;
-      bleed <= pump_manual ? pump_bleed : (fallback ? 2'd0 : 2'd1);
+      bleed <= pump_manual ? pump_bleed : (fallback ? 2'd0 : 2'd2);
       wsel  <= fallback;
     end
   end

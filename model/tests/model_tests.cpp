@@ -679,6 +679,16 @@ TEST_CASE("the pump's noise counts for the share of the cycle in which it conduc
     CHECK(quarter == doctest::Approx(0.5 * always).epsilon(1e-6));
 }
 
+// Bleed code 2 keeps the detector outside the modulator's excursion at 3.2 GHz (R9, T15)
+TEST_CASE("the logic runs bleed code 2 phase-switched and none in fallback")
+{
+    const Params params = test_params();
+    RunSettings settings;
+    settings.record = 1024;
+    CHECK(lock_point(params, word_of(25.6), false, settings).bleed == 2);
+    CHECK(lock_point(params, word_of(25.6), true, settings).bleed == 0);
+}
+
 TEST_CASE("fallback holds lock where its detector crosses zero")
 {
     const Params params = test_params();

@@ -81,7 +81,7 @@ module tb_fracn_pump;
     ok = icp === 4'd15 && bleed === 2'd3;
     pump_manual = 1'b0;
     @(negedge clk);
-    verdict("manual_override", ok && icp === 4'd8 && bleed === 2'd1);
+    verdict("manual_override", ok && icp === 4'd8 && bleed === 2'd2);
 
     // fallback drops the bleed and selects the wide window
     fallback = 1'b1;

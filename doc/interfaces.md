@@ -145,8 +145,9 @@ band's frequency at vmid, about 6.49 µA per 125 MHz (135 µA at 2.6 GHz), with 
 current moves against its tuning gain, which cancels the ring's spread to first order. The band
 frequencies are those of the tuning bench at tt on the schematic, the mean of its −40 °C and
 125 °C runs. The pump code is registered on REFCLK and follows every change of the band code
-(search, drift tracking, manual band) one cycle later. The bleed code is 1 in the phase-switched
-mode and 0 in fallback, and `wsel` follows CTRL.fallback. PUMP.manual replaces both codes by the
+(search, drift tracking, manual band) one cycle later. The bleed code is 2 in the phase-switched
+mode (2.55% of Icp, about 200 ps of detector offset, outside the modulator's ±156 ps at 3.2 GHz)
+and 0 in fallback, and `wsel` follows CTRL.fallback. PUMP.manual replaces both codes by the
 register's.
 
 The first band code of each pump code is given in the following table, with the band's frequency
