@@ -148,6 +148,40 @@ double spur_dbc(const std::vector<double>& phase, double sample_rate, double f_t
 std::vector<double> phase_of_time_error(const std::vector<double>& time_error, double f_carrier);
 
 // ------------------------------------------------------------------------------------------------
+// Pump pulses
+// ------------------------------------------------------------------------------------------------
+
+// integral of v over [t0, t1], trapezoids, the ends interpolated
+double integrate(const std::vector<double>& t, const std::vector<double>& v, double t0, double t1);
+
+// one slot of a pulse run
+struct PulseSlot {
+    double charge = 0;                 // pump current into the filter over the slot, C
+    double up     = 0;                 // UP pulse width at the pump input, 0 for none
+    double dn     = 0;                 // DN pulse width
+    double vctrl  = 0;                 // mean control voltage
+};
+
+// The slot [start, start + length). Throws when the run does not cover it, or a drive is high at
+// an end of it or holds more than one pulse.
+PulseSlot pulse_slot(const std::vector<double>& t, const std::vector<double>& current, const std::vector<double>& up,
+                     const std::vector<double>& dn, const std::vector<double>& vctrl, double start, double length,
+                     double level);
+
+// a pulse's charge as a line in its width: edge + current * width, both of the drive's sign
+struct PulseLine {
+    double current = 0;
+    double edge    = 0;
+};
+
+// Line through two pulses of one drive, each less the idle charge of its slot. sign is +1 for UP
+// (charge into vctrl) and -1 for DN. A judged line throws when a charge has the other sign, or
+// does not grow with the width; one near a rail, where the drive's side runs out of headroom,
+// is taken as it is.
+PulseLine pulse_line(double width_a, double charge_a, double width_b, double charge_b, double idle, int sign,
+                     bool judged = true);
+
+// ------------------------------------------------------------------------------------------------
 // Averages and worst-of pickers
 // ------------------------------------------------------------------------------------------------
 

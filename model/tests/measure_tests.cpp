@@ -436,3 +436,97 @@ TEST_CASE("means, window means and fits") {
     CHECK(fit[2] == near(-4.6e15, 1e-6));
     CHECK_THROWS_AS(polyfit({1, 2}, {1, 2}, 2), Unmeasured);
 }
+
+// ------------------------------------------------------------------------------------------------
+// Pump pulses
+// ------------------------------------------------------------------------------------------------
+
+namespace {
+
+// A pulse slot of 8 ns: the drive high from 1 ns for width (20 ps edges), the pump's current
+// following it at height, an edge charge as a 200 ps triangle after the fall, a steady idle
+// current; sampled every picosecond
+struct SlotWaves {
+    std::vector<double> t, current, up, dn, vctrl;
+};
+
+SlotWaves slot_waves(double width, double height, double edge_charge, double idle, bool is_up) {
+    SlotWaves waves;
+    const double rise = 1e-9, fall = 1e-9 + width, ramp = 20e-12;
+    for (std::size_t k = 0; k <= 8000; ++k) {
+        const double time = 1e-12 * static_cast<double>(k);
+        double drive = 0.0;
+        if (time > rise - ramp / 2 && time < fall + ramp / 2)
+            drive = std::min({1.0, (time - rise + ramp / 2) / ramp, (fall + ramp / 2 - time) / ramp});
+        const double after = time - fall - 100e-12;
+        const double spike = after > 0 && after < 200e-12 ? edge_charge / 100e-12 * (1 - std::abs(after - 100e-12) / 100e-12) : 0.0;
+        waves.t.push_back(time);
+        waves.current.push_back(height * drive + spike + idle);
+        waves.up.push_back(is_up ? 1.2 * drive : 0.0);
+        waves.dn.push_back(is_up ? 0.0 : 1.2 * drive);
+        waves.vctrl.push_back(1.4);
+    }
+    return waves;
+}
+
+PulseSlot slot_of(const SlotWaves& w) { return pulse_slot(w.t, w.current, w.up, w.dn, w.vctrl, 0.0, 8e-9, 0.6); }
+
+}  // namespace
+
+TEST_CASE("a pulse's charge, width and edge charge come out as built") {
+    const double idle = 2e-9, edge_charge = 3e-15;
+    const auto a = slot_of(slot_waves(0.6e-9, 150e-6, edge_charge, idle, true));
+    const auto b = slot_of(slot_waves(1.8e-9, 150e-6, edge_charge, idle, true));
+    const auto none = slot_of(slot_waves(0.6e-9, 0.0, 0.0, idle, false));
+    CHECK(a.up == near(0.6e-9, 1e-6));
+    CHECK(a.dn == 0.0);
+    CHECK(b.up == near(1.8e-9, 1e-6));
+    CHECK(none.charge == near(idle * 8e-9, 1e-6));
+    CHECK(a.charge == near(150e-6 * 0.6e-9 + edge_charge + idle * 8e-9, 1e-5));
+    CHECK(a.vctrl == near(1.4));
+
+    const auto line = pulse_line(a.up, a.charge, b.up, b.charge, none.charge, +1);
+    CHECK(line.current == near(150e-6, 1e-5));
+    CHECK(line.edge == near(edge_charge, 1e-3));
+
+    // DN: charge out of vctrl, read as magnitudes
+    const auto da = slot_of(slot_waves(0.6e-9, -140e-6, -edge_charge, idle, false));
+    const auto db = slot_of(slot_waves(1.8e-9, -140e-6, -edge_charge, idle, false));
+    const auto down = pulse_line(da.dn, da.charge, db.dn, db.charge, none.charge, -1);
+    CHECK(down.current == near(140e-6, 1e-5));
+    CHECK(down.edge == near(edge_charge, 1e-3));
+}
+
+TEST_CASE("a pulse of the wrong sign or a charge that does not grow with width throws") {
+    const auto a = slot_of(slot_waves(0.6e-9, 150e-6, 0.0, 0.0, true));
+    const auto b = slot_of(slot_waves(1.8e-9, 150e-6, 0.0, 0.0, true));
+    // UP read as DN: swapped sign
+    CHECK_THROWS_AS(pulse_line(a.up, a.charge, b.up, b.charge, 0.0, -1), Unmeasured);
+    // the pump's current swapped against its drive
+    const auto sa = slot_of(slot_waves(0.6e-9, -150e-6, 0.0, 0.0, true));
+    const auto sb = slot_of(slot_waves(1.8e-9, -150e-6, 0.0, 0.0, true));
+    CHECK_THROWS_AS(pulse_line(sa.up, sa.charge, sb.up, sb.charge, 0.0, +1), Unmeasured);
+    // the wider pulse with less charge
+    CHECK_THROWS_AS(pulse_line(a.up, b.charge, b.up, a.charge, 0.0, +1), Unmeasured);
+    CHECK_THROWS_AS(pulse_line(a.up, a.charge, a.up, a.charge, 0.0, +1), Unmeasured);
+}
+
+TEST_CASE("a garbled pulse slot throws") {
+    auto w = slot_waves(0.6e-9, 150e-6, 0.0, 0.0, true);
+    // two pulses in one slot
+    auto two = w;
+    for (std::size_t k = 5000; k < 5600; ++k) two.up[k] = 1.2;
+    CHECK_THROWS_AS(slot_of(two), Unmeasured);
+    // the drive high at the slot's end
+    auto stuck = w;
+    for (std::size_t k = 7000; k <= 8000; ++k) stuck.up[k] = 1.2;
+    CHECK_THROWS_AS(slot_of(stuck), Unmeasured);
+    // a run shorter than the slot, vectors of unequal length, a value that is not finite
+    CHECK_THROWS_AS(pulse_slot(w.t, w.current, w.up, w.dn, w.vctrl, 0.0, 9e-9, 0.6), Unmeasured);
+    auto shorter = w;
+    shorter.current.pop_back();
+    CHECK_THROWS_AS(slot_of(shorter), Unmeasured);
+    auto broken = w;
+    broken.current[4000] = std::nan("");
+    CHECK_THROWS_AS(slot_of(broken), Unmeasured);
+}

@@ -441,3 +441,138 @@ TEST_CASE("loop-whole takes the modulator's pattern out of the error before the 
                             number(reversed.stop) + " --tstep " + number(reversed.t_step) + " --nf 25.6");
     CHECK((wrong.status != 0 || wrong.figures.at("step_peak_ps") != near(150, 1e-2)));
 }
+
+// ------------------------------------------------------------------------------------------------
+// Pump pulses
+// ------------------------------------------------------------------------------------------------
+
+namespace {
+
+constexpr double pulse_t0 = 10e-9;
+
+// The pump's current follows its drives: up_current while UP is high, dn_current out while DN is
+// high, an edge charge after each fall, a steady idle current. Drives from their rising times.
+struct PulseWaves {
+    Wave up, dn, current, vctrl;
+    double up_current = 100e-6, dn_current = 90e-6, edge_charge = 2e-15, idle = 1e-9;
+
+    PulseWaves() {
+        for (Wave* wave : {&up, &dn, &current}) wave->add(0, 0);
+        current.v[0] = idle;
+        vctrl.add(0, 0.5);
+    }
+
+    void pulse(bool is_up, double start, double width) {
+        Wave& drive  = is_up ? up : dn;
+        const double height = is_up ? up_current : -dn_current;
+        const double spike  = (is_up ? 1 : -1) * edge_charge / 100e-12;
+        drive.add(start - 10e-12, 0);
+        drive.add(start + 10e-12, vddd);
+        drive.add(start + width - 10e-12, vddd);
+        drive.add(start + width + 10e-12, 0);
+        current.add(start - 10e-12, idle);
+        current.add(start + 10e-12, idle + height);
+        current.add(start + width - 10e-12, idle + height);
+        current.add(start + width + 10e-12, idle);
+        current.add(start + width + 100e-12, idle);
+        current.add(start + width + 200e-12, idle + spike);
+        current.add(start + width + 300e-12, idle);
+    }
+
+    void level(double time, double value) {
+        vctrl.add(time, vctrl.v.back());
+        vctrl.add(time + 1e-9, value);
+    }
+
+    std::string write(const std::string& name, double stop) {
+        for (Wave* wave : {&up, &dn, &current, &vctrl}) wave->add(stop, wave->v.back());
+        return write_raw(name, {{"v(up)", up}, {"v(dn)", dn}, {"vamm#branch", current}, {"v(vctrl)", vctrl}}, stop);
+    }
+};
+
+// one code, levels 0.5 and 1.5 V, each after a settling slot: an idle slot, a settling pair of
+// pulses and the pairs of widths a and b, UP in each slot's first half and DN in its second;
+// then the widths run at 1.5 V, one short width and one long
+std::pair<std::string, std::string> pulse_runs(double sign) {
+    PulseWaves run;
+    run.up_current *= sign;
+    run.dn_current *= sign;
+    for (int level = 0; level < 2; ++level) {
+        const double begin = pulse_t0 + level * 40e-9;
+        if (level == 1) run.level(begin, 1.5);
+        const double block = begin + 8e-9;
+        run.pulse(true, block + 8.5e-9, 1.8e-9);
+        run.pulse(false, block + 12.5e-9, 1.8e-9);
+        run.pulse(true, block + 16.5e-9, 0.6e-9);
+        run.pulse(false, block + 20.5e-9, 0.6e-9);
+        run.pulse(true, block + 24.5e-9, 1.8e-9);
+        run.pulse(false, block + 28.5e-9, 1.8e-9);
+    }
+    PulseWaves widths;
+    widths.up_current *= sign;
+    widths.dn_current *= sign;
+    widths.level(0, 1.5);
+    widths.pulse(true, pulse_t0 + 17e-9, 1.0e-9);
+    widths.pulse(false, pulse_t0 + 25e-9, 1.0e-9);
+    widths.pulse(true, pulse_t0 + 33e-9, 4e-9);
+    widths.pulse(false, pulse_t0 + 49e-9, 4e-9);
+    return {run.write("pulses.raw", pulse_t0 + 82e-9), widths.write("widths.raw", pulse_t0 + 66e-9)};
+}
+
+std::string pulse_options(const std::string& raw, const std::string& widths) {
+    return "pump-pulses --raw " + raw + " --widths-raw " + widths + " --vddd 1.2 --settle-slots 1 --t0 " + number(pulse_t0)
+           + " --codes 0 --level-keys 3,5 --width-codes 0 --short 1 --long 1";
+}
+
+}  // namespace
+
+TEST_CASE("pump-pulses gives the built currents, edge charges and widths") {
+    const auto [raw, widths] = pulse_runs(1.0);
+    const auto result = tool(pulse_options(raw, widths));
+    REQUIRE(result.status == 0);
+    const auto& f = result.figures;
+    CHECK(f.at("cp_pulse_vgrid_03") == near(0.5, 1e-6));
+    CHECK(f.at("cp_pulse_vgrid_05") == near(1.5, 1e-6));
+    CHECK(f.at("cp_pulse_up_i_00_05") == near(100e-6, 1e-6));
+    CHECK(f.at("cp_pulse_dn_i_00_03") == near(90e-6, 1e-6));
+    CHECK(f.at("cp_pulse_up_q_00_03") == near(2e-15, 1e-4));
+    CHECK(f.at("cp_pulse_dn_q_00_05") == near(2e-15, 1e-4));
+    CHECK(f.at("cp_pulse_idle_00") == near(8e-18, 1e-4));
+    CHECK(f.at("cp_pulse_up_wa") == near(0.6e-9, 1e-6));
+    CHECK(f.at("cp_pulse_dn_wb") == near(1.8e-9, 1e-6));
+    CHECK(f.at("cp_width_up_w_00_01") == near(4e-9, 1e-6));
+    CHECK(f.at("cp_width_up_q_00_01") == near(400e-15 + 2e-15, 1e-4));
+    CHECK(std::abs(f.at("cp_width_line_err_pct_00")) < 1e-3);
+    CHECK(std::abs(f.at("cp_width_long_err_pct_00")) < 1e-3);
+    // UP against DN at 0.6 ns: (62 - 56) / 59 fC
+    CHECK(f.at("cp_pulse_mismatch_pct") == near(2 * (62.0 - 56.0) / (62.0 + 56.0) * 100, 1e-4));
+}
+
+TEST_CASE("pump-pulses without the widths run gives the curves alone") {
+    const auto [raw, widths] = pulse_runs(1.0);
+    const auto result = tool("pump-pulses --raw " + raw + " --vddd 1.2 --settle-slots 1 --t0 " + number(pulse_t0)
+                             + " --codes 0 --level-keys 3,5");
+    REQUIRE(result.status == 0);
+    CHECK(result.figures.at("cp_pulse_up_i_00_03") == near(100e-6, 1e-6));
+    CHECK(result.figures.count("cp_width_line_err_pct_00") == 0);
+}
+
+TEST_CASE("pump-pulses fails on a swapped sign, a garbled file or a missing option") {
+    const auto [swapped, swapped_widths] = pulse_runs(-1.0);
+    CHECK(tool(pulse_options(swapped, swapped_widths)).status != 0);
+    const auto [raw, widths] = pulse_runs(1.0);
+    const auto folder = std::filesystem::temp_directory_path() / ("fracn_tool_tests_" + std::to_string(getpid()));
+    const auto garbled = (folder / "garbled.raw").string();
+    std::ofstream(garbled) << "Title: pulses\nNo. Variables: three\n";
+    CHECK(tool(pulse_options(garbled, widths)).status != 0);
+    CHECK(tool(pulse_options(raw, garbled)).status != 0);
+    CHECK(tool("pump-pulses --raw " + raw + " --widths-raw " + widths + " --vddd 1.2").status != 0);
+    // a schedule that the run does not hold: a third level
+    CHECK(tool("pump-pulses --raw " + raw + " --widths-raw " + widths + " --vddd 1.2 --settle-slots 1 --t0 " + number(pulse_t0)
+               + " --codes 0 --level-keys 0,1,2 --width-codes 0 --short 1 --long 1").status != 0);
+    // level keys that do not rise, a width code not run
+    CHECK(tool("pump-pulses --raw " + raw + " --vddd 1.2 --settle-slots 1 --t0 " + number(pulse_t0) + " --codes 0 --level-keys 5,3")
+              .status != 0);
+    CHECK(tool("pump-pulses --raw " + raw + " --widths-raw " + widths + " --vddd 1.2 --settle-slots 1 --t0 " + number(pulse_t0)
+               + " --codes 0 --level-keys 3,5 --width-codes 1 --short 1 --long 1").status != 0);
+}

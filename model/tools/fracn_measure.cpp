@@ -30,6 +30,8 @@ const char* usage = R"(usage: fracn_measure COMMAND [options]
   state         --raw F [--settled P,N --above V]
   ring-fit      CURRENT FREQUENCY VOLTAGE ... (four points or more)
   total         NAME VALUE ...
+  pump-pulses   --raw F --vddd V --t0 T --settle-slots N --codes C,C,... --level-keys K,K,...
+                [--widths-raw F --width-codes C,C --short N --long N]
 
 Every figure is printed as 'name = number'; the exit status is non-zero when one can't be made.
 )";
@@ -351,6 +353,217 @@ void ring_fit(const Options& options) {
     print("settle_ring_fit_err_pct", std::abs(largest_magnitude(misfit).value) * 100);
 }
 
+// ------------------------------------------------------------------------------------------------
+// Pump pulses (benches/blocks_cp_pulse.sp and blocks_cp_widths.sp)
+// ------------------------------------------------------------------------------------------------
+
+constexpr double pulse_slot_length = 8e-9;     // one reference period
+constexpr double window_low        = 0.85;     // the Vctrl window, 0.9 to 1.9 V, and 50 mV
+constexpr double window_high       = 1.95;
+
+struct PulseRun {
+    Raw                        raw;
+    const std::vector<double>* t = nullptr;
+    const std::vector<double>* current = nullptr;
+    const std::vector<double>* up = nullptr;
+    const std::vector<double>* dn = nullptr;
+    const std::vector<double>* vctrl = nullptr;
+    double                     level = 0;
+
+    PulseSlot slot(double start, double length = pulse_slot_length) const {
+        return pulse_slot(*t, *current, *up, *dn, *vctrl, start, length, level);
+    }
+};
+
+PulseRun load_pulses(const std::string& path, double vddd) {
+    PulseRun run;
+    run.raw     = read_raw(path);
+    run.t       = &column(run.raw, "time");
+    run.current = &column(run.raw, "i(vamm)");
+    run.up      = &column(run.raw, "up");
+    run.dn      = &column(run.raw, "dn");
+    run.vctrl   = &column(run.raw, "vctrl");
+    run.level   = vddd / 2;
+    return run;
+}
+
+std::string two(int k) {
+    char text[16];
+    std::snprintf(text, sizeof text, "%02d", k);
+    return text;
+}
+
+// A slot that must hold one pulse of one drive and none of the other
+void expect(const PulseSlot& slot, bool up, bool dn, double start) {
+    if ((slot.up > 0) != up || (slot.dn > 0) != dn)
+        throw Unmeasured("pulse slot at " + std::to_string(start * 1e9) + " ns: UP " + std::to_string(slot.up * 1e12)
+                         + " ps and DN " + std::to_string(slot.dn * 1e12) + " ps, not the schedule's pulses");
+}
+
+// a comma-separated list of whole numbers
+std::vector<int> integers(const Options& options, const std::string& key) {
+    const std::string text = options.text(key);
+    std::vector<int> values;
+    std::size_t from = 0;
+    while (from <= text.size()) {
+        const std::size_t comma = std::min(text.find(',', from), text.size());
+        const double value = Options::parse(text.substr(from, comma - from), key);
+        if (value != std::floor(value) || value < 0) throw Unmeasured(key + ": '" + text + "' holds no whole number");
+        values.push_back(static_cast<int>(value));
+        from = comma + 1;
+    }
+    return values;
+}
+
+// The pulse deck from t0, for each level in rising order: vctrl steps at the start of a settling
+// time of settle slots of 8 ns, then a block of four 8 ns slots for each code, the codes in the
+// order given at the even levels and reversed at the odd ones. A block's first slot is idle
+// after the code's step, its second settles the latches with a pair of pulses, its third holds
+// an UP pulse of width a in its first half and a DN pulse of width a in its second half, its
+// fourth the same of width b, so UP and DN each come every 8 ns as in the loop. The level keys
+// name each level's place on the parameter file's grid. Then the widths run: per width code an
+// idle slot after a settling one, short widths in 8 ns slots and long ones in 16 ns slots, UP
+// then DN. Charges are of the pulse alone, the idle charge of its window taken off, DN's as
+// magnitudes; a code's idle charge of a period is the one at the level nearest vmid.
+void pump_pulses(const Options& options) {
+    const double           vddd   = options.number("vddd");
+    const double           t0     = options.number("t0");
+    const int              settle = static_cast<int>(options.number("settle-slots"));
+    const std::vector<int> order  = integers(options, "codes");
+    const std::vector<int> keys   = integers(options, "level-keys");
+    const int              codes  = *std::max_element(order.begin(), order.end()) + 1;
+    const int              levels = static_cast<int>(keys.size());
+    if (levels < 2) throw Unmeasured("pump-pulses: fewer than two levels");
+    if (settle < 1) throw Unmeasured("pump-pulses: no settling slot");
+    for (std::size_t k = 1; k < keys.size(); ++k)
+        if (!(keys[k] > keys[k - 1])) throw Unmeasured("pump-pulses: the level keys do not rise");
+    std::vector<int> seen(codes, 0);
+    for (const int code : order)
+        if (seen[code]++) throw Unmeasured("pump-pulses: code " + std::to_string(code) + " given twice");
+    const double half  = pulse_slot_length / 2;
+    const double block = 4 * pulse_slot_length;
+    const double span  = settle * pulse_slot_length + static_cast<double>(order.size()) * block;
+    std::vector<std::pair<std::string, double>> lines;
+
+    // charge against code and vctrl
+    const PulseRun run = load_pulses(options.text("raw"), vddd);
+    std::vector<double> vgrid(levels, 0.0), up_a, up_b, dn_a, dn_b, idles(codes, 0.0), idle_at(codes, 1e9);
+    std::vector<std::vector<PulseLine>> up_lines(codes), dn_lines(codes);
+    for (const int code : order) {
+        up_lines[code].resize(levels);
+        dn_lines[code].resize(levels);
+    }
+    for (int level = 0; level < levels; ++level) {
+        const double begin = t0 + level * span + settle * pulse_slot_length;
+        for (std::size_t place = 0; place < order.size(); ++place) {
+            const int    code  = order[level % 2 == 0 ? place : order.size() - 1 - place];
+            const double start = begin + static_cast<double>(place) * block;
+            const PulseSlot idle = run.slot(start + half, half);
+            expect(idle, false, false, start + half);
+            PulseSlot windows[4];
+            for (int k = 0; k < 4; ++k) {
+                const double from = start + 2 * pulse_slot_length + k * half;
+                windows[k] = run.slot(from, half);
+                expect(windows[k], k % 2 == 0, k % 2 == 1, from);
+            }
+            // judge the signs inside the Vctrl window; near a rail one side runs out of headroom
+            const double vctrl  = 0.5 * (windows[0].vctrl + windows[1].vctrl);
+            const bool   judged = vctrl >= window_low && vctrl <= window_high;
+            up_lines[code][level] = pulse_line(windows[0].up, windows[0].charge, windows[2].up, windows[2].charge,
+                                               idle.charge, +1, judged);
+            dn_lines[code][level] = pulse_line(windows[1].dn, windows[1].charge, windows[3].dn, windows[3].charge,
+                                               idle.charge, -1, judged);
+            if (std::abs(vctrl - 1.4) < std::abs(idle_at[code] - 1.4)) {
+                idles[code]   = idle.charge;                       // a half slot: one window
+                idle_at[code] = vctrl;
+            }
+            vgrid[level] += vctrl / static_cast<double>(order.size());
+            up_a.push_back(windows[0].up);
+            dn_a.push_back(windows[1].dn);
+            up_b.push_back(windows[2].up);
+            dn_b.push_back(windows[3].dn);
+        }
+    }
+    for (int level = 1; level < levels; ++level)
+        if (!(vgrid[level] > vgrid[level - 1])) throw Unmeasured("pump-pulses: the vctrl levels do not rise");
+
+    for (int level = 0; level < levels; ++level) lines.push_back({"cp_pulse_vgrid_" + two(keys[level]), vgrid[level]});
+    for (const int code : order)
+        for (int level = 0; level < levels; ++level) {
+            const std::string at = two(code) + "_" + two(keys[level]);
+            lines.push_back({"cp_pulse_up_i_" + at, up_lines[code][level].current});
+            lines.push_back({"cp_pulse_up_q_" + at, up_lines[code][level].edge});
+            lines.push_back({"cp_pulse_dn_i_" + at, dn_lines[code][level].current});
+            lines.push_back({"cp_pulse_dn_q_" + at, dn_lines[code][level].edge});
+        }
+    for (const int code : order) lines.push_back({"cp_pulse_idle_" + two(code), 2 * idles[code]});
+    const std::size_t count = up_a.size();
+    lines.push_back({"cp_pulse_up_wa", mean(up_a, 0, count)});
+    lines.push_back({"cp_pulse_up_wb", mean(up_b, 0, count)});
+    lines.push_back({"cp_pulse_dn_wa", mean(dn_a, 0, count)});
+    lines.push_back({"cp_pulse_dn_wb", mean(dn_b, 0, count)});
+
+    // charge against width, and its distance from the line of the same code at the level nearest
+    const bool             with_widths = options.named.count("widths-raw") > 0;
+    const std::vector<int> width_codes = with_widths ? integers(options, "width-codes") : std::vector<int>{};
+    const int              shorts      = with_widths ? static_cast<int>(options.number("short")) : 0;
+    const int              longs       = with_widths ? static_cast<int>(options.number("long")) : 0;
+    if (with_widths && shorts < 1) throw Unmeasured("pump-pulses: no short width");
+    const PulseRun widths = with_widths ? load_pulses(options.text("widths-raw"), vddd) : PulseRun{};
+    const double per_code = 2 * pulse_slot_length * (1 + shorts + 2 * longs);
+    for (std::size_t m = 0; m < width_codes.size(); ++m) {
+        const int code = width_codes[m];
+        if (code >= codes || up_lines[code].empty())
+            throw Unmeasured("pump-pulses: width code " + std::to_string(code) + " not run");
+        const double base = t0 + m * per_code;
+        const PulseSlot idle = widths.slot(base + pulse_slot_length);
+        expect(idle, false, false, base + pulse_slot_length);
+        int nearest = 0;
+        for (int level = 0; level < levels; ++level)
+            if (std::abs(vgrid[level] - idle.vctrl) < std::abs(vgrid[nearest] - idle.vctrl)) nearest = level;
+        const PulseLine up_line = up_lines[code][nearest], dn_line = dn_lines[code][nearest];
+        double worst_short = 0, worst_long = 0;
+        for (int j = 0; j < shorts + longs; ++j) {
+            const bool   wide   = j >= shorts;
+            const double length = wide ? 2 * pulse_slot_length : pulse_slot_length;
+            const double start  = wide ? base + 2 * pulse_slot_length * (1 + shorts) + 2 * length * (j - shorts)
+                                       : base + 2 * pulse_slot_length * (1 + j);
+            const PulseSlot up = widths.slot(start, length), dn = widths.slot(start + length, length);
+            expect(up, true, false, start);
+            expect(dn, false, true, start + length);
+            const double idle_share = idle.charge * length / pulse_slot_length;
+            const double q_up = up.charge - idle_share, q_dn = -(dn.charge - idle_share);
+            if (!(q_up > 0) || !(q_dn > 0))
+                throw Unmeasured("pump-pulses: a width pulse moves charge against its sign at " + std::to_string(start * 1e9) + " ns");
+            const std::string at = two(code) + "_" + two(j);
+            lines.push_back({"cp_width_up_w_" + at, up.up});
+            lines.push_back({"cp_width_up_q_" + at, q_up});
+            lines.push_back({"cp_width_dn_w_" + at, dn.dn});
+            lines.push_back({"cp_width_dn_q_" + at, q_dn});
+            const double miss = std::max(std::abs(q_up / (up_line.edge + up_line.current * up.up) - 1),
+                                         std::abs(q_dn / (dn_line.edge + dn_line.current * dn.dn) - 1));
+            (wide ? worst_long : worst_short) = std::max(wide ? worst_long : worst_short, miss);
+        }
+        lines.push_back({"cp_width_line_err_pct_" + two(code), worst_short * 100});
+        lines.push_back({"cp_width_long_err_pct_" + two(code), worst_long * 100});
+    }
+
+    // UP against DN at width a, over the codes, inside the Vctrl window 0.9 to 1.9 V
+    double worst = 0;
+    const double width = mean(up_a, 0, count);
+    for (const int code : order)
+        for (int level = 0; level < levels; ++level) {
+            if (vgrid[level] < window_low || vgrid[level] > window_high) continue;
+            const double q_up = up_lines[code][level].edge + up_lines[code][level].current * width;
+            const double q_dn = dn_lines[code][level].edge + dn_lines[code][level].current * width;
+            const double miss = 2 * (q_up - q_dn) / (q_up + q_dn) * 100;
+            if (std::abs(miss) > std::abs(worst)) worst = miss;
+        }
+    lines.push_back({"cp_pulse_mismatch_pct", worst});
+
+    for (const auto& [name, value] : lines) print(name, value, "%.8g");
+}
+
 // sum of counts from several runs
 void total(const Options& options) {
     const auto& words = options.positional;
@@ -375,7 +588,8 @@ int main(int count, char** words) {
     const std::map<std::string, void (*)(const Options&)> commands{
         {"loop-settle", loop_settle}, {"settle-state", settle_state}, {"loop-lock", loop_lock},
         {"loop-whole", loop_whole},   {"first-edge", first_edge},     {"state", state},
-        {"ring-fit", ring_fit},       {"total", total},               {"least", least}};
+        {"ring-fit", ring_fit},       {"total", total},               {"least", least},
+        {"pump-pulses", pump_pulses}};
     if (count < 2) {
         std::cerr << usage;
         return 2;
