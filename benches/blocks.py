@@ -47,6 +47,165 @@ def hand_runs():
     return [("ldo_tb", "ldo_tb.sp", {}, None)]
 
 
+# ------------------------------------------------------------------------------------------
+# pump pulses (T4, T14)
+# ------------------------------------------------------------------------------------------
+
+PULSE_T0 = 100e-9                               # the pulse deck's first idle slot
+PULSE_SLOT = 8e-9                               # one reference period
+PULSE_SETTLE = 6                                # idle slots after each step of vctrl
+PULSE_WIDTHS = (0.6e-9, 1.8e-9)                 # widths a and b at the sources
+PULSE_EDGE = 40e-12                             # the sources' edges
+PULSE_LEVELS = [0.3, 0.9, 1.4, 1.9, 2.5, 3.0]  # the parameter file's vctrl grid, rail to rail
+PULSE_CODES = list(range(14))                   # every code of the pump table (rtl/fracn_pump.sv)
+# A mismatch sample runs the codes of the bands that serve 2.0 to 3.2 GHz at tt (the table's
+# codes 2 to 8, 1.868 to 3.396 GHz) inside the Vctrl window: 4.9 to 5.9 CPU minutes (tt, slow).
+SAMPLE_CODES = list(range(2, 9))
+SAMPLE_LEVELS = [1, 2, 3]                       # 0.9, 1.4 and 1.9 V
+WIDTH_SCHEDULE = ["--width-codes", "5,13", "--short", "8", "--long", "3"]   # blocks_cp_widths.sp
+PULSE_FIGURES = ["cp_pulse_up_wa", "cp_pulse_up_wb", "cp_pulse_dn_wa", "cp_pulse_dn_wb",
+                 "cp_pulse_mismatch_pct", "cp_width_line_err_pct_05", "cp_width_long_err_pct_05",
+                 "cp_width_line_err_pct_13", "cp_width_long_err_pct_13"]
+
+
+def pulse_schedule(codes, level_keys):
+    """The pulse deck's sources for these codes and levels (indices of PULSE_LEVELS, rising), as
+    fracn_measure pump-pulses reads them: per level, vs steps in 4 ns at the start of
+    PULSE_SETTLE idle slots, then per code a block of four slots (idle after the code's step, a
+    settling pair of pulses of width b, the pair of width a, the pair of width b), UP from 0.5 ns
+    into a slot and DN from 4.5 ns, the codes in the order given at even levels and reversed at
+    odd ones. Returns the deck's substitutions: the sources and the run's length."""
+    levels = [PULSE_LEVELS[key] for key in level_keys]
+    width_a, width_b = PULSE_WIDTHS
+    vs = [(0.0, levels[0])]
+    up, dn = [(20e-9, width_b)], [(24e-9, width_b)]       # set the latches, as the logic's first pulses
+    bits = [[(0.0, (codes[0] >> bit) & 1)] for bit in range(4)]
+    now, code_now = PULSE_T0, codes[0]
+    for place, level in enumerate(levels):
+        if abs(vs[-1][1] - level) > 1e-9:
+            vs += [(now, vs[-1][1]), (now + 4e-9, level)]
+        now += PULSE_SETTLE * PULSE_SLOT
+        for code in (codes if place % 2 == 0 else codes[::-1]):
+            for bit in range(4):
+                old, new = (code_now >> bit) & 1, (code >> bit) & 1
+                if old != new:
+                    bits[bit] += [(now, old), (now + PULSE_EDGE, new)]
+            code_now = code
+            for slot, width in ((1, width_b), (2, width_a), (3, width_b)):
+                up.append((now + slot * PULSE_SLOT + 0.5e-9, width))
+                dn.append((now + slot * PULSE_SLOT + 4.5e-9, width))
+            now += 4 * PULSE_SLOT
+    stop = now + 2e-9
+
+    def pulses(name, node, starts):
+        points = [(0.0, 0)]
+        for start, width in starts:
+            points += [(start - PULSE_EDGE / 2, 0), (start + PULSE_EDGE / 2, 1),
+                       (start + width - PULSE_EDGE / 2, 1), (start + width + PULSE_EDGE / 2, 0)]
+        text = " ".join(f"{t * 1e9:.3f}n {'{vddd}' if v else '0'}" for t, v in points)
+        return f"{name} {node} 0 pwl({text})"
+
+    lines = [f"vs vsn 0 pwl({' '.join(f'{t * 1e9:.3f}n {v:.3f}' for t, v in vs)})",
+             pulses("vup", "sup1", up), pulses("vdn", "sdn1", dn)]
+    for bit in range(4):
+        text = " ".join(f"{t * 1e9:.3f}n {'{vddd}' if v else '0'}" for t, v in bits[bit])
+        lines.append(f"vic{bit} sic{bit} 0 pwl({text})")
+    body = "\n".join("\n+ ".join(wrap(line)) for line in lines)
+    return {"* schedule sources": "* schedule sources (benches/blocks.py)\n" + body,
+            "tran 10p tstop 0 100p": f"tran 10p {stop * 1e9:.3f}n 0 100p"}
+
+
+def wrap(line):
+    """A long deck line in pieces of under 95 characters, split at spaces."""
+    pieces, piece = [], ""
+    for word in line.split(" "):
+        if piece and len(piece) + len(word) > 92:
+            pieces.append(piece)
+            piece = ""
+        piece += (" " if piece else "") + word
+    return pieces + [piece]
+
+
+def pump_runs(codes=PULSE_CODES, level_keys=range(len(PULSE_LEVELS)), widths=True):
+    """The pump's pulse decks: charge against vctrl and code, and against width."""
+    table = [("cp_pulse", "blocks_cp_pulse.sp", pulse_schedule(list(codes), list(level_keys)), None)]
+    if widths:
+        table.append(("cp_widths", "blocks_cp_widths.sp", {}, None))
+    return table
+
+
+def pump_parameters(where, jobs, sample=False):
+    """The pump's pulse decks at the corner and mismatch sample of this run (SIGNOFF_SEED), in
+    where, at most jobs at once: the parameter lines that the model reads, as 'key = value'
+    text, the decks' own figures, and each deck's minutes. A sample runs SAMPLE_CODES at
+    SAMPLE_LEVELS alone, without the widths deck, and gives only their keys: its caller lays them
+    over the corner's parameter file."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    codes, keys = (SAMPLE_CODES, SAMPLE_LEVELS) if sample else (PULSE_CODES, list(range(len(PULSE_LEVELS))))
+    results = run_all(where, pump_runs(codes, keys, widths=not sample), jobs)
+    lines, figures = pump_measure(where, codes, keys, widths=not sample)
+    return lines, figures, {name: minutes for name, (_, minutes) in results.items()}
+
+
+def overlay_params(base, lines, out):
+    """A parameter file at out: base (a corner's params.txt) with the given 'key = value' lines
+    in place of its own. A line whose key base does not hold fails."""
+    base_lines = Path(base).read_text().split("\n")
+    given = {line.split("=", 1)[0].strip(): line for line in lines}
+    held = {line.split("=", 1)[0].strip() for line in base_lines if "=" in line}
+    strange = sorted(set(given) - held)
+    if strange:
+        raise MissingKey(f"{base} holds no {', '.join(strange[:8])}")
+    text = "\n".join(given.get(line.split("=", 1)[0].strip(), line) if "=" in line else line for line in base_lines)
+    Path(out).write_text(text)
+    return Path(out)
+
+
+def pump_measure(where, codes=PULSE_CODES, level_keys=None, widths=True):
+    """build/model/fracn_measure pump-pulses on the pulse decks' raw files in where: the model's
+    parameter lines for these codes and levels, and the decks' figures."""
+    level_keys = list(range(len(PULSE_LEVELS))) if level_keys is None else list(level_keys)
+    tool = ROOT / "build/model/fracn_measure"
+    if not tool.is_file():
+        raise spicekit.SimError(f"{tool} is not built (make model)")
+    command = [str(tool), "pump-pulses", "--raw", str(where / "cp_pulse/blocks_cp_pulse.raw"),
+               "--vddd", str(spicekit.corner_value("vddd")), "--t0", repr(PULSE_T0),
+               "--settle-slots", str(PULSE_SETTLE),
+               "--codes", ",".join(map(str, codes)), "--level-keys", ",".join(map(str, level_keys))]
+    if widths:
+        command += ["--widths-raw", str(where / "cp_widths/blocks_cp_widths.raw"), *WIDTH_SCHEDULE]
+    done = subprocess.run(command, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, timeout=MINUTES * 60)
+    (where / "pump_pulses.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise spicekit.SimError(f"fracn_measure pump-pulses failed: {done.stderr.strip()[-300:]}")
+    pairs = []
+    for line in done.stdout.split("\n"):
+        if not line.strip():
+            continue
+        match = spicekit.VALUE.match(line)
+        if not match:
+            raise spicekit.SimError(f"fracn_measure pump-pulses: unparsed line '{line}'")
+        pairs.append((match[1].lower(), match[2]))
+    keys = set(pump_keys(codes, level_keys))
+    missing = keys - {key for key, _ in pairs}
+    if missing:
+        raise MissingKey(f"pump-pulses printed no {', '.join(sorted(missing)[:8])}")
+    lines = [f"{key} = {text}" for key, text in pairs if key in keys]
+    figures = [(key, text) for key, text in pairs if key in PULSE_FIGURES]
+    return lines, figures
+
+
+def pump_keys(codes=PULSE_CODES, level_keys=None):
+    """The keys of the parameter file that the pulse deck gives for these codes and levels."""
+    level_keys = range(len(PULSE_LEVELS)) if level_keys is None else level_keys
+    keys = [f"cp_pulse_vgrid_{level:02d}" for level in level_keys]
+    keys += [f"cp_pulse_{kind}_{code:02d}_{level:02d}" for code in codes for level in level_keys
+             for kind in ("up_i", "up_q", "dn_i", "dn_q")]
+    keys += [f"cp_pulse_idle_{code:02d}" for code in codes]
+    return keys
+
+
 def deck_text(deck, substitutions):
     """A deck without its title line and .end, its substitutions made and its includes of
     benches/ made absolute (ngspice runs in the run's own folder)."""
@@ -103,6 +262,7 @@ def required():
     keys += [f"cp_{kind}_{k:02d}" for k in range(19) for kind in ("vgrid", "up", "dn")]
     keys += [f"cp_icp_{code:02d}" for code in range(16)]
     keys += [f"cp_bleed_{code:02d}" for code in range(4)]
+    keys += pump_keys()
     keys += [f"edge_delay_{rate}_{p:02d}" for rate in ("2g0", "3g2") for p in range(8)]
     keys += [f"noise_{kind}_{k:02d}" for k in range(21)
              for kind in ("freq", "dac", "v2i", "cp", "vreg", "edge")]
@@ -162,10 +322,13 @@ def folder():
 
 
 def parameters(where, jobs):
-    """Every deck at the corner in where, and the parameter file they make."""
+    """Every deck at the corner in where, the pump's pulse decks first, and the parameter file
+    they make."""
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    results = run_all(where, runs(), jobs)
+    results = run_all(where, pump_runs() + runs(), jobs)
+    lines, figures = pump_measure(where)
+    results["pump"] = ([tuple(part.strip() for part in line.split("=", 1)) for line in lines] + figures, 0.0)
     return write_params(where, results, required()), results
 
 
@@ -178,7 +341,18 @@ def blocks(args):
     # by hand: some decks alone at any corner, their lines as printed
     if args.decks:
         names = args.decks.split(",")
-        selected = [run for run in runs() + hand_runs() if run[0] in names]
+        # the pump's pulse decks and their parameter lines: pump at a corner, pump_sample as in
+        # a mismatch sample
+        if names in (["pump"], ["pump_sample"]):
+            lines, figures, minutes = pump_parameters(folder() / names[0], args.jobs, sample=names == ["pump_sample"])
+            for line in lines:
+                print(line, flush=True)
+            for key, text in figures:
+                print(f"{key} = {text}", flush=True)
+            for name, deck_minutes in minutes.items():
+                print(f"deck {name}: {deck_minutes:.1f} min", flush=True)
+            return
+        selected = [run for run in runs() + hand_runs() + pump_runs() if run[0] in names]
         if len(selected) != len(names):
             raise spicekit.SimError(f"no such blocks run among {args.decks}")
         for name, (lines, minutes) in run_all(folder(), selected, args.jobs).items():
@@ -194,7 +368,12 @@ def blocks(args):
     where = folder()
     start = time.monotonic()
     params, results = parameters(where, args.jobs)
-    for name, (_, minutes) in results.items():
+    for name, (lines, minutes) in results.items():
+        if name == "pump":
+            for key, text in lines:
+                if key in PULSE_FIGURES:
+                    print(f"{key} = {text}", flush=True)
+            continue
         print(f"deck {name}: {minutes:.1f} min", flush=True)
     for line in model(params, "rows"):
         print(line, flush=True)

@@ -7,6 +7,7 @@
 #include "measure/measure.hpp"
 
 #include <algorithm>
+#include <complex>
 #include <cmath>
 #include <stdexcept>
 
@@ -500,10 +501,39 @@ double edge_error_spur(const Params& params, const LockPoint& point, const LockP
     return pattern_tone(params, difference, point.word.value());
 }
 
-// Ripple of peak V at f_ref moves the frequency by Kvco V, a phase index of Kvco V / f_ref
+// The pulses at lock from the pump's pulse charges (T4): DN lasts the reset delay and UP as long
+// as it takes to return the bleed's and the idle charge of a period, or DN longer where UP's
+// charge is the larger. The first harmonic of that current through the filter is a ripple of
+// peak V, which moves the frequency by Kvco V, a phase index of Kvco V / f_ref.
 double reference_spur(const Params& params, const LockPoint& point)
 {
-    const double ripple = point.fallback ? params.ref_ripple_fb : params.ref_ripple_ps;
+    const int    icp    = point.icp;
+    const double vctrl  = point.vctrl;
+    const double period = 1 / params.f_ref;
+    const double scale  = params.cp_icp[icp & 15] / params.cp_icp[5];
+    const double bleed  = point.fallback ? 0.0 : scale * params.cp_bleed[point.bleed & 3];
+    const double i_up = pump_up(params, icp, vctrl), i_dn = pump_dn(params, icp, vctrl);
+    const double q_up = pump_up_edge(params, icp, vctrl), q_dn = pump_dn_edge(params, icp, vctrl);
+    if (!(i_up > 0) || !(i_dn > 0))
+        throw std::runtime_error("the pump moves no charge at vctrl " + std::to_string(vctrl) + " V");
+
+    // widths that balance the period's charge
+    const double reset = params.pfd_reset;
+    const double owed  = (q_dn + i_dn * reset) - (q_up + i_up * reset) + (bleed - pump_idle(params, icp, vctrl)) * period;
+    const double w_up  = owed >= 0 ? reset + owed / i_up : reset;
+    const double w_dn  = owed >= 0 ? reset : reset - owed / i_dn;
+
+    // first harmonic of a pulse: its current over [0, width] and its edge charge at the fall
+    const std::complex<double> j(0, 1);
+    const double omega = 2 * pi * params.f_ref;
+    const auto harmonic = [&](double current, double width, double edge) {
+        return 2.0 / period * (current * (1.0 - std::exp(-j * omega * width)) / (j * omega)
+                               + edge * std::exp(-j * omega * width));
+    };
+    const std::complex<double> current = harmonic(i_up, w_up, q_up) - harmonic(i_dn, w_dn, q_dn);
+    const std::complex<double> filter  = 1.0 / (j * omega * params.lpf_c2
+                                                + 1.0 / (params.lpf_r1 + 1.0 / (j * omega * params.lpf_c1)));
+    const double ripple = std::abs(current * filter);
     const double index  = point.kvco * ripple / params.f_ref;
     return 20 * std::log10(index / 2);
 }

@@ -49,17 +49,45 @@ double ring_frequency(const Tuning& tuning, double current)
     return tuning.fit_a0 + tuning.fit_a1 * current + tuning.fit_a2 * current * current;
 }
 
-// Outside the grid the curves go on along their end segments, never below zero
+// The pulse curves of the code; codes above the table's scale its last one by the DC currents.
+// Outside the grid the curves go on along their end segments.
+namespace {
+
+double pulse_curve(const Params& params, const std::array<std::vector<double>, 14>& curves, int icp, double vctrl)
+{
+    const int    code  = std::min(icp & 15, Params::pulse_codes - 1);
+    const double scale = params.cp_icp[icp & 15] / params.cp_icp[code];
+    return scale * interpolate(params.cp_pulse_vgrid, curves[code], vctrl);
+}
+
+}  // namespace
+
+// currents never below zero
 double pump_up(const Params& params, int icp, double vctrl)
 {
-    const double scale = params.cp_icp[icp & 15] / params.cp_icp[5];
-    return scale * std::max(0.0, interpolate(params.cp_vgrid, params.cp_up, vctrl));
+    return std::max(0.0, pulse_curve(params, params.cp_pulse_up_i, icp, vctrl));
 }
 
 double pump_dn(const Params& params, int icp, double vctrl)
 {
-    const double scale = params.cp_icp[icp & 15] / params.cp_icp[5];
-    return scale * std::max(0.0, interpolate(params.cp_vgrid, params.cp_dn, vctrl));
+    return std::max(0.0, pulse_curve(params, params.cp_pulse_dn_i, icp, vctrl));
+}
+
+double pump_up_edge(const Params& params, int icp, double vctrl)
+{
+    return pulse_curve(params, params.cp_pulse_up_q, icp, vctrl);
+}
+
+double pump_dn_edge(const Params& params, int icp, double vctrl)
+{
+    return pulse_curve(params, params.cp_pulse_dn_q, icp, vctrl);
+}
+
+// the idle charge of a period, measured at one level a code
+double pump_idle(const Params& params, int icp, double /*vctrl*/)
+{
+    const int code = std::min(icp & 15, Params::pulse_codes - 1);
+    return params.cp_icp[icp & 15] / params.cp_icp[code] * params.cp_pulse_idle[code] * params.f_ref;
 }
 
 double edge_delay(const Params& params, int p, double frequency)
@@ -243,7 +271,7 @@ double LoopModel::Engine::pump_current() const
     if (now.hold)
         return 0;
     const double scale = params.cp_icp[now.icp & 15] / params.cp_icp[5];
-    double current     = -scale * params.cp_bleed[now.bleed & 3];
+    double current     = -scale * params.cp_bleed[now.bleed & 3] + pump_idle(params, now.icp, v2);
     if (up)
         current += pump_up(params, now.icp, v2);
     if (dn)
@@ -390,6 +418,10 @@ void LoopModel::Engine::on_reset()
     pe_ok               = comparison.pe_ok;
     if (options.record)
         comparisons.push_back(comparison);
+
+    // the pulses' edge charges land on C2 as the detector resets
+    if (!codes().hold)
+        v2 += (pump_up_edge(params, codes().icp, v2) - pump_dn_edge(params, codes().icp, v2)) / params.lpf_c2;
     up         = false;
     dn         = false;
     reset_time = never;

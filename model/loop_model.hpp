@@ -49,6 +49,16 @@ struct Params {
     std::array<double, 16> cp_icp   = {};
     std::array<double, 4>  cp_bleed = {};
 
+    // pump pulses at the table's codes against cp_pulse_vgrid (T4): the current while a pulse
+    // lasts and the charge its edges add, A and C (DN as magnitudes); the idle charge of a period
+    static constexpr int                     pulse_codes = 14;
+    std::vector<double>                      cp_pulse_vgrid;
+    std::array<std::vector<double>, 14>      cp_pulse_up_i;
+    std::array<std::vector<double>, 14>      cp_pulse_up_q;
+    std::array<std::vector<double>, 14>      cp_pulse_dn_i;
+    std::array<std::vector<double>, 14>      cp_pulse_dn_q;
+    std::array<double, 14>                   cp_pulse_idle = {};
+
     // detector and filter
     double pfd_reset    = 0;
     double pe_window_ps = 0;
@@ -221,6 +231,11 @@ double ring_frequency(const Tuning& tuning, double current);
 // Pump UP and DN magnitudes at a control voltage and icp code
 double pump_up(const Params& params, int icp, double vctrl);
 double pump_dn(const Params& params, int icp, double vctrl);
+
+// charge that a pulse's edges add (UP into vctrl, DN out of it), and the idle current into vctrl
+double pump_up_edge(const Params& params, int icp, double vctrl);
+double pump_dn_edge(const Params& params, int icp, double vctrl);
+double pump_idle(const Params& params, int icp, double vctrl);
 
 // Per-P edge error at a VCO frequency, linear between 2.0 and 3.2 GHz
 double edge_delay(const Params& params, int p, double frequency);

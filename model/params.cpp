@@ -160,6 +160,20 @@ Params read_params(const std::string& path)
         if (!(params.cp_vgrid[i] > params.cp_vgrid[i - 1]))
             throw ParamError("parameter " + indexed("cp_vgrid", static_cast<int>(i)) + " does not rise");
 
+    // pump pulses, one curve a code
+    params.cp_pulse_vgrid = get_list(table, "cp_pulse_vgrid", 2);
+    for (std::size_t i = 1; i < params.cp_pulse_vgrid.size(); ++i)
+        if (!(params.cp_pulse_vgrid[i] > params.cp_pulse_vgrid[i - 1]))
+            throw ParamError("parameter " + indexed("cp_pulse_vgrid", static_cast<int>(i)) + " does not rise");
+    for (int code = 0; code < Params::pulse_codes; ++code) {
+        const std::string at = indexed("", code);
+        params.cp_pulse_up_i[code] = get_matching(table, "cp_pulse_up_i" + at, params.cp_pulse_vgrid.size());
+        params.cp_pulse_up_q[code] = get_matching(table, "cp_pulse_up_q" + at, params.cp_pulse_vgrid.size());
+        params.cp_pulse_dn_i[code] = get_matching(table, "cp_pulse_dn_i" + at, params.cp_pulse_vgrid.size());
+        params.cp_pulse_dn_q[code] = get_matching(table, "cp_pulse_dn_q" + at, params.cp_pulse_vgrid.size());
+    }
+    params.cp_pulse_idle = get_array<Params::pulse_codes>(table, "cp_pulse_idle");
+
     // detector and filter
     params.pfd_reset    = get(table, "pfd_reset");
     params.pe_window_ps = get(table, "pe_window_ps");

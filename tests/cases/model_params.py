@@ -63,6 +63,22 @@ def main():
         put(f"cp_dn_{k:02d}", dn)
     for code in range(16):
         put(f"cp_icp_{code:02d}", 80e-6 + 11.33e-6 * code)
+
+    # pump pulses: the same curves at every code of the table, 2 fC of edge charge each way
+    pulse_grid = [0.2 + 0.4 * k for k in range(8)]
+    for k, v in enumerate(pulse_grid):
+        put(f"cp_pulse_vgrid_{k:02d}", v)
+    for code in range(14):
+        put(f"cp_pulse_idle_{code:02d}", 0.0)
+    for code in range(14):
+        scale = (80e-6 + 11.33e-6 * code) / ICP5
+        for k, v in enumerate(pulse_grid):
+            up = ICP5 * (1 + 0.01 * (VMID - v)) * max(0.0, min(1.0, (2.7 - v) / 0.5))
+            dn = ICP5 * (1 - 0.01 * (VMID - v)) * max(0.0, min(1.0, (v - 0.1) / 0.5))
+            put(f"cp_pulse_up_i_{code:02d}_{k:02d}", scale * up)
+            put(f"cp_pulse_up_q_{code:02d}_{k:02d}", 2e-15)
+            put(f"cp_pulse_dn_i_{code:02d}_{k:02d}", scale * dn)
+            put(f"cp_pulse_dn_q_{code:02d}_{k:02d}", 2e-15)
     for code, share in enumerate([0.0, 0.025, 0.05, 0.075]):
         put(f"cp_bleed_{code:02d}", share * ICP5)
 

@@ -170,14 +170,15 @@ keys are listed in the following table.
 |------|------|--------------------|
 | blocks_tune (at −40, 27 and 125 °C) | ring_fit_a0/a1/a2_T, dac_itune_T_cNN, dac_fine_lsb_T, v2i_gm_T | the tuning bench's circuit; itune of every coarse code at fine 8 and vctrl = vmid from its DC sweep; the fit is the least-squares quadratic through its six transients; the fine LSB is the coarse span over 496; the V-to-I slope is taken over vmid ± 50 mV at band 16 |
 | blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN, ring_point_white_NN, ring_point_flicker_NN, ring_vbp_sens, ring_itune_sens, ring_noise_vbp_NN, ring_noise_itune_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; ph0_p's short-circuit noise with all eight outputs and both shared lines held by noiseless holds at the kicks' twenty points of one cycle; the shared lines' own noise and their frequency sensitivities |
-| blocks_cp | cp_vgrid_NN, cp_up_NN, cp_dn_NN, cp_icp_NN, cp_bleed_NN | the pump with its bias and regulator, vctrl held by an ammeter; the curves at icp code 5 from 0.5 to 2.3 V, the bleed at icp code 5 |
+| blocks_cp | cp_vgrid_NN, cp_up_NN, cp_dn_NN, cp_icp_NN, cp_bleed_NN | the pump with its bias and regulator, vctrl held by an ammeter; the DC curves at icp code 5 from 0.5 to 2.3 V (read, the model's pump takes the pulse keys), the code's DC current at vmid, the bleed at icp code 5 |
+| blocks_cp_pulse, blocks_cp_widths | cp_pulse_vgrid_NN, cp_pulse_up_i_CC_NN, cp_pulse_up_q_CC_NN, cp_pulse_dn_i_CC_NN, cp_pulse_dn_q_CC_NN, cp_pulse_idle_CC | the pump with its bias and regulator, loaded by the loop filter, whose ground side steps vctrl through an ammeter; UP and DN pulses every 8 ns from the detector's output cells, at every code of the pump table (CC) and vctrl 0.3, 0.9, 1.4, 1.9, 2.5 and 3.0 V (NN); two widths (0.6 and 1.8 ns at the sources) give the current while a pulse lasts and its edge charge, less the idle charge; cp_pulse_idle is a code's idle charge of a period at the level nearest vmid; the widths deck checks the line from 0.4 to 8 ns at codes 5 and 13 (fracn_measure pump-pulses) |
 | blocks_pfd_ps, blocks_pfd_fb | pfd_reset, pe_window_ps, pe_window_fb | the detector window bench, its two windows in two decks; each window is the narrower of its two signs |
 | blocks_lpf | lpf_r1, lpf_c1, lpf_c2, f_ref | the filter's admittance at 1 kHz and 200 MHz |
 | blocks_ldo | vmid, ldo_psrr_1m, noise_vreg_NN, noise_freq_NN | the regulator with its bias at a 9 mA load |
 | blocks_vwin | vwin_lo, vwin_hi | the comparators on a slow ramp; each key is the asserting threshold |
 | blocks_edge (2.0 and 3.2 GHz) | edge_delay_2g0_NN, edge_delay_3g2_NN, edge_slew | ring, multiplexer, prescaler, counters and converter at C = 16, P stepped by one each divider cycle by a counter of kit flops |
 | blocks_noise_dac, _v2i, _cp, _edge | noise_dac_NN, noise_v2i_NN, noise_cp_NN, noise_edge_NN | .noise of each source at its bias point |
-| blocks_ripple | ref_ripple_ps, ref_ripple_fb | detector, pump and filter near lock in both modes; the 125 MHz component of vctrl |
+| blocks_ripple | ref_ripple_ps, ref_ripple_fb | detector, pump and filter near lock in both modes; the 125 MHz component of vctrl (read, no longer used by the reference spur, which the pulse keys give) |
 
 The noise grid is 1 kHz to 100 MHz at four points a decade (21 points) in every noise deck.
 

@@ -42,10 +42,21 @@ is then exactly N.F VCO periods, with no pattern and no edge error.
 ## 3. Detector and pump
 
 The detector is tri-state. A reference edge raises UP and a divider edge raises DN, and both reset
-the measured reset delay after the later of the two. The pump's UP and DN currents follow the
-measured curves against vctrl at icp code 5, scaled to the code by the measured current at vmid.
-Outside the curves' grid they go on along the end segments and never below zero. The bleed pulls
-vctrl down at all times and scales with the pump's code. While the logic asserts hold, both filter
+the measured reset delay after the later of the two. The pump is taken from the charge of single
+UP and DN pulses at 125 MHz (T4): for each code of the pump table and each level of its vctrl
+grid, the current while a pulse lasts and the charge that its edges add, from two widths of the
+pulse deck. While UP or DN is high the pump drives its current at the code's curve, and when the
+detector resets, the two pulses' edge charges land on C2. Codes above the table's last one scale
+its curves by the DC currents of the code. Outside the grid the curves go on along the end
+segments, and the currents never fall below zero. The pump's idle current of the pulse deck flows
+at all times. The bleed pulls vctrl down at all times and scales with the pump's code.
+
+The reference spur comes from the same pulses. At the lock point DN lasts the reset delay, and UP
+lasts as long as it takes to return the bleed's and the idle charge of a period (or DN longer,
+where UP's charge is the larger, which fallback meets with no bleed). The first harmonic of that
+current, each pulse's current over its width and its edge charge at its fall, drives the filter's
+impedance at 125 MHz. The ripple's peak V moves the frequency by Kvco·V, a phase index of
+Kvco·V/f_ref, and the spur is 20·log10 of half of it. While the logic asserts hold, both filter
 nodes sit at vmid.
 
 The time error of a comparison is the divider edge less the reference edge, positive when the
