@@ -85,12 +85,12 @@ rhold vctrl ret 2k
 vamm ret vsn 0
 
 * The UP switch latch starts in its dump state, as the logic's hold leaves it.
-.ic v(xcp.gon)={vdd} v(xcp.goff)={vdd-1.1}
+* no .ic of the latch: hold sets it, and the held nodes stalled the bias's npn13G2 at fast
 .option method=trap
 .save v(up) v(dn) v(vctrl) i(vamm)
 .control
 set noaskquit
-optran 1 1 1 10n 100u 0
+* plain operating point: the transient one (optran) met NaN in the bias's npn13G2 at fast
 tran 10p tstop 0 100p
 write blocks_cp_pulse.raw
 .endc

@@ -11,9 +11,21 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
 
+* ---- bias
+* The bias block on transistors: its ib_ob output feeds the buffer, the others sink into
+* diode-connected kit devices.
+xbias   vdda vss vbg ib_ldo ib_dac ib_v2i ib_cp ib_vwin ib_phmux ib_presc ib_div ib_cnt ib bias
+xsink1  ib_ldo   ib_ldo   vss vss sg13_hv_nmos w=4u l=1u
+xsink2  ib_dac   ib_dac   vss vss sg13_hv_nmos w=4u l=1u
+xsink3  ib_v2i   ib_v2i   vss vss sg13_hv_nmos w=4u l=1u
+xsink4  ib_cp    ib_cp    vss vss sg13_hv_nmos w=4u l=1u
+xsink5  ib_vwin  ib_vwin  vss vss sg13_hv_nmos w=4u l=1u
+xsink6  ib_phmux ib_phmux vss vss sg13_hv_nmos w=4u l=1u
+xsink7  ib_presc ib_presc vss vss sg13_hv_nmos w=4u l=1u
+xsink8  ib_div   ib_div   vss vss sg13_hv_nmos w=4u l=1u
+xsink9  ib_cnt   ib_cnt   vss vss sg13_hv_nmos w=4u l=1u
+
 * ---- stimulus
-* bias block's ib_ob output
-iib vdda ib 20u
 
 * stand-in of phmux's auxiliary buffer of stage 2
 * npn13G2 pair, 100 ohm drive
@@ -41,6 +53,10 @@ xld clkout vss cparasitic c=100f
 .control
 * ---- edges at 2.0, 2.6 and 3.2 GHz
 * 20-80 % edges after 16 cycles
+* Keep the worst in variables: destroy all clears the vectors of each frequency.
+set edge_worst = 0
+set duty_least = 100
+set duty_most = 0
 foreach fm 2000 2600 3200
   let f = $fm*1e6
   let t = 1/f
@@ -79,7 +95,30 @@ foreach fm 2000 2600 3200
   echo fall_ps_f$fm = $&fall_ps
   echo duty_pct_f$fm = $&duty_pct
   echo power_mw_f$fm = $&p_mw
+  let worst = $edge_worst
+  let least = $duty_least
+  let most = $duty_most
+  if rise_ps > worst
+    let worst = rise_ps
+  end
+  if fall_ps > worst
+    let worst = fall_ps
+  end
+  if duty_pct < least
+    let least = duty_pct
+  end
+  if duty_pct > most
+    let most = duty_pct
+  end
+  set edge_worst = "$&worst"
+  set duty_least = "$&least"
+  set duty_most = "$&most"
   destroy all
   reset
 end
+
+* ---- worst of the three frequencies
+echo outbuf_edge_ps = $edge_worst
+echo outbuf_duty_min_pct = $duty_least
+echo outbuf_duty_max_pct = $duty_most
 .endc

@@ -172,6 +172,21 @@ end of each part.
 - outbuf built from cml2cmos and a driver: duty 45% at 3.2 GHz (tt), and at slow the converter
   stopped toggling at 3.2 GHz. Replaced by an AC-coupled design (followers, cap_cmim, self-biased
   inverters); its slow corner is still not met (open, signoff/pending).
+- **The output buffer misses its edges and duty at slow (open).** Bench outbuf
+  (benches/outbuf_edges.sp, the bias block on transistors, 100 fF, schematic) at slow: rise
+  50.6, 65.8 and 81.0 ps and duty 48.6, 42.2 and 44.8% at 2.0, 2.6 and 3.2 GHz, against 40 ps
+  and 45 to 55%. The rise slows with frequency, so the stages before the driver, not the driver,
+  set it. Attempt 1: the driver and its dummy 1.5 times wider (NMOS 21 µm, PMOS 33 µm): rise
+  45.6 to 76.1 ps, duty 42.8 to 59.4%; the wider gate slows inv_16 as much as the driver gains.
+  Attempt 2: that driver with an inv_4 between each self-biased inverter and its inv_16: rise
+  35.2 and 36.0 ps, fall 29.3 and 29.5 ps at 2.0 and 2.6 GHz, but at 3.2 GHz the output lost
+  its edges (duty 4.3%, a rise of 974 ps read across missing cycles), likely the self-biased
+  inverter's small swing at 3.2 GHz against inv_4's own threshold. Attempt 3: the inv_4 stage
+  with the original driver: 43.2 and 43.5 ps at 2.0 and 2.6 GHz, and again no edges at 3.2 GHz
+  (duty 12.8%). Attempt 4: that stage built of the self-biased inverter's own devices (4 and
+  6 µm, ng 2), so that its threshold matches: 42.8 and 43.1 ps, and no edges at 3.2 GHz (duty
+  11.3%), so the threshold is not the cause; the extra stage's failure at 3.2 GHz is not
+  understood. All reverted.
 - Benches: ideal current-source tails in stand-ins made operating points go NaN through the
   kit's HBT self-heating model. Fix: rppd tails or kit mirrors in stand-ins.
 
@@ -195,6 +210,65 @@ end of each part.
   in series with the bench's ammeter.
 - A large jump of the div edge in the window bench left the tri-state detector in the "ref leads
   by T − Δ" state. The stimulus now steps gradually.
+- **The pulse deck took the pump's charge from pulses that came too seldom (T4).** Its first
+  schedule put UP and DN in slots of their own, so each latch switched every 16 to 32 ns, and
+  its coupled gate relaxed toward vlo between pulses for longer than in the loop. At slow, code
+  5, vmid, UP then fell short of DN by a steady 6 fC from 0.4 to 2.8 ns (39.8 against 46.8 fC at
+  0.4 ns; blocks_cp_widths, schematic), 14 fC at code 13. Fix: UP and DN each every 8 ns, UP in
+  the first half of a slot and DN in the second, each half integrated on its own, and a pair of
+  pulses after each step of vctrl to settle the latches.
+- **The UP pulse falls short at slow (T4), open.** The pulse deck (benches/blocks_cp_pulse.sp,
+  schematic, codes 2 to 8 at 0.9, 1.4 and 1.9 V) finds UP's current while a pulse lasts 2.5 to
+  3% above DN's at both tt and slow, but UP's edges lose 5 to 12 fC at slow against 0.5 to 5 fC
+  at tt, where DN's lose 0 to 2 fC at slow and 1 to 4.6 fC at tt. At 0.75 ns UP then falls
+  short of DN by 2.7 to 9.9% at slow (code 2, 0.9 V to code 5, 1.9 V), while at tt at 0.62 ns it
+  leads by 0.6 to 7.6% at 0.9 and 1.4 V and trails by up to 1.2% at 1.9 V. The UP current thus starts
+  about 60 ps late against its input at slow and 9 ps at tt. Attempt 1: vlo moved from
+  VDDA − 1.12 V to the tt coupled level, VDDA − 1.0 V (rlo 96 to 86 µm), so that the dump
+  switch between pulses and the replica's switch see the UP switch's drive during a pulse. UP's
+  edge loss at slow fell only from 7.5 to 6.2 fC (code 5, 1.4 V) and its current rose 2.2%, so
+  the mismatch at slow moved from −6.2 to −2.5% but at tt from +3.3 to +5.3%: the spread
+  between the corners shrank only from 9.5 to 7.8 points, and the gate level between pulses is
+  not the cause. Reverted. The next lever is the UP switch's turn-on at slow (its
+  coupling edge and width), not tried for want of time. The model takes the measured charges as
+  they are, so the reference spur rows carry this mismatch.
+- **A step of vctrl moved the next pulses' charge for tens of nanoseconds.** With one block of
+  slots per code and level, the levels rising at one code and falling at the next, the mismatch
+  at 0.6 ns followed the direction of the last 0.5 V step, not the code: at slow and vctrl
+  1.4 V, −11.6% after a rise against −0.4% after a fall (codes 2 and 1; tt 1.5% against 5.7%).
+  The step kicks the cascode bias lines through the cascodes' Cgd (vbpc recovers through 31.5 kΩ
+  and 0.6 pF), and the loop never steps vctrl so. Fix: the levels in the outer loop, each step
+  followed by 48 ns with no pulse, and the codes stepped one at a time inside it, each with an
+  idle slot and a settling pair of pulses.
+- **The UP latch came up on in the pulse deck** (tt, code 0: 315 fC of idle charge in 4 ns, the
+  whole of Icp). The transient operating point does not keep the latch's .ic. Fix: hold for the
+  first 10 ns, as the logic's reset holds it, which puts the latch in its dump state.
+- **The pulse deck's vctrl sat 0.37 V above its levels** (tt, 1.28 against 0.9 V). The operating
+  point drove the pump's idle current through the 1 MΩ that held vctrl's DC, and the filter kept
+  that offset for the whole run. An .ic of vctrl under the transient operating point made it
+  worse: vctrl started at 3.09 V (slow) and rose above VDDA, so the pump's junctions conducted
+  and the charges of the codes after the first were lost. Fix: 2 kΩ from vctrl to the filter's
+  ground side, so that its current passes the ammeter with the filter's and counts as the
+  pump's, and a pair of pulses at 20 ns that sets the latches before the run.
+- **The pulse deck's transient operating point failed with KLU** ("Transient op failed, timestep
+  too small", tt). Dropped KLU there.
+- **The pulse decks are over their 5 CPU minutes at a corner, open.** Each UP or DN edge costs
+  the pump, bias and regulator about a second of Newton iterations, so the time follows the
+  number of pulses, not the length of the run. Wall minutes of one-thread runs on the shared
+  machine, an upper bound of their CPU minutes: the whole pulse deck (14 codes, 6 levels,
+  504 pulses) 15.7 at tt and 12.9 at slow, the widths deck 3.8 and 3.2, and a mismatch
+  sample's deck (codes 2 to 8 at 0.9, 1.4 and 1.9 V) 5.3 at tt and 5.8 at slow. The blocks
+  bench runs the two decks beside its other decks; a sample runs the sample's deck alone.
+- **The pulse deck's operating point failed at fast** ("Timestep too small; initial timepoint:
+  trouble with xbias.xq1", NaN in the bias's npn13G2 at −40 °C), with the transient operating
+  point and with the plain one while the latch's .ic held its nodes. Fix: the plain operating
+  point without the .ic; hold sets the latch.
+- **A coarse time step moved the pulse charges by about 3 fC.** The widths deck read 50.4 fC at
+  0.4 ns with a 40 ps time-step limit and 54.1 fC with 150 or 500 ps (tt, code 5, the same
+  widths at the pump's input to 6 ps), while the run took 3.1, 2.5 and 2.0 minutes. The decks
+  keep a 100 ps limit for time: the offset is common to UP and DN (their difference moved by
+  under 1.5 fC) and lands in the edge charges, which the reference spur weighs at the pulses'
+  own instants.
 
 ## 8. Runner
 
