@@ -64,9 +64,11 @@ vdn sdn1 0 pwl(0.000n 0 23.980n 0 24.020n {vddd} 25.780n {vddd} 25.820n 0 124.98
 + 476.980n 0 477.020n {vddd} 479.780n {vddd} 479.820n 0 500.980n 0 501.020n {vddd}
 + 504.980n {vddd} 505.020n 0 532.980n 0 533.020n {vddd} 538.980n {vddd} 539.020n 0
 + 564.980n 0 565.020n {vddd} 572.980n {vddd} 573.020n 0)
-vic0 sic0 0 {vddd}
+* code 0 at the operating point, as in benches/blocks_cp_pulse.sp (code 5 there stalled the
+* bias's npn13G2 at fast), then code 5 from 10 ns, during hold
+vic0 sic0 0 pwl(0 0 10n 0 10.04n {vddd})
 vic1 sic1 0 0
-vic2 sic2 0 {vddd}
+vic2 sic2 0 pwl(0 0 10n 0 10.04n {vddd})
 vic3 sic3 0 pwl(0 0 {t0+240n} 0 {t0+240n+tr} {vddd})
 vs   vsn 0 1.4
 
