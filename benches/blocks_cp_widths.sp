@@ -64,11 +64,9 @@ vdn sdn1 0 pwl(0.000n 0 23.980n 0 24.020n {vddd} 25.780n {vddd} 25.820n 0 124.98
 + 476.980n 0 477.020n {vddd} 479.780n {vddd} 479.820n 0 500.980n 0 501.020n {vddd}
 + 504.980n {vddd} 505.020n 0 532.980n 0 533.020n {vddd} 538.980n {vddd} 539.020n 0
 + 564.980n 0 565.020n {vddd} 572.980n {vddd} 573.020n 0)
-* code 0 at the operating point, as in benches/blocks_cp_pulse.sp (code 5 there stalled the
-* bias's npn13G2 at fast), then code 5 from 10 ns, during hold
-vic0 sic0 0 pwl(0 0 10n 0 10.04n {vddd})
+vic0 sic0 0 {vddd}
 vic1 sic1 0 0
-vic2 sic2 0 pwl(0 0 10n 0 10.04n {vddd})
+vic2 sic2 0 {vddd}
 vic3 sic3 0 pwl(0 0 {t0+240n} 0 {t0+240n+tr} {vddd})
 vs   vsn 0 1.4
 
@@ -111,12 +109,12 @@ rhold vctrl ret 2k
 vamm ret vsn 0
 
 * The UP switch latch starts in its dump state, as the logic's hold leaves it.
-* no .ic of the latch: hold sets it, and the held nodes stalled the bias's npn13G2 at fast
+.ic v(xcp.gon)={vdd} v(xcp.goff)={vdd-1.1}
 .option method=trap
 .save v(up) v(dn) v(vctrl) i(vamm)
 .control
 set noaskquit
-* plain operating point: the transient one (optran) met NaN in the bias's npn13G2 at fast
+optran 1 1 1 10n 100u 0
 tran 10p 584n 0 100p
 write blocks_cp_widths.raw
 .endc

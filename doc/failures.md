@@ -258,14 +258,17 @@ end of each part.
   machine, an upper bound of their CPU minutes: the whole pulse deck (14 codes, 6 levels,
   504 pulses) 15.7 at tt, 12.9 at slow and 13.3 at fast, the widths deck 3.8 at tt and 3.2 at
   slow, and a mismatch sample's deck (codes 2 to 8 at 0.9, 1.4 and 1.9 V) 4.6 to 5.3 at tt and
-  4.1 to 5.8 at slow. The blocks
-  bench runs the two decks beside its other decks; a sample runs the sample's deck alone.
+  4.1 to 5.8 at slow. The block decks' parameter runs take the pulse deck beside their other
+  decks; a sample runs the sample's deck alone.
 - **The pulse deck's operating point failed at fast** ("Timestep too small; initial timepoint:
   trouble with xbias.xq1", NaN in the bias's npn13G2 at −40 °C), with the transient operating
-  point and with the plain one while the latch's .ic held its nodes, and in the widths deck at
-  code 5. Fix: the plain operating point without the .ic, at code 0; hold sets the latch, and
-  the widths deck steps to code 5 during hold. The tt and slow figures did not move (codes 2
-  to 8, to the printed digit).
+  point and with the plain one while the latch's .ic held its nodes. Fix: the plain operating
+  point without the .ic; hold sets the latch. The tt and slow figures did not move (codes 2 to
+  8, to the printed digit). The widths deck still fails at fast with either operating point,
+  also started at code 0 and with vctrl at 0.3 V (three attempts), and its plain operating
+  point fails at tt, so it keeps the transient one and the latch's .ic, with which tt and slow run; it runs
+  by hand alone (measure blocks --decks pump), and the parameter runs take the pulse deck
+  without it; open.
 - **A coarse time step moved the pulse charges by about 3 fC.** The widths deck read 50.4 fC at
   0.4 ns with a 40 ps time-step limit and 54.1 fC with 150 or 500 ps (tt, code 5, the same
   widths at the pump's input to 6 ps), while the run took 3.1, 2.5 and 2.0 minutes. The decks
