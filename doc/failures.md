@@ -522,6 +522,24 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   (tuning-coarse-step, banddac-carry). The deck of attempt 2 is in commit 42659b7, with the
   fault patch banddac_mirror (the MSB's array 224 units, not 256): on a copy with it, the deck
   read −167.9 MHz for the least boundary step at tt, 125 °C (11.4 CPU minutes).
+- **A short divider-step run, tried and not landed** (review T9). The 64 transitions ran on the
+  ring, the multiplexer with its ladder and select register, the prescaler with its modulus held
+  and both converters, the terminal count and the P shadow coming from a bench driver through
+  kit buffers every 4 ring periods at 2.0 GHz and every 6 at 3.2 GHz, and the tune currents from
+  a secant search on the ring at the corner (286.6 and 523.7 µA at slow, 226.7 and 394.3 µA at
+  tt). At slow it gave 0 errors of 128 (largest 4.8 and 4.5 ps) and a select margin of 243.7 ps
+  in 31.9 CPU minutes with the search, and at tt 0 errors at 2.0 GHz (5.7 ps, margin 317 ps). At
+  tt and 3.2 GHz the deck took as the sequence's first edge the first divider edge after the
+  driver's mark, and that edge fell 4 ps after the mark, so it read edge n with the pointer of
+  edge n + 1 and counted 63 of 63 transitions as errors. Read one edge later, the same log's
+  transitions lie within 3.35 ps. The prescaler also left its balanced start only after 22 to
+  35 ns, a sixth of each run, and five kicks and initial conditions did not start it sooner.
+  Because a row met at tt would fail on the misaligned run, the spur bench keeps its long
+  divider-step run. Open: a mark away from every edge, or the select register's state read at
+  the first judged edge, then tt, slow and fast again. With the same runs' edge delays and the
+  taps φ0 and φ1 swapped into the multiplexer, the model's frac_spur_dbc read −20.4 dBc at tt
+  (model, by hand), so the swapped-taps fault is caught by that row once the short run lands.
+
 
 ## 12. Phase multiplexer and counters (second review)
 
@@ -593,6 +611,25 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   ring period. This is the T/2 less about 115 ps of clock paths of review T3 (124 ps of half
   period at 4.04 GHz). Not fixed here: a rung r0x on φ0's buffer between rtc and r4
   (architecture, section 1) is for a later change of blocks/phmux.sp.
+- **Fourth attempt at search_divider, not landed** (schematic, by hand). Three changes were
+  tried together. The counters decoded the reload over two periods (single gates find the state
+  two shifts before 01010, into flops on ck, and two levels of nands feed the ld flop), and a
+  deck of the prescaler and counters on a bench clock (C = 26) then counted 25.93 to 26.03 ring
+  periods a cycle at tt, −40 °C (4.9 GHz), at fast, −40 °C (5.9 GHz) and at slow, 125 °C
+  (3.6 GHz), against 28 before, with the decode ready 164 to 168 ps before its clock. A retimer
+  rtd took tc on pck delayed by about 90 ps, because tc reached the multiplexer about 400 ps
+  after pck against a 414 ps prescaler period at 4.83 GHz. A rung r0x on φ0 sat between rtc and
+  r4, with the ladder and every dummy at 150 µA, and the multiplexer then drew 11.93 mA at tt.
+  The divider deck at tt, −40 °C took 83 CPU minutes after a 14-minute start, found the ring at
+  4.848 GHz with 0.309 V of swing, and refused to count, since its two skipped start edges came
+  3.9 ring periods apart. Read from its saved nodes (not a bench figure), the next 32 cycles
+  each counted 26 ring periods, and the least hop margin was 25.4 ps, the final flop's setup on
+  φ0. At slow, 125 °C the start first failed because the search start's stand-ins held the
+  prescaler's bias under its diode. These changes move the divider's latency by about a
+  prescaler period, which run B, the divider-step run and the select register's timing (S4) were
+  not run against, so they are not landed. Open: those runs, the final flop's setup at fast,
+  −40 °C, and a deck short enough for a CI run (34 cycles need about 24 000 time points).
+
 
 ## 13. Blocks bench (benches/blocks.py)
 
