@@ -172,7 +172,8 @@ The table below lists every finding.
      - high
      - The tuning bench runs the bias and the regulator on transistors.
      - Rows range_low, range_high, band_overlap, search_low and search_high at every corner and
-       both temperature ends.
+       both temperature ends. Open: with the bias and the regulator on transistors the tuning deck
+       finds no operating point (pending key tuning-bench-ldo).
    * - T3
      - The divider run at the fastest search setting counted a ring that never started. Its band
        DAC filter started 2.2 V under its level, itune sat at 0.6 to 0.7 V and the 33 errors were
@@ -189,7 +190,9 @@ The table below lists every finding.
        slow its charge per pulse falls short of the DC figure.
      - high
      - UP and DN are measured as the charge of short pulses at 125 MHz against vctrl.
-     - Rows ref_spur and ref_spur_mismatch, the model's pump from the pulse deck.
+     - The pump's pulse deck (benches/blocks_cp_pulse.sp), whose charges the model's pump curves
+       and reference spur take. Rows ref_spur and ref_spur_mismatch. Open: UP still falls short at
+       slow (pending key cp-pulse-mismatch).
    * - T5
      - Run B is not started in lock. Its modulator's pipeline fills after the handover, and its
        detector error grows to about 2 ns.
@@ -213,13 +216,15 @@ The table below lists every finding.
        pending row.
      - low
      - Every open miss of the plan or the specification stands in signoff/pending with its figure.
-     - Pending keys outbuf-slow and banddac-fine-lsb, or their rows once met.
+     - The output buffer's bench with rows outbuf_edges, outbuf_duty_min and outbuf_duty_max at
+       every corner (slow pending), and pending key banddac-fine-lsb.
    * - T9
      - A clean-clone run with every bench at tt alone took 80 minutes, so three corners and eight
        samples would pass CI's limit.
      - medium
-     - The divider-step run on ring and multiplexer with a short terminal-count period, and samples
-       that run only the decks their rows read.
+     - Each block deck runs once a signoff run and corner, shared by the benches that read it.
+       The divider-step run with a short terminal-count period, and samples that run only the decks
+       their rows read, are open.
      - The README's table of each bench's CPU minutes a corner beside the run's wall time.
    * - T10
      - A tracking carry through the band DAC's slow shifters dips the tail current, about 3 ns of
@@ -227,7 +232,8 @@ The table below lists every finding.
      - high
      - Coarse segments or shifters sized to their loads, and a transient across the major carries
        at every corner with vctrl on the filter.
-     - The tuning bench's worst carry time error, taken by the model's tracking step.
+     - The tuning bench's worst carry time error, taken by the model's tracking step. Open: a
+       carry dips itune for over 17 ns at tt (pending key banddac-carry).
    * - T11
      - The gain is calibrated once while tracking follows temperature, so the loop runs at 0.68 to
        1.47 of its gain after a ramp.
@@ -261,7 +267,8 @@ The table below lists every finding.
        excursion at 3.2 GHz, so the detector crosses zero.
      - medium
      - Bleed code 2 (2.55%, about 200 ps) in phase-switched mode, as R9 planned.
-     - Rows ref_spur, frac_spur and jitter.
+     - The logic's pump test and a model test of the bleed code in each mode. Rows ref_spur,
+       frac_spur and jitter.
    * - T16
      - The multiplexer draws 11.8 mA against 7 mA budgeted, and the loop reads 77.8 mW against
        the 80 mW row before the rung r0x is added.
