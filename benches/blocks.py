@@ -172,12 +172,12 @@ def pump_measure(where, codes=PULSE_CODES, level_keys=None, widths=True):
     tool = ROOT / "build/model/fracn_measure"
     if not tool.is_file():
         raise spicekit.SimError(f"{tool} is not built (make model)")
-    command = [str(tool), "pump-pulses", "--raw", str(where / "cp_pulse/blocks_cp_pulse.raw"),
+    command = [str(tool), "pump-pulses", "--raw", str(deck_folder(where / "cp_pulse") / "blocks_cp_pulse.raw"),
                "--vddd", str(spicekit.corner_value("vddd")), "--t0", repr(PULSE_T0),
                "--settle-slots", str(PULSE_SETTLE),
                "--codes", ",".join(map(str, codes)), "--level-keys", ",".join(map(str, level_keys))]
     if widths:
-        command += ["--widths-raw", str(where / "cp_widths/blocks_cp_widths.raw"), *WIDTH_SCHEDULE]
+        command += ["--widths-raw", str(deck_folder(where / "cp_widths") / "blocks_cp_widths.raw"), *WIDTH_SCHEDULE]
     done = subprocess.run(command, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, timeout=MINUTES * 60)
     (where / "pump_pulses.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -271,6 +271,13 @@ def cache_folder():
     return place.parents[2] / "deck_cache"
 
 
+def deck_folder(place):
+    """The folder that holds a deck's own files: place, or the folder of the bench run that a
+    shared deck was read from (shared_run)."""
+    shared = Path(place) / "shared_from.txt"
+    return Path(shared.read_text().strip()) if shared.is_file() else Path(place)
+
+
 def shared_run(place, name, body, celsius, simulate):
     """Run a deck once for every bench of a signoff run that asks for it at the same corner.
     The first bench to lock its key runs it and keeps its log; the others wait for the lock and
@@ -281,7 +288,11 @@ def shared_run(place, name, body, celsius, simulate):
         return lines_of(simulate()), (time.monotonic() - start) / 60
 
     # key: deck, corner's models, netlist, temperature, sources
-    key = hashlib.sha256("\0".join([body, spicekit.header(celsius), spicekit.netlist(body),
+    # signoff's header and netlist open with the bench's name in a comment: key them without comments
+    def plain(text):
+        return "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
+
+    key = hashlib.sha256("\0".join([body, plain(spicekit.header(celsius)), plain(spicekit.netlist(body)),
                                      str(os.environ.get("SIGNOFF_SEED", "")), sources_digest()]).encode()).hexdigest()
     cache.mkdir(parents=True, exist_ok=True)
     kept = cache / f"{name}_{key[:20]}.json"
