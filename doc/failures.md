@@ -310,6 +310,12 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   netlist, the sample and every source, runs the deck and keeps its printed lines in the run's
   own folder. The other benches wait for the lock and read those lines. A failed deck keeps
   nothing, so a later bench runs it again, and signoff empties the folder at every run.
+- **No block deck was shared in the `.ci/run` of c189737.** The key held signoff's header and
+  netlist with their first comment line, which names the bench, so every bench made its own
+  key. Fix: the key leaves comment lines out. The pump's pulse measure also read its raw file
+  from the bench's own folder, which a shared deck leaves empty. Fix: it reads the folder of the
+  run that made the file. Both were checked on that run's own header, netlist and pulse deck,
+  not in a whole `.ci/run`.
 
 ## 10. Loop runs
 
