@@ -60,13 +60,10 @@ counters and the P shadow register. It starts in lock from run A's state just be
 and runs thirteen reference cycles, and the last ten are judged. The loop model runs the same
 step in run A's configuration on parameters that the block decks measure in the same bench run.
 
-The tuning, blocks and logic figures come from a clean-clone `.ci/run` of b367cf6 (`signoff run
-signoff/fracn.toml`, every bench side by side), at tt. That run had not finished its loop and
-spur benches when this was written, so the loop rows (run A, run B and the model's step) and the
-spur rows are those of the last landing's hand runs (`make loop`, and `signoff sim
-signoff/fracn.toml spur --corner tt`), whose benches this landing does not change in what they
-simulate. The model's spur and step figures come from the blocks bench's parameter file of the
-last landing.
+The figures come from a clean-clone `.ci/run` of c189737 (`signoff run signoff/fracn.toml`,
+every bench side by side) at tt, unless a row says otherwise. The model's rows take their
+parameters from the block decks of the same bench run, and the pump's curves come from its pulse
+deck (review T4).
 
 The results at tt are listed in the following table.
 
@@ -81,12 +78,15 @@ The results at tt are listed in the following table.
 | divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 | spur | schematic |
 | worst divider step error, 2.0 / 3.2 GHz | 2.02 / 3.25 ps | spur | schematic |
 | select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 313.2 / 213.8 ps | spur | schematic |
-| closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.90 to 3.76 MHz | blocks | model |
-| least phase margin (pm_min_deg) | 59.1° | blocks | model |
-| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 9.50 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
-| rms jitter, fallback (jitter_fb_ps) | 10.27 ps at N.F = 16.1 | blocks | model, estimate |
+| closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.85 to 3.67 MHz | blocks | model |
+| least phase margin (pm_min_deg) | 59.2° | blocks | model |
+| rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 9.62 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
+| rms jitter, fallback (jitter_fb_ps) | 10.36 ps at N.F = 16.2 | blocks | model, estimate |
 | LOL flags in the 10 ms ramp, phase-switched / fallback | 0 / 0 | blocks | model |
-| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.70 ps (stretch limit 2 ps, not met) | blocks | model |
+| deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.75 ps (stretch limit 2 ps, not met) | blocks | model |
+| UP/DN charge mismatch of 0.6 ns pulses, codes 0 to 13, vctrl 0.9 to 1.9 V (cp_pulse_mismatch_pct) | 11.1% (plan 2%, not met) | blocks, pulse deck | schematic |
+| output buffer, worst edge into 100 fF at 2.0, 2.6 and 3.2 GHz (outbuf_edge_ps) | 36.2 ps (slow 81.0 ps, not met; fast 22.7 ps) | outbuf | schematic |
+| output buffer duty (outbuf_duty_min_pct, outbuf_duty_max_pct) | 48.7 to 49.5% (slow 42.2 to 48.6%, not met; fast 49.1 to 49.8%) | outbuf | schematic |
 | worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | blocks parameters | model |
 | reference spur, phase-switched / fallback (ref_spur_dbc) | −48.0 / −73.4 dBc | blocks parameters | model, pump ripple from transistors |
 | output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
@@ -100,7 +100,7 @@ The results at tt are listed in the following table.
 | power from VDDA and VDDD, last eight cycles (power_mw) | 77.8 mW | loop, run B | same |
 | mean detector error, last ten cycles (locked_err_ps) | 2039 ps (start 125 ps) | loop, run B | same |
 
-The jitter estimate at the worst N.F (16.755 phase-switched, 16.1 in fallback) is split by source
+The jitter estimate at the worst N.F (16.755 phase-switched, 16.2 in fallback) is split by source
 in the following table (blocks bench of the `.ci/run` above, model on schematic parameters). The
 ring's node noise is taken at the ISF's twenty points with every output and both shared lines
 held, and each point's noise counts through the ISF at that point. The shared lines, the swing
@@ -112,21 +112,24 @@ section 5).
 
 | source | phase-switched (ps) | fallback (ps) | budget (ps) |
 |---|---|---|---|
-| ring, its nodes | 4.17 | 4.25 | 2.5 for the ring |
-| ring, its shared lines (vbp 5.75 ps, itune the rest) | 6.23 | 6.05 | in the ring's |
-| LDO into the ring | 4.34 | 4.15 | 1.0 |
-| band DAC, its reference and bias | 2.68 | 2.76 | 1.0 |
-| R1 and V-to-I | 2.61 | 2.69 | 1.5 |
-| pump and detector | 0.68 | 0.74 | 2.0 |
-| multiplexer, retiming, converter | 0.66 | 0.68 | 0.5 |
-| modulator quantisation | 0.51 | 4.21 | 1.0 / 3.5 |
-| total | 9.50 | 10.27 | 3.9 / 5.2 |
+| ring, its nodes | 4.20 | 4.27 | 2.5 for the ring |
+| ring, its shared lines (vbp and itune) | 6.30 | 6.15 | in the ring's |
+| LDO into the ring | 4.43 | 4.26 | 1.0 |
+| band DAC, its reference and bias | 2.71 | 2.78 | 1.0 |
+| R1 and V-to-I | 2.64 | 2.70 | 1.5 |
+| pump and detector | 0.71 | 0.74 | 2.0 |
+| multiplexer, retiming, converter | 0.66 | 0.67 | 0.5 |
+| modulator quantisation | 0.50 | 4.13 | 1.0 / 3.5 |
+| total | 9.62 | 10.36 | 3.9 / 5.2 |
 
 The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
 tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
-unknown output. In the `.ci/run` the blocks bench took 29.3 minutes, over the 10 minutes a corner
-aimed at, because each divider-edge deck takes 18 to 21 minutes while every bench runs side by
-side.
+unknown output. The pump's pulse deck measures the charge of UP and DN pulses at 125 MHz against
+vctrl at every code of the pump table, and the model's pump takes those charges. UP falls short
+of DN by up to 11% at tt and 9% at slow against the plan's 2% (T4, one attempt recorded), and the
+reference spur stays within its row because the loop's pulses are short. Phase-switched mode now
+runs bleed code 2 (T15). The output buffer's bench meets its plan figures at tt and fast and
+misses them at slow after four attempts (Design failures, section 6).
 
 The model's overshoot lies within 20% of run A's, and its settling time does not. Run A's drift
 comes from its start (review T17). ngspice reaches the DC part's operating point only through its
@@ -148,11 +151,15 @@ refuses to count a ring that does not swing at its expected frequency (T3). In p
 at tt (schematic) it counted 28 ring periods for C = 26 at −40 °C (ring 4.89 GHz, six cycles),
 from the counters' modulus loop, and 26 in all thirteen cycles at 125 °C (ring 4.04 GHz). The
 ladder's first hop sat within 12 ps of its clock at both. A whole run takes 60 to 90 CPU minutes
-a temperature, so the tuning bench runs it only by hand, and search_divider stays open.
+a temperature, so the tuning bench runs it only by hand, and search_divider stays open. A
+two-period reload decode in the counters, a retimer of tc and a rung r0x counted 26 in 32 cycles
+at tt, −40 °C in a hand run, but they move the divider's latency and are not landed until run B
+and the divider-step run are run against them (Design failures, section 12). The same holds for
+a divider-step run with a short terminal-count period (section 11).
 
-A first `.ci/run` of this landing (2e7939d) stopped at deck time-outs under the load of every
-bench side by side, and the time-outs were raised (Design failures, "Run time"). The plan's aim
-of 30 minutes is not met.
+The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
+the bias and the regulator on transistors its deck finds no operating point (review T2, three
+attempts in Design failures, section 11). Its corner figures are therefore not yet the IP's own.
 
 
 ## Swap series
