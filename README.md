@@ -87,14 +87,14 @@ The results at tt are listed in the following table.
 | UP/DN charge mismatch of 0.6 ns pulses, codes 0 to 13, vctrl 0.9 to 1.9 V (cp_pulse_mismatch_pct) | 11.1% (plan 2%, not met) | blocks, pulse deck | schematic |
 | output buffer, worst edge into 100 fF at 2.0, 2.6 and 3.2 GHz (outbuf_edge_ps) | 36.2 ps (slow 81.0 ps, not met; fast 22.7 ps) | outbuf | schematic |
 | output buffer duty (outbuf_duty_min_pct, outbuf_duty_max_pct) | 48.7 to 49.5% (slow 42.2 to 48.6%, not met; fast 49.1 to 49.8%) | outbuf | schematic |
-| worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | blocks parameters | model |
-| reference spur, phase-switched / fallback (ref_spur_dbc) | −48.0 / −73.4 dBc | blocks parameters | model, pump ripple from transistors |
+| worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | spur | model |
+| reference spur, phase-switched / fallback (ref_spur_dbc) | −48.6 / −85.0 dBc | spur | model, pump pulses from transistors |
 | output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
 | drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 3.29 ps | loop, run A | same |
 | detector error at lock, at the end of the run (locked_error_ps) | 194 ps | loop, run A | same |
 | 300 ps step: overshoot beyond the settled error (step_peak_ps) | 51.1 ps | loop, run A | same |
 | 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 744 ns | loop, run A | same |
-| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 52.7 ps and 488 ns, 3% and 34% from run A | blocks parameters | model |
+| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 52.9 ps and 488 ns, 3.5% and 34% from run A | loop | model |
 | count errors, last ten reference cycles (count_errors) | 0 | loop, run B | schematic, every block on transistors, C and P from the whole logic |
 | corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop, run B | same |
 | power from VDDA and VDDD, last eight cycles (power_mw) | 77.8 mW | loop, run B | same |
@@ -160,6 +160,33 @@ a divider-step run with a short terminal-count period (section 11).
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
 the bias and the regulator on transistors its deck finds no operating point (review T2, three
 attempts in Design failures, section 11). Its corner figures are therefore not yet the IP's own.
+
+
+## Run time
+
+The following table gives each bench's CPU minutes a corner in the clean-clone `.ci/run` of
+c189737 (every bench side by side on 8 cores), summed over its ngspice runs from their process
+times, sampled every 5 seconds. Its wall minutes run from the bench's start to its last line.
+
+| bench | corner | CPU minutes | wall minutes |
+|---|---|---|---|
+| tuning | tt, −40 / 125 °C | 7.0 / 5.3 | about 10 each |
+| tuning | slow, −40 / 125 °C | 6.4 / 7.6 | about 10 each |
+| tuning | fast, −40 / 125 °C | 5.3 / 4.6 | about 10 each |
+| blocks | tt | 84 | 34 |
+| loop | tt | 272 | 113 |
+| spur | tt | 277 | about 110 |
+| outbuf | tt, slow, fast | 1.2, 1.1, 1.1 | 2 to 5 each |
+| logic | none | under 5 | under 5 |
+
+The blocks, loop and spur benches at slow and fast, and the spur bench's eight mismatch
+samples, refuse at once with their pending reasons. The whole `.ci/run` took 128 minutes,
+over the aim of 100. The spur bench's two divider-step runs (about 95 CPU minutes each) and the
+loop bench's chain of operating point, ring fit, run A to the step, run B's probe and run B set
+it. In that run each of the three benches ran its own copy of the block decks, about 85 CPU
+minutes each, because the first key of a shared deck named the bench (Design failures, "Run
+time"). From this landing on each deck runs once a corner, which takes about 170 CPU minutes
+off a run.
 
 
 ## Swap series
