@@ -181,9 +181,9 @@ times, sampled every 5 seconds. Its wall minutes run from the bench's start to i
 
 The blocks, loop and spur benches at slow and fast, and the spur bench's eight mismatch
 samples, refuse at once with their pending reasons. The whole `.ci/run` took 128 minutes,
-over the aim of 100. The spur bench's two divider-step runs (about 95 CPU minutes each) and the
+over the aim of 100 and over CI's limit of 120. The spur bench's two divider-step runs (about 95 CPU minutes each) and the
 loop bench's chain of operating point, ring fit, run A to the step, run B's probe and run B set
-it. In that run each of the three benches ran its own copy of the block decks, about 85 CPU
+it, and run B took 43 minutes against 21 to 30 in earlier runs, for a cause not found yet. In that run each of the three benches ran its own copy of the block decks, about 85 CPU
 minutes each, because the first key of a shared deck named the bench (Design failures, "Run
 time"). From this landing on each deck runs once a corner, which takes about 170 CPU minutes
 off a run.
