@@ -316,6 +316,13 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   from the bench's own folder, which a shared deck leaves empty. Fix: it reads the folder of the
   run that made the file. Both were checked on that run's own header, netlist and pulse deck,
   not in a whole `.ci/run`.
+- **The clean-clone `.ci/run` of c189737 took 128 minutes**, over CI's limit of 120 (signoff
+  verdict OPEN). The loop bench waited about 10 minutes for a core behind the tuning runs, its
+  operating point and ring fit took 33 minutes under a load of 12 to 15 (three copies of the
+  block decks and the new pulse deck beside them), run A to the step 22, run B's probe 12 and
+  run B 43 (21 to 30 before, cause not found). The spur bench's divider-step runs took about 95
+  CPU minutes each. Fix so far: the shared block decks, which take the copies off. Open: run B's
+  time and the divider-step run with a short terminal-count period.
 
 ## 10. Loop runs
 
