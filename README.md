@@ -125,11 +125,11 @@ section 5).
 The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
 tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
 unknown output. The pump's pulse deck measures the charge of UP and DN pulses at 125 MHz against
-vctrl at every code of the pump table, and the model's pump takes those charges. UP falls short
-of DN by up to 11% at tt and 9% at slow against the plan's 2% (T4, one attempt recorded), and the
-reference spur stays within its row because the loop's pulses are short. Phase-switched mode now
-runs bleed code 2 (T15). The output buffer's bench meets its plan figures at tt and fast and
-misses them at slow after four attempts (Design failures, section 6).
+vctrl at every code of the pump table, and the model's pump takes those charges. UP's and DN's
+charges differ by −1.8 to +10.8% at tt and −9.0 to −0.6% at slow over codes 0 to 13 and vctrl 0.9
+to 1.9 V (pulse deck in hand runs, schematic), against the plan's 2% (T4, one attempt recorded).
+Phase-switched mode now runs bleed code 2 (T15). The output buffer's bench meets its plan figures
+at tt and fast and misses them at slow after four attempts (Design failures, section 6).
 
 The model's overshoot lies within 20% of run A's, and its settling time does not. Run A's drift
 comes from its start (review T17). ngspice reaches the DC part's operating point only through its
@@ -170,14 +170,14 @@ times, sampled every 5 seconds. Its wall minutes run from the bench's start to i
 
 | bench | corner | CPU minutes | wall minutes |
 |---|---|---|---|
-| tuning | tt, −40 / 125 °C | 7.0 / 5.3 | about 10 each |
-| tuning | slow, −40 / 125 °C | 6.4 / 7.6 | about 10 each |
-| tuning | fast, −40 / 125 °C | 5.3 / 4.6 | about 10 each |
+| tuning | tt, −40 / 125 °C | 7.0 / 5.3 | 13 / 11 |
+| tuning | slow, −40 / 125 °C | 6.4 / 7.6 | 13 / 15 |
+| tuning | fast, −40 / 125 °C | 5.3 / 4.6 | 10 / 9 |
 | blocks | tt | 84 | 34 |
-| loop | tt | 272 | 113 |
-| spur | tt | 277 | about 110 |
-| outbuf | tt, slow, fast | 1.2, 1.1, 1.1 | 2 to 5 each |
-| logic | none | under 5 | under 5 |
+| loop | tt | 272 | 112 |
+| spur | tt | 277 | 110 |
+| outbuf | tt, slow, fast | 1.2, 1.1, 1.1 | about 2 each |
+| logic | none | not sampled (no ngspice) | 2 |
 
 The blocks, loop and spur benches at slow and fast, and the spur bench's eight mismatch
 samples, refuse at once with their pending reasons. The whole `.ci/run` took 128 minutes,
@@ -186,7 +186,7 @@ loop bench's chain of operating point, ring fit, run A to the step, run B's prob
 it, and run B took 43 minutes against 21 to 30 in earlier runs, for a cause not found yet. In that run each of the three benches ran its own copy of the block decks, about 85 CPU
 minutes each, because the first key of a shared deck named the bench (Design failures, "Run
 time"). From this landing on each deck runs once a corner, which takes about 170 CPU minutes
-off a run.
+off a run by estimate, not yet measured in a whole run.
 
 
 ## Swap series
