@@ -164,8 +164,8 @@ The table below lists every finding.
      - high
      - Tracking steps the nine-bit code by one LSB and carries into the coarse bits. The tuning
        bench prints the least frequency step across every coarse boundary.
-     - A project row of the tuning bench for the least step. Rows ramp_lock and
-       ramp_lock_fallback at every corner (pending).
+     - Pending key tuning-coarse-step (the least step's row, tried at tt and 125 °C and not
+       landed). Rows ramp_lock and ramp_lock_fallback at every corner (pending).
    * - T2
      - The tuning and search rows at slow and fast fed ideal 20 µA references and an ideal VREG,
        so their figures were not the IP's.
