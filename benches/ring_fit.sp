@@ -17,8 +17,9 @@ xldo vdda 0 vbg ib_ldo en vreg vmid ldo
 * ---- ring
 * band DAC and V-to-I stand-in
 * 1 Mohm as the source's own resistance
-* Step four tune currents, 12 ns each, in one transient so that one operating point serves all.
-Iit vreg itune PWL(0 320u 14n 320u 14.1n 380u 26n 380u 26.1n 440u 38n 440u 38.1n 500u)
+* One tune current a run: the bench runs the four side by side, one ngspice each
+.param itfit=320u
+Iit vreg itune {itfit}
 Rit vreg itune 1meg
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xcitw itune 0 cparasitic c=10f
@@ -47,24 +48,17 @@ xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 * stalled the bias's npn at the first time point.
 .include ics.inc
 .option method=trap
-.tran 6.25p 50n 0 6.25p
+* 17 ns: 6 ns of start and 20 periods down to 2.0 GHz (320 uA: 2.76 GHz at tt)
+.tran 6.25p 17n 0 6.25p
 .control
 run
 
 * ---- frequency and tune voltage
-* 20 periods at each tune current
-let k = 0
-foreach start 6n 19n 31n 43n
-  meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=$start
-  meas tran tb when v(ph0_p)=v(ph0_n) rise=21 td=$start
-  meas tran vitm avg v(itune) from=$&ta to=$&tb
-  let fk = 20/(tb - ta)
-  echo "f$&k = $&fk"
-  echo "vit$&k = $&vitm"
-  let k = k + 1
-end
-echo "it0 = 320e-6"
-echo "it1 = 380e-6"
-echo "it2 = 440e-6"
-echo "it3 = 500e-6"
+* 20 periods after the start
+meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=6n
+meas tran tb when v(ph0_p)=v(ph0_n) rise=21 td=6n
+meas tran vitm avg v(itune) from=$&ta to=$&tb
+let fk = 20/(tb - ta)
+echo "f = $&fk"
+echo "vit = $&vitm"
 .endc
