@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim model test test-model loop loop-settle loop-settled loop-swaps loop-whole search-divider ldo-bench signoff clean
+.PHONY: all tables cosim model test test-model loop loop-settle loop-settled loop-swaps loop-whole search-divider spur-params ldo-bench signoff clean
 
 all: tables cosim model
 
@@ -79,6 +79,12 @@ CORNER ?= tt
 ldo-bench:
 	-MEASURE_OPTIONS="--decks ldo_tb" signoff sim signoff/fracn.toml blocks --corner $(CORNER) --samples 0 \
 	  --out $(BUILD)/ldo_tb_$(CORNER)
+
+# the spur bench at tt, writing the tt parameter file of its mismatch samples
+# (tests/cases/spur_params_tt.txt), after any change of blocks/ or the block decks
+spur-params: cosim model
+	MEASURE_OPTIONS="--write-sample-params" signoff sim signoff/fracn.toml spur --corner tt --samples 0 \
+	  --out $(BUILD)/spur_params_tt
 
 # whole transistor loop in one run (R10)
 loop-whole: cosim model

@@ -1,14 +1,30 @@
 * spur_steps bench
 * ------------------------------------------------------------------------------------------
-* spur_steps: divider pointer steps on transistors
+* spur_steps: divider pointer steps and phase errors on transistors
 * ------------------------------------------------------------------------------------------
 
-* frequency, set by benches/measure
-* 0 runs 2.0 GHz with Nr = 16, and 1 runs 3.2 GHz with Nr = 26.
+* Ring, multiplexer (ladder, select register), prescaler and converter on transistors; the
+* terminal count and the P shadow from a bench driver at a short period (benches/steps_seq.v,
+* d_cosim) through kit buffers. About 3 CPU minutes at 3.2 GHz and 4 at 2.0 GHz with seq=0, at tt.
+
+* run, set by benches/measure
+* fast: 0 runs 2.0 GHz, 1 runs 3.2 GHz; itn: the tune current for it at the run's corner
+* (benches/spur_tune.sp); seq: 0 walks the 64 pointer transitions, 1 steps P from 0 to 7 once
+* for the phase errors of a mismatch sample.
 .param fast=1
-.param nr={16 + 10*fast}
-.param tstop=900n
+.param itn=400u
+.param seq=0
+* kpck: pck periods of 2 T a reload (2 or 3), so Nr = 2 kpck ring periods a divider period;
+* W = 2 warm-up edges and L pointer values
+.param kpck=2
+.param nr={2*kpck}
+.param nseq={65 - 56*seq}
+.param fnom={2.0g + 1.2g*fast}
+.param tstep={1/(50*fnom)}
+.param tstop={12n + (2 + nseq + 2)*nr/fnom}
 .csparam nr_v={nr}
+.csparam seq_v={seq}
+.csparam fast_v={fast}
 
 * ---- supplies and bias currents
 * Ramp the supplies from zero and start with uic, because the kit's self-heating VBIC returns
@@ -21,14 +37,12 @@ iibm vdda ibm 20u
 iibp vdda ibp 20u
 iibc vdda ibc 20u
 iibd vdda ibd 20u
-iibo vdda ibo 20u
 
 * ---- oscillator
 * Tune by a bench current through 200 k in place of the band DAC and V-to-I, because the DAC's
-* 23 us reference filter cannot settle in a transient. 231 uA and 400 uA are 2.0 and 3.2 GHz
-* at tt (ring_tune).
+* 23 us reference filter cannot settle in a transient.
 vit vit_s 0 pwl(0 0 2n 2.2)
-iit vit_s itune pwl(0 0 2n {231u + 169u*fast})
+iit vit_s itune pwl(0 0 2n {itn})
 rit vit_s itune 200k
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
 xcwit itune 0 cparasitic c=10f
@@ -43,15 +57,14 @@ xcr2n ph2_n 0 cparasitic c=5f
 xcr3p ph3_p 0 cparasitic c=5f
 xcr3n ph3_n 0 cparasitic c=5f
 
-* ---- divider, wired as top/fracn_top.sp
+* ---- divider path, wired as top/fracn_top.sp but for the counters
 xm vdda vddd 0 ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n pck_p pck_n tc ps2 ps1 ps0 ibm
 + ck0_p ck0_n ck2_p ck2_n div_p div_n phmux
 xpresc vdda vddd 0 ck0_p ck0_n mc ibp pck_p pck_n presc
-xcnt vdda vddd 0 pck_p pck_n c5 c4 c3 c2 c1 c0 p2 p1 p0 ibc mc tc ps2 ps1 ps0 counters
+xdivc vdda vddd 0 div_p div_n ibd divclk cml2cmos
 xcps2 ps2 0 cparasitic c=10f
 xcps1 ps1 0 cparasitic c=10f
 xcps0 ps0 0 cparasitic c=10f
-xdivc vdda vddd 0 div_p div_n ibd divclk cml2cmos
 xcpckp pck_p 0 cparasitic c=10f
 xcpckn pck_n 0 cparasitic c=10f
 xcdivp div_p 0 cparasitic c=5f
@@ -60,75 +73,79 @@ xctcw tc 0 cparasitic c=10f
 xcmcw mc 0 cparasitic c=10f
 xcdivclk divclk 0 cparasitic c=30f
 
-* output buffer and its 100 fF load
-xob vdda vddd 0 ck2_p ck2_n ibo clkout outbuf
-cload clkout 0 100f
+* modulus held low (divide by 2), from a tie cell through a kit buffer as the counters drive it
+xtielo lo vddd 0 sg13g2_tielo
+xbmc mc lo vddd 0 sg13g2_buf_4
+
+* the counters' clock input: their own converter and its first inverter
+xcv vdda vddd 0 pck_p pck_n ibc ck cml2cmos
+xwck ck 0 cparasitic c=5f
+xck1 ckb ck vddd 0 sg13g2_inv_4
+xwckb ckb 0 cparasitic c=5f
+
+* the output buffer's input: a follower pair, as phmux's own stand-in d3x for it
+* Leave out the buffer's CMOS stages and 100 fF: their edges at the ring's rate cut the time
+* step, and the auxiliary phase buffer's cascode hides them from the ring (t_cin).
+xobl vdda 0 ck2_p ck2_n obl_p obl_n phmux_efs lr=37.7u
 
 * PFD input stand-in (a kit buffer)
 xpfdl pfdin divclk vddd 0 sg13g2_buf_1
 
-* ---- sequencer
-* Give d_cosim an output delay above the 6.25 ps step. With less, an output that Icarus makes
+* ---- driver
+* Give d_cosim an output delay above the time step. With less, an output that Icarus makes
 * inside a step makes d_cosim cut the step back, ngspice can land before Icarus's time, and
-* Icarus stops with "time reversal". The sequencer's 490 ps, this 10 ps, the bridge and the kit
-* buffer make the logic's 0.5 ns.
-vfs fss 0 {fast*vddd}
-aadc [fss divclk] [fsd dck] seq_adc
+* Icarus stops with "time reversal". The driver's 120 ps, this 10 ps, the bridge and the kit
+* buffer make about the counters' clock-to-tc.
+vsq sqs 0 {seq*vddd}
+vkp kps 0 {(kpck - 2)*vddd}
+aadc [kps sqs ck] [kpd sqd ckd] seq_adc
 .model seq_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p)
-aseq [fsd dck] [dnd mkd p2d p1d p0d c5d c4d c3d c2d c1d c0d] seq_cosim
+aseq [kpd sqd ckd] [dnd mkd p2d p1d p0d tcd] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["steps_seq.vvp"] delay=10p
-adac [dnd mkd p2d p1d p0d c5d c4d c3d c2d c1d c0d] [done mark p2a p1a p0a c5a c4a c3a c2a c1a c0a] seq_dac
+adac [dnd mkd p2d p1d p0d tcd] [done mark p2a p1a p0a tca] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=20p t_fall=20p)
-xbp2 p2 p2a vddd 0 sg13g2_buf_1
-xbp1 p1 p1a vddd 0 sg13g2_buf_1
-xbp0 p0 p0a vddd 0 sg13g2_buf_1
-xbc5 c5 c5a vddd 0 sg13g2_buf_1
-xbc4 c4 c4a vddd 0 sg13g2_buf_1
-xbc3 c3 c3a vddd 0 sg13g2_buf_1
-xbc2 c2 c2a vddd 0 sg13g2_buf_1
-xbc1 c1 c1a vddd 0 sg13g2_buf_1
-xbc0 c0 c0a vddd 0 sg13g2_buf_1
 
-* code line wires
-xcwp2 p2 0 cparasitic c=10f
-xcwp1 p1 0 cparasitic c=10f
-xcwp0 p0 0 cparasitic c=10f
-xcwc5 c5 0 cparasitic c=10f
-xcwc4 c4 0 cparasitic c=10f
-xcwc3 c3 0 cparasitic c=10f
-xcwc2 c2 0 cparasitic c=10f
-xcwc1 c1 0 cparasitic c=10f
-xcwc0 c0 0 cparasitic c=10f
+* tc as the counters' strong last stage, ps as their shadow flops
+xbtc tc tca vddd 0 sg13g2_buf_4
+xbp2 ps2 p2a vddd 0 sg13g2_buf_1
+xbp1 ps1 p1a vddd 0 sg13g2_buf_1
+xbp0 ps0 p0a vddd 0 sg13g2_buf_1
 
-* ---- transient at T/50 of 3.2 GHz
+* ---- transient at T/50
 * Start the swing reference at -0.46 V, so that the 2 ns VREG ramp lifts it through its 2.4 pF
-* to its settled 1.70 V (its own time constant is near 1 us). Stop once done rises, because the
-* ring's frequency at a corner sets when the last edge comes. KLU runs this deck a quarter
-* faster than the default solver, and the deck has no .noise for KLU to break.
+* to its settled 1.70 V (its own time constant is near 1 us). Stop once done rises. KLU runs
+* this deck a quarter faster than the default solver, and the deck has no .noise for KLU to break.
 .option method=trap klu
 .ic v(xring.xsw.vref)=-0.46
-.tran 6.25p {tstop} 0 6.25p uic
+.tran {tstep} {tstop} 0 {tstep} uic
 .save v(div_p) v(div_n) v(ph0_p) v(ph0_n) v(mark) v(done) v(xm.r0_p) v(xm.r0_n)
 .save v(xm.r2_p) v(xm.r2_n) v(xm.q0_p) v(xm.q0_n) v(xm.q1_p) v(xm.q1_n) v(xm.q2_p) v(xm.q2_n)
+.save v(xm.fk_p) v(xm.fk_n) v(pck_p) v(pck_n) v(tc)
 
 .control
 stop when v(done) > 0.6
 run
 
-* ---- pointer sequence x[0..64]
+* ---- pointer sequence
 * Keep negative numbers out of compose, which reads "1 -1" as 1 - 1.
-compose xs values 0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 1 2 1 3 1 4 1 5 1 6 1 7 2 2 3 2 4 2 5 2 6 2 7
-+ 3 3 4 3 5 3 6 3 7 4 4 5 4 6 4 7 5 5 6 5 7 6 6 7 7 0
+let seq = seq_v
+if seq
+  compose xs values 0 1 2 3 4 5 6 7 0
+else
+  compose xs values 0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 1 2 1 3 1 4 1 5 1 6 1 7 2 2 3 2 4 2 5 2 6 2 7
+  + 3 3 4 3 5 3 6 3 7 4 4 5 4 6 4 7 5 5 6 5 7 6 6 7 7 0
+end
 
 * Preset every measure to -1 and test it before use, because a failed meas keeps its old value.
 let nr = nr_v
+let nx = length(xs)
 let measured = 1
-if length(xs) <> 65
+if nx <> 65 - 56*seq
   let measured = 0
 end
-let edges = vector(65)*0
-let periods = vector(65)*0
-let lat = vector(65)*0
+let edges = vector(nx)*0
+let periods = vector(nx)*0
+let lat = vector(nx)*0
 
 * ---- first edge and a first ring period
 let tmk = -1
@@ -146,8 +163,9 @@ end
 if measured
   let tra = -1
   let trb = -1
+  let span = 2*nr + 1
   meas tran tra when v(ph0_p)=v(ph0_n) rise=1 td=$&e0
-  meas tran trb when v(ph0_p)=v(ph0_n) rise=401 td=$&e0
+  meas tran trb when v(ph0_p)=v(ph0_n) rise=$&span td=$&e0
   if tra < 0 | trb < 0
     let measured = 0
   end
@@ -157,13 +175,13 @@ end
 * Look for each edge from a quarter period after the last one, so that an extra edge shows as a
 * period short by over T/2, as a missing one shows as one long by over T/2. Take T over each
 * divider period itself, because the swing reference still settles (1 us) and moves the ring's
-* period by some 0.2% over the run.
+* period over the run.
 if measured
-  let tfirst = (trb - tra)/400
+  let tfirst = (trb - tra)/(2*nr)
   let span = nr + 1
   let edges[0] = e0
   let i = 0
-  while i < 65
+  while i < nx
     if i > 0
       let tw = edges[i - 1]
       let ta = -1
@@ -206,10 +224,10 @@ if measured
   end
 end
 
-* ---- ring period over the 64 periods, and its drift
+* ---- ring period over the run, and its drift over it
 if measured
-  let cycles = 64*nr
-  let late = cycles - 399
+  let cycles = (nx - 1)*nr
+  let late = cycles - 2*nr + 1
   let last = cycles + 1
   let trc = -1
   let trd = -1
@@ -221,18 +239,19 @@ if measured
 end
 
 * ---- period errors
+* The terminal count comes every kpck pck periods, Nr ring periods, so a divider period holds
+* Nr T and the pointer's move, with no wrap: P from 7 to 0 is Nr T - 7T/8.
 if measured
   let tper = (trd - tra)/cycles
   let step_errors = 0
   let edge_faults = 0
   let errmax = 0
   let i = 1
-  while i < 65
-    let wrap = xs[i] - xs[i - 1] + 11
-    let step = wrap - 8*floor(wrap/8) - 3
-    let err = (edges[i] - edges[i - 1]) - (nr + step/8)*periods[i]
+  while i < nx
     let from = xs[i - 1]
     let to = xs[i]
+    let step = to - from
+    let err = (edges[i] - edges[i - 1]) - (nr + step/8)*periods[i]
     let error_ps = err*1e12
     echo transition $&i from $&from to $&to step $&step error $&error_ps ps
     if abs(err) > periods[i]/16
@@ -248,32 +267,57 @@ if measured
   end
   let step_err_max_ps = errmax*1e12
   let fring_ghz = 1e-9/tper
-  let ring_drift_ppm = ((trd - trc)/400 - tfirst)/tper*1e6
+  let ring_drift_ppm = ((trd - trc)/(2*nr) - tfirst)/tper*1e6
   print step_errors edge_faults step_err_max_ps fring_ghz ring_drift_ppm
+end
 
-  * edge delay of each phase P, less that of P = 0
+* ---- edge delay of each pointer
+* Each P's latency less P T/8, averaged over its edges, as the model's parameter file takes it
+* (edge_delay_<rate>_0P, seconds); P comes from the driver's sequence, never from the edge.
+if measured
   let total = vector(8)*0
   let count = vector(8)*0
   let i = 0
-  while i < 65
+  while i < nx
     let k = xs[i]
-    let total[k] = total[k] + lat[i]
+    let total[k] = total[k] + lat[i] - k*tper/8
     let count[k] = count[k] + 1
     let i = i + 1
   end
-  let mlat = total/count
-  let d = (mlat - mlat[0])*1e12
-  let edge_delay_p0_ps = d[0]
-  let edge_delay_p1_ps = d[1]
-  let edge_delay_p2_ps = d[2]
-  let edge_delay_p3_ps = d[3]
-  let edge_delay_p4_ps = d[4]
-  let edge_delay_p5_ps = d[5]
-  let edge_delay_p6_ps = d[6]
-  let edge_delay_p7_ps = d[7]
-  let edge_latency_p0_ps = mlat[0]*1e12
-  print edge_delay_p0_ps edge_delay_p1_ps edge_delay_p2_ps edge_delay_p3_ps
-  print edge_delay_p4_ps edge_delay_p5_ps edge_delay_p6_ps edge_delay_p7_ps edge_latency_p0_ps
+  if vecmin(count) < 1
+    let measured = 0
+  end
+end
+if measured
+  let delay = total/count
+  let k = 0
+  while k < 8
+    let dk = delay[k]
+    if fast_v
+      echo "edge_delay_3g2_0$&k = $&dk"
+    else
+      echo "edge_delay_2g0_0$&k = $&dk"
+    end
+    let k = k + 1
+  end
+  let edge_latency_p0_ps = delay[0]*1e12
+  print edge_latency_p0_ps
+end
+
+* ---- edge slope at the multiplexer's output
+if measured
+  let fkd = v(xm.fk_p) - v(xm.fk_n)
+  let fks = deriv(fkd)
+  let tw = edges[0]
+  let slope = -1
+  meas tran slope find fks when fkd=0 rise=1 td=$&tw
+  if slope <= 0
+    let measured = 0
+  else
+    if fast_v
+      echo "edge_slew = $&slope"
+    end
+  end
 end
 
 * ---- select margin
@@ -286,7 +330,7 @@ if measured
   let margin = 1
   let moves = 0
   let i = 1
-  while i < 65
+  while i < nx
     let from = xs[i - 1]
     let to = xs[i]
     let tw = edges[i - 1]

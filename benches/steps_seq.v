@@ -1,28 +1,34 @@
 // ------------------------------------------------------------------------------------------
-// steps_seq: pointer sequencer of the spur_steps bench
+// steps_seq: terminal count and pointer driver of the spur_steps bench
 // ------------------------------------------------------------------------------------------
 
-// Register c = C[m+2] and p = P[m+2] at DIVCLK edge m, as the logic does. P walks a de Bruijn
-// sequence of order 2 over 0..7 after W warm-up edges.
+// Stand in for the counters at a short period: tc high for one pck period in every K (2 or 3), and the
+// P shadow (ps) loaded at each reload, as the counters do (blocks/counters.sp). The select
+// register copies ps after the edge that reload launches, so reload r loads P of edge r + 1.
+// P walks a de Bruijn sequence of order 2 over 0..7 (64 transitions) after W warm-up edges,
+// or, with in[1] high, the phase-error sequence 0, 1, ..., 7, 0 (eight transitions).
 `timescale 1ps/1ps
-module steps_seq (input [1:0] in, output [10:0] out);
-  parameter integer W = 4;
-  parameter integer TQ = 490;
+module steps_seq (input [2:0] in, output [5:0] out);
+  parameter integer W = 2;
+  parameter integer TQ = 120;
 
-  // in: DIVCLK, and Nr 16 (low) or 26 (high)
-  wire divclk = in[0];
-  wire fast = in[1];
+  // in: K = 3, the sequence, and pck as CMOS (d_cosim lists the high bit first)
+  wire ck = in[0];
+  wire short_run = in[1];
+  wire three = in[2];
 
-  reg [5:0] c;
+  reg tc;
   reg [2:0] p;
   reg mark;
   reg done;
-  // mark spans edges W-1 to W+63, done rises 1.5 ns after edge W+64
-  assign out = {done, mark, p, c};
+  // mark rises just after reload W, done just after reload W + L
+  assign out = {done, mark, p, tc};
 
   reg [2:0] x [0:63];
-  integer m;
-  integer nr;
+  integer k;
+  integer r;
+  integer length;
+  integer K;
 
   // sequence and reset state
   initial begin
@@ -34,39 +40,33 @@ module steps_seq (input [1:0] in, output [10:0] out);
     x[40]=3; x[41]=4; x[42]=3; x[43]=5; x[44]=3; x[45]=6; x[46]=3; x[47]=7;
     x[48]=4; x[49]=4; x[50]=5; x[51]=4; x[52]=6; x[53]=4; x[54]=7; x[55]=5;
     x[56]=5; x[57]=6; x[58]=5; x[59]=7; x[60]=6; x[61]=6; x[62]=7; x[63]=7;
-    m = -1;
-    nr = 16;
-    c = 16;
+    k = 0;
+    r = -1;
+    tc = 0;
     p = 0;
     mark = 0;
     done = 0;
   end
 
-  // pointer of edge n
-  function integer pointer (input integer n);
-    if (n < W || n > W + 64) pointer = 0;
-    else pointer = x[(n - W) % 64];
+  // pointer of edge n: the sequence closes on P = 0
+  function integer pointer (input integer n, input integer last);
+    if (n < W || n >= W + last - 1) pointer = 0;
+    else if (last == 9) pointer = n - W;
+    else pointer = x[n - W];
   endfunction
 
-  // count of edge n, with the wrap of P[n-1] + s
-  function integer count (input integer n, input integer r);
-    integer a, b, s, t;
-    begin
-      a = (n >= 1) ? pointer(n - 1) : 0;
-      b = pointer(n);
-      s = ((b - a + 11) % 8) - 3;
-      t = a + s;
-      count = r + ((t < 0) ? -1 : ((t >= 8) ? 1 : 0));
+  // tc rises one pck period before the reload edge, where rtc takes it
+  always @(posedge ck) begin
+    length = short_run ? 9 : 65;
+    K = three ? 3 : 2;
+    if (k == K - 2) tc <= #TQ 1'b1;
+    if (k == K - 1) begin
+      r = r + 1;
+      tc <= #TQ 1'b0;
+      p <= #TQ pointer(r + 1, length);
+      if (r == W) mark <= #TQ 1'b1;
+      if (r == W + length) done <= #TQ 1'b1;
     end
-  endfunction
-
-  // registers at each divider edge
-  always @(posedge divclk) begin
-    m = m + 1;
-    nr = fast ? 26 : 16;
-    c <= #TQ count(m + 2, nr);
-    p <= #TQ pointer(m + 2);
-    mark <= #TQ (m >= W - 1) && (m <= W + 63);
-    done <= #(TQ + 1000) (m >= W + 64);
+    k = (k + 1) % K;
   end
 endmodule
