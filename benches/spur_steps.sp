@@ -15,13 +15,13 @@
 .param itn=400u
 .param seq=0
 * kpck: pck periods of 2 T a reload (2 or 3), so Nr = 2 kpck ring periods a divider period;
-* W = 2 warm-up edges and L pointer values
+* W = 3 warm-up edges and L pointer values
 .param kpck=2
 .param nr={2*kpck}
 .param nseq={65 - 56*seq}
 .param fnom={2.0g + 1.2g*fast}
 .param tstep={1/(50*fnom)}
-.param tstop={12n + (2 + nseq + 2)*nr/fnom}
+.param tstop={45n + (3 + nseq + 2)*nr/fnom}
 .csparam nr_v={nr}
 .csparam seq_v={seq}
 .csparam fast_v={fast}
@@ -113,8 +113,10 @@ xbp0 ps0 p0a vddd 0 sg13g2_buf_1
 
 * ---- transient at T/50
 * Start the swing reference at -0.46 V, so that the 2 ns VREG ramp lifts it through its 2.4 pF
-* to its settled 1.70 V (its own time constant is near 1 us). Stop once done rises. KLU runs
-* this deck a quarter faster than the default solver, and the deck has no .noise for KLU to break.
+* to its settled 1.70 V (its own time constant is near 1 us). Stop once done rises: tstop only
+* bounds the run, since the prescaler leaves its balanced start only at 22 to 35 ns (Design
+* failures). KLU runs this deck a quarter faster than the default solver, and the deck has no
+* .noise for KLU to break.
 .option method=trap klu
 .ic v(xring.xsw.vref)=-0.46
 .tran {tstep} {tstop} 0 {tstep} uic

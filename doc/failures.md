@@ -385,6 +385,33 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   10% of the step, before those cycles. The shift is printed (step_baseline_shift_ps). Open: the
   drift itself, which a start nearer the run's own steady state would remove.
 
+- **The divider-step bench ran 64 to 100 CPU minutes a frequency, at tt alone (T9).** Each of
+  the 64 transitions took a whole counter cycle of C = 16 or 26 ring periods, and the tune
+  currents were tt constants. Fix: benches/spur_steps.sp runs the ring, the multiplexer with its
+  ladder and select register, the prescaler (modulus held) and both converters, with the
+  terminal count and the P shadow from a bench driver (benches/steps_seq.v through d_cosim and
+  kit buffers, clocked by the counters' own converter on pck) every 2 prescaler periods, 4 ring
+  periods; a period then holds 4T and the pointer's move, with no wrap. The tune currents for
+  2.0 and 3.2 GHz come from a secant search on the ring with its phmux loads at the run's corner
+  (benches/spur_tune.sp, about 1.3 CPU minutes). The output buffer's CMOS stages are left out
+  and its input stands as phmux's own follower stand-in (d3x).
+- **The first short step run never started its sequence** (tt, 3.2 GHz, 14 CPU minutes to its
+  stop time). d_cosim lists an input vector's high bit first, and the deck gave the driver's
+  clock to its sequence bit. Fix: the ports in d_cosim's order.
+- **The short step run spends its first 22 to 35 ns in start-up.** The ring runs from 3 ns,
+  but the prescaler leaves its balanced start only at about 22 ns (pck 2 mV at 15 ns, growing
+  about twofold a nanosecond), so about a sixth of each run's time points come before the first
+  judged edge. Tried, without effect on the prescaler: an initial condition on the ring's
+  outputs, initial conditions on the prescaler's first flop, a 1 ns pulse on mc through a kit
+  buffer at 11 and at 13 ns, and the swing loop's nodes preset (that run stopped after 14 time
+  points). A run with the tstop of a 12 ns start-up stopped at transition 57 and was repeated
+  with tstop bounding 45 ns of start-up. Open: a start from a running state.
+- **A reload every 4 ring periods put one 3.2 GHz edge a whole period early** (tt, transition
+  P 2 to 0: −316 ps, every other transition within 3.9 ps). The select register moves after r6'
+  falls, 3.75 T after the reload, and the next reload came at 4 T. The IP's shortest count is
+  13 T, so this is the bench's period, not the IP's. Fix: a reload every 3 prescaler periods
+  (6 T) at 3.2 GHz; at 2.0 GHz every 2 (4 T) held all 64 transitions within 17.4 ps, the first
+  after start-up the largest, so the warm-up grew from two edges to three.
 
 ## 12. Phase multiplexer and counters (second review)
 
