@@ -15,13 +15,13 @@
 .param itn=400u
 .param seq=0
 * kpck: pck periods of 2 T a reload (2 or 3), so Nr = 2 kpck ring periods a divider period;
-* W = 3 warm-up edges and L pointer values
+* W = 8 warm-up edges and L pointer values
 .param kpck=2
 .param nr={2*kpck}
 .param nseq={65 - 56*seq}
 .param fnom={2.0g + 1.2g*fast}
 .param tstep={1/(50*fnom)}
-.param tstop={45n + (3 + nseq + 2)*nr/fnom}
+.param tstop={45n + (8 + nseq + 2)*nr/fnom}
 .csparam nr_v={nr}
 .csparam seq_v={seq}
 .csparam fast_v={fast}

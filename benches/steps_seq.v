@@ -9,7 +9,7 @@
 // or, with in[1] high, the phase-error sequence 0, 1, ..., 7, 0 (eight transitions).
 `timescale 1ps/1ps
 module steps_seq (input [2:0] in, output [5:0] out);
-  parameter integer W = 3;
+  parameter integer W = 8;
   parameter integer TQ = 120;
 
   // in: K = 3, the sequence, and pck as CMOS (d_cosim lists the high bit first)

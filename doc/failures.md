@@ -406,12 +406,14 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   buffer at 11 and at 13 ns, and the swing loop's nodes preset (that run stopped after 14 time
   points). A run with the tstop of a 12 ns start-up stopped at transition 57 and was repeated
   with tstop bounding 45 ns of start-up. Open: a start from a running state.
-- **A reload every 4 ring periods put one 3.2 GHz edge a whole period early** (tt, transition
-  P 2 to 0: −316 ps, every other transition within 3.9 ps). The select register moves after r6'
-  falls, 3.75 T after the reload, and the next reload came at 4 T. The IP's shortest count is
-  13 T, so this is the bench's period, not the IP's. Fix: a reload every 3 prescaler periods
-  (6 T) at 3.2 GHz; at 2.0 GHz every 2 (4 T) held all 64 transitions within 17.4 ps, the first
-  after start-up the largest, so the warm-up grew from two edges to three.
+- **One 3.2 GHz period came a whole ring period short** (tt, 15.9 CPU minutes a run). With a
+  reload every 4 ring periods and two warm-up edges, transition 5 (P 2 to 0) read −316 ps and
+  every other transition within 3.9 ps; with a reload every 6 and three warm-up edges,
+  transition 1 (P 0 to 0) read −314 ps and every other within 3.4 ps. Both fell within about
+  6 ns of the prescaler's start, while its output still grows, where the ladder's first hop
+  (rtc on pck to r4 on φ4) has about 40 ps to spare at 3.2 GHz (T3); the IP's shortest count is
+  13 T. Fix: eight warm-up edges, and a reload every 6 ring periods at 3.2 GHz (4 at 2.0 GHz,
+  where every transition held within 5.7 ps after three warm-up edges).
 
 ## 12. Phase multiplexer and counters (second review)
 
