@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------------------
 
 * The ring of benches/ring_tune.sp with its phmux loads, searched by secant steps from the tt
-* currents to within 0.2% of each frequency, at the run's corner. Under a CPU minute at tt.
+* currents to within 0.2% of each frequency, at the run's corner. About 1.3 CPU minutes at tt.
 
 * ---- stand-ins
 * VREG 2.2 V through 1 ohm (ldo)

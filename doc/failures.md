@@ -563,6 +563,16 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   run A's figures to fracn_model quoted, as Python's repr of their text, and the tool's number
   parser threw past its error handling. Fix: the figures go as printed, and the tool refuses a
   garbled number with its usage line (test model_cli_garbled_option).
+- **The model's parameters stand at tt alone.** The blocks bench refuses slow and fast, because
+  three decks hold tt settings: blocks_edge starts the ring at tt's 231 and 400 µA and trims it
+  with tt's 7.1 MHz/µA, blocks_ring trims to 3.2 GHz in one step with the same gain, and
+  blocks_ripple holds the divider lag that locks at tt. The spur bench no longer runs
+  blocks_edge: its own step runs give each pointer's edge delay at the corner's searched tune
+  currents (spur bench by hand at tt: 149.5 to 151.2 ps at 2.0 GHz, schematic; the edge deck gave
+  149.0 to 150.7 ps in a loop-bench run at tt on the main branch). It
+  runs every other deck at its corner, but these were not run at slow and fast by hand, so
+  frac_spur_corners and ref_spur stay open there; the ripple deck's lag stays tt's until the
+  pump's pulse bench replaces it.
 
 ## 14. Loop model
 
