@@ -21,7 +21,7 @@ module steps_seq (input [2:0] in, output [5:0] out);
   reg [2:0] p;
   reg mark;
   reg done;
-  // mark rises just after reload W, done just after reload W + L
+  // mark rises just after reload W, done just after reload W + L + 1
   assign out = {done, mark, p, tc};
 
   reg [2:0] x [0:63];
@@ -65,7 +65,7 @@ module steps_seq (input [2:0] in, output [5:0] out);
       tc <= #TQ 1'b0;
       p <= #TQ pointer(r + 1, length);
       if (r == W) mark <= #TQ 1'b1;
-      if (r == W + length) done <= #TQ 1'b1;
+      if (r == W + length + 1) done <= #TQ 1'b1;
     end
     k = (k + 1) % K;
   end

@@ -414,6 +414,17 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   (rtc on pck to r4 on φ4) has about 40 ps to spare at 3.2 GHz (T3); the IP's shortest count is
   13 T. Fix: eight warm-up edges, and a reload every 6 ring periods at 3.2 GHz (4 at 2.0 GHz,
   where every transition held within 5.7 ps after three warm-up edges).
+- **The 3.2 GHz step run's sequence came one edge out of line** (tt, reload every 6 ring
+  periods, eight warm-up edges, 19 CPU minutes). The deck takes as the sequence's first edge
+  the first divider edge after the driver's mark, which rises about 150 ps after the driver's
+  reload; here the edge that carries the sequence's first P fell 4 ps after that mark crossing,
+  too close to tell, and the deck read edge n with the pointer of edge n + 1, so 63 of 63
+  transitions read as errors, and the run ran past its stop before the 64th. Read one edge
+  later, the same log's 63 transitions lie within 3.35 ps (offline, from the run's own edge and
+  period lines). At 2.0 GHz (reload every 4 ring periods) the mark fell well between edges at tt
+  and slow. The driver's stop now comes one reload later. Open: place the mark away from every
+  edge, or read the select register's state at the first judged edge, and run tt, slow and fast
+  again.
 
 ## 12. Phase multiplexer and counters (second review)
 
