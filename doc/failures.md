@@ -422,7 +422,8 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   transitions read as errors, and the run ran past its stop before the 64th. Read one edge
   later, the same log's 63 transitions lie within 3.35 ps (offline, from the run's own edge and
   period lines). At 2.0 GHz (reload every 4 ring periods) the mark fell well between edges at tt
-  and slow. The driver's stop now comes one reload later. Open: place the mark away from every
+  and slow, and at slow so it did at 3.2 GHz too (0 errors of 128, largest 4.5 ps, select
+  margin 243.7 ps; tune search 3.4, step runs 11.9 and 16.7 CPU minutes). The driver's stop now comes one reload later. Open: place the mark away from every
   edge, or read the select register's state at the first judged edge, and run tt, slow and fast
   again.
 
