@@ -172,6 +172,21 @@ end of each part.
 - outbuf built from cml2cmos and a driver: duty 45% at 3.2 GHz (tt), and at slow the converter
   stopped toggling at 3.2 GHz. Replaced by an AC-coupled design (followers, cap_cmim, self-biased
   inverters); its slow corner is still not met (open, signoff/pending).
+- **The output buffer misses its edges and duty at slow (open).** Bench outbuf
+  (benches/outbuf_edges.sp, the bias block on transistors, 100 fF, schematic) at slow: rise
+  50.6, 65.8 and 81.0 ps and duty 48.6, 42.2 and 44.8% at 2.0, 2.6 and 3.2 GHz, against 40 ps
+  and 45 to 55%. The rise slows with frequency, so the stages before the driver, not the driver,
+  set it. Attempt 1: the driver and its dummy 1.5 times wider (NMOS 21 µm, PMOS 33 µm): rise
+  45.6 to 76.1 ps, duty 42.8 to 59.4%; the wider gate slows inv_16 as much as the driver gains.
+  Attempt 2: that driver with an inv_4 between each self-biased inverter and its inv_16: rise
+  35.2 and 36.0 ps, fall 29.3 and 29.5 ps at 2.0 and 2.6 GHz, but at 3.2 GHz the output lost
+  its edges (duty 4.3%, a rise of 974 ps read across missing cycles), likely the self-biased
+  inverter's small swing at 3.2 GHz against inv_4's own threshold. Attempt 3: the inv_4 stage
+  with the original driver: 43.2 and 43.5 ps at 2.0 and 2.6 GHz, and again no edges at 3.2 GHz
+  (duty 12.8%). Attempt 4: that stage built of the self-biased inverter's own devices (4 and
+  6 µm, ng 2), so that its threshold matches: 42.8 and 43.1 ps, and no edges at 3.2 GHz (duty
+  11.3%), so the threshold is not the cause; the extra stage's failure at 3.2 GHz is not
+  understood. All reverted.
 - Benches: ideal current-source tails in stand-ins made operating points go NaN through the
   kit's HBT self-heating model. Fix: rppd tails or kit mirrors in stand-ins.
 
@@ -195,6 +210,71 @@ end of each part.
   in series with the bench's ammeter.
 - A large jump of the div edge in the window bench left the tri-state detector in the "ref leads
   by T − Δ" state. The stimulus now steps gradually.
+- **The pulse deck took the pump's charge from pulses that came too seldom (T4).** Its first
+  schedule put UP and DN in slots of their own, so each latch switched every 16 to 32 ns, and
+  its coupled gate relaxed toward vlo between pulses for longer than in the loop. At slow, code
+  5, vmid, UP then fell short of DN by a steady 6 fC from 0.4 to 2.8 ns (39.8 against 46.8 fC at
+  0.4 ns; blocks_cp_widths, schematic), 14 fC at code 13. Fix: UP and DN each every 8 ns, UP in
+  the first half of a slot and DN in the second, each half integrated on its own, and a pair of
+  pulses after each step of vctrl to settle the latches.
+- **The UP pulse falls short at slow (T4), open.** The pulse deck (benches/blocks_cp_pulse.sp,
+  schematic, codes 2 to 8 at 0.9, 1.4 and 1.9 V) finds UP's current while a pulse lasts 2.5 to
+  3% above DN's at both tt and slow, but UP's edges lose 5 to 12 fC at slow against 0.5 to 5 fC
+  at tt, where DN's lose 0 to 2 fC at slow and 1 to 4.6 fC at tt. At 0.75 ns UP then falls
+  short of DN by 2.7 to 9.9% at slow (code 2, 0.9 V to code 5, 1.9 V), while at tt at 0.62 ns it
+  leads by 0.6 to 7.6% at 0.9 and 1.4 V and trails by up to 1.2% at 1.9 V. The UP current thus starts
+  about 60 ps late against its input at slow and 9 ps at tt. Attempt 1: vlo moved from
+  VDDA − 1.12 V to the tt coupled level, VDDA − 1.0 V (rlo 96 to 86 µm), so that the dump
+  switch between pulses and the replica's switch see the UP switch's drive during a pulse. UP's
+  edge loss at slow fell only from 7.5 to 6.2 fC (code 5, 1.4 V) and its current rose 2.2%, so
+  the mismatch at slow moved from −6.2 to −2.5% but at tt from +3.3 to +5.3%: the spread
+  between the corners shrank only from 9.5 to 7.8 points, and the gate level between pulses is
+  not the cause. Reverted. The next lever is the UP switch's turn-on at slow (its
+  coupling edge and width), not tried for want of time. The model takes the measured charges as
+  they are, so the reference spur rows carry this mismatch.
+- **A step of vctrl moved the next pulses' charge for tens of nanoseconds.** With one block of
+  slots per code and level, the levels rising at one code and falling at the next, the mismatch
+  at 0.6 ns followed the direction of the last 0.5 V step, not the code: at slow and vctrl
+  1.4 V, −11.6% after a rise against −0.4% after a fall (codes 2 and 1; tt 1.5% against 5.7%).
+  The step kicks the cascode bias lines through the cascodes' Cgd (vbpc recovers through 31.5 kΩ
+  and 0.6 pF), and the loop never steps vctrl so. Fix: the levels in the outer loop, each step
+  followed by 48 ns with no pulse, and the codes stepped one at a time inside it, each with an
+  idle slot and a settling pair of pulses.
+- **The UP latch came up on in the pulse deck** (tt, code 0: 315 fC of idle charge in 4 ns, the
+  whole of Icp). The transient operating point does not keep the latch's .ic. Fix: hold for the
+  first 10 ns, as the logic's reset holds it, which puts the latch in its dump state.
+- **The pulse deck's vctrl sat 0.37 V above its levels** (tt, 1.28 against 0.9 V). The operating
+  point drove the pump's idle current through the 1 MΩ that held vctrl's DC, and the filter kept
+  that offset for the whole run. An .ic of vctrl under the transient operating point made it
+  worse: vctrl started at 3.09 V (slow) and rose above VDDA, so the pump's junctions conducted
+  and the charges of the codes after the first were lost. Fix: 2 kΩ from vctrl to the filter's
+  ground side, so that its current passes the ammeter with the filter's and counts as the
+  pump's, and a pair of pulses at 20 ns that sets the latches before the run.
+- **The pulse deck's transient operating point failed with KLU** ("Transient op failed, timestep
+  too small", tt). Dropped KLU there.
+- **The pulse decks are over their 5 CPU minutes at a corner, open.** Each UP or DN edge costs
+  the pump, bias and regulator about a second of Newton iterations, so the time follows the
+  number of pulses, not the length of the run. Wall minutes of one-thread runs on the shared
+  machine, an upper bound of their CPU minutes: the whole pulse deck (14 codes, 6 levels,
+  504 pulses) 15.7 at tt, 12.9 at slow and 13.3 at fast, the widths deck 3.8 at tt and 3.2 at
+  slow, and a mismatch sample's deck (codes 2 to 8 at 0.9, 1.4 and 1.9 V) 4.6 to 5.3 at tt and
+  4.1 to 5.8 at slow. The block decks' parameter runs take the pulse deck beside their other
+  decks; a sample runs the sample's deck alone.
+- **The pulse deck's operating point failed at fast** ("Timestep too small; initial timepoint:
+  trouble with xbias.xq1", NaN in the bias's npn13G2 at −40 °C), with the transient operating
+  point and with the plain one while the latch's .ic held its nodes. Fix: the plain operating
+  point without the .ic; hold sets the latch. The tt and slow figures did not move (codes 2 to
+  8, to the printed digit). The widths deck still fails at fast with either operating point,
+  also started at code 0 and with vctrl at 0.3 V (three attempts), and its plain operating
+  point fails at tt, so it keeps the transient one and the latch's .ic, with which tt and slow run; it runs
+  by hand alone (measure blocks --decks pump), and the parameter runs take the pulse deck
+  without it; open.
+- **A coarse time step moved the pulse charges by about 3 fC.** The widths deck read 50.4 fC at
+  0.4 ns with a 40 ps time-step limit and 54.1 fC with 150 or 500 ps (tt, code 5, the same
+  widths at the pump's input to 6 ps), while the run took 3.1, 2.5 and 2.0 minutes. The decks
+  keep a 100 ps limit for time: the offset is common to UP and DN (their difference moved by
+  under 1.5 fC) and lands in the edge charges, which the reference spur weighs at the pulses'
+  own instants.
 
 ## 8. Runner
 
@@ -223,6 +303,26 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   the tuning deck, 45 for the ring fit, 20 to 30 for the operating points and start decks, and
   140 for the loop bench. A time-out only stops a hung run here and never limits a simulation,
   which every deck bounds by its own stop time.
+- **The block decks ran three times a corner** (review T9). The blocks, loop and spur benches
+  each ran all seventeen block decks at tt for their model's parameters, about 95 CPU minutes a
+  set, so a `.ci/run` spent about 190 CPU minutes on copies. Fix: a deck runs once a signoff run
+  and corner. The first bench to ask locks a key of the deck's text, the corner's models, the
+  netlist, the sample and every source, runs the deck and keeps its printed lines in the run's
+  own folder. The other benches wait for the lock and read those lines. A failed deck keeps
+  nothing, so a later bench runs it again, and signoff empties the folder at every run.
+- **No block deck was shared in the `.ci/run` of c189737.** The key held signoff's header and
+  netlist with their first comment line, which names the bench, so every bench made its own
+  key. Fix: the key leaves comment lines out. The pump's pulse measure also read its raw file
+  from the bench's own folder, which a shared deck leaves empty. Fix: it reads the folder of the
+  run that made the file. Both were checked on that run's own header, netlist and pulse deck,
+  not in a whole `.ci/run`.
+- **The clean-clone `.ci/run` of c189737 took 128 minutes**, over CI's limit of 120 (signoff
+  verdict OPEN). The loop bench waited about 10 minutes for a core behind the tuning runs, its
+  operating point and ring fit took 33 minutes under a load of 12 to 15 (three copies of the
+  block decks and the new pulse deck beside them), run A to the step 22, run B's probe 12 and
+  run B 43 (21 to 30 before, cause not found). The spur bench's divider-step runs took about 95
+  CPU minutes each. Fix so far: the shared block decks, which take the copies off. Open: run B's
+  time and the divider-step run with a short terminal-count period.
 
 ## 10. Loop runs
 
@@ -385,6 +485,56 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   10% of the step, before those cycles. The shift is printed (step_baseline_shift_ps). Open: the
   drift itself, which a start nearer the run's own steady state would remove.
 
+- **The tuning bench on the IP's own references found no operating point** (T2; attempts by hand
+  at tt, 125 °C, schematic). With blocks/bias.sp and blocks/ldo.sp in the deck in place of the
+  20 µA and VREG stand-ins, the first DC point failed dynamic and true gmin stepping and source
+  stepping, and the transient operating point stopped ("timestep too small") once the ring
+  oscillated; each failure took 3 to 6 CPU minutes. Attempt 1: the same with the code-change holds
+  active at the first point (itune and VREG held): failed alike. Attempt 2: a node set of every
+  node from converged parts (bias, regulator, band DAC and V-to-I solved with the ring held by
+  benches/behav/ring_hold.sp, the DAC's filter node set to its diode's voltage; the ring and the
+  phase buffers from the stand-in deck): failed alike. Attempt 3: 300 Newton iterations, a 1 TΩ
+  shunt on every node, or the KLU solver: failed alike. Bisection: the bias with the stand-in
+  VREG solves (dynamic gmin stepping, 6 s), and so does the regulator with a stand-in vbg; the
+  bias feeding the regulator's vbg, with the ring in the deck, does not. Without the ring the two
+  solve directly in 2 s. The DC part with the ring held solves only through the transient
+  operating point, which leaves the DAC's reference filter unsettled (pg 0.55 V from its diode)
+  unless pg is set. Cause: open. Every transient of the bench needs its own operating point too,
+  so a start through a supply ramp in the DC sweep alone would not be enough. Open: the bench
+  keeps its stand-ins (pending tuning-bench-ldo), and the slow and fast figures are not the IP's.
+- **One hold source with an enable factor broke the first operating point** (tuning bench, tt,
+  125 °C, ideal references): 1e6·v(hen)·(hold windows)·(v(itr) − 1.0), zero at the point, failed
+  gmin stepping where the same hold without the factor solved in 5 s. Fix in the deck of the
+  next note: the boundary sweep's second hold is a source of its own, and the carry transients
+  hold vstep at f = 3/8, outside every hold window, and step the code through a pulse.
+- **The carry from code 255 to 256 dips itune by about half for longer than 17 ns** (T10; hand
+  run at tt, 125 °C, schematic, ideal references, vctrl on the loop filter): itune fell from
+  397 µA before the carry to 205 µA averaged over 4 to 10 ns after it, 167 µA at its least
+  (12 ns after) and 215 µA averaged over 12 to 17 ns after, where one LSB more was due. The
+  coarse bits' level shifters pull their switch gates up through a mirrored 5 µA whatever the
+  bit's switch copies (up to 16), so b0 to b7 steer out in a few nanoseconds while b8 steers in
+  over tens. Attempt 1: every shifter device scaled by the bit's switch copies: the tuning
+  bench's operating point at band 8 failed (tt, 125 °C) and the DC sweep failed at band 0 at
+  −40 °C. Attempt 2: only the pull-up and pull-down of the switch gates (xp2, xn2) scaled: band 8
+  solved, but the DC sweep at −40 °C still failed at band 0, vmid, where the unchanged DAC
+  solves. Open: the DAC keeps its shifters, and the tuning bench prints the carries' time error
+  (carry_time_error_ps) for the next issue's model. Next: 31 equal segments of 16 units on a
+  fine bit's shifter each, or a node set of the shifters' nodes in the bench.
+- **The tuning deck with the boundary sweep and the carry transients lost its operating points
+  at −40 °C** (hand runs, tt, schematic, ideal references). The deck added a second DC sweep
+  (codes 16c + 15 and 16c + 16 at vmid for every coarse boundary), five transients across the
+  carries with vctrl on blocks/lpf.sp, and pulse-driven code sources. At 125 °C it ran through
+  in 10.1 CPU minutes: least step across a coarse boundary 4.23 MHz (boundary 30, 0.90 µA of
+  itune), time errors 331, 1033, 2712, 3833 and 1173 ps at the carries from 15, 63, 127, 255 and
+  383, and the locked rows' figures equal to the unchanged deck's (f_vmid_high_ghz 4.0746). At
+  −40 °C attempt 1 (the coarse code and the fine flag as B-source nodes of their own) failed the
+  transient operating point at band 23 (7.1 CPU minutes), and attempt 2 (every bit a step
+  function of the sources alone, which solved that point alone in 4 s) failed the boundary sweep
+  at its code change to 415 (9.4 CPU minutes). Open: the bench keeps its earlier deck, so that
+  the locked rows stay measured, and the boundary row and the carry figure are pending
+  (tuning-coarse-step, banddac-carry). The deck of attempt 2 is in commit 42659b7, with the
+  fault patch banddac_mirror (the MSB's array 224 units, not 256): on a copy with it, the deck
+  read −167.9 MHz for the least boundary step at tt, 125 °C (11.4 CPU minutes).
 - **The divider-step bench ran 64 to 100 CPU minutes a frequency, at tt alone (T9).** Each of
   the 64 transitions took a whole counter cycle of C = 16 or 26 ring periods, and the tune
   currents were tt constants. Fix: benches/spur_steps.sp runs the ring, the multiplexer with its
@@ -426,6 +576,10 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   margin 243.7 ps; tune search 3.4, step runs 11.9 and 16.7 CPU minutes). The driver's stop now comes one reload later. Open: place the mark away from every
   edge, or read the select register's state at the first judged edge, and run tt, slow and fast
   again.
+- **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
+  multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
+  model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
+
 
 ## 12. Phase multiplexer and counters (second review)
 
@@ -497,6 +651,25 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   ring period. This is the T/2 less about 115 ps of clock paths of review T3 (124 ps of half
   period at 4.04 GHz). Not fixed here: a rung r0x on φ0's buffer between rtc and r4
   (architecture, section 1) is for a later change of blocks/phmux.sp.
+- **Fourth attempt at search_divider, not landed** (schematic, by hand). Three changes were
+  tried together. The counters decoded the reload over two periods (single gates find the state
+  two shifts before 01010, into flops on ck, and two levels of nands feed the ld flop), and a
+  deck of the prescaler and counters on a bench clock (C = 26) then counted 25.93 to 26.03 ring
+  periods a cycle at tt, −40 °C (4.9 GHz), at fast, −40 °C (5.9 GHz) and at slow, 125 °C
+  (3.6 GHz), against 28 before, with the decode ready 164 to 168 ps before its clock. A retimer
+  rtd took tc on pck delayed by about 90 ps, because tc reached the multiplexer about 400 ps
+  after pck against a 414 ps prescaler period at 4.83 GHz. A rung r0x on φ0 sat between rtc and
+  r4, with the ladder and every dummy at 150 µA, and the multiplexer then drew 11.93 mA at tt.
+  The divider deck at tt, −40 °C took 83 CPU minutes after a 14-minute start, found the ring at
+  4.848 GHz with 0.309 V of swing, and refused to count, since its two skipped start edges came
+  3.9 ring periods apart. Read from its saved nodes (not a bench figure), the next 32 cycles
+  each counted 26 ring periods, and the least hop margin was 25.4 ps, the final flop's setup on
+  φ0. At slow, 125 °C the start first failed because the search start's stand-ins held the
+  prescaler's bias under its diode. These changes move the divider's latency by about a
+  prescaler period, which run B, the divider-step run and the select register's timing (S4) were
+  not run against, so they are not landed. Open: those runs, the final flop's setup at fast,
+  −40 °C, and a deck short enough for a CI run (34 cycles need about 24 000 time points).
+
 
 ## 13. Blocks bench (benches/blocks.py)
 
