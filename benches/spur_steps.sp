@@ -26,6 +26,7 @@
 .csparam nr_v={nr}
 .csparam seq_v={seq}
 .csparam fast_v={fast}
+.csparam fnom_v={fnom}
 
 * ---- supplies and bias currents
 * Ramp the supplies from zero and start with uic, because the kit's self-heating VBIC returns
@@ -151,14 +152,62 @@ let periods = vector(nx)*0
 let lat = vector(nx)*0
 
 * ---- first edge and a first ring period
+* Find the sequence's first edge by the select register, not by the mark's timing: divider
+* edges fall 0.1 to 0.3 ns after the mark, and at tt, 3.2 GHz one fell on it (Design failures).
+* From a reload before the mark, each edge's pointer is read at r2's next fall, where the
+* register has held it longest. The first nonzero pointer is the sequence's first nonzero entry.
+let dq0 = v(xm.q0_p) - v(xm.q0_n)
+let dq1 = v(xm.q1_p) - v(xm.q1_n)
+let dq2 = v(xm.q2_p) - v(xm.q2_n)
+let lead = 2 - (xs[1] gt 0)
+let scan = vector(6)*0
+let e0 = -1
 let tmk = -1
 meas tran tmk when v(mark)=0.6 rise=1
 if tmk < 0
   let measured = 0
 end
 if measured
-  let e0 = -1
-  meas tran e0 when v(div_p)=v(div_n) rise=1 td=$&tmk
+  let tw = tmk - nr/fnom_v
+  let k = 0
+  while k < 6
+    let tedge = -1
+    meas tran tedge when v(div_p)=v(div_n) rise=1 td=$&tw
+    if tedge < 0
+      let measured = 0
+      break
+    end
+    let scan[k] = tedge
+    let tr2 = -1
+    meas tran tr2 when v(xm.r2_p)=v(xm.r2_n) fall=1 td=$&tedge
+    if tr2 < 0
+      let measured = 0
+      break
+    end
+    let qbit0 = 9
+    let qbit1 = 9
+    let qbit2 = 9
+    meas tran qbit0 find dq0 at=$&tr2
+    meas tran qbit1 find dq1 at=$&tr2
+    meas tran qbit2 find dq2 at=$&tr2
+    if qbit0 = 9 | qbit1 = 9 | qbit2 = 9
+      let measured = 0
+      break
+    end
+    let pk = (qbit0 gt 0) + 2*(qbit1 gt 0) + 4*(qbit2 gt 0)
+    echo scan edge $&k at $&tedge pointer $&pk
+    if pk > 0
+      if pk <> xs[lead] | k < lead
+        let measured = 0
+      else
+        let kfirst = k - lead
+        let e0 = scan[kfirst]
+      end
+      break
+    end
+    let tw = tedge + 0.25/fnom_v
+    let k = k + 1
+  end
   if e0 < 0
     let measured = 0
   end
@@ -327,9 +376,6 @@ end
 * Time a select bit's move from r2's fall after the edge before, to its first 0.1 V of the
 * 0.7 V differential swing. Every bit that changes must move before the next edge.
 if measured
-  let dq0 = v(xm.q0_p) - v(xm.q0_n)
-  let dq1 = v(xm.q1_p) - v(xm.q1_n)
-  let dq2 = v(xm.q2_p) - v(xm.q2_n)
   let margin = 1
   let moves = 0
   let i = 1
