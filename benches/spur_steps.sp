@@ -5,8 +5,9 @@
 
 * Ring, multiplexer (ladder, select register), prescaler and converter on transistors; the
 * terminal count and the P shadow from a bench driver at a short period (benches/steps_seq.v,
-* d_cosim) through kit buffers. At tt, with seq=0, about 13 CPU minutes at 2.0 GHz and 19 at
-* 3.2 GHz; with seq=1 about 3.4 and 5.9.
+* d_cosim) through kit buffers. With seq=0, CPU minutes at 2.0 and 3.2 GHz: 13.6 and about
+* 16.4 at tt, 12.1 and 16.55 at slow, about 18.0 and 21.5 at fast (hand runs). With seq=1,
+* 5.9 for both at tt.
 
 * run, set by benches/measure
 * fast: 0 runs 2.0 GHz, 1 runs 3.2 GHz; itn: the tune current for it at the run's corner

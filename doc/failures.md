@@ -565,17 +565,52 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   13 T. Fix: eight warm-up edges, and a reload every 6 ring periods at 3.2 GHz (4 at 2.0 GHz,
   where every transition held within 5.7 ps after three warm-up edges).
 - **The 3.2 GHz step run's sequence came one edge out of line** (tt, reload every 6 ring
-  periods, eight warm-up edges, 19 CPU minutes). The deck takes as the sequence's first edge
-  the first divider edge after the driver's mark, which rises about 150 ps after the driver's
-  reload; here the edge that carries the sequence's first P fell 4 ps after that mark crossing,
-  too close to tell, and the deck read edge n with the pointer of edge n + 1, so 63 of 63
-  transitions read as errors, and the run ran past its stop before the 64th. Read one edge
-  later, the same log's 63 transitions lie within 3.35 ps (offline, from the run's own edge and
-  period lines). At 2.0 GHz (reload every 4 ring periods) the mark fell well between edges at tt
-  and slow, and at slow so it did at 3.2 GHz too (0 errors of 128, largest 4.5 ps, select
-  margin 243.7 ps; tune search 3.4, step runs 11.9 and 16.7 CPU minutes). The driver's stop now comes one reload later. Open: place the mark away from every
-  edge, or read the select register's state at the first judged edge, and run tt, slow and fast
-  again.
+  periods, eight warm-up edges, 19 CPU minutes). The deck took as the sequence's first edge the
+  first divider edge after the driver's mark, which rises about 150 ps after the driver's
+  reload. The edge that carries the sequence's first P fell 10.5 ps before that mark crossing
+  (39.6475 against 39.658 ns, read in the repeated run below), so the deck read edge n with the
+  pointer of edge n + 1, 63 of 63 transitions read as errors, and the run ran past its stop
+  before the 64th. At tt and slow, 2.0 GHz, and at slow, 3.2 GHz, the divider's edges fell 0.1
+  to 0.3 ns after the mark, so those runs were in line. Fix: the deck no longer takes the first
+  edge by the mark's timing. From one reload before the mark it reads each divider edge's
+  pointer from the select register (q0 to q2 at rung r2's next fall, where the register has held
+  that pointer longest). The first edge with a nonzero pointer carries the sequence's first
+  nonzero entry (its third edge, or its second in the phase-error sequence), which places the
+  sequence's first edge. A nonzero pointer other than that entry, or one too early, stops the
+  run unmeasured. The driver's stop
+  comes one reload after the last judged edge. The repeated tt run took the edge at 39.6475 ns
+  as the first, and its 64 transitions at 3.2 GHz lay within 3.35 ps, as the earlier run's log
+  had given when read one edge later.
+- **Two step runs side by side counted the first's CPU minutes again in the second's** (tt,
+  hand run of the spur bench with --steps-only). Each run's CPU minutes came from the bench
+  process's children's usage before and after its ngspice, which takes in every child that ends
+  in between, so the 3.2 GHz run read 29.98 CPU minutes, of which 13.6 were the 2.0 GHz run's.
+  Fix: each step run in a forked process of its own, whose children are its own ngspice alone.
+  The repeated slow run read 12.1 and 16.55 CPU minutes.
+- **The short step runs at tt, slow and fast** (hand runs of the spur bench with --steps-only,
+  schematic, the select register's alignment above). tt: tune currents 226.7 and 394.3 µA, ring
+  1.9757 and 3.1771 GHz, 0 errors of 128, largest error 2.02 and 3.35 ps, select margin 318.0
+  and 215.8 ps; CPU minutes 1.24 for the tune search, 13.6 at 2.0 GHz and about 16.4 at 3.2 GHz
+  (29.98 less the 2.0 GHz run's 13.6, by the note above). slow: 286.6 and 523.7 µA, ring 1.9792
+  and 3.1698 GHz, 0 errors of 128, largest 4.76 and 4.50 ps, select margin 349.4 and 243.7 ps;
+  2.81, 12.1 and 16.55 CPU minutes. fast: 194.3 and 317.5 µA, ring 1.9593 and 3.1611 GHz, no
+  error in either run (largest 1.77 and 1.87 ps), select margin 294.1 and 194.9 ps; 2.1, about
+  18.0 and about 21.5 CPU minutes (the two runs' wall minutes, as their ngspice ran at one CPU
+  each), 41.6 in all, over the about 35 a corner that CI's time leaves the spur bench besides
+  the shared block decks. The fast figures are not judged, by the next note.
+- **At fast the 2.0 GHz step run's ring ran 2.03% slow** (hand run above). The tune search
+  (benches/spur_tune.sp: the ring with its twelve phase buffers, from its operating point, over
+  the 5 ns after it) put 2.000 GHz at 194.3 µA, but in the step run the same current gave 1.9593
+  GHz over the judged edges, and the bench refuses a ring outside 2% of its frequency, so it
+  prints no step figure at fast. The step run's ring is slower at every corner (tt 1.2%, slow
+  1.0%, fast 2.0% at 2.0 GHz; 0.7%, 0.9% and 1.2% at 3.2 GHz) and still slows across the run
+  (−3640 ppm at fast, 2.0 GHz, −1422 ppm at fast, 3.2 GHz, and −215 to −768 ppm at tt and slow).
+  Cause: not found. The step run differs from the tune search in its start (supplies ramped from
+  zero under uic, the swing reference preset, devices without their self-heating's operating
+  point) and in the loads behind the phase buffers (the whole multiplexer, the prescaler and
+  both converters). Open: a tune search on the step run's own start and loads, or a second step
+  run at a current corrected by the first run's frequency, either within the bench's CPU
+  minutes.
 - **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
   multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
   model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
