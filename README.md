@@ -75,9 +75,9 @@ The results at tt are listed in the following table.
 | end bands at vmid, fine at mid, −40 °C (f_vmid_low_ghz, f_vmid_high_ghz) | 1.567 and 4.830 GHz | tuning | schematic |
 | end bands at vmid, 125 °C | 1.350 and 4.074 GHz | tuning | schematic |
 | fine LSB, worst band, −40 / 125 °C | 0.564% / 0.532% of f | tuning | schematic |
-| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 | spur | schematic |
-| worst divider step error, 2.0 / 3.2 GHz | 2.02 / 3.25 ps | spur | schematic |
-| select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 313.2 / 213.8 ps | spur | schematic |
+| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 (slow 0; fast not judged) | spur, short step runs by hand | schematic |
+| worst divider step error, 2.0 / 3.2 GHz | 2.02 / 3.35 ps (slow 4.76 / 4.50 ps) | spur, short step runs by hand | schematic |
+| select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 318.0 / 215.8 ps (slow 349.4 / 243.7 ps) | spur, short step runs by hand | schematic |
 | closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.85 to 3.67 MHz | blocks | model |
 | least phase margin (pm_min_deg) | 59.2° | blocks | model |
 | rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 9.62 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
@@ -154,8 +154,16 @@ ladder's first hop sat within 12 ps of its clock at both. A whole run takes 60 t
 a temperature, so the tuning bench runs it only by hand, and search_divider stays open. A
 two-period reload decode in the counters, a retimer of tc and a rung r0x counted 26 in 32 cycles
 at tt, −40 °C in a hand run, but they move the divider's latency and are not landed until run B
-and the divider-step run are run against them (Design failures, section 12). The same holds for
-a divider-step run with a short terminal-count period (section 11).
+and the divider-step run are run against them (Design failures, section 12).
+
+The spur bench's divider-step runs take the terminal count and the pointer from a bench driver
+every 4 ring periods at 2.0 GHz and every 6 at 3.2 GHz, on the ring, the multiplexer with its
+ladder and select register, the prescaler and both converters, at tune currents that a search on
+the ring finds at the run's corner (review T9). Each run finds its sequence's first edge by the
+pointer in the select register. In hand runs of the step runs (schematic), every transition held
+within T/16 at tt and slow. At fast both runs held every transition within 1.9 ps, but the
+2.0 GHz run's ring ran 2.03% below 2.0 GHz, outside the bench's 2% window, so the bench prints no
+step figure there and divider_steps stays open (Design failures, section 11).
 
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
 the bias and the regulator on transistors its deck finds no operating point (review T2, three
@@ -187,6 +195,11 @@ it, and run B took 43 minutes against 21 to 30 in earlier runs, for a cause not 
 minutes each, because the first key of a shared deck named the bench (Design failures, "Run
 time"). From this landing on each deck runs once a corner, which takes about 170 CPU minutes
 off a run by estimate, not yet measured in a whole run.
+
+The spur bench's short step runs replace its long ones. In hand runs, the tune search and the
+two step runs took 31.2 CPU minutes at tt, 31.5 at slow and 41.6 at fast (Design failures,
+section 11), not yet measured in a whole run. At tt the shared block decks and the model come
+on top of them, and at slow and fast the bench stops after the step figures.
 
 
 ## Swap series
