@@ -603,14 +603,19 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   the 5 ns after it) put 2.000 GHz at 194.3 µA, but in the step run the same current gave 1.9593
   GHz over the judged edges, and the bench refuses a ring outside 2% of its frequency, so it
   prints no step figure at fast. The step run's ring is slower at every corner (tt 1.2%, slow
-  1.0%, fast 2.0% at 2.0 GHz; 0.7%, 0.9% and 1.2% at 3.2 GHz) and still slows across the run
-  (−3640 ppm at fast, 2.0 GHz, −1422 ppm at fast, 3.2 GHz, and −215 to −768 ppm at tt and slow).
-  Cause: not found. The step run differs from the tune search in its start (supplies ramped from
-  zero under uic, the swing reference preset, devices without their self-heating's operating
-  point) and in the loads behind the phase buffers (the whole multiplexer, the prescaler and
-  both converters). Open: a tune search on the step run's own start and loads, or a second step
-  run at a current corrected by the first run's frequency, either within the bench's CPU
-  minutes.
+  1.0%, fast 2.0% at 2.0 GHz; 0.7%, 0.9% and 1.2% at 3.2 GHz) and speeds up slowly across the
+  run (its last periods shorter than its first by 3640 ppm at fast, 2.0 GHz, 1422 ppm at fast,
+  3.2 GHz, and 215 to 768 ppm at tt and slow). Cause: the step run's start. The same ring and
+  loads as the tune search's, started as the step run starts (supplies and tune current ramped
+  from zero in 2 ns under uic, the swing reference preset to −0.46 V; benches/spur_start.sp by
+  hand, --start-check), ran at 1.9552 and 3.1582 GHz at fast and 1.9734 and 3.1762 GHz at tt
+  over 35 to 45 ns, within 0.12% of the step runs' first periods there (1.9545, 3.1594, 1.9756
+  and 3.1759 GHz), so the multiplexer, prescaler and converters behind the phase buffers do not
+  move it. Those runs took 2.11, 0.77 and 1.33 CPU minutes at fast and 1.8, 0.58 and 0.99 at tt
+  (tune search, 2.0 and 3.2 GHz). Open: a tune search that ends on the step run's start, for
+  example one correction at each frequency on benches/spur_start.sp with the slope of the search
+  from the operating point, then tt, slow and fast again. It would add about 2 to 4 CPU minutes
+  a corner, and fast is already over its 35.
 - **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
   multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
   model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
