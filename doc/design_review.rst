@@ -223,9 +223,11 @@ The table below lists every finding.
        samples would pass CI's limit.
      - medium
      - Each block deck runs once a signoff run and corner, shared by the benches that read it.
-       The divider-step run with a short terminal-count period, and samples that run only the decks
-       their rows read, are open.
-     - The README's table of each bench's CPU minutes a corner beside the run's wall time.
+       The divider-step runs take a short terminal-count period and run at every corner (31 to 42
+       CPU minutes a corner by hand). At fast the 2.0 GHz run's ring runs 2% slow from its start,
+       and samples that run only the decks their rows read are not run yet; both are open.
+     - The README's table of each bench's CPU minutes a corner beside the run's wall time; rows
+       divider_steps and select_margin at every corner that the spur bench judges.
    * - T10
      - A tracking carry through the band DAC's slow shifters dips the tail current, about 3 ns of
        detector error at the carry 255 to 256.
