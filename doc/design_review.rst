@@ -226,7 +226,7 @@ The table below lists every finding.
        The divider-step runs take a short terminal-count period and run at every corner (31 to 42
        CPU minutes a corner by hand). At fast the 2.0 GHz run's ring runs 2% slow from its start,
        and samples that run only the decks their rows read are not run yet; both are open.
-     - The README's table of each bench's CPU minutes a corner beside the run's wall time; rows
+     - The README's table of each bench's CPU minutes a corner beside the run's wall time; row
        divider_steps at every corner and row select_margin at tt.
    * - T10
      - A tracking carry through the band DAC's slow shifters dips the tail current, about 3 ns of
