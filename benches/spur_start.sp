@@ -3,9 +3,9 @@
 * spur_start: ring frequency from the step run's start
 * ------------------------------------------------------------------------------------------
 
-* By hand (benches/measure spur --start-check): the ring and loads of benches/spur_tune.sp,
-* started as benches/spur_steps.sp starts, at one tune current. 0.6 to 1.3 CPU minutes a run
-* (tt, fast).
+* By hand (benches/measure spur --start-check, --start-tune): the ring and loads of
+* benches/spur_tune.sp, started as benches/spur_steps.sp starts, at one tune current. 0.6 to
+* 1.3 CPU minutes a run (tt, fast).
 
 * run, set by benches/measure
 .param fnom=2.0g

@@ -163,7 +163,11 @@ the ring finds at the run's corner (review T9). Each run finds its sequence's fi
 pointer in the select register. In hand runs of the step runs (schematic), every transition held
 within T/16 at tt and slow. At fast both runs held every transition within 1.9 ps, but the
 2.0 GHz run's ring ran 2.03% below 2.0 GHz, outside the bench's 2% window, so the bench prints no
-step figure there and divider_steps stays open (Design failures, section 11).
+step figure there and divider_steps stays open (Design failures, section 11). The ring runs
+slow from the step run's start, not from its loads. A hand run at fast with the tune currents
+corrected on the ring from that start (--start-tune) held every transition, with the rings at
+2.0028 and 3.2009 GHz and a least select margin of 193.0 ps, in 49.8 CPU minutes. That search
+is not yet the bench's default.
 
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
 the bias and the regulator on transistors its deck finds no operating point (review T2, three
