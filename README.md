@@ -166,8 +166,9 @@ within T/16 at tt and slow. At fast both runs held every transition within 1.9 p
 step figure there and divider_steps stays open (Design failures, section 11). The ring runs
 slow from the step run's start, not from its loads. A hand run at fast with the tune currents
 corrected on the ring from that start (--start-tune) held every transition, with the rings at
-2.0028 and 3.2009 GHz and a least select margin of 193.0 ps, in 49.8 CPU minutes. That search
-is not yet the bench's default.
+2.0028 and 3.2009 GHz and a least select margin of 193.0 ps, in 49.8 CPU minutes, and so did
+one at tt (2.0024 and 3.2008 GHz, 214.5 ps, 36.5 CPU minutes). That search is not yet the
+bench's default, since slow has not run with it.
 
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
 the bias and the regulator on transistors its deck finds no operating point (review T2, three
