@@ -619,18 +619,18 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
 - **Attempt: tune currents corrected on the ring from the step run's start** (fast and tt, hand
   runs of the spur bench with --steps-only --start-tune, schematic). After the search from the
   operating point, each current is corrected by secant steps on benches/spur_start.sp, from the
-  search's last slope, to within 0.2% over 35 to 45 ns: 194.3 to 198.5 µA (1.9552 to 1.9992 GHz)
-  and 317.5 to 322.0 µA (3.1582 to 3.1977 GHz), in two runs each. The step runs then ran the
-  ring at 2.0028 and 3.2009 GHz with no error of 128 (largest 1.74 and 1.94 ps) and a select
-  margin of 288.2 and 193.0 ps. CPU minutes: 8.74 for both searches (about 6.6 of them the four
-  runs from the start, two of which repeat the currents of the search from the operating point),
-  18.18 and 22.86 for the step runs, 49.8 in all, against about 35. At tt the same search moved
-  226.7 to 230.0 µA and 394.3 to 398.1 µA, and the step runs ran the ring at 2.0024 and 3.2008
-  GHz with no error of 128 (largest 1.54 and 3.27 ps) and a select margin of 314.5 and 214.5 ps,
-  in 6.18, 13.59 and 16.74 CPU minutes (36.5 in all). Not the bench's default: slow has not run
-  with it, and at fast it is further over the CPU minutes. Next: one correction run a frequency,
-  without the repeated runs, and a shorter start of the step runs, then tt, slow and fast with
-  it.
+  search's last slope, to within 0.2% over 35 to 45 ns. At fast it moved 194.3 to 198.5 µA
+  (1.9552 to 1.9992 GHz) and 317.5 to 322.0 µA (3.1582 to 3.1977 GHz), in two runs each. The
+  step runs then ran the ring at 2.0028 and 3.2009 GHz with no error of 128 (largest 1.74 and
+  1.94 ps) and a select margin of 288.2 and 193.0 ps. CPU minutes: 8.74 for both searches (about
+  6.6 of them the four runs from the start, two of which repeat the currents of the search from
+  the operating point), 18.18 and 22.86 for the step runs, 49.8 in all, against about 35. At tt
+  the same search moved 226.7 to 230.0 µA and 394.3 to 398.1 µA, and the step runs ran the ring
+  at 2.0024 and 3.2008 GHz with no error of 128 (largest 1.54 and 3.27 ps) and a select margin
+  of 314.5 and 214.5 ps, in 6.18, 13.59 and 16.74 CPU minutes (36.5 in all). Not the bench's
+  default: slow has not run with it, and at fast it is further over the CPU minutes. Next: one
+  correction run a frequency, without the repeated runs, and a shorter start of the step runs,
+  then tt, slow and fast with it.
 - **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
   multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
   model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
