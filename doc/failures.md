@@ -535,23 +535,105 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   (tuning-coarse-step, banddac-carry). The deck of attempt 2 is in commit 42659b7, with the
   fault patch banddac_mirror (the MSB's array 224 units, not 256): on a copy with it, the deck
   read −167.9 MHz for the least boundary step at tt, 125 °C (11.4 CPU minutes).
-- **A short divider-step run, tried and not landed** (review T9). The 64 transitions ran on the
-  ring, the multiplexer with its ladder and select register, the prescaler with its modulus held
-  and both converters, the terminal count and the P shadow coming from a bench driver through
-  kit buffers every 4 ring periods at 2.0 GHz and every 6 at 3.2 GHz, and the tune currents from
-  a secant search on the ring at the corner (286.6 and 523.7 µA at slow, 226.7 and 394.3 µA at
-  tt). At slow it gave 0 errors of 128 (largest 4.8 and 4.5 ps) and a select margin of 243.7 ps
-  in 31.9 CPU minutes with the search, and at tt 0 errors at 2.0 GHz (5.7 ps, margin 317 ps). At
-  tt and 3.2 GHz the deck took as the sequence's first edge the first divider edge after the
-  driver's mark, and that edge fell 4 ps after the mark, so it read edge n with the pointer of
-  edge n + 1 and counted 63 of 63 transitions as errors. Read one edge later, the same log's
-  transitions lie within 3.35 ps. The prescaler also left its balanced start only after 22 to
-  35 ns, a sixth of each run, and five kicks and initial conditions did not start it sooner.
-  Because a row met at tt would fail on the misaligned run, the spur bench keeps its long
-  divider-step run. Open: a mark away from every edge, or the select register's state read at
-  the first judged edge, then tt, slow and fast again. With the same runs' edge delays and the
-  taps φ0 and φ1 swapped into the multiplexer, the model's frac_spur_dbc read −20.4 dBc at tt
-  (model, by hand), so the swapped-taps fault is caught by that row once the short run lands.
+- **The divider-step bench ran 64 to 100 CPU minutes a frequency, at tt alone (T9).** Each of
+  the 64 transitions took a whole counter cycle of C = 16 or 26 ring periods, and the tune
+  currents were tt constants. Fix: benches/spur_steps.sp runs the ring, the multiplexer with its
+  ladder and select register, the prescaler (modulus held) and both converters, with the
+  terminal count and the P shadow from a bench driver (benches/steps_seq.v through d_cosim and
+  kit buffers, clocked by the counters' own converter on pck) every 2 prescaler periods, 4 ring
+  periods; a period then holds 4T and the pointer's move, with no wrap. The tune currents for
+  2.0 and 3.2 GHz come from a secant search on the ring with its phmux loads at the run's corner
+  (benches/spur_tune.sp, about 1.3 CPU minutes). The output buffer's CMOS stages are left out
+  and its input stands as phmux's own follower stand-in (d3x).
+- **The first short step run never started its sequence** (tt, 3.2 GHz, 14 CPU minutes to its
+  stop time). d_cosim lists an input vector's high bit first, and the deck gave the driver's
+  clock to its sequence bit. Fix: the ports in d_cosim's order.
+- **The short step run spends its first 22 to 35 ns in start-up.** The ring runs from 3 ns,
+  but the prescaler leaves its balanced start only at about 22 ns (pck 2 mV at 15 ns, growing
+  about twofold a nanosecond), so about a sixth of each run's time points come before the first
+  judged edge. Tried, without effect on the prescaler: an initial condition on the ring's
+  outputs, initial conditions on the prescaler's first flop, a 1 ns pulse on mc through a kit
+  buffer at 11 and at 13 ns, and the swing loop's nodes preset (that run stopped after 14 time
+  points). A run with the tstop of a 12 ns start-up stopped at transition 57 and was repeated
+  with tstop bounding 45 ns of start-up. Open: a start from a running state.
+- **One 3.2 GHz period came a whole ring period short** (tt, 15.9 CPU minutes a run). With a
+  reload every 4 ring periods and two warm-up edges, transition 5 (P 2 to 0) read −316 ps and
+  every other transition within 3.9 ps; with a reload every 6 and three warm-up edges,
+  transition 1 (P 0 to 0) read −314 ps and every other within 3.4 ps. Both fell within about
+  6 ns of the prescaler's start, while its output still grows, where the ladder's first hop
+  (rtc on pck to r4 on φ4) has about 40 ps to spare at 3.2 GHz (T3); the IP's shortest count is
+  13 T. Fix: eight warm-up edges, and a reload every 6 ring periods at 3.2 GHz (4 at 2.0 GHz,
+  where every transition held within 5.7 ps after three warm-up edges).
+- **The 3.2 GHz step run's sequence came one edge out of line** (tt, reload every 6 ring
+  periods, eight warm-up edges, 19 CPU minutes). The deck took as the sequence's first edge the
+  first divider edge after the driver's mark, which rises about 150 ps after the driver's
+  reload. The edge that carries the sequence's first P fell 10.5 ps before that mark crossing
+  (39.6475 against 39.658 ns, read in the repeated run below), so the deck read edge n with the
+  pointer of edge n + 1, 63 of 63 transitions read as errors, and the run ran past its stop
+  before the 64th. At tt and slow, 2.0 GHz, and at slow, 3.2 GHz, the divider's edges fell 0.1
+  to 0.3 ns after the mark, so those runs were in line. Fix: the deck no longer takes the first
+  edge by the mark's timing. From one reload before the mark it reads each divider edge's
+  pointer from the select register (q0 to q2 at rung r2's next fall, where the register has held
+  that pointer longest). The first edge with a nonzero pointer carries the sequence's first
+  nonzero entry (its third edge, or its second in the phase-error sequence), which places the
+  sequence's first edge. A nonzero pointer other than that entry, or one too early, stops the
+  run unmeasured. The driver's stop
+  comes one reload after the last judged edge. The repeated tt run took the edge at 39.6475 ns
+  as the first, and its 64 transitions at 3.2 GHz lay within 3.35 ps, as the earlier run's log
+  had given when read one edge later.
+- **Two step runs side by side counted the first's CPU minutes again in the second's** (tt,
+  hand run of the spur bench with --steps-only). Each run's CPU minutes came from the bench
+  process's children's usage before and after its ngspice, which takes in every child that ends
+  in between, so the 3.2 GHz run read 29.98 CPU minutes, of which 13.6 were the 2.0 GHz run's.
+  Fix: each step run in a forked process of its own, whose children are its own ngspice alone.
+  The repeated slow run read 12.1 and 16.55 CPU minutes.
+- **The short step runs at tt, slow and fast** (hand runs of the spur bench with --steps-only,
+  schematic, the select register's alignment above). tt: tune currents 226.7 and 394.3 µA, ring
+  1.9757 and 3.1771 GHz, 0 errors of 128, largest error 2.02 and 3.35 ps, select margin 318.0
+  and 215.8 ps; CPU minutes 1.24 for the tune search, 13.6 at 2.0 GHz and about 16.4 at 3.2 GHz
+  (29.98 less the 2.0 GHz run's 13.6, by the note above). slow: 286.6 and 523.7 µA, ring 1.9792
+  and 3.1698 GHz, 0 errors of 128, largest 4.76 and 4.50 ps, select margin 349.4 and 243.7 ps;
+  2.81, 12.1 and 16.55 CPU minutes. fast: 194.3 and 317.5 µA, ring 1.9593 and 3.1611 GHz, no
+  error in either run (largest 1.77 and 1.87 ps), select margin 294.1 and 194.9 ps; 2.1, about
+  18.0 and about 21.5 CPU minutes (the two runs' wall minutes, as their ngspice ran at one CPU
+  each), 41.6 in all, over the about 35 a corner that CI's time leaves the spur bench besides
+  the shared block decks. The fast figures are not judged, by the next note.
+- **At fast the 2.0 GHz step run's ring ran 2.03% slow** (hand run above). The tune search
+  (benches/spur_tune.sp: the ring with its twelve phase buffers, from its operating point, over
+  the 5 ns after it) put 2.000 GHz at 194.3 µA, but in the step run the same current gave 1.9593
+  GHz over the judged edges, and the bench refuses a ring outside 2% of its frequency, so it
+  prints no step figure at fast. The step run's ring is slower at every corner (tt 1.2%, slow
+  1.0%, fast 2.0% at 2.0 GHz; 0.7%, 0.9% and 1.2% at 3.2 GHz) and speeds up slowly across the
+  run (its last periods shorter than its first by 3640 ppm at fast, 2.0 GHz, 1422 ppm at fast,
+  3.2 GHz, and 215 to 768 ppm at tt and slow). Cause: the step run's start. The same ring and
+  loads as the tune search's, started as the step run starts (supplies and tune current ramped
+  from zero in 2 ns under uic, the swing reference preset to −0.46 V; benches/spur_start.sp by
+  hand, --start-check), ran at 1.9552 and 3.1582 GHz at fast and 1.9734 and 3.1762 GHz at tt
+  over 35 to 45 ns, within 0.12% of the step runs' first periods there (1.9545, 3.1594, 1.9756
+  and 3.1759 GHz), so the multiplexer, prescaler and converters behind the phase buffers do not
+  move it. Those runs took 2.11, 0.77 and 1.33 CPU minutes at fast and 1.8, 0.58 and 0.99 at tt
+  (tune search, 2.0 and 3.2 GHz). Open: a tune search that ends on the step run's start, for
+  example one correction at each frequency on benches/spur_start.sp with the slope of the search
+  from the operating point, then tt, slow and fast again. It would add about 2 to 4 CPU minutes
+  a corner, and fast is already over its 35.
+- **Attempt: tune currents corrected on the ring from the step run's start** (fast and tt, hand
+  runs of the spur bench with --steps-only --start-tune, schematic). After the search from the
+  operating point, each current is corrected by secant steps on benches/spur_start.sp, from the
+  search's last slope, to within 0.2% over 35 to 45 ns. At fast it moved 194.3 to 198.5 µA
+  (1.9552 to 1.9992 GHz) and 317.5 to 322.0 µA (3.1582 to 3.1977 GHz), in two runs each. The
+  step runs then ran the ring at 2.0028 and 3.2009 GHz with no error of 128 (largest 1.74 and
+  1.94 ps) and a select margin of 288.2 and 193.0 ps. CPU minutes: 8.74 for both searches (about
+  6.6 of them the four runs from the start, two of which repeat the currents of the search from
+  the operating point), 18.18 and 22.86 for the step runs, 49.8 in all, against about 35. At tt
+  the same search moved 226.7 to 230.0 µA and 394.3 to 398.1 µA, and the step runs ran the ring
+  at 2.0024 and 3.2008 GHz with no error of 128 (largest 1.54 and 3.27 ps) and a select margin
+  of 314.5 and 214.5 ps, in 6.18, 13.59 and 16.74 CPU minutes (36.5 in all). Not the bench's
+  default: slow has not run with it, and at fast it is further over the CPU minutes. Next: one
+  correction run a frequency, without the repeated runs, and a shorter start of the step runs,
+  then tt, slow and fast with it.
+- **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
+  multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
+  model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
 
 
 ## 12. Phase multiplexer and counters (second review)
@@ -721,6 +803,16 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   run A's figures to fracn_model quoted, as Python's repr of their text, and the tool's number
   parser threw past its error handling. Fix: the figures go as printed, and the tool refuses a
   garbled number with its usage line (test model_cli_garbled_option).
+- **The model's parameters stand at tt alone.** The blocks bench refuses slow and fast, because
+  three decks hold tt settings: blocks_edge starts the ring at tt's 231 and 400 µA and trims it
+  with tt's 7.1 MHz/µA, blocks_ring trims to 3.2 GHz in one step with the same gain, and
+  blocks_ripple holds the divider lag that locks at tt. The spur bench no longer runs
+  blocks_edge: its own step runs give each pointer's edge delay at the corner's searched tune
+  currents (spur bench by hand at tt: 149.5 to 151.2 ps at 2.0 GHz, schematic; the edge deck gave
+  149.0 to 150.7 ps in a loop-bench run at tt on the main branch). It
+  runs every other deck at its corner, but these were not run at slow and fast by hand, so
+  frac_spur_corners and ref_spur stay open there; the ripple deck's lag stays tt's until the
+  pump's pulse bench replaces it.
 
 ## 14. Loop model
 
