@@ -323,6 +323,16 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   run B 43 (21 to 30 before, cause not found). The spur bench's divider-step runs took about 95
   CPU minutes each. Fix so far: the shared block decks, which take the copies off. Open: run B's
   time and the divider-step run with a short terminal-count period.
+- **The loop's chain of runs sets the whole run's time.** A hand run of the loop bench at tt on
+  2a3a7da (about eight ngspice runs on the machine beside it) took 2.7 minutes for the operating
+  point, 24 for the ring fit, 4.5 for run A's probe, then 18.5 for run A to the step, 11.5 for
+  run B's probe (7.7 ns of start) and 42.2 for run B, against 60.9 for run A beside them. Its
+  figures equal the clean-clone run's (16.80 ppm, step 51.1 ps and 744 ns, run B 0 and 0,
+  77.79 mW). Fix: the ring fit runs its four tune currents side by side, one ngspice each (about
+  10 CPU minutes each by hand, the same 2.75719 GHz at 320 uA and 3.92927 against 3.92645 GHz
+  at 500 uA), the model's block decks run after runs A and B, where the blocks bench has run
+  them, and the loop bench comes first in the configuration. Open: run B's probe, which repeats
+  its first 7.7 ns.
 
 ## 10. Loop runs
 
