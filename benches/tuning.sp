@@ -41,22 +41,25 @@ bsh3 ph3_p ph3_n i = v(hold)*(v(ph3_p) - v(ph3_n))
 * vctrl is 1.4 V plus the offset held by vctl.
 vstep vstep 0 0.625
 
+* the sweep's held steps below 0.125 stand at band 0, 0.9 V
+bvs vs 0 v = max(v(vstep), 0.125)
+
 * Vctrl through 6 k (the loop filter's R1)
 * Vctrl is a serpentine (0.9, 1.4, 1.9 V in even bands, back down in odd bands), so that no step
 * of the one sweep moves both the code and Vctrl.
-bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
-+ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))
+bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vs) - floor(v(vs)) - 0.625)))
++ *(1 - 2*(floor(v(vs)) - 2*floor(v(vs)/2)))
 vctl vctl_s vctl_w 0
 rctl vctl_s vctrl 6k
 
 * codes
 * Coarse bits are the binary digits of the integer part of vstep, fine bits hold mid code (8).
 * Each bit reaches the DAC through 1 k and a kit buffer on VDDD.
-bb8 b8s 0 v = {vddd}*(floor(v(vstep)/16) - 2*floor(v(vstep)/32))
-bb7 b7s 0 v = {vddd}*(floor(v(vstep)/8) - 2*floor(v(vstep)/16))
-bb6 b6s 0 v = {vddd}*(floor(v(vstep)/4) - 2*floor(v(vstep)/8))
-bb5 b5s 0 v = {vddd}*(floor(v(vstep)/2) - 2*floor(v(vstep)/4))
-bb4 b4s 0 v = {vddd}*(floor(v(vstep)) - 2*floor(v(vstep)/2))
+bb8 b8s 0 v = {vddd}*(floor(v(vs)/16) - 2*floor(v(vs)/32))
+bb7 b7s 0 v = {vddd}*(floor(v(vs)/8) - 2*floor(v(vs)/16))
+bb6 b6s 0 v = {vddd}*(floor(v(vs)/4) - 2*floor(v(vs)/8))
+bb5 b5s 0 v = {vddd}*(floor(v(vs)/2) - 2*floor(v(vs)/4))
+bb4 b4s 0 v = {vddd}*(floor(v(vs)) - 2*floor(v(vs)/2))
 vb3 b3s 0 {vddd}
 vb2 b2s 0 0
 vb1 b1s 0 0
@@ -140,7 +143,7 @@ xwa3n a3_n 0 cparasitic c=10f
 
 * hold
 * Hold itr at 1.0 V through 1e6 S at f = 1/8, the sweep step in which the code changes, but
-* not at the first step (vstep 0.125). A code change swings the DAC's level shifters and
+* not in the sweep's first five steps (vstep below 0.3). A code change swings the DAC's level shifters and
 * steering switches through volts in the first Newton iterations, and itune carries that swing
 * into the ring, whose npn13G2 junctions and self-heating then do not recover within the
 * iteration limit. With itr held, the DAC settles alone and the ring then takes the new current
@@ -150,7 +153,7 @@ bhold itr 0 i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*u(v(vstep) - 0.3)
 
 * first solve
 * holds.inc holds every node of the bias and of the regulator to benches/tuning_op.sp's point
-* through 1e6 S at the first step, and the bias also in each code change, where its point is
+* in the sweep's first five steps, and the bias also through 1e6 S in each code change, where its point is
 * the same at every band. Through each transient's operating point (tflag 1) it holds the bias
 * there and the regulator at the sweep's point of that band and Vctrl (sources vtr). No hold
 * is active at a measured point or after a transient's first time step.
@@ -162,15 +165,15 @@ vtflag tflag 0 0
 .control
 set noaskquit
 * ------------------------------------------------ 1) DC: 32 bands x 3 Vctrl
-* One sweep of 128 steps: band 0 at 0.9 V with the bias and the regulator held, then four a
-* band, the code change under the hold and then the three Vctrl values. The itr hold is off at
-* the first step, because a first operating point under it failed gmin stepping at -40 C, and
-* the first measured point releases the bias and the regulator. A nested sweep would restart
+* One sweep of 132 steps: five at band 0, 0.9 V that release the bias and the regulator from
+* 1e6 S to 0.01 S by factors of 100, then four a band, the code change under the hold and then
+* the three Vctrl values. At fast, -40 C a release in one step failed. The itr hold is off in
+* the first five, because a first operating point under it failed gmin stepping at -40 C. A nested sweep would restart
 * each inner sweep from a junction initialisation, which needed gmin stepping at every band and
 * failed at 125 C.
 setplot const
 let npoints = 0
-dc vstep 0.125 31.875 0.25
+dc vstep -0.875 31.875 0.25
 let itn = i(vim)
 let vmn = v(vmid)
 let vcn = v(vctrl)
@@ -178,7 +181,7 @@ let code = (16*v(b8s) + 8*v(b7s) + 4*v(b6s) + 2*v(b5s) + v(b4s))/v(vddd)
 * regulator nodes (benches/measure)
 setplot const
 let npoints = length(dc1.itn)
-if npoints <> 128
+if npoints <> 132
   echo "Error: tuning: the DC sweep stopped before its end"
   quit 1
 end
@@ -191,9 +194,9 @@ let bad = 0
 let c = 0
 while c < 32
   let odd = c - 2*floor(c/2)
-  let slo = 4*c + 2*odd + 1
-  let smd = 4*c + 2
-  let shi = 4*c + 3 - 2*odd
+  let slo = 4*c + 2*odd + 5
+  let smd = 4*c + 6
+  let shi = 4*c + 7 - 2*odd
   let ilo[c] = dc1.itn[slo]
   let i14[c] = dc1.itn[smd]
   let ihi[c] = dc1.itn[shi]
@@ -284,12 +287,12 @@ while p < 6
 
 * regulator held at the sweep's point through the operating point
   let odd = bnd - 2*floor(bnd/2)
-  let sdc = 4*bnd + 2
+  let sdc = 4*bnd + 6
   if tvc[p] = 0.9
-    let sdc = 4*bnd + 2*odd + 1
+    let sdc = 4*bnd + 2*odd + 5
   end
   if tvc[p] = 1.9
-    let sdc = 4*bnd + 3 - 2*odd
+    let sdc = 4*bnd + 7 - 2*odd
   end
 * regulator targets (benches/measure)
 
