@@ -5,34 +5,23 @@
 * buffers. A DC sweep gives itune for every coarse band at three Vctrl values, six transients
 * give f against itune, and every band's f is read on the polynomial through those points.
 *
-* The bias and the regulator are on transistors, and vim reads the ring's itune. Their own
-* operating point needs ngspice's transient op, which cannot settle while the ring oscillates,
-* so benches/measure first solves them with the ring by its DC load (benches/tuning_op.sp) and
-* writes nodeset.inc and holds.inc from that point.
+* VREG, vmid and the 20 uA references are bench sources, and vim reads the ring's itune. With
+* blocks/ldo.sp and blocks/bias.sp in the deck no operating point is found once the ring is in
+* it, because their own operating point needs ngspice's transient op, which cannot settle while
+* the ring oscillates.
 
 vvdda vdda_s 0 {vdd}
 rvdda vdda_s vdda 0.5
 vvddd vddd 0 {vddd}
-
-* bias and regulator, as top/fracn_top.sp
-xben en vddd vddd 0 sg13g2_buf_1
-xbias vdda 0 vbg ib_ldo ibd ibv ib_cp ib_vwin phmux ib_presc ib_div ib_cnt ib_ob bias
-xldo vdda 0 vbg ib_ldo en vreg vmid ldo
-xsink4 ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=2u
-xsink5 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
-xsink7 ib_presc ib_presc 0 0 sg13_hv_nmos w=2u l=2u
-xsink8 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=2u
-xsink9 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
-xsink10 ib_ob ib_ob 0 0 sg13_hv_nmos w=2u l=2u
-
-* ring held balanced
-* Short each phase pair through 1 S in the DC sweep and in each transient's operating point.
-* vhold drops to zero at 1 ps. At the balanced point p equals n, so the short carries no current.
-vhold hold 0 pwl(0 1 1p 0)
-bsh0 ph0_p ph0_n i = v(hold)*(v(ph0_p) - v(ph0_n))
-bsh1 ph1_p ph1_n i = v(hold)*(v(ph1_p) - v(ph1_n))
-bsh2 ph2_p ph2_n i = v(hold)*(v(ph2_p) - v(ph2_n))
-bsh3 ph3_p ph3_n i = v(hold)*(v(ph3_p) - v(ph3_n))
+* stand-ins: VREG 2.2 V through 1 ohm (ldo), vmid 1.4 V through 20 k (the ldo's divider),
+* the 20 uA references (bias)
+vreg vreg_s 0 2.2
+rvreg vreg_s vreg 1
+vmids vmid_s 0 1.4
+rmid vmid_s vmid 20k
+iibd vdda ibd 20u
+iibv vdda ibv 20u
+iibm vdda phmux 20u
 
 * sweep step
 * vstep holds the coarse code in its integer part and the place in the band in its fraction f.
@@ -41,25 +30,22 @@ bsh3 ph3_p ph3_n i = v(hold)*(v(ph3_p) - v(ph3_n))
 * vctrl is 1.4 V plus the offset held by vctl.
 vstep vstep 0 0.625
 
-* the sweep's held steps below 0.125 stand at band 0, 0.9 V
-bvs vs 0 v = max(v(vstep), 0.125)
-
 * Vctrl through 6 k (the loop filter's R1)
 * Vctrl is a serpentine (0.9, 1.4, 1.9 V in even bands, back down in odd bands), so that no step
 * of the one sweep moves both the code and Vctrl.
-bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vs) - floor(v(vs)) - 0.625)))
-+ *(1 - 2*(floor(v(vs)) - 2*floor(v(vs)/2)))
+bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
++ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))
 vctl vctl_s vctl_w 0
 rctl vctl_s vctrl 6k
 
 * codes
 * Coarse bits are the binary digits of the integer part of vstep, fine bits hold mid code (8).
 * Each bit reaches the DAC through 1 k and a kit buffer on VDDD.
-bb8 b8s 0 v = {vddd}*(floor(v(vs)/16) - 2*floor(v(vs)/32))
-bb7 b7s 0 v = {vddd}*(floor(v(vs)/8) - 2*floor(v(vs)/16))
-bb6 b6s 0 v = {vddd}*(floor(v(vs)/4) - 2*floor(v(vs)/8))
-bb5 b5s 0 v = {vddd}*(floor(v(vs)/2) - 2*floor(v(vs)/4))
-bb4 b4s 0 v = {vddd}*(floor(v(vs)) - 2*floor(v(vs)/2))
+bb8 b8s 0 v = {vddd}*(floor(v(vstep)/16) - 2*floor(v(vstep)/32))
+bb7 b7s 0 v = {vddd}*(floor(v(vstep)/8) - 2*floor(v(vstep)/16))
+bb6 b6s 0 v = {vddd}*(floor(v(vstep)/4) - 2*floor(v(vstep)/8))
+bb5 b5s 0 v = {vddd}*(floor(v(vstep)/2) - 2*floor(v(vstep)/4))
+bb4 b4s 0 v = {vddd}*(floor(v(vstep)) - 2*floor(v(vstep)/2))
 vb3 b3s 0 {vddd}
 vb2 b2s 0 0
 vb1 b1s 0 0
@@ -142,46 +128,39 @@ xwa3p a3_p 0 cparasitic c=10f
 xwa3n a3_n 0 cparasitic c=10f
 
 * hold
-* Hold itr at 1.0 V through 1e6 S at f = 1/8, the sweep step in which the code changes, but
-* not in the sweep's first five steps (vstep below 0.3). A code change swings the DAC's level shifters and
-* steering switches through volts in the first Newton iterations, and itune carries that swing
-* into the ring, whose npn13G2 junctions and self-heating then do not recover within the
-* iteration limit. With itr held, the DAC settles alone and the ring then takes the new current
-* as one small step. The hold carries exactly zero current and conductance at every measured
-* point.
-bhold itr 0 i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*u(v(vstep) - 0.3)*(v(itr) - 1.0)
+* Hold itr at 1.0 V and VREG at its source through 1e6 S at f = 1/8, the sweep step in which
+* the code changes. A code change swings the DAC's level shifters and steering switches
+* through volts in the first Newton iterations, and itune and VREG carry that swing into the
+* ring, whose npn13G2 junctions and self-heating then do not recover within the iteration
+* limit. With both held, the DAC settles alone and the ring then takes the new current as one
+* small step. Both holds carry exactly zero current and conductance at every measured point.
+bhold itr 0 i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(itr) - 1.0)
+bholdr vreg vreg_s i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(vreg) - v(vreg_s))
 
-* first solve
-* holds.inc holds every node of the bias and of the regulator to benches/tuning_op.sp's point
-* in the sweep's first five steps, and the bias also through 1e6 S in each code change, where its point is
-* the same at every band. Through each transient's operating point (tflag 1) it holds the bias
-* there and the regulator at the sweep's point of that band and Vctrl (sources vtr). No hold
-* is active at a measured point or after a transient's first time step.
-.include nodeset.inc
-.include holds.inc
-vtflag tflag 0 0
+* ring outputs near their DC level
+* The outputs sit at 1.95-2.04 V over the range and the corners. A nodeset on the inner nodes
+* too, at fixed values, made the operating point at 100 uA fail.
+.nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
++ v(ph3_p)=2.0 v(ph3_n)=2.0
 
 .option method=trap itl1=40 itl2=20
 .control
 set noaskquit
 * ------------------------------------------------ 1) DC: 32 bands x 3 Vctrl
-* One sweep of 132 steps: five at band 0, 0.9 V that release the bias and the regulator from
-* 1e6 S to 0.01 S by factors of 100, then four a band, the code change under the hold and then
-* the three Vctrl values. At fast, -40 C a release in one step failed. The itr hold is off in
-* the first five, because a first operating point under it failed gmin stepping at -40 C. A nested sweep would restart
-* each inner sweep from a junction initialisation, which needed gmin stepping at every band and
-* failed at 125 C.
+* One sweep of 127 steps, four a band, the code change under the hold and then the three
+* Vctrl values. It starts at band 0, 0.9 V, outside the hold, because a first operating point
+* under the hold failed gmin stepping at -40 C. A nested sweep would restart each inner sweep
+* from a junction initialisation, which needed gmin stepping at every band and failed at 125 C.
 setplot const
 let npoints = 0
-dc vstep -0.875 31.875 0.25
+dc vstep 0.375 31.875 0.25
 let itn = i(vim)
 let vmn = v(vmid)
 let vcn = v(vctrl)
 let code = (16*v(b8s) + 8*v(b7s) + 4*v(b6s) + 2*v(b5s) + v(b4s))/v(vddd)
-* regulator nodes (benches/measure)
 setplot const
 let npoints = length(dc1.itn)
-if npoints <> 132
+if npoints <> 127
   echo "Error: tuning: the DC sweep stopped before its end"
   quit 1
 end
@@ -194,9 +173,9 @@ let bad = 0
 let c = 0
 while c < 32
   let odd = c - 2*floor(c/2)
-  let slo = 4*c + 2*odd + 5
-  let smd = 4*c + 6
-  let shi = 4*c + 7 - 2*odd
+  let slo = 4*c + 2*odd
+  let smd = 4*c + 1
+  let shi = 4*c + 2 - 2*odd
   let ilo[c] = dc1.itn[slo]
   let i14[c] = dc1.itn[smd]
   let ihi[c] = dc1.itn[shi]
@@ -229,7 +208,6 @@ end
 
 * ------------------------------------------------ 2) transients
 * points: band, Vctrl (0 = vmid); the last two are set once the first four give a curve
-alter vtflag dc = 1
 compose tband values 0 8 23 31 0 0
 compose tvc values 0.9 0 0 1.9 0.9 1.9
 let tf = vector(6)
@@ -284,17 +262,6 @@ while p < 6
   end
   let voff = vc - 1.4
   alter vctl dc = $&voff
-
-* regulator held at the sweep's point through the operating point
-  let odd = bnd - 2*floor(bnd/2)
-  let sdc = 4*bnd + 6
-  if tvc[p] = 0.9
-    let sdc = 4*bnd + 2*odd + 5
-  end
-  if tvc[p] = 1.9
-    let sdc = 4*bnd + 7 - 2*odd
-  end
-* regulator targets (benches/measure)
 
 * step: T/50 of a generous guess of f (10 GHz/mA); length: 5 ns to settle, then 8 periods of a
 * low guess of f (kdur: 5 GHz/mA at first, then 0.8x the last point's f/I)
