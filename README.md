@@ -157,9 +157,11 @@ at tt, −40 °C in a hand run, but they move the divider's latency and are not 
 and the divider-step run are run against them (Design failures, section 12). The same holds for
 a divider-step run with a short terminal-count period (section 11).
 
-The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
-the bias and the regulator on transistors its deck finds no operating point (review T2, three
-attempts in Design failures, section 11). Its corner figures are therefore not yet the IP's own.
+The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
+A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,
+125 °C, where the top band at vmid read 4.018 and 3.336 GHz (hand runs, schematic), but it
+failed at fast, −40 °C and took 15 to 20 CPU minutes a run (Design failures, section 11). Its
+corner figures are therefore not yet the IP's own.
 
 
 ## Run time

@@ -502,6 +502,42 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   unless pg is set. Cause: open. Every transient of the bench needs its own operating point too,
   so a start through a supply ramp in the DC sweep alone would not be enough. Open: the bench
   keeps its stand-ins (pending tuning-bench-ldo), and the slow and fast figures are not the IP's.
+- **A fourth attempt at the tuning bench on the IP's own references** (T2; hand runs,
+  schematic). The failures came first, each at tt, 125 °C in 1.7 to 12.1 CPU minutes. With the
+  bias and the regulator in the deck, the first Newton pass met NaN in a self-heating device
+  ("the temperature limiting function received NaN"), and gmin stepping, source stepping and
+  the transient operating point did not recover (4.3 CPU minutes). The same failure came with a
+  differential hold on the ring's four outputs (5.0), with the transient operating point alone
+  from rest (3.0), with the ring replaced by its DC load (2.7), and with phmux's bias and
+  buffers replaced by a sink and the ring kept (8.6). A node set of every node from a converged
+  first solve and the ring's own point failed alike, with 40 or 300 Newton iterations (12.1 and
+  9.8). The first solve itself (benches/tuning_op.sp: bias, regulator, band DAC and V-to-I, the
+  ring by its DC load) met the NaN while phmux's bias was in it, on the bias's ib_phmux (1.7) or
+  on a 20 µA stand-in (5.8). With phmux's bias on a diode sink it solved at tt, 125 °C through
+  the transient operating point with both reference filters settled (pg 17 µV from pd): VREG
+  2.1986 V, vmid 1.3992 V, vbg 1.1993 V, itune 146.9 µA at band 0 and 0.9 V. At slow, 125 °C
+  and fast, −40 °C it solved in seconds by gmin stepping.
+- **Fix of the fourth attempt: holds from the first solve** (T2). Every node of the bias and of
+  the regulator is held to the first solve through a conductance in the sweep's first steps
+  (benches/measure writes the holds). The bias stays held through 1e6 S in each code change,
+  where its point is the same at every band, and the regulator goes free there. Each transient's
+  operating point holds the bias at the first solve and the regulator at the sweep's point of its
+  band and Vctrl, and every hold lets go at the first time step. No hold is active at a measured
+  point. Released in one sweep step, the deck ran through at tt, 125 °C (15.1 CPU minutes
+  without the first solve's 4.5) and at slow, 125 °C (19.3 CPU minutes), but at fast, −40 °C the
+  release step failed (7.2 CPU minutes). With the release over five steps, from 1e6 S to 0.01 S
+  by factors of 100, the held steps solved at fast, −40 °C (true gmin stepping at the first),
+  but the last release to no hold failed again at the first measured point, in phmux's bias
+  (8.4 CPU minutes). The figures against the stand-in deck's: at tt, 125 °C f_min_ghz 1.144
+  (1.170), f_max_ghz 4.119 (4.174), f_vmid_low_ghz 1.321 (1.350), f_vmid_high_ghz 4.018
+  (4.074), band_overlap_min_pct 66.8 (66.3), fine_lsb_pct 0.531 (0.532), kvco_mhz_v 246.6.
+  At slow, 125 °C f_min_ghz 0.942, f_max_ghz 3.416, f_vmid_low_ghz 1.095, f_vmid_high_ghz
+  3.336, band_overlap_min_pct 66.6, fine_lsb_pct 0.546, kvco_mhz_v 176.4. Open: the bench
+  keeps its stand-ins, because the locked rows met at fast, −40 °C would go unmeasured, and a
+  run on the IP's references takes 15 to 20 CPU minutes against the bench's 8 (24 to 28 of its
+  operating points need dynamic gmin stepping). The deck is in commits c385811 and 21dd1a6.
+  Next: the release at fast, −40 °C with phmux's bias in the first solve, which needs that
+  solve to pass the NaN first.
 - **One hold source with an enable factor broke the first operating point** (tuning bench, tt,
   125 °C, ideal references): 1e6·v(hen)·(hold windows)·(v(itr) − 1.0), zero at the point, failed
   gmin stepping where the same hold without the factor solved in 5 s. Fix in the deck of the
