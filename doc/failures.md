@@ -528,7 +528,9 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   release step failed (7.2 CPU minutes). With the release over five steps, from 1e6 S to 0.01 S
   by factors of 100, the held steps solved at fast, −40 °C (true gmin stepping at the first),
   but the last release to no hold failed again at the first measured point, in phmux's bias
-  (8.4 CPU minutes). The figures against the stand-in deck's: at tt, 125 °C f_min_ghz 1.144
+  (8.4 CPU minutes). At tt, −40 °C the five-step release held, but the sweep failed at
+  vstep 7.375, where the bias lets go after the code change into band 7 (17.4 CPU minutes).
+  The figures against the stand-in deck's: at tt, 125 °C f_min_ghz 1.144
   (1.170), f_max_ghz 4.119 (4.174), f_vmid_low_ghz 1.321 (1.350), f_vmid_high_ghz 4.018
   (4.074), band_overlap_min_pct 66.8 (66.3), fine_lsb_pct 0.531 (0.532), kvco_mhz_v 246.6.
   At slow, 125 °C f_min_ghz 0.942, f_max_ghz 3.416, f_vmid_low_ghz 1.095, f_vmid_high_ghz
