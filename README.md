@@ -160,7 +160,7 @@ a divider-step run with a short terminal-count period (section 11).
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
 A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,
 125 °C, where the top band at vmid read 4.018 and 3.336 GHz (hand runs, schematic), but it
-failed at fast, −40 °C and took 15 to 20 CPU minutes a run (Design failures, section 11). Its
+failed at fast and tt, −40 °C and took 15 to 20 CPU minutes a run (Design failures, section 11). Its
 corner figures are therefore not yet the IP's own.
 
 
