@@ -170,9 +170,11 @@ corrected on the ring from that start (--start-tune) held every transition, with
 one at tt (2.0024 and 3.2008 GHz, 214.5 ps, 36.5 CPU minutes). That search is not yet the
 bench's default, since slow has not run with it.
 
-The tuning bench still feeds VREG and the 20 µA references from stand-in sources, because with
-the bias and the regulator on transistors its deck finds no operating point (review T2, three
-attempts in Design failures, section 11). Its corner figures are therefore not yet the IP's own.
+The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
+A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,
+125 °C, where the top band at vmid read 4.018 and 3.336 GHz (hand runs, schematic), but it
+failed at fast and tt, −40 °C and took 15 to 20 CPU minutes a run (Design failures, section 11). Its
+corner figures are therefore not yet the IP's own.
 
 
 ## Run time
