@@ -165,10 +165,11 @@ within T/16 at tt and slow. At fast both runs held every transition within 1.9 p
 2.0 GHz run's ring ran 2.03% below 2.0 GHz, outside the bench's 2% window, so the bench prints no
 step figure there and divider_steps stays open (Design failures, section 11). The ring runs
 slow from the step run's start, not from its loads. A hand run at fast with the tune currents
-corrected on the ring from that start (--start-tune) held every transition, with the rings at
-2.0028 and 3.2009 GHz and a least select margin of 193.0 ps, in 49.8 CPU minutes, and so did
-one at tt (2.0024 and 3.2008 GHz, 214.5 ps, 36.5 CPU minutes). That search is not yet the
-bench's default, since slow has not run with it.
+corrected on the ring from that start held every transition, with the rings at 2.0028 and
+3.2009 GHz and a least select margin of 193.0 ps, in 49.8 CPU minutes, and so did one at tt
+(2.0024 and 3.2008 GHz, 214.5 ps, 35.4 CPU minutes). At slow, with the ring at 3.1949 GHz, four
+of the 64 transitions at 3.2 GHz missed T/16 by up to 33.8 ps, so divider_steps stays open there.
+That corrected search is the bench's default.
 
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
 A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,

@@ -679,6 +679,17 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   default: slow has not run with it, and at fast it is further over the CPU minutes. Next: one
   correction run a frequency, without the repeated runs, and a shorter start of the step runs,
   then tt, slow and fast with it.
+- **At slow, 3.2 GHz, four transitions missed T/16 once the ring ran at 3.2 GHz** (hand run of
+  the spur bench at slow with the corrected tune currents, schematic). The search moved 286.6 to
+  289.5 µA and 523.7 to 529.5 µA (1.9999 and 3.1998 GHz from the start). The step runs ran the
+  ring at 1.9958 and 3.1949 GHz. At 2.0 GHz every transition held (largest 5.2 ps, select margin
+  347.2 ps). At 3.2 GHz four of 64 missed: 4 to 1 by −30.0 ps, 1 to 5 by +26.5 ps, 4 to 3 by
+  −27.4 ps and 7 to 0 by +33.8 ps, against 19.5 ps (select margin 242.4 ps). The first three come
+  as pairs of opposite sign, one divider edge out of place by about 28 ps. At the search's own
+  current (3.1698 GHz) the same deck held every transition. CPU minutes: 8.44 for both searches,
+  11.56 and 15.48 for the step runs. The corrected search is now the bench's default, since the
+  row holds the divider at 2.0 and 3.2 GHz, not at a ring up to 2% slow. Open: the cause at slow,
+  3.2 GHz (row divider_steps pending).
 - **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
   multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
   model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
