@@ -75,9 +75,9 @@ The results at tt are listed in the following table.
 | end bands at vmid, fine at mid, −40 °C (f_vmid_low_ghz, f_vmid_high_ghz) | 1.567 and 4.830 GHz | tuning | schematic |
 | end bands at vmid, 125 °C | 1.350 and 4.074 GHz | tuning | schematic |
 | fine LSB, worst band, −40 / 125 °C | 0.564% / 0.532% of f | tuning | schematic |
-| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 (slow 0; fast not judged) | spur, short step runs by hand | schematic |
-| worst divider step error, 2.0 / 3.2 GHz | 2.02 / 3.35 ps (slow 4.76 / 4.50 ps) | spur, short step runs by hand | schematic |
-| select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 318.0 / 215.8 ps (slow 349.4 / 243.7 ps) | spur, short step runs by hand | schematic |
+| divider step errors, 64 transitions at 2.0 and at 3.2 GHz (step_errors) | 0 (slow 4, not met; fast 0) | spur | schematic |
+| worst divider step error, 2.0 / 3.2 GHz | 1.54 / 3.27 ps (slow 5.21 / 33.8 ps; fast 1.74 / 1.94 ps) | spur | schematic |
+| select margin after r2 falls, least of 64 transitions, 2.0 / 3.2 GHz (sel_margin_ps) | 314.5 / 214.5 ps (slow 347.2 / 242.4 ps; fast 288.2 / 193.0 ps) | spur | schematic |
 | closed-loop −3 dB bandwidth over every N.F and both modes (bw_min_mhz, bw_max_mhz) | 2.85 to 3.67 MHz | blocks | model |
 | least phase margin (pm_min_deg) | 59.2° | blocks | model |
 | rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 9.62 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
@@ -87,7 +87,7 @@ The results at tt are listed in the following table.
 | UP/DN charge mismatch of 0.6 ns pulses, codes 0 to 13, vctrl 0.9 to 1.9 V (cp_pulse_mismatch_pct) | 11.1% (plan 2%, not met) | blocks, pulse deck | schematic |
 | output buffer, worst edge into 100 fF at 2.0, 2.6 and 3.2 GHz (outbuf_edge_ps) | 36.2 ps (slow 81.0 ps, not met; fast 22.7 ps) | outbuf | schematic |
 | output buffer duty (outbuf_duty_min_pct, outbuf_duty_max_pct) | 48.7 to 49.5% (slow 42.2 to 48.6%, not met; fast 49.1 to 49.8%) | outbuf | schematic |
-| worst fractional spur, systematic phase errors (frac_spur_dbc) | −41.2 dBc at N.F = 25.0078 | spur | model |
+| worst fractional spur, systematic phase errors (frac_spur_dbc) | −42.4 dBc at N.F = 25.0078 | spur | model, edge delays from the step runs |
 | reference spur, phase-switched / fallback (ref_spur_dbc) | −48.6 / −85.0 dBc | spur | model, pump pulses from transistors |
 | output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
 | drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 3.29 ps | loop, run A | same |
@@ -158,18 +158,16 @@ and the divider-step run are run against them (Design failures, section 12).
 
 The spur bench's divider-step runs take the terminal count and the pointer from a bench driver
 every 4 ring periods at 2.0 GHz and every 6 at 3.2 GHz, on the ring, the multiplexer with its
-ladder and select register, the prescaler and both converters, at tune currents that a search on
-the ring finds at the run's corner (review T9). Each run finds its sequence's first edge by the
-pointer in the select register. In hand runs of the step runs (schematic), every transition held
-within T/16 at tt and slow. At fast both runs held every transition within 1.9 ps, but the
-2.0 GHz run's ring ran 2.03% below 2.0 GHz, outside the bench's 2% window, so the bench prints no
-step figure there and divider_steps stays open (Design failures, section 11). The ring runs
-slow from the step run's start, not from its loads. A hand run at fast with the tune currents
-corrected on the ring from that start held every transition, with the rings at 2.0028 and
-3.2009 GHz and a least select margin of 193.0 ps, in 49.8 CPU minutes, and so did one at tt
-(2.0024 and 3.2008 GHz, 214.5 ps, 35.4 CPU minutes). At slow, with the ring at 3.1949 GHz, four
-of the 64 transitions at 3.2 GHz missed T/16 by up to 33.8 ps, so divider_steps stays open there.
-That corrected search is the bench's default.
+ladder and select register, the prescaler and both converters (review T9). Each run finds its
+sequence's first edge by the pointer in the select register. The tune currents come from a
+search on the ring at the run's corner, corrected on the ring from the step run's own start,
+which runs 0.7 to 2% slower than the ring from its operating point (Design failures, section
+11). In the clean-clone run of b8be6a5 (schematic) every transition held within T/16 at tt and
+fast, with the rings within 0.14% of 2.0 and 3.2 GHz. At slow, with the ring at 3.1949 GHz,
+four of the 64 transitions at 3.2 GHz missed T/16 (19.5 ps) by up to 33.8 ps, three of them as
+pairs of opposite sign, so divider_steps stays open there. The same deck held every transition
+at slow with the ring at 3.1698 GHz. At tt the model's spurs take the step runs' edge delays
+over the shared block decks' parameters.
 
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
 A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,

@@ -331,8 +331,12 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   77.79 mW). Fix: the ring fit runs its four tune currents side by side, one ngspice each (about
   10 CPU minutes each by hand, the same 2.75719 GHz at 320 uA and 3.92927 against 3.92645 GHz
   at 500 uA), the model's block decks run after runs A and B, where the blocks bench has run
-  them, and the loop bench comes first in the configuration. Open: run B's probe, which repeats
-  its first 7.7 ns.
+  them, and the loop bench comes first in the configuration. The last did nothing: signoff starts
+  bench runs in an order of its own, and in the clean-clone run of b8be6a5 the loop started 7.5
+  minutes after the blocks, tuning and spur runs, under a load of 12 to 14, where its four ring
+  fits took 19 minutes. Fix: the spur bench's step runs at nice 10 and its block decks after its
+  step runs, so that they leave the loop's start-up its cores (not yet in a whole run). Open: run
+  B's probe, which repeats its first 7.7 ns.
 
 ## 10. Loop runs
 
