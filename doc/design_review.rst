@@ -223,9 +223,10 @@ The table below lists every finding.
        samples would pass CI's limit.
      - medium
      - Each block deck runs once a signoff run and corner, shared by the benches that read it.
-       The divider-step runs take a short terminal-count period and run at every corner (31 to 42
-       CPU minutes a corner by hand). At fast the 2.0 GHz run's ring runs 2% slow from its start,
-       and samples that run only the decks their rows read are not run yet; both are open.
+       The divider-step runs take a short terminal-count period and run at every corner, with
+       tune currents corrected on the ring from the run's own start (35 to 49 CPU minutes a
+       corner in the clean-clone run of b8be6a5). Samples that run only the decks their rows read
+       are not run yet, and at slow, 3.2 GHz four transitions miss T/16; both are open.
      - The README's table of each bench's CPU minutes a corner beside the run's wall time; row
        divider_steps at every corner and row select_margin at tt.
    * - T10
