@@ -60,7 +60,7 @@ counters and the P shadow register. It starts in lock from run A's state just be
 and runs thirteen reference cycles, and the last ten are judged. The loop model runs the same
 step in run A's configuration on parameters that the block decks measure in the same bench run.
 
-The figures come from a clean-clone `.ci/run` of c189737 (`signoff run signoff/fracn.toml`,
+The figures come from a clean-clone `.ci/run` of b8be6a5 (`signoff run signoff/fracn.toml`,
 every bench side by side) at tt, unless a row says otherwise. The model's rows take their
 parameters from the block decks of the same bench run, and the pump's curves come from its pulse
 deck (review T4).
@@ -89,16 +89,16 @@ The results at tt are listed in the following table.
 | output buffer duty (outbuf_duty_min_pct, outbuf_duty_max_pct) | 48.7 to 49.5% (slow 42.2 to 48.6%, not met; fast 49.1 to 49.8%) | outbuf | schematic |
 | worst fractional spur, systematic phase errors (frac_spur_dbc) | −42.4 dBc at N.F = 25.0078 | spur | model, edge delays from the step runs |
 | reference spur, phase-switched / fallback (ref_spur_dbc) | −48.6 / −85.0 dBc | spur | model, pump pulses from transistors |
-| output frequency error, last 64 reference cycles (freq_err_ppm) | 16.8 ppm | loop, run A | schematic, oscillator and dividers behavioural |
-| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 3.29 ps | loop, run A | same |
-| detector error at lock, at the end of the run (locked_error_ps) | 194 ps | loop, run A | same |
-| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 51.1 ps | loop, run A | same |
-| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 744 ns | loop, run A | same |
-| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 52.9 ps and 488 ns, 3.5% and 34% from run A | loop | model |
+| output frequency error, last 64 reference cycles (freq_err_ppm) | 6.56 ppm | loop, run A | schematic, oscillator and dividers behavioural |
+| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.40 ps | loop, run A | same |
+| detector error at lock, at the end of the run (locked_error_ps) | 197 ps | loop, run A | same |
+| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 48.0 ps | loop, run A | same |
+| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 608 ns | loop, run A | same |
+| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 52.9 ps and 488 ns, 10.1% and 19.8% from run A | loop | model |
 | count errors, last ten reference cycles (count_errors) | 0 | loop, run B | schematic, every block on transistors, C and P from the whole logic |
 | corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop, run B | same |
 | power from VDDA and VDDD, last eight cycles (power_mw) | 77.8 mW | loop, run B | same |
-| mean detector error, last ten cycles (locked_err_ps) | 2039 ps (start 125 ps) | loop, run B | same |
+| mean detector error, last ten cycles (locked_err_ps) | 2070 ps (start 187 ps) | loop, run B | same |
 
 The jitter estimate at the worst N.F (16.755 phase-switched, 16.2 in fallback) is split by source
 in the following table (blocks bench of the `.ci/run` above, model on schematic parameters). The
@@ -179,33 +179,29 @@ corner figures are therefore not yet the IP's own.
 ## Run time
 
 The following table gives each bench's CPU minutes a corner in the clean-clone `.ci/run` of
-c189737 (every bench side by side on 8 cores), summed over its ngspice runs from their process
+b8be6a5 (every bench side by side on 8 cores), summed over its ngspice runs from their process
 times, sampled every 5 seconds. Its wall minutes run from the bench's start to its last line.
 
 | bench | corner | CPU minutes | wall minutes |
 |---|---|---|---|
-| tuning | tt, −40 / 125 °C | 7.0 / 5.3 | 13 / 11 |
-| tuning | slow, −40 / 125 °C | 6.4 / 7.6 | 13 / 15 |
-| tuning | fast, −40 / 125 °C | 5.3 / 4.6 | 10 / 9 |
-| blocks | tt | 84 | 34 |
-| loop | tt | 272 | 112 |
-| spur | tt | 277 | 110 |
-| outbuf | tt, slow, fast | 1.2, 1.1, 1.1 | about 2 each |
-| logic | none | not sampled (no ngspice) | 2 |
+| tuning | tt, −40 / 125 °C | 6.0 / 4.6 | 9 / 7 |
+| tuning | slow, −40 / 125 °C | 5.4 / 6.3 | 8 / 10 |
+| tuning | fast, −40 / 125 °C | 4.6 / 3.8 | 7 / 6 |
+| blocks | tt | 84 | 36 |
+| loop | tt | 179 | 96 |
+| spur | tt, slow, fast | 33, 33, 46 | 35, 31, 36 |
+| outbuf | tt, slow, fast | 0.8, 0.8, 1.0 | under 1 each |
+| logic | none | not sampled (no ngspice) | about 1 |
 
-The blocks, loop and spur benches at slow and fast, and the spur bench's eight mismatch
-samples, refuse at once with their pending reasons. The whole `.ci/run` took 128 minutes,
-over the aim of 100 and over CI's limit of 120. The spur bench's two divider-step runs (about 95 CPU minutes each) and the
-loop bench's chain of operating point, ring fit, run A to the step, run B's probe and run B set
-it, and run B took 43 minutes against 21 to 30 in earlier runs, for a cause not found yet. In that run each of the three benches ran its own copy of the block decks, about 85 CPU
-minutes each, because the first key of a shared deck named the bench (Design failures, "Run
-time"). From this landing on each deck runs once a corner, which takes about 170 CPU minutes
-off a run by estimate, not yet measured in a whole run.
-
-The spur bench's short step runs replace its long ones. In hand runs, the tune search and the
-two step runs took 31.2 CPU minutes at tt, 31.5 at slow and 41.6 at fast (Design failures,
-section 11), not yet measured in a whole run. At tt the shared block decks and the model come
-on top of them, and at slow and fast the bench stops after the step figures.
+The blocks and loop benches at slow and fast and the spur bench's eight mismatch samples refuse
+at once with their pending reasons. The whole `.ci/run` took 111 minutes (build and tests 7.5),
+over the aim of 100 and under CI's limit of 120. The loop bench sets it. signoff started it 7.5
+minutes after the blocks, tuning and spur runs, and its chain took 96 minutes: operating point
+4, ring fit 19.5 under a load of 12 to 14, run A's probe 4, run A to the step 18, run B's probe
+11.5 and run B 39, with run A 54 beside the last three. The spur bench's model read every block
+deck from the blocks bench's runs. After that run the spur bench's step runs went to nice 10 and
+its block decks after its step runs, to leave the loop's start-up its cores; a whole run has not
+measured that yet (Design failures, "Run time").
 
 
 ## Swap series
