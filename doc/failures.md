@@ -337,6 +337,11 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   fits took 19 minutes. Fix: the spur bench's step runs at nice 10 and its block decks after its
   step runs, so that they leave the loop's start-up its cores (not yet in a whole run). Open: run
   B's probe, which repeats its first 7.7 ns.
+- **The ring fit in four runs moved run A.** In the clean-clone run of b8be6a5 the fit's error
+  fell from 0.127% to 0.076%, and run A read 6.56 ppm, a step of 48.0 ps and 608 ns against
+  16.80 ppm, 51.1 ps and 744 ns, so agree_settle read 19.75% (met narrowly) and agree_peak
+  10.05%. Each run now starts its ring afresh at its own current, where the one-run deck
+  stepped from the last; which start run A's oscillator should follow is open (T17).
 
 ## 10. Loop runs
 
