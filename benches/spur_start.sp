@@ -3,9 +3,10 @@
 * spur_start: ring frequency from the step run's start
 * ------------------------------------------------------------------------------------------
 
-* By hand (benches/measure spur --start-check, --start-tune): the ring and loads of
-* benches/spur_tune.sp, started as benches/spur_steps.sp starts, at one tune current. 0.6 to
-* 1.3 CPU minutes a run (tt, fast).
+* The spur bench's tune correction (benches/measure start_tune) and --start-check by hand: the
+* ring and loads of benches/spur_tune.sp, started as benches/spur_steps.sp starts, at one tune
+* current. 0.6 to 1.3 CPU minutes a run (tt, fast). VREG, the tune current and the 20 uA
+* reference are bench sources here as in spur_steps.sp (pending key spur-steps-references).
 
 * run, set by benches/measure
 .param fnom=2.0g
