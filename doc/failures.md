@@ -699,6 +699,11 @@ clone, run B took 23 minutes, run A 41 minutes, and the whole `.ci/run` 60 minut
   11.56 and 15.48 for the step runs. The corrected search is now the bench's default, since the
   row holds the divider at 2.0 and 3.2 GHz, not at a ring up to 2% slow. Open: the cause at slow,
   3.2 GHz (row divider_steps pending).
+- **At slow and fast the spur bench's step figures were not judged** (clean-clone run of b8be6a5).
+  The bench exited 1 after its step figures there, since the model's half does not run at those
+  corners, and signoff judges no figure of a run that exits 1, so divider_steps read no value at
+  fast, where its figure was 0. Fix: the bench ends there with exit 0 after its step figures, and
+  the spur rows fail on their missing lines (not yet in a whole run).
 - **The swapped-taps fault, by hand** (review T9). With the taps φ0 and φ1 swapped into the
   multiplexer (tests/faults/swapped_taps.patch), the phase-error runs' edge delays at tt gave the
   model's frac_spur_dbc −20.4 dBc (model on schematic phase-error runs, by hand).
