@@ -173,7 +173,9 @@ The table below lists every finding.
      - The tuning bench runs the bias and the regulator on transistors.
      - Rows range_low, range_high, band_overlap, search_low and search_high at every corner and
        both temperature ends. Open: with the bias and the regulator on transistors the tuning deck
-       finds no operating point (pending key tuning-bench-ldo).
+       finds no operating point at fast and tt, −40 °C (pending key tuning-bench-ldo, four
+       attempts), and the spur bench's step decks feed the same bench sources (pending key
+       spur-steps-references).
    * - T3
      - The divider run at the fastest search setting counted a ring that never started. Its band
        DAC filter started 2.2 V under its level, itune sat at 0.6 to 0.7 V and the 33 errors were
