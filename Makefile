@@ -68,9 +68,13 @@ $(BUILD)/swaps/%.log: cosim model
 	  $(SIM) --out $(BUILD)/swaps/$* > $@ 2>&1
 
 # the tuning bench with the divider at the fastest search setting (S3, T3), about 75-105 minutes a
-# temperature at tt: signoff sim runs both of the row's temperatures, -40 and 125 C, side by side
+# temperature at tt: signoff sim runs both of the row's temperatures, -40 and 125 C, side by side.
+# Its own configuration includes the project's and sets patience 5, so that the bench's 30 minutes
+# stretch to 150 for this run alone.
 search-divider: cosim model
-	MEASURE_OPTIONS="--search-divider" signoff sim signoff/fracn.toml tuning --corner tt --samples 0 \
+	@mkdir -p $(BUILD)
+	printf 'include = "signoff/fracn.toml"\nname = "fracn"\npatience = 5\n' > $(BUILD)/search_divider.toml
+	MEASURE_OPTIONS="--search-divider" signoff sim $(BUILD)/search_divider.toml tuning --corner tt --samples 0 \
 	  --out $(BUILD)/search_divider_tt
 
 # the regulator's own bench (benches/ldo_tb.sp) at one corner, by hand: make ldo-bench CORNER=slow
