@@ -73,7 +73,8 @@ $(BUILD)/swaps/%.log: cosim model
 # stretch to 150 for this run alone.
 search-divider: cosim model
 	@mkdir -p $(BUILD)
-	printf 'include = "signoff/fracn.toml"\nname = "fracn"\npatience = 5\n' > $(BUILD)/search_divider.toml
+	printf '# written by make search-divider\ninclude = "signoff/fracn.toml"\nname = "fracn"\npatience = 5\n' \
+	  > $(BUILD)/search_divider.toml
 	MEASURE_OPTIONS="--search-divider" signoff sim $(BUILD)/search_divider.toml tuning --corner tt --samples 0 \
 	  --out $(BUILD)/search_divider_tt
 

@@ -1,77 +1,55 @@
-* tuning bench
-* ------------------------------------------------------------------------------------------
-* tuning: ring frequency against itune, one point a run
-* ------------------------------------------------------------------------------------------
+*------------------------------------------------------------------------------------------
+* tuning.sp: ring tuning range, band overlap, fine LSB and Kvco
+*------------------------------------------------------------------------------------------
+* Schematic: ring, banddac and v2i as in the loop, the ring loaded by phmux's twelve phase
+* buffers. A DC sweep gives itune for every coarse band at three Vctrl values, six transients
+* give f against itune, and every band's f is read on the polynomial through those points.
+*
+* VREG, vmid and the 20 uA references are bench sources, and vim reads the ring's itune. With
+* blocks/ldo.sp and blocks/bias.sp in the deck no operating point is found once the ring is in
+* it, because their own operating point needs ngspice's transient op, which cannot settle while
+* the ring oscillates.
 
-* Schematic: the bias, the regulator, the band DAC, the V-to-I and the ring as
-* top/fracn_top.sp connects them, the ring loaded by phmux's twelve phase buffers and vctrl by
-* the loop filter. benches/measure runs this circuit three ways. With the ring by its DC
-* stand-in it is the operating-point deck (the supply ramp) and the DC sweeps of
-* benches/tuning_dc.sp. With the ring on transistors it is the running deck below, one
-* transient a run, started from the DC sweep's point as .ic held through Newton.
-
-* ---- supplies
 vvdda vdda_s 0 {vdd}
 rvdda vdda_s vdda 0.5
 vvddd vddd 0 {vddd}
+* stand-ins: VREG 2.2 V through 1 ohm (ldo), vmid 1.4 V through 20 k (the ldo's divider),
+* the 20 uA references (bias)
+vreg vreg_s 0 2.2
+rvreg vreg_s vreg 1
+vmids vmid_s 0 1.4
+rmid vmid_s vmid 20k
+iibd vdda ibd 20u
+iibv vdda ibv 20u
+iibm vdda phmux 20u
 
-* ---- bias and regulator, as top/fracn_top.sp
-* The outputs that feed no block here sink into diode-connected kit devices.
-xben en vddd vddd 0 sg13g2_buf_1
-xbias vdda 0 vbg ib_ldo ibd ibv ib_cp ib_vwin phmux ib_presc ib_div ib_cnt ib_ob bias
-xldo vdda 0 vbg ib_ldo en vreg vmid ldo
-xsink3 ib_cp ib_cp 0 0 sg13_hv_nmos w=2u l=2u
-xsink4 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
-xsink7 ib_presc ib_presc 0 0 sg13_hv_nmos w=2u l=2u
-xsink8 ib_div ib_div 0 0 sg13_hv_nmos w=2u l=2u
-xsink9 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
-xsink10 ib_ob ib_ob 0 0 sg13_hv_nmos w=2u l=2u
-
-* ---- sweep step
+* sweep step
 * vstep holds the coarse code in its integer part and the place in the band in its fraction f.
-* The DC sweep climbs by a quarter band: the code changes at f = 1/8, and f = 3/8, 5/8 and 7/8
-* are the measured points. A transient sits at its DC point's vstep.
-* vmode 1 makes the boundary sweep: nine-bit code 16c + 15 at f = 1/8 and 3/8, 16c + 16 at
-* f = 5/8 and 7/8, vctrl at vmid. In the carry transients vcaren lets vcpulse step the code
-* from 16c + 15 to 16c + 16 at 8 ns, with vstep at f = 3/8.
-vstep vstep 0 0.375
-vmode mode 0 0
-vcaren caren 0 0
-vcpulse cpulse 0 pulse(0 1 8n 20p 20p 1 2)
+* The DC sweep climbs by a quarter band. The code changes at f = 1/8, under the hold below,
+* and f = 3/8, 5/8 and 7/8 are the measured points. Each transient sits at f = 5/8, where
+* vctrl is 1.4 V plus the offset held by vctl.
+vstep vstep 0 0.625
 
-* ---- Vctrl through 6 k (the loop filter's R1)
+* Vctrl through 6 k (the loop filter's R1)
 * Vctrl is a serpentine (0.9, 1.4, 1.9 V in even bands, back down in odd bands), so that no step
-* of the one sweep moves both the code and Vctrl. A transient adds its offset in vctl.
-bctl vctl_w 0 v = (1 - u(v(mode) - 0.5))*(1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
-+ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))) + u(v(mode) - 0.5)*v(vmid)
+* of the one sweep moves both the code and Vctrl.
+bctl vctl_w 0 v = 1.4 + 0.5*max(-1, min(1, 4*(v(vstep) - floor(v(vstep)) - 0.625)))
++ *(1 - 2*(floor(v(vstep)) - 2*floor(v(vstep)/2)))
 vctl vctl_s vctl_w 0
 rctl vctl_s vctrl 6k
 
-* the loop filter on vctrl, as in the loop
-* In the carry transients rctl is 1 G, the idle pump's output, and vctrl rides on the filter.
-xlpf vctrl 0 lpf
-
 * codes
-* Coarse bits are the binary digits of the integer part of vstep, and fine bits hold mid code
-* (8). In the boundary sweep the coarse code steps up at f = 1/2 and fine goes from 15 to 0.
+* Coarse bits are the binary digits of the integer part of vstep, fine bits hold mid code (8).
 * Each bit reaches the DAC through 1 k and a kit buffer on VDDD.
-* Every bit is a step function of the sources alone (floor and u), so no bit couples to a
-* source node in Newton's matrix: with the coarse code and fine flag as nodes of their own,
-* the transient operating point at band 23 failed (tt, -40 C).
-bb8 b8s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/16 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/32 + 1e-6))
-bb7 b7s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/8 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/16 + 1e-6))
-bb6 b6s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/4 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/8 + 1e-6))
-bb5 b5s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/2 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/4 + 1e-6))
-bb4 b4s 0 v = {vddd}*(floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/1 + 1e-6)
-+ - 2*floor((floor(v(vstep)) + u(v(mode) - 0.5)*u((v(vstep) - floor(v(vstep))) - 0.5) + u(v(caren) - 0.5)*u(v(cpulse) - 0.5))/2 + 1e-6))
-bb3 b3s 0 v = {vddd}*max(1 - u(v(mode) - 0.5), u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5)))
-bb2 b2s 0 v = {vddd}*u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5))
-bb1 b1s 0 v = {vddd}*u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5))
-bb0 b0s 0 v = {vddd}*u(v(mode) - 0.5)*(1 - u((v(vstep) - floor(v(vstep))) - 0.5))*(1 - u(v(caren) - 0.5)*u(v(cpulse) - 0.5))
+bb8 b8s 0 v = {vddd}*(floor(v(vstep)/16) - 2*floor(v(vstep)/32))
+bb7 b7s 0 v = {vddd}*(floor(v(vstep)/8) - 2*floor(v(vstep)/16))
+bb6 b6s 0 v = {vddd}*(floor(v(vstep)/4) - 2*floor(v(vstep)/8))
+bb5 b5s 0 v = {vddd}*(floor(v(vstep)/2) - 2*floor(v(vstep)/4))
+bb4 b4s 0 v = {vddd}*(floor(v(vstep)) - 2*floor(v(vstep)/2))
+vb3 b3s 0 {vddd}
+vb2 b2s 0 0
+vb1 b1s 0 0
+vb0 b0s 0 0
 rb8 b8s b8a 1k
 rb7 b7s b7a 1k
 rb6 b6s b6a 1k
@@ -91,9 +69,7 @@ xbf2 b2 b2a vddd 0 sg13g2_buf_1
 xbf1 b1 b1a vddd 0 sg13g2_buf_1
 xbf0 b0 b0a vddd 0 sg13g2_buf_1
 
-* ---- oscillator
-* vim reads the ring's itune. benches/measure puts the ring's DC stand-in here for the
-* operating-point deck and the DC sweeps.
+* the oscillator
 xdac vreg vddd 0 b8 b7 b6 b5 b4 b3 b2 b1 b0 ibd itune banddac
 xv2i vreg 0 vctrl vmid ibv itune v2i
 vim itune itr 0
@@ -111,8 +87,8 @@ xw3n ph3_n 0 cparasitic c=5f
 
 * the ring's load: phmux's twelve phase buffers and their bias, the real subcircuits of
 * blocks/phmux.sp (its cascodes hide everything behind the buffers from the ring: phmux's own
-* t_cin.sp). The phmux reference node is named phmux, the bias block's ib_phmux. Buffer
-* outputs carry 10 fF of wire each.
+* t_cin.sp). The phmux reference node is named phmux (its ib), which also lets benches/sim find
+* blocks/phmux.sp. Buffer outputs carry 10 fF of wire each.
 xpmb vdda 0 phmux vtb vtbl vcas phmux_bias
 xbm0 vdda 0 ph0_p ph0_n vtb vcas m0_p m0_n phmux_phbuf
 xbm4 vdda 0 ph0_n ph0_p vtb vcas m4_p m4_n phmux_phbuf
@@ -151,54 +127,151 @@ xwa2n a2_n 0 cparasitic c=10f
 xwa3p a3_p 0 cparasitic c=10f
 xwa3n a3_n 0 cparasitic c=10f
 
+* hold
+* Hold itr at 1.0 V and VREG at its source through 1e6 S at f = 1/8, the sweep step in which
+* the code changes. A code change swings the DAC's level shifters and steering switches
+* through volts in the first Newton iterations, and itune and VREG carry that swing into the
+* ring, whose npn13G2 junctions and self-heating then do not recover within the iteration
+* limit. With both held, the DAC settles alone and the ring then takes the new current as one
+* small step. Both holds carry exactly zero current and conductance at every measured point.
+bhold itr 0 i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(itr) - 1.0)
+bholdr vreg vreg_s i = 1e6*(1 - u(v(vstep) - floor(v(vstep)) - 0.25))*(v(vreg) - v(vreg_s))
+
+* ring outputs near their DC level
+* The outputs sit at 1.95-2.04 V over the range and the corners. A nodeset on the inner nodes
+* too, at fixed values, made the operating point at 100 uA fail.
+.nodeset v(ph0_p)=2.0 v(ph0_n)=2.0 v(ph1_p)=2.0 v(ph1_n)=2.0 v(ph2_p)=2.0 v(ph2_n)=2.0
++ v(ph3_p)=2.0 v(ph3_n)=2.0
+
 .option method=trap itl1=40 itl2=20
 .control
 set noaskquit
-* ------------------------------------------------ one transient from its DC point
-* benches/measure sets kind (0 the f against itune run, 1 a carry run), the DC point (vb, mv,
-* cv), the offset voff and rctl's value rc, the step tmx and stop tstp, the sweep's itune
-* iguess, and for a carry its two codes' itune (ia, ib) and the six runs' points (ti, tf).
-* point (benches/measure)
-
-* the curve's f before and after a carry, at its two codes' itune (ia, ib) on the six runs' points
-if kind = 1
-  let fa = 0
-  let fb = 0
-  let q = 0
-  while q < 6
-    let la = 1
-    let lb = 1
-    let r = 0
-    while r < 6
-      if r <> q
-        let la = la*(ia - ti[r])/(ti[q] - ti[r])
-        let lb = lb*(ib - ti[r])/(ti[q] - ti[r])
-      end
-      let r = r + 1
-    end
-    let fa = fa + tf[q]*la
-    let fb = fb + tf[q]*lb
-    let q = q + 1
+* ------------------------------------------------ 1) DC: 32 bands x 3 Vctrl
+* One sweep of 127 steps, four a band, the code change under the hold and then the three
+* Vctrl values. It starts at band 0, 0.9 V, outside the hold, because a first operating point
+* under the hold failed gmin stepping at -40 C. A nested sweep would restart each inner sweep
+* from a junction initialisation, which needed gmin stepping at every band and failed at 125 C.
+setplot const
+let npoints = 0
+dc vstep 0.375 31.875 0.25
+let itn = i(vim)
+let vmn = v(vmid)
+let vcn = v(vctrl)
+let code = (16*v(b8s) + 8*v(b7s) + 4*v(b6s) + 2*v(b5s) + v(b4s))/v(vddd)
+setplot const
+let npoints = length(dc1.itn)
+if npoints <> 127
+  echo "Error: tuning: the DC sweep stopped before its end"
+  quit 1
+end
+let ilo = vector(32)
+let i14 = vector(32)
+let ihi = vector(32)
+let imd = vector(32)
+let vmd = vector(32)
+let bad = 0
+let c = 0
+while c < 32
+  let odd = c - 2*floor(c/2)
+  let slo = 4*c + 2*odd
+  let smd = 4*c + 1
+  let shi = 4*c + 2 - 2*odd
+  let ilo[c] = dc1.itn[slo]
+  let i14[c] = dc1.itn[smd]
+  let ihi[c] = dc1.itn[shi]
+  let vmd[c] = dc1.vmn[smd]
+  if abs(dc1.vcn[slo] - 0.9) > 1e-6
+    let bad = bad + 1
   end
-  let tmx = 1/(40*fa)
+  if abs(dc1.vcn[smd] - 1.4) > 1e-6
+    let bad = bad + 1
+  end
+  if abs(dc1.vcn[shi] - 1.9) > 1e-6
+    let bad = bad + 1
+  end
+  if abs(dc1.code[slo] - c) + abs(dc1.code[smd] - c) + abs(dc1.code[shi] - c) > 1e-6
+    let bad = bad + 1
+  end
+  let c = c + 1
+end
+if bad > 0
+  echo "Error: tuning: $&bad DC points are not at the code or Vctrl they stand for"
+  quit 1
 end
 
-alter vstep dc = $&vb
-alter vmode dc = $&mv
-alter vcaren dc = $&cv
-alter vctl dc = $&voff
-alter rctl resistance = $&rc
+* itune at vmid: the V-to-I is a line over the window
+let c = 0
+while c < 32
+  let imd[c] = i14[c] + (ihi[c] - ilo[c])*(vmd[c] - 1.4)
+  let c = c + 1
+end
 
-* held start
-* Turn ngspice's transient operating point off (step size 0): the start is the .ic point held
-* through Newton, and a held point that fails stops the run (benches/opstart.py).
-optran 1 1 1 0 0 0
-tran $&tmx $&tstp 0 $&tmx
-* start (benches/measure)
-let d0 = v(ph0_p) - v(ph0_n)
+* ------------------------------------------------ 2) transients
+* points: band, Vctrl (0 = vmid); the last two are set once the first four give a curve
+compose tband values 0 8 23 31 0 0
+compose tvc values 0.9 0 0 1.9 0.9 1.9
+let tf = vector(6)
+let ti = vector(6)
+let tset = vector(6)
+let kdur = 5e12
+let p = 0
+while p < 6
+  if p = 4
+* band nearest 3.2 GHz at vmid, on the cubic through the first four points
+    let best = 1e12
+    let bsel = 0
+    let c = 0
+    while c < 32
+      let ii = imd[c]
+      let fi = 0
+      let q = 0
+      while q < 4
+        let lq = 1
+        let r = 0
+        while r < 4
+          if r <> q
+            let lq = lq*(ii - ti[r])/(ti[q] - ti[r])
+          end
+          let r = r + 1
+        end
+        let fi = fi + tf[q]*lq
+        let q = q + 1
+      end
+      if abs(fi - 3.2e9) < best
+        let best = abs(fi - 3.2e9)
+        let bsel = c
+      end
+      let c = c + 1
+    end
+    let tband[4] = bsel
+    let tband[5] = bsel
+  end
+  let bnd = tband[p]
+  let vb = bnd + 0.625
+  alter vstep dc = $&vb
+  if tvc[p] = 0
+    let vc = vmd[bnd]
+    let iguess = imd[bnd]
+  else
+    let vc = tvc[p]
+    if tvc[p] < 1.4
+      let iguess = ilo[bnd]
+    else
+      let iguess = ihi[bnd]
+    end
+  end
+  let voff = vc - 1.4
+  alter vctl dc = $&voff
 
-if kind = 0
-* ---- f against itune
+* step: T/50 of a generous guess of f (10 GHz/mA); length: 5 ns to settle, then 8 periods of a
+* low guess of f (kdur: 5 GHz/mA at first, then 0.8x the last point's f/I)
+  let test = 1/(1e13*iguess)
+  let tmx = test/50
+  let tstp = 5e-9 + 8/(kdur*iguess)
+  tran $&tmx $&tstp 0 $&tmx
+  let d0 = v(ph0_p) - v(ph0_n)
+
+* measures
 * A failed measure leaves the value set before it, so each starts from -1 and is checked.
   let ta = -1
   let tm = -1
@@ -207,56 +280,157 @@ if kind = 0
   meas tran tm when d0=0 td=5n rise=4
   meas tran tb when d0=0 td=5n rise=7
   if ta < 0 or tm < 0 or tb < 0
-    echo "Error: tuning: the transient gave no 7 rising edges after 5 ns"
+    echo "Error: tuning: transient $&p gave no 7 rising edges after 5 ns"
     quit 1
   end
   let iav = -1
   meas tran iav avg i(vim) from=$&ta to=$&tb
   if iav < 0
-    echo "Error: tuning: the transient gave no average itune"
+    echo "Error: tuning: transient $&p gave no average itune"
     quit 1
   end
 
-* the DC point's itune
-* The running ring must average the itune of its DC point, to 0.5 %: the DC sweep holds the
-* ring by its stand-in, and this ties the two.
+* operating point check
+* The transient must average the itune of the sweep's point, to 0.5 %. An operating point that
+* ngspice's last fallback (its transient op, a fixed span of coarse time steps) returns need
+* not be settled, and the band DAC's 27 us reference filter would then start elsewhere.
   let ioff = abs(iav/iguess - 1)*100
   if ioff > 0.5
-    echo "Error: tuning: the transient averages itune $&ioff % off the DC sweep's"
+    echo "Error: tuning: transient $&p averages itune $&ioff % off the DC sweep's"
     quit 1
   end
-  let tf = 6/(tb - ta)
-  let tset = abs(3/(tb - tm) - 3/(tm - ta))/(6/(tb - ta))*100
-  echo "run_f = $&tf"
-  echo "run_itune = $&iav"
-  echo "run_settle_pct = $&tset"
-else
-* ---- carry
-* The run settles 5 ns, counts the ring's period up to the carry at 8 ns, and runs 17 ns on.
-* The time error is the last counted edge's time against a ring that steps at 8 ns from the
-* period before the carry to that period times the curve's frequency ratio of the two codes,
-* so a positive error is a ring that lags. The ring's own drift in the window counts in it.
-  let nn = length(d0)
-  let sa = d0[1,nn-1] gt 0
-  let sb = d0[0,nn-2] gt 0
-  let tw = time[1,nn-1] gt 5e-9
-  let nrise = mean(((sa - sb) gt 0.5)*tw)*(nn - 1)
-  let npre = floor(3e-9*fa) - 1
-  let npost = floor(nrise + 0.5) - 1
-  let ta = -1
-  let tp = -1
-  let te = -1
-  meas tran ta when d0=0 td=5n rise=1
-  meas tran tp when d0=0 td=5n rise=$&npre
-  meas tran te when d0=0 td=5n rise=$&npost
-  if ta < 0 or tp < 0 or te < 0 or tp > 8e-9 or te < 20e-9
-    echo "Error: tuning: the carry run gave no edges to count"
-    quit 1
-  end
-  let fbef = (npre - 1)/(tp - ta)
-  let faft = fbef*fb/fa
-  let tideal = 8e-9 + ((npost - 1) - (8e-9 - ta)*fbef)/faft
-  let cte = (te - tideal)*1e12
-  echo "run_carry_error_ps = $&cte"
+  let const.tf[const.p] = 6/(tb - ta)
+  let const.ti[const.p] = iav
+  let const.tset[const.p] = abs(3/(tb - tm) - 3/(tm - ta))/(6/(tb - ta))*100
+  destroy
+  setplot const
+  let kdur = 0.8*tf[p]/ti[p]
+  let p = p + 1
 end
+
+* ------------------------------------------------ 3) the curve: Lagrange polynomial through
+* the six points, evaluated at every band's itune at 0.9 V, vmid and 1.9 V
+* Stop if two points share an itune (the band nearest 3.2 GHz on band 0 or 31), as the
+* polynomial then has no value.
+let q = 0
+while q < 6
+  let r = q + 1
+  while r < 6
+    if abs(ti[q] - ti[r]) < 1e-6
+      echo "Error: tuning: transients $&q and $&r sit at the same itune"
+      quit 1
+    end
+    let r = r + 1
+  end
+  let q = q + 1
+end
+
+let ev = vector(96)
+let c = 0
+while c < 32
+  let ev[3*c] = ilo[c]
+  let ev[3*c+1] = imd[c]
+  let ev[3*c+2] = ihi[c]
+  let c = c + 1
+end
+let fe = vector(96)
+let e = 0
+while e < 96
+  let ii = ev[e]
+  let fi = 0
+  let q = 0
+  while q < 6
+    let lq = 1
+    let r = 0
+    while r < 6
+      if r <> q
+        let lq = lq*(ii - ti[r])/(ti[q] - ti[r])
+      end
+      let r = r + 1
+    end
+    let fi = fi + tf[q]*lq
+    let q = q + 1
+  end
+  let fe[e] = fi
+  let e = e + 1
+end
+let flo = vector(32)
+let fmd = vector(32)
+let fhi = vector(32)
+let c = 0
+while c < 32
+  let flo[c] = fe[3*c]
+  let fmd[c] = fe[3*c+1]
+  let fhi[c] = fe[3*c+2]
+  let c = c + 1
+end
+
+* overlap of adjacent bands, fine LSB (a band's mean fine step: f(c+1) - f(c) at vmid over 16)
+let ovmin = 1e3
+let lsbmax = 0
+let lsbop = 0
+let c = 0
+while c < 31
+  let ov = (fhi[c] - flo[c+1])/(fhi[c] - flo[c])*100
+  if ov < ovmin
+    let ovmin = ov
+  end
+  let lsb = (fmd[c+1] - fmd[c])/16/fmd[c]*100
+  if lsb > lsbmax
+    let lsbmax = lsb
+  end
+  if fmd[c] >= 1.85e9
+    if fmd[c] <= 3.35e9
+      if lsb > lsbop
+        let lsbop = lsb
+      end
+    end
+  end
+  let c = c + 1
+end
+let b32 = tband[4]
+let kv = (tf[5] - tf[4])/(1.9 - 0.9)*1e-6
+let kvlo = (fmd[b32] - flo[b32])/(vmd[b32] - 0.9)*1e-6
+let kvhi = (fhi[b32] - fmd[b32])/(1.9 - vmd[b32])*1e-6
+let setmax = 0
+let k = 0
+while k < 6
+  if tset[k] > setmax
+    let setmax = tset[k]
+  end
+  let k = k + 1
+end
+let fmin = tf[0]*1e-9
+let fmax = tf[3]*1e-9
+let fvl = fmd[0]*1e-9
+let fvh = fmd[31]*1e-9
+let f32 = fmd[b32]*1e-9
+let i0u = ilo[0]*1e6
+let i31u = ihi[31]*1e6
+echo "f_min_ghz = $&fmin"
+echo "f_max_ghz = $&fmax"
+echo "f_vmid_low_ghz = $&fvl"
+echo "f_vmid_high_ghz = $&fvh"
+echo "band_overlap_min_pct = $&ovmin"
+echo "fine_lsb_pct = $&lsbmax"
+echo "fine_lsb_op_pct = $&lsbop"
+echo "kvco_mhz_v = $&kv"
+echo "kvco_lo_mhz_v = $&kvlo"
+echo "kvco_hi_mhz_v = $&kvhi"
+echo "band_3g2 = $&b32"
+echo "f_band_3g2_ghz = $&f32"
+echo "settle_pct = $&setmax"
+echo "itune_min_ua = $&i0u"
+echo "itune_max_ua = $&i31u"
+let k = 0
+while k < 6
+  let bb = tband[k]
+  let fg = tf[k]*1e-9
+  let iu = ti[k]*1e6
+  let st = tset[k]
+  echo "transient $&k: band $&bb, itune $&iu uA, f $&fg GHz, settle $&st %"
+  let k = k + 1
+end
+wrdata tuning_bands.dat flo fmd fhi
+wrdata tuning_curve.dat ti tf
 .endc
