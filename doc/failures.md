@@ -907,3 +907,70 @@ fix has a test that would have caught it.
   DN both on. Fix: scaled by the share of the period in which the pump conducts (pump jitter
   2.4 ps before, 0.70 ps after).
 
+
+
+## 15. Tuning bench on the IP's own references through the supply-ramp start (U6, U9, T2)
+
+- **The operating-point start for running decks** (benches/opstart.py). The supply-ramp deck
+  (`optran 1 1 1 10n 400u 20u`) held the tuning circuit's ring by its DC stand-in, left the
+  phase buffers out, sank ib_phmux into a diode and had no XSPICE device. It solved every point
+  tried but one (below), with the band DAC's filter at most 19.5 µV and the V-to-I's at most
+  31.2 µV from their inputs. A running deck starts from those nodes as .ic held through Newton
+  with `optran 1 1 1 0 0 0`: the step size of 0 turns the transient operating point off, and a
+  held point that fails then stops the run with "The operating point could not be simulated" and
+  "tran simulation(s) aborted", which spicekit.run raises (the module's own three tiny decks
+  show it). `optran 1 1 1 10n 0 0` is no such switch: ngspice refuses it as a command error and
+  then runs a transient operating point of no length, which returns the all-zero start as
+  solved. With no optran line at all, ngspice 45 falls back to a 10 µs transient operating point
+  that ignores .ic.
+- **The held runs start at once with the ring live** (hand runs, schematic). From an
+  operating-point deck at the run's band and Vctrl and the ring's own point (benches/ring_op.sp
+  at that VREG and itune), with phmux's bias and its twelve phase buffers left free in Newton,
+  every running deck below started, its t = 0 offsets within 0.1 mV, and averaged its operating
+  point's itune within 0.1%. The end points' figures on the IP's own references follow.
+
+  | corner, temp | band, Vctrl | op deck CPU s | itune µA | f GHz | run CPU s |
+  |---|---|---|---|---|---|
+  | tt, 125 °C | 0, 0.9 V | 17.7 | 147.01 | 1.1437 | 65.5 |
+  | tt, 125 °C | 0, vmid | 16.7 | 169.05 | 1.3183 | 59.0 |
+  | tt, 125 °C | 31, vmid | 302.5 | 610.76 | 4.0148 | 82.3 |
+  | tt, 125 °C | 31, 1.9 V | 5.2 | 632.91 | 4.1179 | 60.1 |
+  | tt, −40 °C | 0, 0.9 V | 312.9 | 148.15 | 1.3305 | 63.3 |
+  | tt, −40 °C | 0, vmid | 334.6 | 173.00 | 1.5654 | 70.4 |
+  | tt, −40 °C | 31, vmid | 322.5 | 627.13 | 4.8533 | 139.1 |
+  | tt, −40 °C | 31, 1.9 V | 279.7 | 651.78 | 4.9927 | 101.4 |
+  | slow, 125 °C | 31, vmid | 14.8 | 557.85 | 3.3347 | 90.0 |
+  | slow, 125 °C | 31, 1.9 V | 333.2 | 577.86 | 3.4151 | 135.7 |
+  | fast, 125 °C | 0, 0.9 V | 1.7 | 163.17 | 1.4028 | 66.0 |
+  | fast, −40 °C | 0, 0.9 V | 321.6 | 165.02 | 1.6367 | 118.7 |
+  | fast, −40 °C | 0, vmid | 307.9 | 192.54 | 1.9164 | 144.8 |
+
+  The operating-point deck took 1.7 to 335 CPU seconds, about 280 to 335 of them where the ramp
+  had to serve, and the held run took 1 to 2.5 CPU minutes. At slow, −40 °C the ramp's point at
+  band 0, 0.9 V left the band DAC's filter 0.161 mV and the V-to-I's 0.293 mV off their inputs
+  after its 400 µs, and the start refused it.
+- **Three attempts at the settled itune of every band failed** (hand runs at tt, schematic, the
+  ring by its DC stand-in, started from the supply-ramp point). Attempt 1, the DC sweeps from
+  the ramp's point as .nodeset: with the phase buffers in, Newton met NaN in a self-heating
+  npn13G2 ("the temperature limiting function received NaN") and fell through both steppings to
+  the ramp (125 °C). The ramp then solved the sweep's first step but left every source at zero
+  for the later steps, so itune read 0 from the second step on (ngspice 45). With the buffers
+  out and the thermal nodes left out of the node set, the first step solved by gmin stepping at
+  125 °C, but with the ramp turned off the sweep failed Newton and both steppings at band 3 (125
+  °C, after 11 steps) and at its second step, a Vctrl step at band 0 (−40 °C). 200 iterations a
+  step (itl1, itl2) carried 125 °C to band 8 only, and holds of itr and VREG in the code-change
+  steps failed sooner (band 1). Attempt 2, a held transient of settled 5 µs steps in place of
+  the sweeps: the time step collapsed at code changes, in phmux's bias (xpmb.xqc), and with
+  phmux's bias on a sink in the bias block's xq1 (125 °C at step 97, −40 °C at band 5), with the
+  bits and Vctrl as staircases whose corners are breakpoints and with Gear integration. Attempt
+  3, the DC sweep with every changing bit moved in a ramp over a quarter band, so that Newton
+  follows a continuous path: the kit buffers' half-way inputs failed Newton at band 10 (125 °C).
+  Open: band_overlap, the fine LSB, Kvco at the band nearest 3.2 GHz and the boundary step need
+  every band on the IP's references, so the bench keeps its stand-in deck (pending
+  tuning-bench-ldo); the attempt's decks are in commit 3cc2f26. Next: the operating-point deck
+  and a held run at a few bands each, with the band curve read on their points, or a sweep that
+  changes the code in the running ring's own transient.
+- **The tuning bench's time-out.** The bench's minutes were 150 only because make search-divider
+  ran through it. They are now 30, since its deck takes about 9 CPU minutes a run, and make
+  search-divider runs signoff on a configuration that includes the project's and sets patience
+  5.
