@@ -11,7 +11,9 @@ import spicekit  # noqa: E402
 
 # the operating-point deck's ramp
 # Newton, gmin and source stepping first, then ngspice's transient operating point for 400 us
-# with every supply ramped over 20 us (Design review, U6)
+# with every supply ramped over 20 us (Design review, U6). Keep it to an op analysis: as a DC
+# sweep's fallback it left every source at zero for the sweep's later steps (ngspice 45,
+# Design failures).
 RAMP = "optran 1 1 1 10n 400u 20u"
 
 # the running deck's start
