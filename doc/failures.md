@@ -946,9 +946,11 @@ fix has a test that would have caught it.
   | fast, −40 °C | 0, vmid | 307.9 | 192.54 | 1.9164 | 144.8 |
 
   The operating-point deck took 1.7 to 335 CPU seconds, about 280 to 335 of them where the ramp
-  had to serve, and the held run took 1 to 2.5 CPU minutes. At slow, −40 °C the ramp's point at
-  band 0, 0.9 V left the band DAC's filter 0.161 mV and the V-to-I's 0.293 mV off their inputs
-  after its 400 µs, and the start refused it.
+  had to serve, and the held run took 1 to 2.5 CPU minutes. At slow, −40 °C the ramp's point
+  after its 400 µs left the band DAC's filter 0.161 mV and the V-to-I's 0.293 mV off their
+  inputs at band 0, 0.9 V, and 0.168 and 0.286 mV at band 31, Vctrl 1.4 V, and the start refused
+  both. Open: a longer ramp or a Newton pass from the ramp's point with each filter's output at
+  its input, as the loop's settled start does.
 - **Three attempts at the settled itune of every band failed** (hand runs at tt, schematic, the
   ring by its DC stand-in, started from the supply-ramp point). Attempt 1, the DC sweeps from
   the ramp's point as .nodeset: with the phase buffers in, Newton met NaN in a self-heating
