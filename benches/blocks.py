@@ -2,9 +2,6 @@
 # blocks: block decks for the loop model's parameters
 # ------------------------------------------------------------------------------------------
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
@@ -17,7 +14,9 @@ import spicekit
 ROOT = spicekit.ROOT
 MODEL = ROOT / "build/model/fracn_model"
 TEMPERATURES = {"m40": -40, "27": 27, "125": 125}
-MINUTES = 45                                   # a deck's time-out, inside the blocks bench's 50
+# Guard a hung ngspice, not a limit of the bench: each deck's length is its own count of sweep
+# points and transient steps, and signoff's time-out of the bench holds it besides
+MINUTES = 45
 
 
 class MissingKey(KeyError):
@@ -40,14 +39,38 @@ def runs():
         table.append((f"tune_{tag}", "blocks_tune.sp",
                       {"set tag = 27": f"set tag = {tag}", "\"27_c0\"": f"\"{tag}_c0\"",
                        "\"27_c\"": f"\"{tag}_c\""}, celsius))
-    for name in ("cp", "vwin", "ripple", "ldo", "noise_dac", "noise_v2i", "noise_cp", "noise_edge", "lpf"):
+    for name in ("cp", "vwin", "ldo", "noise_dac", "noise_v2i", "noise_cp", "noise_edge", "lpf"):
         table.append((name, f"blocks_{name}.sp", {}, None))
     return table
 
 
 def hand_runs():
-    """Decks of --decks alone, outside the bench: the regulator's own bench."""
-    return [("ldo_tb", "ldo_tb.sp", {}, None)]
+    """Decks of --decks alone, outside the bench: the regulator's own bench, and the ripple deck,
+    whose keys no command reads since the pulse keys give the reference spur."""
+    return [("ldo_tb", "ldo_tb.sp", {}, None), ("ripple", "blocks_ripple.sp", {}, None)]
+
+
+# The keys each run prints, as patterns; the pump's pulse deck prints those of pump_keys
+DECK_KEYS = {
+    "edge_3g2":  r"edge_delay_3g2_\d\d|edge_slew",
+    "edge_2g0":  r"edge_delay_2g0_\d\d",
+    "pfd_fb":    r"pe_window_fb",
+    "pfd_ps":    r"pfd_reset|pe_window_ps",
+    "ring":      r"ring_(isf|noise_flicker|noise_vbp|noise_itune|point_white|point_flicker)_\d\d"
+                 r"|ring_(qmax|noise_white|nodes|vbp_sens|itune_sens|supply_sens)",
+    "cp":        r"cp_(vgrid|up|dn|icp|bleed)_\d\d",
+    "vwin":      r"vwin_lo|vwin_hi",
+    "ldo":       r"vmid|ldo_psrr_1m|noise_(freq|vreg)_\d\d",
+    "noise_dac": r"noise_dac_\d\d",
+    "noise_v2i": r"noise_v2i_\d\d",
+    "noise_cp":  r"noise_cp_\d\d",
+    "noise_edge": r"noise_edge_\d\d",
+    "lpf":       r"lpf_r1|lpf_c1|lpf_c2|f_ref",
+    "cp_pulse":  r"cp_pulse_(vgrid_\d\d|(up|dn)_[iq]_\d\d_\d\d|idle_\d\d)",
+}
+for _tag in TEMPERATURES:
+    DECK_KEYS[f"tune_{_tag}"] = (rf"(ring_fit_(a0|a1|a2|ilow|ihigh)|dac_fine_lsb|v2i_(gm|vlow|vhigh))_{_tag}"
+                                 rf"|dac_itune_{_tag}_c\d\d")
 
 
 # ------------------------------------------------------------------------------------------
@@ -222,13 +245,13 @@ def deck_text(deck, substitutions):
 
 
 def run_deck(where, run):
-    """One deck in its own folder: its 'name = number' lines, in print order, and its minutes.
-    A deck that another bench of the same signoff run has already run on the same text, corner
-    and sources is read from that run (shared_run)."""
+    """One deck in its own folder of this bench's run: its 'name = number' lines, in print
+    order, and its minutes. No bench reads another bench's decks."""
     name, deck, substitutions, celsius = run
     body = deck_text(deck, substitutions)
-    return shared_run(where / name, name, body, celsius,
-                      lambda: spicekit.run(body, where / name, name, temp=celsius, timeout_min=MINUTES))
+    start = time.monotonic()
+    text = spicekit.run(body, where / name, name, temp=celsius, timeout_min=MINUTES)
+    return lines_of(text), (time.monotonic() - start) / 60
 
 
 def lines_of(text):
@@ -240,81 +263,9 @@ def lines_of(text):
     return lines
 
 
-# ------------------------------------------------------------------------------------------
-# decks shared between benches
-# ------------------------------------------------------------------------------------------
-
-_SOURCES = None
-
-
-def sources_digest():
-    """One digest of every source a deck can read: benches, blocks, top and the built tools."""
-    global _SOURCES
-    if _SOURCES is None:
-        digest = hashlib.sha256()
-        files = [path for folder in ("benches", "blocks", "top")
-                 for path in sorted((ROOT / folder).rglob("*")) if path.is_file() and "__pycache__" not in path.parts]
-        files += sorted((ROOT / "build/model").glob("fracn_*")) + sorted((ROOT / "build/cosim").glob("*"))
-        files = [path for path in files if path.is_file()]
-        for path in files:
-            digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
-        _SOURCES = digest.hexdigest()
-    return _SOURCES
-
-
-def cache_folder():
-    """OUT/deck_cache for a bench run in OUT/spec/BENCH/CORNER (signoff's layout), else None.
-    signoff empties OUT at every run, so nothing outlives the run that wrote it."""
-    place = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if len(place.parents) < 3 or place.parents[1].name != "spec":
-        return None
-    return place.parents[2] / "deck_cache"
-
-
 def deck_folder(place):
-    """The folder that holds a deck's own files: place, or the folder of the bench run that a
-    shared deck was read from (shared_run)."""
-    shared = Path(place) / "shared_from.txt"
-    return Path(shared.read_text().strip()) if shared.is_file() else Path(place)
-
-
-def shared_run(place, name, body, celsius, simulate):
-    """Run a deck once for every bench of a signoff run that asks for it at the same corner.
-    The first bench to lock its key runs it and keeps its log; the others wait for the lock and
-    read that log. A failed run keeps nothing, so the next bench runs it again."""
-    start = time.monotonic()
-    cache = cache_folder()
-    if cache is None:
-        return lines_of(simulate()), (time.monotonic() - start) / 60
-
-    # key: deck, corner's models, netlist, temperature, sources
-    # signoff's header and netlist open with the bench's name in a comment: key them without comments
-    def plain(text):
-        return "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
-
-    key = hashlib.sha256("\0".join([body, plain(spicekit.header(celsius)), plain(spicekit.netlist(body)),
-                                     str(os.environ.get("SIGNOFF_SEED", "")), sources_digest()]).encode()).hexdigest()
-    cache.mkdir(parents=True, exist_ok=True)
-    kept = cache / f"{name}_{key[:20]}.json"
-    with open(cache / f"{name}_{key[:20]}.lock", "w") as lock:
-        # wait at most the deck's own time-out for another bench's run
-        for _ in range(MINUTES * 60 // 5 + 1):
-            try:
-                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                break
-            except BlockingIOError:
-                time.sleep(5)
-        else:
-            raise spicekit.SimError(f"{name}: another bench held this deck past {MINUTES} min")
-        if kept.is_file():
-            record = json.loads(kept.read_text())
-            place.mkdir(parents=True, exist_ok=True)
-            (place / "shared_from.txt").write_text(record["folder"] + "\n")
-            return [tuple(pair) for pair in record["lines"]], (time.monotonic() - start) / 60
-        text = simulate()
-        lines = lines_of(text)
-        kept.write_text(json.dumps({"folder": str(place), "lines": lines}))
-        return lines, (time.monotonic() - start) / 60
+    """The folder that holds a deck's own files: its run's folder."""
+    return Path(place)
 
 
 def run_all(where, selected, jobs=8):
@@ -335,47 +286,56 @@ def run_all(where, selected, jobs=8):
 # parameter file
 # ------------------------------------------------------------------------------------------
 
-def required():
-    """Every key of the parameter file (Block interfaces, "Model parameters")."""
-    keys = ["f_ref", "vmid", "vwin_lo", "vwin_hi", "pfd_reset", "pe_window_ps", "pe_window_fb",
-            "lpf_r1", "lpf_c1", "lpf_c2", "edge_slew", "ring_supply_sens", "ldo_psrr_1m", "ring_qmax",
-            "ring_noise_white", "ring_nodes", "ref_ripple_ps", "ref_ripple_fb"]
-    for tag in TEMPERATURES:
-        keys += [f"ring_fit_a0_{tag}", f"ring_fit_a1_{tag}", f"ring_fit_a2_{tag}",
-                 f"dac_fine_lsb_{tag}", f"v2i_gm_{tag}"]
-        keys += [f"dac_itune_{tag}_c{code:02d}" for code in range(32)]
-    keys += [f"cp_{kind}_{k:02d}" for k in range(19) for kind in ("vgrid", "up", "dn")]
-    keys += [f"cp_icp_{code:02d}" for code in range(16)]
-    keys += [f"cp_bleed_{code:02d}" for code in range(4)]
-    keys += pump_keys()
-    keys += [f"edge_delay_{rate}_{p:02d}" for rate in ("2g0", "3g2") for p in range(8)]
-    keys += [f"noise_{kind}_{k:02d}" for k in range(21)
-             for kind in ("freq", "dac", "v2i", "cp", "vreg", "edge")]
-    keys += [f"ring_noise_flicker_{k:02d}" for k in range(21)]
-    keys += [f"ring_isf_{k:02d}" for k in range(20)]
-    keys += ["ring_vbp_sens", "ring_itune_sens"]
-    keys += [f"ring_noise_{line}_{k:02d}" for k in range(21) for line in ("vbp", "itune")]
-    keys += [f"ring_point_{kind}_{k:02d}" for k in range(20) for kind in ("white", "flicker")]
+def command_keys(command):
+    """The keys that fracn_model COMMAND reads (rows, step or spur), as the model gives them: a
+    key ending in _## stands for its list _00, _01, ..."""
+    if not MODEL.is_file():
+        raise spicekit.SimError(f"{MODEL} is not built (make model)")
+    done = subprocess.run([str(MODEL), "keys", command], text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    keys = done.stdout.split()
+    if done.returncode != 0 or not keys:
+        raise spicekit.SimError(f"fracn_model keys {command} failed: {done.stderr.strip()[-300:]}")
     return keys
 
 
+def key_pattern(key):
+    return re.escape(key[:-3]) + r"_\d\d" if key.endswith("_##") else re.escape(key)
+
+
+def decks_for(keys, given=()):
+    """The runs whose keys make the given key list, those in given (made by the bench itself)
+    aside. A key that no run prints fails."""
+    names = []
+    for key in keys:
+        if any(re.fullmatch(key_pattern(key), name) for name in given):
+            continue
+        probe = key[:-3] + "_00" if key.endswith("_##") else key
+        owners = [name for name, pattern in DECK_KEYS.items() if re.fullmatch(pattern, probe)]
+        if len(owners) != 1:
+            raise MissingKey(f"{key}: printed by {len(owners)} runs of the table ({', '.join(owners) or 'none'})")
+        if owners[0] not in names:
+            names.append(owners[0])
+    return names
+
+
 def write_params(where, results, keys):
-    """params.txt: the keys' lines copied as the decks printed them (a deck's last line of a
-    key wins; its other lines are the decks' own working). A key from two decks, or from none,
-    fails."""
-    wanted = set(keys)
+    """params.txt: the lines of the key list copied as the decks printed them (a deck's last line
+    of a key wins; its other lines are the decks' own working). A list key takes every line of its
+    list. A key from two decks, or from none, fails."""
+    patterns = [re.compile(key_pattern(key)) for key in keys]
     found = {}
     for name, (lines, _) in results.items():
         for key, text in lines:
-            if key not in wanted:
+            if not any(pattern.fullmatch(key) for pattern in patterns):
                 continue
             if key in found and found[key][0] != name:
                 raise MissingKey(f"{key} printed by two decks ({found[key][0]} and {name})")
             found[key] = (name, text)
-    missing = [key for key in keys if key not in found]
+    missing = [key for key, pattern in zip(keys, patterns) if not any(pattern.fullmatch(name) for name in found)]
     if missing:
         raise MissingKey(f"no deck printed {', '.join(missing[:8])}" + (" ..." if len(missing) > 8 else ""))
-    text = "".join(f"{key} = {found[key][1]}\n" for key in keys)
+    order = [name for pattern in patterns for name in sorted(found) if pattern.fullmatch(name)]
+    text = "".join(f"{key} = {found[key][1]}\n" for key in dict.fromkeys(order))
     (where / "params.txt").write_text(text)
     return where / "params.txt"
 
@@ -384,15 +344,16 @@ def model(params, command, *options):
     """build/model/fracn_model COMMAND on the parameter file: its 'name = number' lines."""
     if not MODEL.is_file():
         raise spicekit.SimError(f"{MODEL} is not built")
-    try:
-        done = subprocess.run([str(MODEL), command, "--params", str(params), *map(str, options)], text=True,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise spicekit.SimError(f"fracn_model {command} ran past {MINUTES} min") from None
+    # no wall time-out: the model's runs end on counts of reference cycles
+    done = subprocess.run([str(MODEL), command, "--params", str(params), *map(str, options)], text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (params.parent / f"model_{command}.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise spicekit.SimError(f"fracn_model {command} failed (exit {done.returncode}): {done.stdout.strip()[-300:]}")
     lines = [line for line in done.stdout.split("\n") if spicekit.VALUE.match(line)]
+    if done.returncode != 0:
+        # the figures stand in the bench's log before it fails
+        for line in lines:
+            print(line, flush=True)
+        raise spicekit.SimError(f"fracn_model {command} failed (exit {done.returncode}): {done.stdout.strip()[-300:]}")
     if not lines:
         raise spicekit.SimError(f"fracn_model {command} printed no 'name = number' line")
     return lines
@@ -406,16 +367,28 @@ def folder():
     return place
 
 
-def parameters(where, jobs):
-    """Every deck at the corner in where, the pump's pulse deck first, and the parameter file
-    they make. The widths deck, a check that gives no key, runs by hand (--decks pump): its
-    operating point fails at fast (Design failures, section 7)."""
+def parameters(where, jobs, command="rows", given=()):
+    """The decks that make the key list of fracn_model COMMAND at the corner, in where, the
+    pump's pulse deck first at the codes of the list, and the parameter file they make with the
+    given 'key = value' lines, which no deck then makes (the step's loop_* keys, the spur's edge
+    delays from its step runs). The widths deck, a check that gives no key, runs by hand
+    (--decks pump): its operating point fails at fast (Design failures, section 7). Returns the
+    file and the runs' results."""
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    results = run_all(where, pump_runs(widths=False) + runs(), jobs)
-    lines, figures = pump_measure(where, widths=False)
-    results["pump"] = ([tuple(part.strip() for part in line.split("=", 1)) for line in lines] + figures, 0.0)
-    return write_params(where, results, required()), results
+    keys = command_keys(command)
+    pairs = [tuple(part.strip() for part in line.split("=", 1)) for line in given]
+    names = decks_for(keys, [key for key, _ in pairs])
+    codes = sorted({int(match[1]) for key in keys for match in [re.fullmatch(r"cp_pulse_idle_(\d\d)", key)] if match})
+    pulses = "cp_pulse" in names
+    selected = (pump_runs(codes=codes, widths=False) if pulses else []) + [run for run in runs() if run[0] in names]
+    results = run_all(where, selected, jobs)
+    if pulses:
+        lines, figures = pump_measure(where, codes=codes, widths=False)
+        results["pump"] = ([tuple(part.strip() for part in line.split("=", 1)) for line in lines] + figures, 0.0)
+    if pairs:
+        results["given"] = (pairs, 0.0)
+    return write_params(where, results, keys), results
 
 
 # ------------------------------------------------------------------------------------------
@@ -423,7 +396,8 @@ def parameters(where, jobs):
 # ------------------------------------------------------------------------------------------
 
 def blocks(args):
-    """The blocks bench: every deck at the corner, params.txt, then the model's rows."""
+    """The blocks bench: the decks of the rows' key list at the corner, params.txt, then the
+    model's rows."""
     # by hand: some decks alone at any corner, their lines as printed
     if args.decks:
         names = args.decks.split(",")
@@ -453,15 +427,14 @@ def blocks(args):
                                 "decks' trims and the model at slow and fast are not run yet")
     where = folder()
     start = time.monotonic()
-    params, results = parameters(where, args.jobs)
+    params, results = parameters(where, args.jobs, "rows")
     for name, (lines, minutes) in results.items():
         if name == "pump":
             for key, text in lines:
                 if key in PULSE_FIGURES:
                     print(f"{key} = {text}", flush=True)
             continue
-        shared = " (read from another bench's run)" if (where / name / "shared_from.txt").is_file() else ""
-        print(f"deck {name}: {minutes:.1f} min{shared}", flush=True)
+        print(f"deck {name}: {minutes:.1f} min", flush=True)
     for line in model(params, "rows"):
         print(line, flush=True)
     print(f"blocks_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)

@@ -356,6 +356,15 @@ echo "ring_fit_a1_$tag = $&a1"
 echo "ring_fit_a2_$tag = $&a2"
 echo "dac_fine_lsb_$tag = $&lsb"
 echo "v2i_gm_$tag = $&gmv"
+* measured ranges: the transients' tune currents, the DC sweep's ends of Vctrl
+let ilow = vecmin(ti)
+let ihigh = vecmax(ti)
+let vlow = 1.4 - 0.5
+let vhigh = 1.4 + 0.5
+echo "ring_fit_ilow_$tag = $&ilow"
+echo "ring_fit_ihigh_$tag = $&ihigh"
+echo "v2i_vlow_$tag = $&vlow"
+echo "v2i_vhigh_$tag = $&vhigh"
 let c = 0
 while c < 32
   let ic = imd[c]

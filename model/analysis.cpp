@@ -275,6 +275,7 @@ LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSe
     point.vctrl    = model.vctrl();
     const auto finish = [&] {
         const Tuning tuning = tuning_at(params, settings.celsius);
+        point.range_events  = model.range_events();
         point.icp_a     = 0.5 * (pump_up(params, point.icp, point.vctrl) + pump_dn(params, point.icp, point.vctrl));
         point.ring_gain = ring_slope(params, tuning, point, settings.ring_scale);
         point.kvco      = point.ring_gain * tuning.v2i_gm;
@@ -555,19 +556,19 @@ double ripple_error(const Params& params, const LockPoint& point)
 // Reference step
 // ------------------------------------------------------------------------------------------------
 
-// Run A's configuration: N.F = 25.6 divided at a constant ratio, icp 8, bleed 2, the band the
-// model's own search finds, a start error of 500 ps, 1 us of settling, then the step
+// Run A's configuration: N.F = 25.6 divided at a constant ratio, icp 8, bleed 2, the loop's own
+// ring fit and tune current from its preset vctrl, a start error of 500 ps, 1 us of settling,
+// then the step
 StepFigures reference_step(const Params& params, double step)
 {
-    const Word      word  = word_of(25.6);
-    RunSettings     quick;
-    quick.record          = 0;
-    const LockPoint point = lock_point(params, word, false, quick);
+    if (params.command != Command::step)
+        throw std::invalid_argument("the reference step takes the step's parameters");
+    const Word word = word_of(25.6);
 
     Options options;
     options.divider     = Divider::constant_ratio;
     options.ratio       = word.value();
-    options.codes       = Codes{point.band, 8, 2, false, false};
+    options.codes       = Codes{264, 8, 2, false, false};
     options.vctrl       = params.vmid;
     options.start_error = 500e-12;
     LoopModel model(params, options);
@@ -600,9 +601,10 @@ StepFigures reference_step(const Params& params, double step)
         figures.error.push_back(settled - comparison.error);
     }
     const measure::Step result = measure::step_response(figures.time, figures.error, t_step, step, 32);
-    figures.t_step = t_step;
-    figures.peak   = result.peak;
-    figures.settle = result.settle;
+    figures.t_step       = t_step;
+    figures.peak         = result.peak;
+    figures.settle       = result.settle;
+    figures.range_events = model.range_events();
     return figures;
 }
 
@@ -632,7 +634,7 @@ long ramp_lol_events(const Params& params, Word word, bool fallback, double dura
     const long after = count();
     if (after == 255)
         throw std::runtime_error("LOL count saturated in the ramp");
-    return after - before;
+    return after - before + model.range_events();
 }
 
 }  // namespace fracn::model

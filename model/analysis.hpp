@@ -49,6 +49,7 @@ struct LockPoint {
     double              error_abs    = 0;       // mean |detector error| over the recording, s
     std::vector<double> phase;                  // VCO phase error at the reference edges, rad
     double              record_start = 0;       // first recorded reference edge, s
+    long                range_events = 0;       // curves read outside their measured ranges
 };
 
 struct RunSettings {
@@ -60,7 +61,9 @@ struct RunSettings {
 };
 
 // Throws std::runtime_error when the loop does not lock. A point whose lock is lost later keeps
-// its codes and vctrl at LOCK, is marked as not held and has no recorded phase.
+// its codes and vctrl at LOCK, is marked as not held and has no recorded phase. A run that read
+// a curve outside its measured range counts those reads, and its callers count it as a lock
+// failure.
 LockPoint lock_point(const Params& params, Word word, bool fallback, const RunSettings& settings = {});
 
 // ------------------------------------------------------------------------------------------------
@@ -102,18 +105,21 @@ double reference_spur(const Params& params, const LockPoint& point);
 // peak to peak time error for 20 mV at 1 MHz on VDDA, s
 double ripple_error(const Params& params, const LockPoint& point);
 
-// 300 ps reference step at N.F = 25.6 divided at a constant ratio
+// 300 ps reference step at N.F = 25.6 divided at a constant ratio, on the step's parameters
+// (Command::step): run A's codes and the loop's own ring fit
 struct StepFigures {
     double              peak   = 0;     // s
     double              settle = 0;     // s
     double              t_step = 0;     // first delayed reference edge, s
     std::vector<double> time;           // reference edges
     std::vector<double> error;          // detector error less its settled value, s
+    long                range_events = 0;
 };
 
 StepFigures reference_step(const Params& params, double step = 300e-12);
 
-// LOL flags raised over 10 ms from -40 to 125 C after a lock at -40 C
+// LOL flags raised over 10 ms from -40 to 125 C after a lock at -40 C, and the curves read
+// outside their measured ranges from the start, each a loss of lock
 long ramp_lol_events(const Params& params, Word word, bool fallback, double duration = 10e-3);
 
 }  // namespace fracn::model

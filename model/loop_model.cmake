@@ -55,7 +55,7 @@ set_tests_properties(model_cli_garbled PROPERTIES PASS_REGULAR_EXPRESSION "key l
 
 # agreement: a transistor peak twice the model's is 50% off, its settling time equal is 0% off
 add_test(NAME model_cli_agree COMMAND fracn_model step --params ${TEST_CASES}/model_params.txt
-         --transistor-peak-ps 101.0994 --transistor-settle-ns 528)
+         --transistor-peak-ps 104.146 --transistor-settle-ns 528)
 set_tests_properties(model_cli_agree PROPERTIES
   PASS_REGULAR_EXPRESSION "agree_peak_pct = (50|49\\.99[0-9]*|50\\.00[0-9]*)\nagree_settle_pct = [0-9.]+e-[0-9]+\n")
 

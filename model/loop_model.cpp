@@ -56,6 +56,8 @@ namespace {
 double pulse_curve(const Params& params, const std::array<std::vector<double>, 14>& curves, int icp, double vctrl)
 {
     const int    code  = std::min(icp & 15, Params::pulse_codes - 1);
+    if (curves[code].empty())
+        throw ParamError("the command read no pump pulses at code " + std::to_string(code));
     const double scale = params.cp_icp[icp & 15] / params.cp_icp[code];
     return scale * interpolate(params.cp_pulse_vgrid, curves[code], vctrl);
 }
@@ -88,6 +90,14 @@ double pump_idle(const Params& params, int icp, double /*vctrl*/)
 {
     const int code = std::min(icp & 15, Params::pulse_codes - 1);
     return params.cp_icp[icp & 15] / params.cp_icp[code] * params.cp_pulse_idle[code] * params.f_ref;
+}
+
+// The ends of the pump pulses' grid are those of its pulse deck
+bool inside_curves(const Params& params, const Tuning& tuning, double vctrl, double current)
+{
+    return vctrl >= tuning.v2i_low && vctrl <= tuning.v2i_high
+        && vctrl >= params.cp_pulse_vgrid.front() && vctrl <= params.cp_pulse_vgrid.back()
+        && current >= tuning.fit_low && current <= tuning.fit_high;
 }
 
 double edge_delay(const Params& params, int p, double frequency)
@@ -190,6 +200,10 @@ struct LoopModel::Engine {
     long                     lol_events = 0;
     bool                     lol_before = false;
 
+    // curves read outside their measured ranges
+    long                     range_events  = 0;
+    bool                     outside_range = false;
+
     Engine(const Params& p, const Options& o);
 
     Codes  codes() const;
@@ -198,6 +212,7 @@ struct LoopModel::Engine {
     Segment segment() const;
 
     void   advance(double span);
+    void   check_range();
     double solve_phase(double target, double span);
     void   run_until(double end);
     void   clock_logic();
@@ -323,6 +338,20 @@ void LoopModel::Engine::advance(double span)
         v1 = (charge - params.lpf_c2 * difference) / piece.c_sum;
     }
     time += span;
+    check_range();
+}
+
+// One event each time vctrl or the tune current leaves a measured curve. While the pump holds,
+// vctrl sits at vmid and the pump is off, so only the ring fit is read.
+void LoopModel::Engine::check_range()
+{
+    const Codes  now     = codes();
+    const double current = itune(params, tuning, now.band, v2);
+    const bool   outside = now.hold ? current < tuning.fit_low || current > tuning.fit_high
+                                    : !inside_curves(params, tuning, v2, current);
+    if (outside && !outside_range)
+        ++range_events;
+    outside_range = outside;
 }
 
 // Time within span at which the phase reaches target (safeguarded Newton)
@@ -652,6 +681,7 @@ bool   LoopModel::lock() const { return engine->logic->lock; }
 bool   LoopModel::lol() const { return engine->logic->lol; }
 bool   LoopModel::cal_err() const { return engine->logic->cal_err; }
 long   LoopModel::lol_events() const { return engine->lol_events; }
+long   LoopModel::range_events() const { return engine->range_events; }
 
 const std::vector<Comparison>&  LoopModel::comparisons() const { return engine->comparisons; }
 const std::vector<DividerEdge>& LoopModel::divider_edges() const { return engine->edges; }

@@ -22,30 +22,51 @@ struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// Ring, band DAC and V-to-I at one temperature
+// Ring, band DAC and V-to-I at one temperature, with the ranges the decks measured them over
 struct Tuning {
     double                 fit_a0       = 0;    // Hz
     double                 fit_a1       = 0;    // Hz/A
     double                 fit_a2       = 0;    // Hz/A^2
+    double                 fit_low      = 0;    // ring fit's least tune current, A
+    double                 fit_high     = 0;    // ring fit's greatest tune current, A
     std::array<double, 32> coarse_itune = {};   // A, fine code 8, vctrl = vmid
     double                 fine_lsb     = 0;    // A
     double                 v2i_gm       = 0;    // A/V
+    double                 v2i_low      = 0;    // V-to-I's least measured vctrl, V
+    double                 v2i_high     = 0;    // V-to-I's greatest measured vctrl, V
 };
 
+// ------------------------------------------------------------------------------------------------
+// Key lists
+// ------------------------------------------------------------------------------------------------
+
+// Each command reads its own keys and fails only on a missing one of them
+enum class Command {
+    rows,     // the blocks bench: every figure of the model's rows
+    step,     // the loop bench's model half: the reference step on the loop's own ring fit
+    spur,     // the spur bench: fractional and reference spurs
+};
+
+// Throws ParamError for a name that is not rows, step or spur
+Command command_of(const std::string& name);
+
+// The command's keys; a key ending in _## stands for its list _00, _01, ...
+std::vector<std::string> command_keys(Command command);
+
 struct Params {
+    Command command = Command::rows;
+
     double f_ref   = 0;
     double vmid    = 0;
     double vwin_lo = 0;
     double vwin_hi = 0;
 
-    // m40, 27, 125
+    // m40, 27, 125; the step reads 27 alone
     std::array<Tuning, 3>  tuning       = {};
     std::array<double, 3>  temperatures = {-40.0, 27.0, 125.0};
+    std::array<bool, 3>    tuning_read  = {};
 
-    // pump curves at icp code 5
-    std::vector<double>    cp_vgrid;
-    std::vector<double>    cp_up;
-    std::vector<double>    cp_dn;
+    // pump's DC currents a code and bleed codes
     std::array<double, 16> cp_icp   = {};
     std::array<double, 4>  cp_bleed = {};
 
@@ -100,15 +121,17 @@ struct Params {
     double ring_vbp_sens   = 0;
     double ring_itune_sens = 0;
 
-    double ref_ripple_ps = 0;
-    double ref_ripple_fb = 0;
 };
 
-// Reader of params.txt, throwing ParamError on a missing or bad key
-Params read_params(const std::string& path);
+// Reader of params.txt for a command, throwing ParamError on a missing or bad key of its list.
+// Keys of other commands are not read.
+Params read_params(const std::string& path, Command command);
 
-// Tuning at a temperature, piecewise linear between the three measured ones
+// Tuning at a temperature, piecewise linear between the three measured ones; a temperature
+// that the command did not read throws ParamError
 Tuning tuning_at(const Params& params, double celsius);
+
+
 
 // ------------------------------------------------------------------------------------------------
 // Loop model
@@ -208,6 +231,7 @@ public:
     bool   lol() const;
     bool   cal_err() const;
     long   lol_events() const;                    // rising edges of the sticky LOL output
+    long   range_events() const;                  // entries of vctrl or itune outside a measured curve
 
     // history
     const std::vector<Comparison>&  comparisons() const;
@@ -227,6 +251,10 @@ private:
 // Tuning current and ring frequency at a code and control voltage
 double itune(const Params& params, const Tuning& tuning, int band, double vctrl);
 double ring_frequency(const Tuning& tuning, double current);
+
+// Whether a control voltage and tune current lie inside every curve's measured range: the
+// V-to-I's, the pump pulses' grid and the ring fit's
+bool inside_curves(const Params& params, const Tuning& tuning, double vctrl, double current);
 
 // Pump UP and DN magnitudes at a control voltage and icp code
 double pump_up(const Params& params, int icp, double vctrl);

@@ -411,20 +411,22 @@ Verdict search_rate(const Params& params)
     return verdict;
 }
 
-// Drift tracking: a 5.5% ring drift over 200 us pushes vctrl past the window, and the fine code
-// must step up within its coarse band while the loop stays locked
-Verdict drift_tracking(const Params& params)
+// Drift tracking: a ring drift of the given share over 200 us pushes vctrl past the window, and
+// the fine code must step up within its coarse band while the loop stays locked on its measured
+// curves. 5.5% is the fine code's reach; 16.5% is the ring's drift from -40 to 125 C (U1).
+Verdict drift_tracking(const Params& params, double share)
 {
     Verdict verdict;
     LoopModel model(params);
     if (!start_and_lock(model, nf_20_8, false, verdict))
         return verdict;
     model.run_for(10e-6);
-    const int  band_before = model.band();
-    const long lol_before  = model.lol_events();
+    const int  band_before  = model.band();
+    const long lol_before   = model.lol_events();
+    const long range_before = model.range_events();
 
     for (int step = 1; step <= 100; ++step) {
-        model.set_ring_scale(1.0 - 0.00055 * step);
+        model.set_ring_scale(1.0 - share * step / 100);
         model.run_for(2e-6);
     }
     model.run_for(100e-6);
@@ -436,6 +438,8 @@ Verdict drift_tracking(const Params& params)
         verdict.fail("tracking moved the coarse code");
     else if (!model.lock() || model.lol_events() != lol_before)
         verdict.fail("lock lost while tracking");
+    else if (model.range_events() != range_before)
+        verdict.fail(format("vctrl left the measured curves (vctrl %.3f V)", model.vctrl()));
     else if (model.vctrl() > params.vwin_hi)
         verdict.fail(format("vctrl left above the window at %.3f V", model.vctrl()));
     return verdict;
@@ -491,7 +495,7 @@ int main(int argc, char** argv)
     Params                params;
     std::set<std::string> misses;
     try {
-        params = read_params(params_path);
+        params = read_params(params_path, Command::rows);
         misses = read_misses(misses_path);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
@@ -511,7 +515,8 @@ int main(int argc, char** argv)
         {"mode_switch",                mode_switch},
         {"select_clocking",            select_clocking},
         {"search_rate",                search_rate},
-        {"drift_tracking",             drift_tracking},
+        {"drift_tracking",             [](const Params& p) { return drift_tracking(p, 0.055); }},
+        {"drift_tracking_16_5",        [](const Params& p) { return drift_tracking(p, 0.165); }},
         {"manual_band",                manual_band},
     };
 

@@ -17,7 +17,7 @@ using namespace fracn::model;
 
 namespace {
 
-Params test_params() { return read_params(TEST_PARAMS); }
+Params test_params() { return read_params(TEST_PARAMS, Command::rows); }
 
 // ------------------------------------------------------------------------------------------------
 // Parameter files made from the test set
@@ -54,10 +54,21 @@ std::string edited(const std::string& key, const std::string& line)
     return out.str();
 }
 
+// tt's blocks run predates the measured ranges: the tuning deck's window and a ring fit range
+// wide enough for every band there, as test inputs
+std::string tt_path_with_ranges(const std::string& text)
+{
+    std::string ranges;
+    for (const char* name : {"m40", "27", "125"})
+        ranges += std::string("ring_fit_ilow_") + name + " = 100e-6\nring_fit_ihigh_" + name + " = 700e-6\nv2i_vlow_"
+                + name + " = 0.9\nv2i_vhigh_" + name + " = 1.9\n";
+    return write_case("tt_ranges", text + ranges);
+}
+
 std::string failure_of(const std::string& path)
 {
     try {
-        read_params(path);
+        read_params(path, Command::rows);
     } catch (const ParamError& error) {
         return error.what();
     }
@@ -134,7 +145,9 @@ TEST_CASE("test parameter set reads")
 {
     const Params params = test_params();
     CHECK(params.f_ref == doctest::Approx(125e6));
-    CHECK(params.cp_vgrid.size() == 19);
+    CHECK(params.cp_pulse_vgrid.size() == 10);
+    CHECK(params.cp_pulse_vgrid.front() == 0.0);
+    CHECK(params.cp_pulse_vgrid.back() == doctest::Approx(3.3));
     CHECK(params.noise_freq.size() == 21);
     CHECK(params.ring_isf.size() == 32);
     CHECK(params.tuning[2].fit_a1 < params.tuning[0].fit_a1);
@@ -143,7 +156,7 @@ TEST_CASE("test parameter set reads")
 TEST_CASE("a missing key fails and is named")
 {
     CHECK(failure_of(write_case("missing", edited("lpf_c2", ""))).find("lpf_c2") != std::string::npos);
-    CHECK(failure_of(write_case("missing_list", edited("cp_dn_07", ""))).find("cp_dn_07") != std::string::npos);
+    CHECK(failure_of(write_case("missing_list", edited("cp_pulse_dn_i_07_03", ""))).find("cp_pulse_dn_i_07_03") != std::string::npos);
     CHECK(failure_of(write_case("missing_code", edited("dac_itune_125_c31", ""))).find("dac_itune_125_c31")
           != std::string::npos);
 }
@@ -316,9 +329,26 @@ TEST_CASE("divider periods follow the division equations in both modes")
 // start's settling then counts as the first crossing and the whole step as overshoot.
 TEST_CASE("the reference step starts at the first delayed edge and overshoots less than it")
 {
-    for (const char* path : {TEST_PARAMS, TEST_CASES "/params_tt_blocks.txt"}) {
+    // tt's set with the step's keys from its own tuning at 27 C, at vmid on the band that the
+    // model's search finds at N.F = 25.6
+    std::ifstream tt_file(TEST_CASES "/params_tt_blocks.txt");
+    std::stringstream tt;
+    tt << tt_file.rdbuf();
+    const Params rows_tt = read_params(tt_path_with_ranges(tt.str()), Command::rows);
+    const Tuning tuning  = tuning_at(rows_tt, 27.0);
+    RunSettings quick;
+    quick.record         = 0;
+    const int    band    = lock_point(rows_tt, word_of(25.6), false, quick).band;
+    std::stringstream step_keys;
+    step_keys.precision(10);
+    step_keys << tt.str() << "loop_fit_a0 = " << tuning.fit_a0 << "\nloop_fit_a1 = " << tuning.fit_a1
+              << "\nloop_fit_a2 = " << tuning.fit_a2 << "\nloop_fit_ilow = 250e-6\nloop_fit_ihigh = 550e-6"
+              << "\nloop_vctrl = " << rows_tt.vmid << "\nloop_itune = " << itune(rows_tt, tuning, band, rows_tt.vmid)
+              << "\nloop_v2i_gm = " << tuning.v2i_gm << "\nloop_v2i_vlow = 0.9\nloop_v2i_vhigh = 1.9\n";
+
+    for (const std::string& path : {std::string(TEST_PARAMS), write_case("step_tt", step_keys.str())}) {
         CAPTURE(path);
-        const Params      params  = read_params(path);
+        const Params      params  = read_params(path, Command::step);
         const double      step    = 300e-12;
         const StepFigures figures = reference_step(params, step);
         const auto first = std::find(figures.time.begin(), figures.time.end(), figures.t_step);
@@ -328,6 +358,7 @@ TEST_CASE("the reference step starts at the first delayed edge and overshoots le
         CHECK(figures.error[at] == doctest::Approx(step).epsilon(0.1));
         CHECK(std::abs(figures.error[at - 1]) < 0.1 * step);
         CHECK(figures.peak < 0.3 * step);
+        CHECK(figures.range_events == 0);
     }
 }
 
@@ -703,4 +734,84 @@ TEST_CASE("the temperature ramp raises no LOL phase-switched at N.F = 25.6")
 {
     const Params params = test_params();
     CHECK(ramp_lol_events(params, word_of(25.6), false) == 0);
+}
+
+// ------------------------------------------------------------------------------------------------
+// Key lists and curves read outside their measured ranges (U1, U8, U10)
+// ------------------------------------------------------------------------------------------------
+
+TEST_CASE("each command fails only on a missing key of its own list")
+{
+    // the noise tables are the rows' alone, the m40 tuning the rows' and the ramp's
+    const std::string no_noise = write_case("no_noise", edited("noise_cp_03", ""));
+    CHECK_THROWS_AS(read_params(no_noise, Command::rows), ParamError);
+    CHECK_NOTHROW(read_params(no_noise, Command::spur));
+    CHECK_NOTHROW(read_params(no_noise, Command::step));
+
+    const std::string no_cold = write_case("no_cold", edited("v2i_gm_m40", ""));
+    CHECK_THROWS_AS(read_params(no_cold, Command::rows), ParamError);
+    const Params spur_params = read_params(no_cold, Command::spur);
+    CHECK_NOTHROW(tuning_at(spur_params, 27.0));
+    CHECK_THROWS_AS(tuning_at(spur_params, -40.0), ParamError);
+
+    // the step reads the pump at code 8 alone
+    const std::string no_code3 = write_case("no_code3", edited("cp_pulse_up_i_03_02", ""));
+    CHECK_THROWS_AS(read_params(no_code3, Command::spur), ParamError);
+    CHECK_NOTHROW(read_params(no_code3, Command::step));
+    const std::string no_code8 = write_case("no_code8", edited("cp_pulse_up_i_08_02", ""));
+    CHECK_THROWS_AS(read_params(no_code8, Command::step), ParamError);
+    const std::string no_loop = write_case("no_loop", edited("loop_itune", ""));
+    CHECK_THROWS_AS(read_params(no_loop, Command::step), ParamError);
+    CHECK_NOTHROW(read_params(no_loop, Command::rows));
+
+    CHECK_THROWS_AS(command_of("jitter"), ParamError);
+    const auto rows = command_keys(Command::rows);
+    CHECK(std::find(rows.begin(), rows.end(), "noise_freq_##") != rows.end());
+    CHECK(std::find(rows.begin(), rows.end(), "v2i_vhigh_125") != rows.end());
+}
+
+TEST_CASE("a curve read outside its measured range is counted, and the run goes on")
+{
+    // the V-to-I measured over 1.35 to 1.45 V only at every temperature
+    std::string text = test_text();
+    for (const char* name : {"m40", "27", "125"}) {
+        text = [&] {
+            std::stringstream in(text), out;
+            std::string row;
+            while (std::getline(in, row)) {
+                if (row.rfind(std::string("v2i_vlow_") + name + " =", 0) == 0)
+                    row = std::string("v2i_vlow_") + name + " = 1.35";
+                else if (row.rfind(std::string("v2i_vhigh_") + name + " =", 0) == 0)
+                    row = std::string("v2i_vhigh_") + name + " = 1.45";
+                out << row << "\n";
+            }
+            return out.str();
+        }();
+    }
+    const Params narrow = read_params(write_case("narrow_v2i", text), Command::rows);
+    const Params wide   = test_params();
+
+    Options options;
+    options.vctrl  = 1.0;
+    options.codes  = Codes{296, 5, 0, false, false};
+    options.record = false;
+    LoopModel model(narrow, options);
+    model.run_for(1e-6);
+    CHECK(model.range_events() >= 1);
+    LoopModel same(wide, options);
+    same.run_for(1e-6);
+    CHECK(same.range_events() == 0);
+    CHECK(model.vctrl() == doctest::Approx(same.vctrl()));
+
+    // a word's lock run carries the count, which the rows count as a lock failure
+    RunSettings settings;
+    settings.record = 0;
+    const LockPoint point = lock_point(narrow, word_of(20.8), false, settings);
+    CHECK(point.range_events > 0);
+    CHECK(lock_point(wide, word_of(20.8), false, settings).range_events == 0);
+
+    // the ramp counts each read outside as a loss of lock
+    CHECK(ramp_lol_events(narrow, word_of(25.6), false, 1e-3) > 0);
+    CHECK(inside_curves(wide, tuning_at(wide, 27.0), 0.0, tuning_at(wide, 27.0).fit_low));
+    CHECK_FALSE(inside_curves(wide, tuning_at(wide, 27.0), 3.4, tuning_at(wide, 27.0).fit_low));
 }

@@ -24,7 +24,8 @@ void out(const std::string& name, double value)
 int usage()
 {
     std::fprintf(stderr, "usage: fracn_model rows|step|spur --params params.txt [--ring-scale X]\n"
-                         "       [--transistor-peak-ps X --transistor-settle-ns Y]   (step)\n");
+                         "       [--transistor-peak-ps X --transistor-settle-ns Y]   (step)\n"
+                         "       fracn_model keys rows|step|spur\n");
     return 2;
 }
 
@@ -32,9 +33,9 @@ int usage()
 // rows
 // ------------------------------------------------------------------------------------------------
 
-// A word that does not lock or loses lock is counted and named, and fails the command once
-// every other figure is out. Bandwidth and phase margin take a lost word's point at LOCK, and
-// jitter skips it because its phase was not recorded.
+// A word that does not lock, loses lock or reads a curve outside its measured range is counted
+// and named, and fails the command once every other figure is out. Bandwidth and phase margin
+// take a lost word's point at LOCK, and jitter skips it because its phase was not recorded.
 int rows(const Params& params, const RunSettings& settings)
 {
     int failures = 0;
@@ -47,14 +48,22 @@ int rows(const Params& params, const RunSettings& settings)
         std::map<std::string, double> worst;
         double worst_nf = 0;
 
-        int missed = 0;
-        int lost   = 0;
+        int missed  = 0;
+        int lost    = 0;
+        int outside = 0;
         for (const Word& word : words) {
             LockPoint point;
             try {
                 point = lock_point(params, word, fallback, settings);
             } catch (const std::runtime_error& error) {
                 std::fprintf(stderr, "fracn_model: %s\n", error.what());
+                ++missed;
+                continue;
+            }
+            if (point.range_events > 0) {
+                std::fprintf(stderr, "fracn_model: N.F = %.7f%s read a curve outside its measured range %ld times\n",
+                             word.value(), fallback ? " in fallback" : "", point.range_events);
+                ++outside;
                 ++missed;
                 continue;
             }
@@ -78,6 +87,7 @@ int rows(const Params& params, const RunSettings& settings)
         }
 
         out("lock_failures" + suffix, missed);
+        out("lock_outside_curves" + suffix, outside);
         out("lock_lost" + suffix, lost);
         failures += missed + lost;
         if (worst.empty())
@@ -111,11 +121,14 @@ int rows(const Params& params, const RunSettings& settings)
 // spur
 // ------------------------------------------------------------------------------------------------
 
-// Near-integer words put the pattern's tone on the loop's peaking
-void spur(const Params& params, const RunSettings& settings)
+// Near-integer words put the pattern's tone on the loop's peaking. A word that reads a curve
+// outside its measured range is counted as a lock failure, and fails the command once every
+// other figure is out.
+int spur(const Params& params, const RunSettings& settings)
 {
     double frac_worst = -400, frac_nf = 0, edge_worst = -400;
     double ref_worst[2] = {-400, -400};
+    int    outside = 0;
     RunSettings ideal_settings = settings;
     ideal_settings.ideal_edges = true;
     for (int n : {16, 20, 25}) {
@@ -126,14 +139,19 @@ void spur(const Params& params, const RunSettings& settings)
             const LockPoint point = lock_point(params, word, false, settings);
             if (!point.held)
                 throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value()));
-            const double level = fractional_spur(params, point);
-            if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
 
             // share of the per-P edge errors
             const LockPoint ideal = lock_point(params, word, false, ideal_settings);
             if (!ideal.held)
                 throw std::runtime_error("lock lost after LOCK at N.F = " + std::to_string(word.value())
                                          + " without edge errors");
+            if (point.range_events > 0 || ideal.range_events > 0) {
+                std::fprintf(stderr, "fracn_model: N.F = %.7f read a curve outside its measured range\n", word.value());
+                ++outside;
+                continue;
+            }
+            const double level = fractional_spur(params, point);
+            if (level > frac_worst) { frac_worst = level; frac_nf = word.value(); }
             edge_worst = std::max(edge_worst, edge_error_spur(params, point, ideal));
             ref_worst[0] = std::max(ref_worst[0], reference_spur(params, point));
 
@@ -144,12 +162,14 @@ void spur(const Params& params, const RunSettings& settings)
             ref_worst[1] = std::max(ref_worst[1], reference_spur(params, fallback));
         }
     }
+    out("spur_lock_outside_curves", outside);
     out("frac_spur_dbc", frac_worst);
     out("frac_spur_nf", frac_nf);
     out("frac_spur_edge_dbc", edge_worst);
     out("ref_spur_ps_dbc", ref_worst[0]);
     out("ref_spur_fb_dbc", ref_worst[1]);
     out("ref_spur_dbc", std::max(ref_worst[0], ref_worst[1]));
+    return outside;
 }
 
 }  // namespace
@@ -163,6 +183,20 @@ int main(int argc, char** argv)
     if (argc < 2)
         return usage();
     const std::string command = argv[1];
+
+    // the key list of a command, one key a line
+    if (command == "keys") {
+        if (argc != 3)
+            return usage();
+        try {
+            for (const std::string& key : command_keys(command_of(argv[2])))
+                std::printf("%s\n", key.c_str());
+        } catch (const ParamError& error) {
+            std::fprintf(stderr, "fracn_model: %s\n", error.what());
+            return usage();
+        }
+        return 0;
+    }
     std::string path;
     RunSettings settings;
     double transistor_peak = std::nan(""), transistor_settle = std::nan("");
@@ -196,8 +230,11 @@ int main(int argc, char** argv)
     if (path.empty())
         return usage();
 
+    if (command != "rows" && command != "step" && command != "spur")
+        return usage();
+
     try {
-        const Params params = read_params(path);
+        const Params params = read_params(path, command_of(command));
         std::fprintf(stderr, "fracn_model: figures of the loop model, parameters from %s\n", path.c_str());
         if (command == "rows") {
             const int failures = rows(params, settings);
@@ -210,6 +247,7 @@ int main(int argc, char** argv)
             const StepFigures step = reference_step(params);
             out("model_step_peak_ps", step.peak * 1e12);
             out("model_step_settle_ns", step.settle * 1e9);
+            out("model_step_outside_curves", double(step.range_events));
 
             // agreement with the transistor run of the same step
             if (std::isnan(transistor_peak) != std::isnan(transistor_settle))
@@ -220,10 +258,13 @@ int main(int argc, char** argv)
                 out("agree_peak_pct", 100 * std::abs(step.peak * 1e12 - transistor_peak) / transistor_peak);
                 out("agree_settle_pct", 100 * std::abs(step.settle * 1e9 - transistor_settle) / transistor_settle);
             }
-        } else if (command == "spur")
-            spur(params, settings);
-        else
-            return usage();
+        } else if (command == "spur") {
+            const int failures = spur(params, settings);
+            if (failures > 0) {
+                std::fprintf(stderr, "fracn_model: %d word runs read a curve outside its measured range\n", failures);
+                return 1;
+            }
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "fracn_model: %s\n", error.what());
         return 1;

@@ -12,6 +12,7 @@ import math
 # ------------------------------------------------------------------------------------------------
 
 F_REF      = 125e6
+VDDA       = 3.3
 VMID       = 1.4
 ICP5       = 80e-6 + 11.33e-6 * 5
 KVCO       = 300e6          # Hz/V at mid band
@@ -44,28 +45,29 @@ def main():
     step   = (i_high - i_low) / 31
     i_mid  = current_for(2.6e9, a0, a1, a2)
     gm     = KVCO / (a1 + 2 * a2 * i_mid)
+    # The V-to-I and the ring fit hold from 0 V to VDDA on every band: the test set's curves are
+    # typed out to the rails, so that the logic's cases read no curve outside its range
     for name, gain in TEMPS.items():
+        gm_here = gm * GM_TEMP[name]
         put(f"ring_fit_a0_{name}", a0)
         put(f"ring_fit_a1_{name}", a1 * gain)
         put(f"ring_fit_a2_{name}", a2 * gain)
+        put(f"ring_fit_ilow_{name}", i_low - (8 * step / 12) - gm_here * VMID)
+        put(f"ring_fit_ihigh_{name}", i_high + (7 * step / 12) + gm_here * (VDDA - VMID))
         for code in range(32):
             put(f"dac_itune_{name}_c{code:02d}", i_low + code * step)
         put(f"dac_fine_lsb_{name}", step / 12)
-        put(f"v2i_gm_{name}", gm * GM_TEMP[name])
+        put(f"v2i_gm_{name}", gm_here)
+        put(f"v2i_vlow_{name}", 0.0)
+        put(f"v2i_vhigh_{name}", VDDA)
 
-    # pump: 1% slope, headroom loss near the rails
-    grid = [0.5 + 0.1 * k for k in range(19)]
-    for k, v in enumerate(grid):
-        up = ICP5 * (1 + 0.01 * (VMID - v)) * min(1.0, (2.7 - v) / 0.5)
-        dn = ICP5 * (1 - 0.01 * (VMID - v)) * min(1.0, (v - 0.2) / 0.5)
-        put(f"cp_vgrid_{k:02d}", v)
-        put(f"cp_up_{k:02d}", up)
-        put(f"cp_dn_{k:02d}", dn)
+    # pump: DC current a code and its bleed
     for code in range(16):
         put(f"cp_icp_{code:02d}", 80e-6 + 11.33e-6 * code)
 
-    # pump pulses: the same curves at every code of the table, 2 fC of edge charge each way
-    pulse_grid = [0.2 + 0.4 * k for k in range(8)]
+    # pump pulses: the same curves at every code of the table, 2 fC of edge charge each way,
+    # 1% slope and headroom loss near the rails, from 0 V to VDDA
+    pulse_grid = [0.0] + [0.2 + 0.4 * k for k in range(8)] + [VDDA]
     for k, v in enumerate(pulse_grid):
         put(f"cp_pulse_vgrid_{k:02d}", v)
     for code in range(14):
@@ -124,8 +126,18 @@ def main():
     put("ring_vbp_sens", 2e9)
     put("ring_itune_sens", 3e9)
 
-    put("ref_ripple_ps", 4e-3)
-    put("ref_ripple_fb", 1e-3)
+    # the step's own keys: the loop's ring fit, and its tune current at band 296 (coarse 18,
+    # fine 8, 3.198 GHz) and its preset vctrl at 27 C
+    put("loop_fit_a0", a0)
+    put("loop_fit_a1", a1)
+    put("loop_fit_a2", a2)
+    put("loop_fit_ilow", 0.8 * current_for(3.2e9, a0, a1, a2))
+    put("loop_fit_ihigh", 1.2 * current_for(3.2e9, a0, a1, a2))
+    put("loop_vctrl", VMID)
+    put("loop_itune", i_low + 18 * step)
+    put("loop_v2i_gm", gm)
+    put("loop_v2i_vlow", VMID - 0.5)
+    put("loop_v2i_vhigh", VMID + 0.5)
     print("\n".join(out))
 
 
