@@ -92,14 +92,6 @@ double pump_idle(const Params& params, int icp, double /*vctrl*/)
     return params.cp_icp[icp & 15] / params.cp_icp[code] * params.cp_pulse_idle[code] * params.f_ref;
 }
 
-// The ends of the pump pulses' grid are those of its pulse deck
-bool inside_curves(const Params& params, const Tuning& tuning, double vctrl, double current)
-{
-    return vctrl >= tuning.v2i_low && vctrl <= tuning.v2i_high
-        && vctrl >= params.cp_pulse_vgrid.front() && vctrl <= params.cp_pulse_vgrid.back()
-        && current >= tuning.fit_low && current <= tuning.fit_high;
-}
-
 double edge_delay(const Params& params, int p, double frequency)
 {
     const double weight = (frequency - 2.0e9) / 1.2e9;
@@ -341,14 +333,20 @@ void LoopModel::Engine::advance(double span)
     check_range();
 }
 
-// One event each time vctrl or the tune current leaves a measured curve. While the pump holds,
-// vctrl sits at vmid and the pump is off, so only the ring fit is read.
+// One event each time the loop leaves a measured curve. The pump's pulse curves are read at
+// vctrl itself. The V-to-I's and the ring's are DC curves, read at the filter's C1 node, the
+// loop's level less the pump's ripple across R1: the detector's pulses lift vctrl by up to
+// 0.1 V for a nanosecond in acquisition, which says nothing of the level the loop runs at.
+// While the pump holds, vctrl sits at vmid and the pump is off, so only the ring fit is read.
 void LoopModel::Engine::check_range()
 {
     const Codes  now     = codes();
-    const double current = itune(params, tuning, now.band, v2);
-    const bool   outside = now.hold ? current < tuning.fit_low || current > tuning.fit_high
-                                    : !inside_curves(params, tuning, v2, current);
+    const double level   = now.hold ? params.vmid : v1;
+    const double current = itune(params, tuning, now.band, level);
+    const bool   ring    = current >= tuning.fit_low && current <= tuning.fit_high;
+    const bool   v2i     = level >= tuning.v2i_low && level <= tuning.v2i_high;
+    const bool   pump    = now.hold || (v2 >= params.cp_pulse_vgrid.front() && v2 <= params.cp_pulse_vgrid.back());
+    const bool   outside = !(ring && v2i && pump);
     if (outside && !outside_range)
         ++range_events;
     outside_range = outside;

@@ -231,7 +231,7 @@ public:
     bool   lol() const;
     bool   cal_err() const;
     long   lol_events() const;                    // rising edges of the sticky LOL output
-    long   range_events() const;                  // entries of vctrl or itune outside a measured curve
+    long   range_events() const;                  // entries of the loop outside a measured curve
 
     // history
     const std::vector<Comparison>&  comparisons() const;
@@ -251,10 +251,6 @@ private:
 // Tuning current and ring frequency at a code and control voltage
 double itune(const Params& params, const Tuning& tuning, int band, double vctrl);
 double ring_frequency(const Tuning& tuning, double current);
-
-// Whether a control voltage and tune current lie inside every curve's measured range: the
-// V-to-I's, the pump pulses' grid and the ring fit's
-bool inside_curves(const Params& params, const Tuning& tuning, double vctrl, double current);
 
 // Pump UP and DN magnitudes at a control voltage and icp code
 double pump_up(const Params& params, int icp, double vctrl);

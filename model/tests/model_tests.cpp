@@ -812,6 +812,4 @@ TEST_CASE("a curve read outside its measured range is counted, and the run goes 
 
     // the ramp counts each read outside as a loss of lock
     CHECK(ramp_lol_events(narrow, word_of(25.6), false, 1e-3) > 0);
-    CHECK(inside_curves(wide, tuning_at(wide, 27.0), 0.0, tuning_at(wide, 27.0).fit_low));
-    CHECK_FALSE(inside_curves(wide, tuning_at(wide, 27.0), 3.4, tuning_at(wide, 27.0).fit_low));
 }
