@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -427,6 +428,7 @@ def blocks(args):
                                 "decks' trims and the model at slow and fast are not run yet")
     where = folder()
     start = time.monotonic()
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     params, results = parameters(where, args.jobs, "rows")
     for name, (lines, minutes) in results.items():
         if name == "pump":
@@ -437,4 +439,8 @@ def blocks(args):
         print(f"deck {name}: {minutes:.1f} min", flush=True)
     for line in model(params, "rows"):
         print(line, flush=True)
+
+    # wall minutes, and CPU minutes of every deck and tool the bench ran
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"blocks_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
+    print(f"blocks_cpu_minutes = {(used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime) / 60:.2f}", flush=True)
