@@ -160,15 +160,18 @@ at vmid there. Band codes below 32 give code 0.
 
 ## 5. Model parameters (the blocks bench)
 
-The blocks bench (`benches/measure blocks`, code in benches/blocks.py) runs the block decks
-benches/blocks_*.sp at the corner, one ngspice each, and copies every key that they print into
-params.txt in its run folder. It then runs the loop model's rows on that file. A deck that fails,
-a key that no deck prints or a key that two decks print fails the bench. The decks and their
-keys are listed in the following table.
+Each command of the loop model reads its own key list and fails only on a missing key of that
+list: rows (the blocks bench), step (the loop bench's model half) and spur (the spur bench).
+`fracn_model keys COMMAND` prints the list, a key ending in _## standing for its list _00, _01
+and on. A bench runs, in its own run folder, only the decks that print the keys of its command's
+list (benches/blocks.py, its table DECK_KEYS), one ngspice each, and copies those keys into
+params.txt there. No bench reads another bench's decks, and no deck result is kept between
+runs. A deck that fails, a key that no deck prints or a key that two decks print fails the
+bench. The decks and their keys are listed in the following table.
 
 | deck | keys | circuit and method |
 |------|------|--------------------|
-| blocks_tune (at −40, 27 and 125 °C) | ring_fit_a0/a1/a2_T, dac_itune_T_cNN, dac_fine_lsb_T, v2i_gm_T | the tuning bench's circuit; itune of every coarse code at fine 8 and vctrl = vmid from its DC sweep; the fit is the least-squares quadratic through its six transients; the fine LSB is the coarse span over 496; the V-to-I slope is taken over vmid ± 50 mV at band 16 |
+| blocks_tune (at −40, 27 and 125 °C) | ring_fit_a0/a1/a2_T, ring_fit_ilow_T, ring_fit_ihigh_T, dac_itune_T_cNN, dac_fine_lsb_T, v2i_gm_T, v2i_vlow_T, v2i_vhigh_T | the tuning bench's circuit; itune of every coarse code at fine 8 and vctrl = vmid from its DC sweep; the fit is the least-squares quadratic through its six transients, measured between their least and greatest tune currents (ilow, ihigh); the fine LSB is the coarse span over 496; the V-to-I slope is taken over vmid ± 50 mV at band 16, and its curve is measured between the DC sweep's ends of vctrl, 0.9 and 1.9 V (vlow, vhigh) |
 | blocks_ring | ring_isf_NN, ring_qmax, ring_nodes, ring_supply_sens, ring_noise_white, ring_noise_flicker_NN, ring_point_white_NN, ring_point_flicker_NN, ring_vbp_sens, ring_itune_sens, ring_noise_vbp_NN, ring_noise_itune_NN | the ring at 3.2 GHz with the multiplexer's phase buffers; twenty kicks of 0.45 fC into ph0_p in one transient, each against an unkicked run; ph0_p's short-circuit noise with all eight outputs and both shared lines held by noiseless holds at the kicks' twenty points of one cycle; the shared lines' own noise and their frequency sensitivities |
 | blocks_cp | cp_vgrid_NN, cp_up_NN, cp_dn_NN, cp_icp_NN, cp_bleed_NN | the pump with its bias and regulator, vctrl held by an ammeter; the DC curves at icp code 5 from 0.5 to 2.3 V (read, the model's pump takes the pulse keys), the code's DC current at vmid, the bleed at icp code 5 |
 | blocks_cp_pulse, blocks_cp_widths | cp_pulse_vgrid_NN, cp_pulse_up_i_CC_NN, cp_pulse_up_q_CC_NN, cp_pulse_dn_i_CC_NN, cp_pulse_dn_q_CC_NN, cp_pulse_idle_CC | the pump with its bias and regulator, loaded by the loop filter, whose ground side steps vctrl through an ammeter; UP and DN pulses every 8 ns from the detector's output cells, at every code of the pump table (CC) and vctrl 0.3, 0.9, 1.4, 1.9, 2.5 and 3.0 V (NN); two widths (0.6 and 1.8 ns at the sources) give the current while a pulse lasts and its edge charge, less the idle charge; cp_pulse_idle is a code's idle charge of a period at the level nearest vmid; the widths deck checks the line from 0.4 to 8 ns at codes 5 and 13 (fracn_measure pump-pulses) |
@@ -178,9 +181,27 @@ keys are listed in the following table.
 | blocks_vwin | vwin_lo, vwin_hi | the comparators on a slow ramp; each key is the asserting threshold |
 | blocks_edge (2.0 and 3.2 GHz) | edge_delay_2g0_NN, edge_delay_3g2_NN, edge_slew | ring, multiplexer, prescaler, counters and converter at C = 16, P stepped by one each divider cycle by a counter of kit flops |
 | blocks_noise_dac, _v2i, _cp, _edge | noise_dac_NN, noise_v2i_NN, noise_cp_NN, noise_edge_NN | .noise of each source at its bias point |
-| blocks_ripple | ref_ripple_ps, ref_ripple_fb | detector, pump and filter near lock in both modes; the 125 MHz component of vctrl (read, no longer used by the reference spur, which the pulse keys give) |
+| blocks_ripple | ref_ripple_ps, ref_ripple_fb | detector, pump and filter near lock in both modes; the 125 MHz component of vctrl; no command reads it, so it runs by hand alone (--decks ripple) |
 
 The noise grid is 1 kHz to 100 MHz at four points a decade (21 points) in every noise deck.
+
+The step's list holds the pump's pulse keys at run A's code 8 alone, cp_icp_05, cp_icp_08 and
+cp_bleed_02, pfd_reset, the filter's keys and f_ref, and the loop bench's own keys of the
+following table, which no block deck prints.
+
+| key | value and source |
+|-----|------------------|
+| loop_fit_a0, loop_fit_a1, loop_fit_a2 | run A's ring fit f(itune), as the loop bench's ring_fit returns it |
+| loop_fit_ilow, loop_fit_ihigh | the ring fit's range, the least and greatest tune currents of its runs |
+| loop_vctrl, loop_itune | the preset vctrl and the loop's tune current there, at the preset codes (DC point) |
+| loop_v2i_gm, loop_v2i_vlow, loop_v2i_vhigh | the V-to-I's slope from two DC points of the loop's DC part at the preset vctrl ± 0.25 V, and those two voltages |
+
+A curve read outside its measured range is a counted event of the model, never an exit. The
+ranges are the V-to-I's (v2i_vlow to v2i_vhigh), the pump pulses' grid (cp_pulse_vgrid's ends)
+and the ring fit's (ring_fit_ilow to ring_fit_ihigh). The temperature ramp counts each event as
+a loss of lock. A word's lock run with an event is a lock failure, which the rows print as
+lock_outside_curves besides lock_failures. The step prints its count as
+model_step_outside_curves.
 
 Several keys hold definitions that the key's name does not show.
 - edge_delay is the whole latency from the φ0 edge that launches rung r0 to the divider's
