@@ -907,3 +907,42 @@ fix has a test that would have caught it.
   DN both on. Fix: scaled by the share of the period in which the pump conducts (pump jitter
   2.4 ps before, 0.70 ps after).
 
+
+## 15. Shared results, key lists and measured ranges (fourth review, U1, U4, U8, U10)
+
+- **Benches shared their block decks' results.** benches/blocks.py kept every deck's lines under
+  the signoff run's deck_cache, keyed on the deck's text, the corner and a digest of the sources,
+  and the loop and spur benches read them from there behind a lock. This broke the rule that
+  benches share no results and keep no cache (U4). Fix: the cache, its lock and its wait are
+  gone. Each bench runs, in its own run folder, the decks that make the key list of its model
+  command, and no bench reads another bench's files.
+- **Every command of the model read every key** (U8). The parameter reader failed on any missing
+  key, so without the cache the loop bench's step and the spur bench's spurs would have rerun all
+  seventeen block decks. Fix: the reader takes the key list of its command (rows, step or spur,
+  `fracn_model keys COMMAND`) and fails only on a missing key of that list. benches/blocks.py
+  holds a table of the keys each deck prints (DECK_KEYS) and runs only the decks of the list. The
+  rows run every deck but the ripple deck, whose keys no command reads. The spur's list leaves
+  out the noise, the ring's ISF and the tuning at −40 and 125 °C. The step's list holds the
+  pump's pulses at run A's code 8, cp_icp_05, cp_icp_08, cp_bleed_02, the detector's reset
+  delay, the filter and f_ref, with the loop bench's own keys (interfaces, section 5).
+- **The model ran on past its measured curves** (U1, U10). Its V-to-I was a line without limit
+  and its pump's curves went on along their end segments, so the temperature ramp at tt read
+  0 LOL where vctrl had to reach about 3.3 V. Fix: the tuning deck prints the ranges it measured
+  (the V-to-I from 0.9 to 1.9 V, the ring fit between its transients' least and greatest tune
+  currents), and the model counts each entry of the loop outside a range: the ramp as a loss of
+  lock, a word's lock run as a lock failure (lock_outside_curves), the step as
+  model_step_outside_curves. No read outside a range stops the model. On the tt parameter file
+  of the blocks run kept as tests/cases/params_tt_blocks.txt, with the ranges that the tuning
+  deck now prints typed in (model by hand, schematic parameters), the rows read 0 lock failures
+  and ramp_lol_events 27 and ramp_lol_events_fb 30 against 0 before.
+- **Counted at vctrl, nearly every word's lock run read outside the V-to-I's range.** In
+  acquisition the pump's pulses lift vctrl on C2 by up to 0.1 V for about a nanosecond, past
+  1.9 V (N.F = 16.9 to 21.1 among others, one to six entries each, on the same file), while the
+  loop's level stayed inside. Fix: the V-to-I's and the ring's DC curves are read at the filter's
+  C1 node, the loop's level less the pump's ripple across R1; the pump's pulse curves are read at
+  vctrl itself, where they were measured.
+- **The logic bench's 16.5% drift case fails** (U1). A ring ramped by 16.5%, its drift from −40
+  to 125 °C, moves the coarse code, since the fine code reaches about 5.5% of the ring's
+  frequency and T1's carry is not built. The case stays in as a listed miss
+  (tests/cases/logic_bench_misses.txt) beside the 5.5% case, which passes; logic_failures stays
+  0 (logic bench, test parameter set).
