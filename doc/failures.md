@@ -946,3 +946,21 @@ fix has a test that would have caught it.
   frequency and T1's carry is not built. The case stays in as a listed miss
   (tests/cases/logic_bench_misses.txt) beside the 5.5% case, which passes; logic_failures stays
   0 (logic bench, test parameter set).
+- **Run time after the change.** The blocks bench at tt (driver branch, signoff sim with one
+  deck at a time on one core, schematic) ran the rows' seventeen decks and the model in 92.6
+  wall minutes, about 83 CPU minutes: the pump's pulse deck about 12 (its wall minutes beside a
+  test build), the edge decks 15.9 (3.2 GHz) and 15.3 (2.0 GHz), the detector windows 7.0 and
+  4.8, the tuning decks 5.9, 4.3 and 4.8 (−40, 27 and 125 °C), the ring 5.1, the pump's DC
+  deck 3.8, the noise of the pump 1.5, the comparators 1.3, the model's rows about 1.1, and
+  the regulator, filter and other noise decks under 0.1 each. The bench no longer runs the
+  ripple deck. Its model figures there: bandwidth 2.85 to 3.67 MHz, phase margin 59.2°, jitter
+  9.62 ps (fallback 10.36 ps), ripple_dj 2.75 ps, no lock failure and no word's lock run outside
+  a curve, and ramp_lol_events 47 and ramp_lol_events_fb 32, each a read past the V-to-I's
+  measured 1.9 V while the ring warms (the ramp rows fail at tt, as U1 found).
+- **The loop bench's model half.** It now runs, in its own folder and one ngspice at a time
+  beside run A, the pump's pulse deck at run A's code 8 alone, the detector's window deck with
+  the reset delay (blocks_pfd_ps), the pump's DC deck for the bleed and the codes' currents
+  (blocks_cp), the filter deck, and two operating points of the loop's DC part with vctrl held
+  at the preset value ±0.25 V for the V-to-I's slope. The model's step takes run A's ring fit
+  over the fit's own tune currents and the loop's tune current at the preset codes, with no band
+  search. None of this has run yet: the loop bench was not run on this branch.
