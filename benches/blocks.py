@@ -380,7 +380,9 @@ def parameters(where, jobs, command="rows", given=()):
     keys = command_keys(command)
     pairs = [tuple(part.strip() for part in line.split("=", 1)) for line in given]
     names = decks_for(keys, [key for key, _ in pairs])
-    codes = sorted({int(match[1]) for key in keys for match in [re.fullmatch(r"cp_pulse_idle_(\d\d)", key)] if match})
+    # Start the pulse deck at code 0: at code 8 alone its transient operating point fails (tt,
+    # time step too small); codes 0 and 8 took 2.0 CPU minutes at tt
+    codes = sorted({0} | {int(match[1]) for key in keys for match in [re.fullmatch(r"cp_pulse_idle_(\d\d)", key)] if match})
     pulses = "cp_pulse" in names
     selected = (pump_runs(codes=codes, widths=False) if pulses else []) + [run for run in runs() if run[0] in names]
     results = run_all(where, selected, jobs)

@@ -964,3 +964,7 @@ fix has a test that would have caught it.
   at the preset value ±0.25 V for the V-to-I's slope. The model's step takes run A's ring fit
   over the fit's own tune currents and the loop's tune current at the preset codes, with no band
   search. None of this has run yet: the loop bench was not run on this branch.
+- **The pump's pulse deck at code 8 alone found no operating point** (tt, hand run of the step's
+  pulse deck: transient operating point, time step too small). The full deck starts at code 0.
+  Fix: the deck starts at code 0 whatever the key list's codes are; codes 0 and 8 took 2.0 CPU
+  minutes at tt (hand run, schematic), against about 12 for all fourteen codes.
