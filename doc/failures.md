@@ -958,7 +958,7 @@ fix has a test that would have caught it.
   a curve, and ramp_lol_events 47 and ramp_lol_events_fb 32, each a read past the V-to-I's
   measured 1.9 V while the ring warms (the ramp rows fail at tt, as U1 found).
 - **The loop bench's model half.** It now runs, in its own folder and one ngspice at a time
-  beside run A, the pump's pulse deck at run A's code 8 alone, the detector's window deck with
+  beside run A, the pump's pulse deck at codes 0 and 8 (run A's), the detector's window deck with
   the reset delay (blocks_pfd_ps), the pump's DC deck for the bleed and the codes' currents
   (blocks_cp), the filter deck, and two operating points of the loop's DC part with vctrl held
   at the preset value ±0.25 V for the V-to-I's slope. The model's step takes run A's ring fit
