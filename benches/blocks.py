@@ -382,7 +382,8 @@ def parameters(where, jobs, command="rows", given=()):
     names = decks_for(keys, [key for key, _ in pairs])
     # Start the pulse deck at code 0: at code 8 alone its transient operating point fails (tt,
     # time step too small); codes 0 and 8 took 2.0 CPU minutes at tt
-    codes = sorted({0} | {int(match[1]) for key in keys for match in [re.fullmatch(r"cp_pulse_idle_(\d\d)", key)] if match})
+    codes = {int(key[-2:]) for key in keys if re.fullmatch(r"cp_pulse_idle_\d\d", key)}
+    codes = sorted(codes | {0})
     pulses = "cp_pulse" in names
     selected = (pump_runs(codes=codes, widths=False) if pulses else []) + [run for run in runs() if run[0] in names]
     results = run_all(where, selected, jobs)
@@ -445,4 +446,5 @@ def blocks(args):
     # wall minutes, and CPU minutes of every deck and tool the bench ran
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"blocks_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
-    print(f"blocks_cpu_minutes = {(used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime) / 60:.2f}", flush=True)
+    cpu = used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime
+    print(f"blocks_cpu_minutes = {cpu / 60:.2f}", flush=True)
