@@ -56,6 +56,8 @@ namespace {
 double pulse_curve(const Params& params, const std::array<std::vector<double>, 14>& curves, int icp, double vctrl)
 {
     const int    code  = std::min(icp & 15, Params::pulse_codes - 1);
+    if (curves[code].empty())
+        throw ParamError("the command read no pump pulses at code " + std::to_string(code));
     const double scale = params.cp_icp[icp & 15] / params.cp_icp[code];
     return scale * interpolate(params.cp_pulse_vgrid, curves[code], vctrl);
 }
@@ -190,6 +192,10 @@ struct LoopModel::Engine {
     long                     lol_events = 0;
     bool                     lol_before = false;
 
+    // curves read outside their measured ranges
+    long                     range_events  = 0;
+    bool                     outside_range = false;
+
     Engine(const Params& p, const Options& o);
 
     Codes  codes() const;
@@ -198,6 +204,7 @@ struct LoopModel::Engine {
     Segment segment() const;
 
     void   advance(double span);
+    void   check_range();
     double solve_phase(double target, double span);
     void   run_until(double end);
     void   clock_logic();
@@ -323,6 +330,26 @@ void LoopModel::Engine::advance(double span)
         v1 = (charge - params.lpf_c2 * difference) / piece.c_sum;
     }
     time += span;
+    check_range();
+}
+
+// One event each time the loop leaves a measured curve. The pump's pulse curves are read at
+// vctrl itself. The V-to-I's and the ring's are DC curves, read at the filter's C1 node, the
+// loop's level less the pump's ripple across R1: the detector's pulses lift vctrl by up to
+// 0.1 V for a nanosecond in acquisition, which says nothing of the level the loop runs at.
+// While the pump holds, vctrl sits at vmid and the pump is off, so only the ring fit is read.
+void LoopModel::Engine::check_range()
+{
+    const Codes  now     = codes();
+    const double level   = now.hold ? params.vmid : v1;
+    const double current = itune(params, tuning, now.band, level);
+    const bool   ring    = current >= tuning.fit_low && current <= tuning.fit_high;
+    const bool   v2i     = level >= tuning.v2i_low && level <= tuning.v2i_high;
+    const bool   pump    = now.hold || (v2 >= params.cp_pulse_vgrid.front() && v2 <= params.cp_pulse_vgrid.back());
+    const bool   outside = !(ring && v2i && pump);
+    if (outside && !outside_range)
+        ++range_events;
+    outside_range = outside;
 }
 
 // Time within span at which the phase reaches target (safeguarded Newton)
@@ -652,6 +679,7 @@ bool   LoopModel::lock() const { return engine->logic->lock; }
 bool   LoopModel::lol() const { return engine->logic->lol; }
 bool   LoopModel::cal_err() const { return engine->logic->cal_err; }
 long   LoopModel::lol_events() const { return engine->lol_events; }
+long   LoopModel::range_events() const { return engine->range_events; }
 
 const std::vector<Comparison>&  LoopModel::comparisons() const { return engine->comparisons; }
 const std::vector<DividerEdge>& LoopModel::divider_edges() const { return engine->edges; }

@@ -907,8 +907,6 @@ fix has a test that would have caught it.
   DN both on. Fix: scaled by the share of the period in which the pump conducts (pump jitter
   2.4 ps before, 0.70 ps after).
 
-
-
 ## 15. Tuning bench on the IP's own references through the supply-ramp start (U6, U9, T2)
 
 - **The operating-point start for running decks** (benches/opstart.py). The supply-ramp deck
@@ -976,3 +974,64 @@ fix has a test that would have caught it.
   ran through it. They are now 30, since its deck takes about 9 CPU minutes a run, and make
   search-divider runs signoff on a configuration that includes the project's and sets patience
   5.
+
+## 16. Shared results, key lists and measured ranges (fourth review, U1, U4, U8, U10)
+
+- **Benches shared their block decks' results.** benches/blocks.py kept every deck's lines under
+  the signoff run's deck_cache, keyed on the deck's text, the corner and a digest of the sources,
+  and the loop and spur benches read them from there behind a lock. This broke the rule that
+  benches share no results and keep no cache (U4). Fix: the cache, its lock and its wait are
+  gone. Each bench runs, in its own run folder, the decks that make the key list of its model
+  command, and no bench reads another bench's files.
+- **Every command of the model read every key** (U8). The parameter reader failed on any missing
+  key, so without the cache the loop bench's step and the spur bench's spurs would have rerun all
+  seventeen block decks. Fix: the reader takes the key list of its command (rows, step or spur,
+  `fracn_model keys COMMAND`) and fails only on a missing key of that list. benches/blocks.py
+  holds a table of the keys each deck prints (DECK_KEYS) and runs only the decks of the list. The
+  rows run every deck but the ripple deck, whose keys no command reads. The spur's list leaves
+  out the noise, the ring's ISF and the tuning at −40 and 125 °C. The step's list holds the
+  pump's pulses at run A's code 8, cp_icp_05, cp_icp_08, cp_bleed_02, the detector's reset
+  delay, the filter and f_ref, with the loop bench's own keys (interfaces, section 5).
+- **The model ran on past its measured curves** (U1, U10). Its V-to-I was a line without limit
+  and its pump's curves went on along their end segments, so the temperature ramp at tt read
+  0 LOL where vctrl had to reach about 3.3 V. Fix: the tuning deck prints the ranges it measured
+  (the V-to-I from 0.9 to 1.9 V, the ring fit between its transients' least and greatest tune
+  currents), and the model counts each entry of the loop outside a range: the ramp as a loss of
+  lock, a word's lock run as a lock failure (lock_outside_curves), the step as
+  model_step_outside_curves. No read outside a range stops the model. On the tt parameter file
+  of the blocks run kept as tests/cases/params_tt_blocks.txt, with the ranges that the tuning
+  deck now prints typed in (model by hand, schematic parameters), the rows read 0 lock failures
+  and ramp_lol_events 27 and ramp_lol_events_fb 30 against 0 before.
+- **Counted at vctrl, nearly every word's lock run read outside the V-to-I's range.** In
+  acquisition the pump's pulses lift vctrl on C2 by up to 0.1 V for about a nanosecond, past
+  1.9 V (N.F = 16.9 to 21.1 among others, one to six entries each, on the same file), while the
+  loop's level stayed inside. Fix: the V-to-I's and the ring's DC curves are read at the filter's
+  C1 node, the loop's level less the pump's ripple across R1; the pump's pulse curves are read at
+  vctrl itself, where they were measured.
+- **The logic bench's 16.5% drift case fails** (U1). A ring ramped by 16.5%, its drift from −40
+  to 125 °C, moves the coarse code, since the fine code reaches about 5.5% of the ring's
+  frequency and T1's carry is not built. The case stays in as a listed miss
+  (tests/cases/logic_bench_misses.txt) beside the 5.5% case, which passes; logic_failures stays
+  0 (logic bench, test parameter set).
+- **Run time after the change.** The blocks bench at tt (driver branch, signoff sim with one
+  deck at a time on one core, schematic) ran the rows' seventeen decks and the model in 92.6
+  wall minutes, about 83 CPU minutes: the pump's pulse deck about 12 (its wall minutes beside a
+  test build), the edge decks 15.9 (3.2 GHz) and 15.3 (2.0 GHz), the detector windows 7.0 and
+  4.8, the tuning decks 5.9, 4.3 and 4.8 (−40, 27 and 125 °C), the ring 5.1, the pump's DC
+  deck 3.8, the noise of the pump 1.5, the comparators 1.3, the model's rows about 1.1, and
+  the regulator, filter and other noise decks under 0.1 each. The bench no longer runs the
+  ripple deck. Its model figures there: bandwidth 2.85 to 3.67 MHz, phase margin 59.2°, jitter
+  9.62 ps (fallback 10.36 ps), ripple_dj 2.75 ps, no lock failure and no word's lock run outside
+  a curve, and ramp_lol_events 47 and ramp_lol_events_fb 32, each a read past the V-to-I's
+  measured 1.9 V while the ring warms (the ramp rows fail at tt, as U1 found).
+- **The loop bench's model half.** It now runs, in its own folder and one ngspice at a time
+  beside run A, the pump's pulse deck at codes 0 and 8 (run A's), the detector's window deck with
+  the reset delay (blocks_pfd_ps), the pump's DC deck for the bleed and the codes' currents
+  (blocks_cp), the filter deck, and two operating points of the loop's DC part with vctrl held
+  at the preset value ±0.25 V for the V-to-I's slope. The model's step takes run A's ring fit
+  over the fit's own tune currents and the loop's tune current at the preset codes, with no band
+  search. None of this has run yet: the loop bench was not run on this branch.
+- **The pump's pulse deck at code 8 alone found no operating point** (tt, hand run of the step's
+  pulse deck: transient operating point, time step too small). The full deck starts at code 0.
+  Fix: the deck starts at code 0 whatever the key list's codes are; codes 0 and 8 took 2.0 CPU
+  minutes at tt (hand run, schematic), against about 12 for all fourteen codes.
