@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -81,9 +82,37 @@ def failed_measures(text):
     return [a or b for a, b in FAILED.findall(text)] + FAILED_PARAM.findall(text)
 
 
-def run(body, folder, name="bench", temp=None, timeout_min=60, may_fail=(), header_text=None):
+def _ngspice(command, folder, env, timeout_min):
+    """ngspice's output, exit code and CPU seconds (its own rusage, reaped by wait4), or None
+    for the output when it ran past the time-out."""
+    process = subprocess.Popen(command, cwd=folder, env=env, text=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    lock = threading.Lock()
+    state = {"done": False, "killed": False}
+
+    def expire():
+        with lock:
+            if not state["done"]:
+                state["killed"] = True
+                process.kill()
+
+    # Mark the run done before wait4 reaps it, so that the timer never signals a reaped pid
+    timer = threading.Timer(timeout_min * 60, expire)
+    timer.start()
+    text = process.stdout.read()
+    with lock:
+        state["done"] = True
+    timer.cancel()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    process.stdout.close()
+    return None if state["killed"] else text, process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run(body, folder, name="bench", temp=None, timeout_min=60, may_fail=(), header_text=None, usage=None):
     """Run a deck body (no title, models or cells) in folder; return the log's text.
-    Any error line, a failed measure not in may_fail, a crash or a time-out raises SimError."""
+    Any error line, a failed measure not in may_fail, a crash or a time-out raises SimError.
+    A dict given as usage receives the run's CPU seconds as usage["cpu_seconds"]."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -94,18 +123,17 @@ def run(body, folder, name="bench", temp=None, timeout_min=60, may_fail=(), head
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner_name() if header_text is None else 'tt'}\n.include header.inc\n.include cells.inc\n{body}\n.end\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=env, text=True,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout_min * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice ran past {timeout_min} min") from None
-    text = done.stdout
+    text, code, seconds = _ngspice(["stdbuf", "-oL", "ngspice", "-b", deck.name], folder, env, timeout_min)
+    if usage is not None:
+        usage["cpu_seconds"] = seconds
+    if text is None:
+        raise SimError(f"{name}: ngspice ran past {timeout_min} min")
     (folder / f"{name}.log").write_text(text)
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line)
               and not FAILED_PARAM.match(line)]
     failed = [m for m in failed_measures(text) if m.lower() not in {x.lower() for x in may_fail}]
-    if errors or done.returncode != 0:
-        raise SimError(f"{name}: ngspice failed ({(errors or ['exit code %d' % done.returncode])[0][:160]}); see {folder}/{name}.log")
+    if errors or code != 0:
+        raise SimError(f"{name}: ngspice failed ({(errors or ['exit code %d' % code])[0][:160]}); see {folder}/{name}.log")
     if failed:
         raise SimError(f"{name}: measure {failed[0]} failed; see {folder}/{name}.log")
     return text
