@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PY ?= python3
 BUILD := build
 
-.PHONY: all tables cosim model test test-model loop loop-settle loop-settled loop-swaps loop-whole search-divider spur-params ldo-bench signoff clean
+.PHONY: all tables cosim model test test-model loop loop-settle loop-swaps loop-whole search-divider spur-params ldo-bench signoff clean
 
 all: tables cosim model
 
@@ -49,10 +49,6 @@ loop: cosim model
 # run A alone
 loop-settle: cosim model
 	MEASURE_OPTIONS="--settle-only" $(SIM) --out $(BUILD)/loop_settle_tt
-
-# run A alone from the DC part solved settled, preset near lock (T17; the pump latch starts on)
-loop-settled: cosim model
-	MEASURE_OPTIONS="--settle-only --settled-start" $(SIM) --out $(BUILD)/loop_settled_tt
 
 # swap series: run A with one block behavioural, one run a block, side by side (make -j)
 # bias and ldo runs take run A's ring fit at tt from the CI run of 3d1fc13, because the ring

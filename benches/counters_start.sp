@@ -49,6 +49,8 @@ xcps0 ps0 0 cparasitic c=10f
 .tran 5p 4n 3.95n 5p
 .control
 set filetype=binary
+* the transient fallback off: the point at zero supplies needs none
+optran 1 1 1 0 0 0
 run
 write counters_start.raw
 .endc

@@ -35,12 +35,12 @@ xlog vddl 0 divclk refclk rst_n pe_ok vc_hi vc_lo c5 c4 c3 c2 c1 c0 p2 p1 p0 b8 
 Cload clkout 0 100f
 
 * ---- start
-* DC operating point, filter preset and ring kick
+* the operating point's nodes and the filter's state
 .include ics.inc
 
 * ---- transient
-* Hold the initial conditions through the operating point, without uic. Under uic the npn13G2's
-* internal nodes start at zero and the first time point stalls.
+* Hold the initial conditions through Newton, without uic. Under uic the npn13G2's internal nodes
+* start at zero and the first time point stalls.
 * gmin 1e-11 and rshunt 1e12 moved run A's first stall at a divider edge from 118 to 264 ns (tt),
 * and the slower DIV edge of phmux_set removed it. Whether they are still needed is not tested.
 * 1 pA at 1 V moves no node of the loop.
@@ -48,8 +48,15 @@ Cload clkout 0 100f
 .tran {tmax} {tstop} 0 {tmax}
 .save v(divclk) v(refclk) v(xtop.ph0_p) v(xtop.ph0_n) v(xtop.vctrl) v(xtop.xlpf.nz) i(Vdda) i(Vddd)
 + v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(p2) v(p1) v(p0) v(xtop.up) v(xtop.dn)
++ v(xtop.xdac.pg) v(xtop.xdac.pd) v(xtop.xv2i.vtf) v(xtop.ib_v2i) v(xtop.xcp.gon) v(xtop.xcp.goff)
 .control
 set filetype=binary
+
+* held start
+* Turn the transient fallback off: it would start from zero, drop every .ic and run a live ring
+* for its whole time, so a failed held point stops the run.
+optran 1 1 1 0 0 0
 run
+* the slow filters' offsets and the pump's latch at t = 0 follow, written by the measuring script
 write loop.raw
 .endc

@@ -50,12 +50,14 @@ xsink4 ib_vwin ib_vwin 0 0 sg13_hv_nmos w=2u l=2u
 xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 
 * start
-* hold the operating point as .ic without uic
+* hold the operating point as .ic through Newton, without uic
 .include ics.inc
 .option method=trap
 .tran 6.25p 8n {tlast} 6.25p
 .control
 set filetype=binary
+* the transient fallback off: a failed held point stops the run
+optran 1 1 1 0 0 0
 run
 write loop_start.raw
 .endc

@@ -17,8 +17,8 @@ xldo vdda 0 vbg ib_ldo en vreg vmid ldo
 * ---- ring
 * band DAC and V-to-I stand-in
 * 1 Mohm as the source's own resistance
-* One tune current a run: the bench runs the four side by side, one ngspice each
-.param itfit=320u
+* One tune current a run, and its stop time: set by the measuring script
+.param itfit=400u tfit=17n
 Iit vreg itune {itfit}
 Rit vreg itune 1meg
 xring vreg 0 itune ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ring
@@ -48,17 +48,19 @@ xsink5 ib_cnt ib_cnt 0 0 sg13_hv_nmos w=2u l=2u
 * stalled the bias's npn at the first time point.
 .include ics.inc
 .option method=trap
-* 17 ns: 6 ns of start and 20 periods down to 2.0 GHz (320 uA: 2.76 GHz at tt)
-.tran 6.25p 17n 0 6.25p
+.tran 6.25p {tfit} 0 6.25p
 .control
+* held start
+* the transient fallback off: a failed held point stops the run
+optran 1 1 1 0 0 0
 run
 
 * ---- frequency and tune voltage
-* 20 periods after the start
+* 12 periods after 6 ns of start
 meas tran ta when v(ph0_p)=v(ph0_n) rise=1 td=6n
-meas tran tb when v(ph0_p)=v(ph0_n) rise=21 td=6n
+meas tran tb when v(ph0_p)=v(ph0_n) rise=13 td=6n
 meas tran vitm avg v(itune) from=$&ta to=$&tb
-let fk = 20/(tb - ta)
+let fk = 12/(tb - ta)
 echo "f = $&fk"
 echo "vit = $&vitm"
 .endc
