@@ -907,3 +907,59 @@ fix has a test that would have caught it.
   DN both on. Fix: scaled by the share of the period in which the pump conducts (pump jitter
   2.4 ps before, 0.70 ps after).
 
+
+## 15. Loop bench start from the supply ramp (fourth review, U7, U9, U12)
+
+Each figure below comes from one run of the loop bench at tt (`signoff sim signoff/fracn.toml
+loop --corner tt --samples 0`, schematic) on two cores of a machine that other benches shared,
+run t2 unless named otherwise. CPU minutes are ngspice's own.
+
+- **The loop's operating point took 460 and 477 CPU seconds through the supply ramp** (runs t1
+  and t2). benches/loop_op.sp now solves with `optran 1 1 1 10n 400u 20u`, the ring, the
+  detector and the divider path on their DC stand-ins, no XSPICE device and the pump's hold
+  asserted. Newton, gmin and source stepping fail, and the ramp's 400 µs carry the whole DC
+  part, which is why it takes longer than the 2 to 140 seconds of the tuning deck's solve (U6).
+  The band DAC's filter ended 4.2 µV from its input and the V-to-I's 1.5 µV, VREG at 2.199 V, and
+  the pump's UP latch in its dump state (gon 3.287 V, goff 2.234 V). The second solve with node
+  sets, `--settled-start`, `--vctrl0` and `make loop-settled` are gone.
+- **The hold puts vctrl at vmid, so the preset band moved from 272 to 240 at tt.** A bench
+  source on vctrl would have driven vmid's divider through the hold's 1.5 kΩ gate, so the
+  operating point keeps vctrl where the hold leaves it (1.3995 V) and the corner's band runs
+  the ring near lock there. Band 240 gave a tune current of 382.62 µA against the ring fit's lock
+  current of 383.25 µA. Band 272 had been chosen on the fallback point's unsettled filter (T17).
+- **The pump's internal nodes are not held in the running decks.** The operating point holds
+  the pump's sources off, so its bias nodes are not the running pump's. Runs A and B hold every
+  other node of the point as .ic through Newton, the latch's gon and goff among them in their
+  dump state, and let Newton solve the pump's other nodes with the hold released. Each running
+  deck prints the two filters' offsets at t = 0 and refuses over 0.1 mV or a latch left on
+  (benches/opstart.py): run A's and run B's probes each printed +0.0043 mV on the band DAC's
+  and −0.0015 mV on the V-to-I's, the latch off. The start
+  decks (loop_start, counters_start, ring_fit) hold no band DAC, V-to-I or pump, so they print
+  none; they run with the transient fallback off too.
+- **The ring fit now spans 306.1 to 459.2 µA** (0.8 to 1.2 times the operating point's tune
+  current, U12), and the bench prints its range (settle_ring_fit_least_ua,
+  settle_ring_fit_most_ua) and refuses a lock current outside it. Its error was 0.083%. Each
+  point now measures 12 ring periods after 6 ns of start, with its stop time from the current,
+  where it measured 20 periods in 17 ns. The four points still took 31.1 CPU minutes (7.8
+  each): the start is half of each run. Not cut further: whether 3 ns of start and three points
+  give the same fit was not tested.
+- **Run A to the step no longer runs twice.** Run A writes its raw file half a reference period
+  before the step and runs on, and run B's chain takes its state from that file, where a second
+  run A to the step had taken 9 CPU minutes.
+- **Run B's probe still repeats run B's start, and it costs 10.95 CPU minutes** (run A's probe
+  0.60). Its held point needs dynamic gmin stepping on the whole deck, and it runs 7.7 ns to the
+  first divider edge, which run B then runs again. The probe cannot hand over to run B as run A
+  does, because run B's first reference edge falls about 0.2 ns before that divider edge. Next:
+  stop the probe once at an event that leads the divider edge by more than that (the counters'
+  terminal count is a candidate, not measured), write every node there, and start run B from
+  those nodes with its reference placed from the probe's edge. No DIVCLK edge comes before the
+  first one (7.71 ns), so the logic sees the same events. Not built: it could not be run
+  through before this issue's deadline.
+- **Run A still starts with the detector's DN on for its first 10 ns.** DIVCLK starts high, and
+  the detector, which the operating point holds by its stand-in and the run starts from rest,
+  solves with DN set: DN stays on until the first reference edge at 10.1 ns, vctrl falls from
+  1.3995 to 1.092 V, VREG rises 16 mV as the ring's load follows itune, and the band DAC's
+  filter moves 0.44 mV off its input (−0.004 mV again at 990 ns). The loop pulls vctrl back to
+  about 1.41 V by 400 ns. The earlier form started its detector from rest too, but whether it
+  set DN at its start was not checked. Next: hold the detector's own nodes at their reset state, or assert the pump's hold
+  until the first reference edge has reset the detector.
