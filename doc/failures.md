@@ -963,3 +963,10 @@ run t2 unless named otherwise. CPU minutes are ngspice's own.
   about 1.41 V by 400 ns. The earlier form started its detector from rest too, but whether it
   set DN at its start was not checked. Next: hold the detector's own nodes at their reset state, or assert the pump's hold
   until the first reference edge has reset the detector.
+- **The rows met at tt stay met from this start** (run t2, commit dc6c72c). Run A read
+  2.11 ppm and a phase drift of 0.71 ps, a step of 45.96 ps settling in 600.1 ns, and vctrl
+  drifting −0.07 mV/µs over its last 64 cycles and −2.15 mV/µs over the 64 before the step,
+  against about −16 mV/µs from the fallback's start (T17). Run B counted 0 count and 0 sign
+  errors at 77.98 mW, but its judged mean detector error was 2215.6 ps against run A's 250.5 ps
+  at the handover (T5, still open). The machine ran about twice as slowly as the quiet one of
+  the clean-clone run: run A took 60.4 CPU minutes (27 there), run B 41.8 (19 there).
