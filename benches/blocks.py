@@ -426,6 +426,9 @@ def blocks(args):
         return
 
     corner = spicekit.corner_name()
+
+    # niced: the loop bench's chain beside it sets the whole run's time
+    os.nice(10)
     if corner != "tt":
         raise spicekit.SimError(f"corner {corner}: the model's parameters are taken at tt alone so far; the "
                                 "decks' trims and the model at slow and fast are not run yet")

@@ -1037,7 +1037,7 @@ fix has a test that would have caught it.
   minutes at tt (hand run, schematic), against about 12 for all fourteen codes.
 
 
-## 15. Loop bench start from the supply ramp (fourth review, U7, U9, U12)
+## 17. Loop bench start from the supply ramp (fourth review, U7, U9, U12)
 
 Each figure below comes from one run of the loop bench at tt (`signoff sim signoff/fracn.toml
 loop --corner tt --samples 0`, schematic) on two cores of a machine that other benches shared,
@@ -1099,3 +1099,121 @@ run t2 unless named otherwise. CPU minutes are ngspice's own.
   errors at 77.98 mW, but its judged mean detector error was 2215.6 ps against run A's 250.5 ps
   at the handover (T5, still open). The machine ran about twice as slowly as the quiet one of
   the clean-clone run: run A took 60.4 CPU minutes (27 there), run B 41.8 (19 there).
+
+## 18. Divider-step decks on the IP's own references (fourth review's repairs, U2 and U13)
+
+This work is kept on branch steps of this repository (commits cfbb876 to 2b64b68) and is not
+landed: no step run on these decks ended in the time given, at tt the 3.2 and 2.0 GHz step runs
+had not ended after 44 and 25 wall minutes (hand runs of 83a57fa, schematic), and slow and fast
+were not run. Without its step figures the tt model half loses its edge delays, so landing it
+would fail frac_spur_corners at tt, a row met now. The landed step decks still feed the bench
+sources that pending key spur-steps-references names. The present tense below describes that
+branch.
+
+The spur bench's step half now runs the bias, the regulator, the band DAC and the V-to-I on
+transistors. Each frequency's chain runs in a process of its own. It searches the band code and
+vctrl that put the ring at its target, with each point solved by the operating-point deck
+benches/spur_op.sp and run on the ring and its loads by benches/spur_tune.sp. It then starts the
+ring and the divider path running (benches/spur_start.sp), and runs the step deck from that state
+with its DC part held at the operating point. The driver reloads every 7 prescaler periods, 14 ring
+periods (U13). Each failure below was met at tt (schematic) while building it.
+
+- **The operating point took five wall minutes a point.** At code 240 and vctrl 1.4 V the deck
+  solved by dynamic gmin stepping in under a minute, but at code 72 and at vctrl 1.72 V Newton,
+  gmin and source stepping failed and only the supply ramp's 400 us solved it, about five wall
+  minutes each on the shared machine. Fix: each point of the search starts Newton from the last
+  point's nodes (.nodeset). A new vctrl then solved in a second, but a new code (240 to 257 at
+  3.2 GHz) still took the ramp, six wall minutes.
+- **The start's held point of the divider path did not solve.** With the DC part and the kicked
+  ring held and the divider path left to Newton, gmin and source stepping failed with KLU, and
+  with SPARSE true gmin stepping had not ended after 9 minutes. Holding the divider's bias
+  outputs at the operating point's levels, or at zero, and kicking all four phases did not help.
+  Holding every divider node at zero made the phase buffers' junctions, under the ring's 2 V,
+  overflow ("the temperature limiting function received NaN"). Cause: Newton starts every free
+  node at zero beside held nodes at 2 V. Fix: every node of the divider path is held at one level,
+  2.0 V, where no junction is forward biased far; the held point then solves by dynamic gmin
+  stepping in about 3 CPU minutes. The node names come from the same deck solved with every source
+  at zero (25 CPU seconds).
+- **The trapezoidal rule stopped 19 ps after the release.** From that held point the transient
+  stopped on a time step too small at 18.9 ps (the bias's xq1, and with the CMOS nodes held at
+  0.6 V the output follower's xq2). Fix: the start deck integrates by gear. In a hand run at
+  3.2 GHz (code 240, vctrl 1.7589 V) the prescaler ran from 4.9 ns and the ring ran at 3.176 GHz
+  over 27 to 30 ns, its swing 0.297 V, the filters 18 and 14 uV off their inputs at t = 0, in 419
+  CPU seconds for 30 ns. The start deck now runs 12 ns.
+- **At 2.0 GHz the gear run stopped too.** With the deck's step of 2.0 GHz's T/50 (10 ps) it
+  stopped at 18.5 ps on the output follower's xq2, and leaving that follower's nodes to Newton
+  did not help. Fix: the start deck steps at 3.2 GHz's T/50 (6.25 ps) at both frequencies. The
+  hand run then ran: prescaler from 5.4 ns, ring 2.035 GHz over 10 to 11.5 ns against the tune
+  deck's 2.0025 GHz at the same code 76 and vctrl 1.3995 V.
+- **The step half's time at tt, first whole run** (spur bench with --steps-only, schematic). The
+  search took two points at 2.0 GHz (code 72 at vctrl 1.4 V gave 1.97223 GHz, code 76 at 1.3995 V
+  gave 2.00245 GHz) and three at 3.2 GHz (code 240 at 1.4 V gave 3.09289 GHz, code 257 at 1.3995 V
+  gave 3.19237 GHz, code 257 at 1.4238 V gave 3.19976 GHz). The first point of each frequency and
+  each new code took the supply ramp, five to six wall minutes; a tune run took about 1.5 wall
+  minutes and a start about 4.5. The 3.2 GHz step run, from its held start with the reload every
+  14 ring periods, had not ended after 32 wall minutes, against the bench's budget of about 20 CPU
+  minutes for the whole step half a corner (architecture section 9). Open: slow and fast were not
+  run.
+
+## 19. Reference spur from the detector and pump (fourth review, U3, U5, U8, U11)
+
+This work is kept on branch spur-pfd of this repository (commits 3f5960f to 01256da) and is not
+landed: no whole spur bench ran with it, fast was not run, and no mismatch sample ran. By its
+parts a sample would take about 65 CPU minutes against section 9's 15, and its model half at
+every corner about 90 CPU minutes a corner against 20, which with the three corners and eight
+samples would take CI past its limit. The landed spur bench takes the reference spur from the
+pump's pulse deck as before. The present tense below describes that branch.
+
+The spur bench now takes the reference spur from a run of the detector, the pump at code 8 and
+the filter at lock in each mode, on the IP's own bias and regulator (benches/spur_lock_op.sp and
+benches/spur_lock.sp). The operating-point deck holds the detector by its stand-in and asserts
+the pump's hold, and solves through the supply ramp (benches/opstart.py). Each running deck starts
+from its nodes as .ic held through Newton with the transient fallback off, holds the pump through
+the first two reference cycles, and refuses a latch left on or a held node more than 0.1 mV off
+its point at t = 0. The divider edge lags the reference by a lag that the bench searches on the
+drift of the filter's charge, and the ripple counts only once that drift is under 0.35 mV/µs.
+The model's spur is that ripple times the ring's gain at each word's own lock point, the
+fallback's at its own. The faults below were found at tt (schematic).
+
+- **The first runs took the drift from vctrl's mean, and read it off lock.** The first deck ran
+  to 187 ns and took the drift from vctrl's mean over two 16 ns windows before 186 ns: −20.4
+  mV/µs at a lag of 180 ps (phase-switched). The mean of vctrl carries R1·C1 (350 ns) times the
+  change of the charge's drift, so a pump that still settles moves it by far more than its own
+  drift. Fix: the drift of the filter's charge, (16·nz + vctrl)/17, sampled 1 ns before two
+  reference edges 16 ns apart; the same deck prints the mean-based drift for the record.
+- **The pump settles slowly from its hold.** A run of the deck to 185 ns at a lag of 186.7 ps
+  (by hand, the tt operating point) read the charge's drift in 16 ns windows from 41 ns: −6.4,
+  +65.3, +8.1, +0.1, −2.0, −3.2, −3.8 and −4.3 mV/µs. A deck judged at 89 to 105 ns had locked
+  the phase-switched mode at 186.7 ps (ripple 3.108 mV) and the fallback at −19.4 ps (0.128 mV)
+  there, off the settled lock. Fix: the drift and the ripple taken 131 to 147 ns after the
+  release (the deck runs to 169.5 ns). Open: the mean-based drift of that window, −18.5 mV/µs at
+  tt, still shows the charge's drift moving by about 0.85 mV/µs a window, so the settled lag may
+  lie a few picoseconds later (about 0.012 mV of ripple a picosecond in the phase-switched mode).
+  A pump settled before the lock run (a longer run, or a cheaper settling run before it) would
+  close it.
+- **The fallback's drift is not linear in the lag near lock.** At tt it moved 0.40 mV/µs a
+  picosecond from −10 to −22.9 ps, 0.15 from −22.9 to −21.0 ps and 0.29 from −21.0 to −17.8 ps,
+  so the secant took five runs in the 105 ns deck. The bench allows six runs a mode.
+- **The operating point takes about 5 CPU minutes a mode.** Newton, both gmin steppings and
+  source stepping fail before the ramp solves it. A .nodeset from the other mode's solved point
+  did not spare the ramp (fallback, tt, 4.5 CPU minutes), so each mode runs its own.
+- **Figures and CPU minutes.** The following table gives each lock deck's CPU minutes (ngspice's
+  own) and each mode's figures in the hand runs of the spur bench's lock runs alone
+  (`measure spur --lock-only`, the decks of commit aa0637e, schematic, one ngspice at a time on one
+  core).
+
+| corner | mode | lock lag | runs | residual drift | ripple | operating point | a running deck |
+|---|---|---|---|---|---|---|---|
+| tt | phase-switched, bleed 2 | 200.0 ps | 1 | +0.29 mV/µs | 3.080 mV | 5.10 | 3.52 |
+| tt | fallback | −9.40 ps | 3 | +0.21 mV/µs | 0.187 mV | 5.05 | 4.35 to 4.39 |
+| slow | phase-switched, bleed 2 | 198.95 ps | 3 | −0.09 mV/µs | 2.648 mV | 5.43 | 4.14 to 4.23 |
+| slow | fallback | −6.79 ps | 4 | −0.33 mV/µs | 0.365 mV | 5.22 | 4.16 to 4.23 |
+
+  The lock runs took 26.8 CPU minutes at tt and 40.1 at slow. At slow both modes lock near tt's
+  lags on the IP's own bias (the fourth review's estimates of about 285 and +61 ps came from the
+  ripple deck's bench sources), with a drift slope of 0.26 mV/µs a picosecond against about 0.34
+  at tt. Fast was not run for want of time. A mismatch sample was not run either: by its parts
+  (these lock runs, the pump's pulse deck over the 14 codes of the spur command's key list at
+  15.7, the phase-error pair at 5.9) it needs well over its 15 CPU minutes. With the ring's 300 MHz/V the phase-switched
+  ripple would give about −48.7 dBc, but the row's figure is the model's, at each word's own
+  Kvco, and no whole spur bench has run with these decks yet.
