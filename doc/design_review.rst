@@ -8,8 +8,9 @@ Design review
 1. Findings
 -----------
 
-The plan had three reviews, the first before any circuit (R1 to R10), the second after the first
-loop had landed (S1 to S7), and the third on the landed circuits, logic and model (T1 to T17).
+The plan had four reviews, the first before any circuit (R1 to R10), the second after the first
+loop had landed (S1 to S7), the third on the landed circuits, logic and model (T1 to T17), and the
+fourth on the benches after the frequency plan's first corner runs (U1 to U13).
 Each finding below gives the case that failed, its severity, the fix or
 the reason for none, and the test or run of the project that covers it. A finding is covered only
 where that test exists and runs in ``signoff run``. Where it does not yet, the row names the key of
@@ -162,8 +163,9 @@ The table below lists every finding.
      - Drift tracking moved the fine code alone, while the ring falls 16.5% from −40 to 125 °C at a
        fixed code. Vctrl rails and LOL follows, and the model hid it with an unbounded V-to-I.
      - high
-     - Tracking steps the nine-bit code by one LSB and carries into the coarse bits. The tuning
-       bench prints the least frequency step across every coarse boundary.
+     - Tracking steps the nine-bit code by one LSB and carries into the coarse bits (not built
+       yet: the logic's tracking still moves the fine code alone). The tuning bench prints the
+       least frequency step across every coarse boundary.
      - Pending key tuning-coarse-step (the least step's row, tried at tt and 125 °C and not
        landed). Rows ramp_lock and ramp_lock_fallback at every corner (pending).
    * - T2
@@ -284,8 +286,122 @@ The table below lists every finding.
      - Run A's oscillator drifted through the run, vctrl falling about 15 mV/µs, so the step was
        measured on a moving baseline.
      - medium
-     - Cause found. ngspice's transient operating point leaves the band DAC's 27 µs filter 23 to
-       49 mV off its input. A settled start (second Newton solve, preset near lock) removes the
-       drift, but it solves the pump's UP latch on, so it runs by hand only (make loop-settled).
-     - Run A prints vctrl's drift over its last 64 cycles and the 64 before the step. Row
-       agree_settle stays pending.
+     - Cause found. ngspice's transient operating point left the band DAC's 27 µs filter 23 to
+       49 mV off its input. The loop's operating point now comes through the supply ramp with
+       the pump's hold asserted, its filters within 0.005 mV at tt and the latch in its dump
+       state, and runs A and B start held from it (U9). The settled start is gone.
+     - Run A prints vctrl's drift over its last 64 cycles and the 64 before the step, −2.15 and
+       −0.07 mV/µs in the hand run of commit dc6c72c at tt (schematic). Row agree_settle stays
+       pending.
+   * - U1
+     - The ramp rows passed at tt on an unbounded model. At N.F = 25.6 after a search at −40 °C the
+       ring needs 453.6 µA at 125 °C against 365.4 µA cold, and the fine code covers about 13 µA,
+       so the model moved vctrl to about 3.3 V through a linear V-to-I and a pump run past its
+       last grid point.
+     - high
+     - The V-to-I and the pump are read against their measured curves, and a read outside them
+       counts as a loss of lock. T1 and T6 are marked not built. The logic bench gains a case that
+       ramps a ring by 16.5% beside the 5.5% one.
+     - Rows ramp_lock and ramp_lock_fallback (blocks bench), now failing at tt with 47 and 32
+       events and pending. The logic bench's 16.5% case, a listed miss (pending key
+       logic-drift-16-5).
+   * - U2
+     - The divider-step figures that passed were taken on bench sources: VREG 2.2 V through 1 Ω,
+       ideal 20 µA references and a bench tune current, which bias the multiplexer hotter than
+       the IP at slow.
+     - high
+     - The step, tune and start decks run the bias, the regulator, the band DAC and the V-to-I on
+       transistors from the supply-ramp operating point, the tune point set by band code and vctrl.
+     - Not landed: the decks on the IP's references ran no step run to its end (branch steps,
+       Design failures, section 18). Pending key spur-steps-references; rows divider_steps and
+       select_margin.
+   * - U3
+     - The mismatch samples read a committed parameter file that no run of CI makes, guarded by a
+       hash that left out the step decks, the driver and the model.
+     - medium
+     - Each sample takes every model parameter from decks that it runs itself with its mismatch.
+     - Not landed: samples on decks of their own are built on branch spur-pfd, about 65 CPU
+       minutes a sample by their parts. Rows frac_spur and ref_spur_mismatch (pending).
+   * - U4
+     - Benches shared a deck cache, a phase-error pair had a 10-minute wall time-out, and two
+       searches counted each other's CPU minutes.
+     - medium
+     - The cache goes and each bench runs the decks its rows read, limits by count, each search
+       in a process of its own, every bench's time-out under CI's share.
+     - The deck cache is gone (benches/blocks.py). Every bench's time-out is under 100 minutes.
+       The phase-error pair's wall time-out and the shared CPU count of the two tune searches
+       stay, with the step decks (pending key spur-steps-references). The README's table of each
+       bench's CPU minutes.
+   * - U5
+     - The reference spur no longer came from the detector and the pump: the pulse deck drives UP
+       and DN from bench sources that never overlap, and the detector-pump run went unread.
+     - high
+     - The reference spur from a detector, pump and filter run at lock in each mode on the IP's
+       bias and regulator, times the ring's gain.
+     - Not landed: the detector-and-pump lock run is built on branch spur-pfd (Design failures,
+       section 19). Pending key spur-detector-pump; row ref_spur.
+   * - U6
+     - The IP's own bias and regulator found no operating point in the large decks ("the
+       temperature limiting function received NaN", Newton and both steppings failing at fast,
+       −40 °C).
+     - high
+     - Every operating-point deck starts through the supply ramp ``optran 1 1 1 10n 400u 20u``
+       with the kit's devices and self-heating kept.
+     - The loop bench's operating point (benches/loop_op.sp through benches/opstart.py). Open for
+       the tuning deck, whose sweep on the IP's references found no settled point in three
+       attempts (pending key tuning-bench-ldo), and the step decks (spur-steps-references).
+   * - U7
+     - The model's oscillator and run A's were two different fits, 4.2% apart at 320 µA at tt.
+     - medium
+     - The model in the agreement run takes run A's own ring fit.
+     - The loop bench's model half on run A's own ring fit with its range (rows agree_peak and
+       agree_settle, pending, not yet in a whole run).
+   * - U8
+     - Without the cache every bench would rerun every block deck, because the parameter reader
+       throws on any missing key.
+     - medium
+     - The reader takes one key list a command (rows, step, spur), and each bench runs the decks
+       of its list alone.
+     - The model's reader takes the key list of rows, step or spur (fracn_model keys). The blocks
+       bench runs the rows list, the spur bench's model half the spur list with the step runs'
+       edge delays given, and the loop bench's model half the step list.
+   * - U9
+     - The supply-ramp start cannot start a running deck: the transient fallback ignores .ic and
+       would simulate 400 µs of a live ring.
+     - high
+     - The ramp runs only in operating-point decks. Running decks start from its nodes as .ic held
+       through Newton with the fallback off, and print and check their slow nodes at t = 0.
+     - Runs A and B and the loop's start decks start held from the supply-ramp point with the
+       fallback off (``optran 1 1 1 0 0 0``) and refuse a slow filter over 0.1 mV or the pump's
+       latch on at t = 0. Rows lock, lock_phase, lock_count, lock_sign and power at tt.
+   * - U10
+     - A model that stops outside its measured curves would turn CI red through the logic bench's
+       CAL_ERR cases and the blocks bench's ramp.
+     - medium
+     - A read outside a curve's measured range is a counted event, never an exit. The test set's
+       curves run to 0 V and VDDA.
+     - The model's tests of the counted reads. Row logic_failures (logic bench). Rows ramp_lock
+       and ramp_lock_fallback, whose events are now such reads.
+   * - U11
+     - The detector-pump spur run was judged off lock, with lags fixed for tt, about 105 ps off at
+       slow.
+     - medium
+     - The pump's hold through the start and two reference cycles, each mode's lag from the
+       pump's measured charges at the corner and sample, and the ripple judged under a drift bound.
+     - Not landed, with U5 (branch spur-pfd). Pending key spur-detector-pump.
+   * - U12
+     - The ring fit's currents, 320 to 500 µA, miss slow's lock current near 520 to 540 µA.
+     - medium
+     - The four fit currents sit at 0.8 to 1.2 times the corner's lock current and the fit's range
+       goes to the model.
+     - The loop bench's ring fit at 0.8 to 1.2 times the operating point's tune current, its range
+       printed and passed to the model (rows agree_peak and agree_settle, pending).
+   * - U13
+     - The step bench's reload every 6 ring periods left the select lines about one period to
+       settle, where the IP leaves at least about 8, and made the four misses at slow.
+     - high
+     - The step run keeps the IP's shortest time from a select move to the next sampling edge and
+       prints the least settled time as a project row.
+     - Not landed: the reload every 14 ring periods and the select-settling row are built on
+       branch steps. Pending keys select-settling and spur-steps-references; row divider_steps at
+       slow (pending).

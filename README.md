@@ -58,7 +58,10 @@ reference phase step and runs 2.6 µs more. Run B has every block on transistors
 phase-switched divider in the loop and the whole logic in d_cosim, its C and P driving the
 counters and the P shadow register. It starts in lock from run A's state just before the step
 and runs thirteen reference cycles, and the last ten are judged. The loop model runs the same
-step in run A's configuration on parameters that the block decks measure in the same bench run.
+step in run A's configuration on run A's own ring fit and on the pump, detector and filter decks
+that the loop bench runs itself (review U7, U8). Both runs start held from one operating point of
+the DC part, solved on the IP's own bias and regulator through a supply ramp with the pump's hold
+asserted (review U9).
 
 The figures come from a clean-clone `.ci/run` of b8be6a5 (`signoff run signoff/fracn.toml`,
 every bench side by side) at tt, unless a row says otherwise. The model's rows take their
@@ -82,7 +85,7 @@ The results at tt are listed in the following table.
 | least phase margin (pm_min_deg) | 59.2° | blocks | model |
 | rms jitter 10 kHz to 40 MHz, phase-switched, worst N.F (jitter_ps) | 9.62 ps at N.F = 16.755 (limit 8 ps, not met) | blocks | model, estimate |
 | rms jitter, fallback (jitter_fb_ps) | 10.36 ps at N.F = 16.2 | blocks | model, estimate |
-| LOL flags in the 10 ms ramp, phase-switched / fallback | 0 / 0 | blocks | model |
+| LOL flags in the 10 ms ramp, phase-switched / fallback | 47 / 32 (hand run of f5b8684; each a read of the V-to-I past its measured 1.9 V, U1, not met) | blocks | model |
 | deterministic jitter for 20 mV of 1 MHz ripple (ripple_dj_ps, stretch) | 2.75 ps (stretch limit 2 ps, not met) | blocks | model |
 | UP/DN charge mismatch of 0.6 ns pulses, codes 0 to 13, vctrl 0.9 to 1.9 V (cp_pulse_mismatch_pct) | 11.1% (plan 2%, not met) | blocks, pulse deck | schematic |
 | output buffer, worst edge into 100 fF at 2.0, 2.6 and 3.2 GHz (outbuf_edge_ps) | 36.2 ps (slow 81.0 ps, not met; fast 22.7 ps) | outbuf | schematic |
@@ -123,7 +126,9 @@ section 5).
 | total | 9.62 | 10.36 | 3.9 / 5.2 |
 
 The logic bench (`make logic-bench`, Verilator around the model on the test parameter set
-tests/cases/model_params.txt) ran 14 cases with no failure and the Icarus reset test found no
+tests/cases/model_params.txt) runs 15 cases. The case that ramps a ring by 16.5% moves the coarse
+code and stands as a listed miss until tracking carries into the coarse bits (review T1, U1). In
+the run of b8be6a5 the 14 cases before it ran with no failure and the Icarus reset test found no
 unknown output. The pump's pulse deck measures the charge of UP and DN pulses at 125 MHz against
 vctrl at every code of the pump table, and the model's pump takes those charges. UP's and DN's
 charges differ by −1.8 to +10.8% at tt and −9.0 to −0.6% at slow over codes 0 to 13 and vctrl 0.9
@@ -131,14 +136,16 @@ to 1.9 V (pulse deck in hand runs, schematic), against the plan's 2% (T4, one at
 Phase-switched mode now runs bleed code 2 (T15). The output buffer's bench meets its plan figures
 at tt and fast and misses them at slow after four attempts (Design failures, section 6).
 
-The model's overshoot lies within 20% of run A's, and its settling time does not. Run A's drift
-comes from its start (review T17). ngspice reaches the DC part's operating point only through its
-transient fallback, which leaves the band DAC's 27 µs reference filter about 23 mV off its input,
-and the ring's tune current then creeps up through the run while the loop lowers vctrl to follow
-it (Design failures, "Loop runs"). A start solved settled removes the drift (0.68 mV/µs at the end
-of run A against about 15 mV/µs), but it solves the pump's AC-coupled UP latch on, so the step
-falls inside the start transient. That start runs by hand (`make loop-settled`) until the latch
-starts in its dump state, and agree_settle stays open. Run A prints vctrl's drift over its last
+The model's overshoot lay within 20% of run A's in the run of b8be6a5, and its settling time
+did not. Run A's drift came from its start (review T17): ngspice's transient fallback left the
+band DAC's 27 µs reference filter about 23 mV off its input. The loop's operating point now comes
+through the supply ramp (`optran 1 1 1 10n 400u 20u`) with the pump's hold asserted, which leaves
+both reference filters within 0.005 mV and the UP latch in its dump state, and runs A and B start
+from its nodes held through Newton with the transient fallback off (benches/opstart.py). In a
+hand run of commit dc6c72c at tt (schematic, a loaded machine) run A read 2.11 ppm, 0.71 ps of
+phase drift, a step of 45.96 ps and 600.1 ns, and vctrl drifted −2.15 mV/µs before the step and
+−0.07 mV/µs at its end; run B read 0 count and 0 sign errors and 77.98 mW. That run stopped before
+its model half, so agree_settle stays open. Run A prints vctrl's drift over its last
 64 cycles and over the 64 before the step (vctrl_drift_mv_us, vctrl_drift_before_step_mv_us).
 Run B's detector error grows from its start to about 2 ns in its first cycles, because the
 modulator's pipeline fills after the logic's configured start while run A divides without the
@@ -202,6 +209,15 @@ minutes after the blocks, tuning and spur runs, and its chain took 96 minutes: o
 deck from the blocks bench's runs. After that run the spur bench's step runs went to nice 10 and
 its block decks after its step runs, to leave the loop's start-up its cores; a whole run has not
 measured that yet (Design failures, "Run time").
+
+Benches now share no deck and keep no cache (review U4). Each bench runs the decks of its own
+command's key list: the blocks bench the rows list (about 83 CPU minutes at tt, at nice 10), the
+spur bench's model half at tt the spur list with its step runs' edge delays given (the pulse,
+detector, pump, regulator, window, filter and 27 °C tune decks), and the loop bench's model half
+the step list beside run A. The loop bench no longer runs run A again to the step. Every bench's
+time-out is under 100 minutes. Section 9 of the architecture budgets about 510 CPU minutes at
+three corners, with the loop's chain under 35 wall minutes a corner; the loop's chain is over it
+(pending key loop-chain-budget).
 
 
 ## Swap series
