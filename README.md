@@ -64,7 +64,9 @@ the DC part, solved on the IP's own bias and regulator through a supply ramp wit
 asserted (review U9).
 
 The figures come from a clean-clone `.ci/run` of b8be6a5 (`signoff run signoff/fracn.toml`,
-every bench side by side) at tt, unless a row says otherwise. The model's rows take their
+every bench side by side) at tt, unless a row says otherwise. The clean-clone run of fe2173d repeated the tuning,
+blocks and spur figures at tt (frac_spur_dbc −42.37 dBc, ref_spur_dbc −48.58 dBc, step errors 0,
+select margin 214.5 ps) and gave the loop figures named below. The model's rows take their
 parameters from the block decks of the same bench run, and the pump's curves come from its pulse
 deck (review T4).
 
@@ -92,16 +94,16 @@ The results at tt are listed in the following table.
 | output buffer duty (outbuf_duty_min_pct, outbuf_duty_max_pct) | 48.7 to 49.5% (slow 42.2 to 48.6%, not met; fast 49.1 to 49.8%) | outbuf | schematic |
 | worst fractional spur, systematic phase errors (frac_spur_dbc) | −42.4 dBc at N.F = 25.0078 | spur | model, edge delays from the step runs |
 | reference spur, phase-switched / fallback (ref_spur_dbc) | −48.6 / −85.0 dBc | spur | model, pump pulses from transistors |
-| output frequency error, last 64 reference cycles (freq_err_ppm) | 6.56 ppm | loop, run A | schematic, oscillator and dividers behavioural |
-| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.40 ps | loop, run A | same |
-| detector error at lock, at the end of the run (locked_error_ps) | 197 ps | loop, run A | same |
-| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 48.0 ps | loop, run A | same |
-| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 608 ns | loop, run A | same |
-| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 52.9 ps and 488 ns, 10.1% and 19.8% from run A | loop | model |
+| output frequency error, last 64 reference cycles (freq_err_ppm) | 2.11 ppm (run of fe2173d) | loop, run A | schematic, oscillator and dividers behavioural |
+| drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.71 ps | loop, run A | same |
+| detector error at lock, at the end of the run (locked_error_ps) | 251 ps | loop, run A | same |
+| 300 ps step: overshoot beyond the settled error (step_peak_ps) | 45.96 ps | loop, run A | same |
+| 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 600.1 ns | loop, run A | same |
+| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | not printed in the run of fe2173d (model half refused its V-to-I point); 52.9 ps and 488 ns in the run of b8be6a5 | loop | model |
 | count errors, last ten reference cycles (count_errors) | 0 | loop, run B | schematic, every block on transistors, C and P from the whole logic |
 | corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop, run B | same |
-| power from VDDA and VDDD, last eight cycles (power_mw) | 77.8 mW | loop, run B | same |
-| mean detector error, last ten cycles (locked_err_ps) | 2070 ps (start 187 ps) | loop, run B | same |
+| power from VDDA and VDDD, last eight cycles (power_mw) | 77.98 mW | loop, run B | same |
+| mean detector error, last ten cycles (locked_err_ps) | 2216 ps (start 251 ps) | loop, run B | same |
 
 The jitter estimate at the worst N.F (16.755 phase-switched, 16.2 in fallback) is split by source
 in the following table (blocks bench of the `.ci/run` above, model on schematic parameters). The
@@ -186,38 +188,42 @@ corner figures are therefore not yet the IP's own.
 ## Run time
 
 The following table gives each bench's CPU minutes a corner in the clean-clone `.ci/run` of
-b8be6a5 (every bench side by side on 8 cores), summed over its ngspice runs from their process
-times, sampled every 5 seconds. Its wall minutes run from the bench's start to its last line.
+fe2173d (every bench side by side on 8 cores, empty HOME), as the benches print them from
+ngspice's own process times. Wall minutes run from the bench's start to its last line. The
+tuning bench prints no CPU minutes, so its wall minutes stand alone.
 
 | bench | corner | CPU minutes | wall minutes |
 |---|---|---|---|
-| tuning | tt, −40 / 125 °C | 6.0 / 4.6 | 9 / 7 |
-| tuning | slow, −40 / 125 °C | 5.4 / 6.3 | 8 / 10 |
-| tuning | fast, −40 / 125 °C | 4.6 / 3.8 | 7 / 6 |
-| blocks | tt | 84 | 36 |
-| loop | tt | 179 | 96 |
-| spur | tt, slow, fast | 33, 33, 46 | 35, 31, 36 |
-| outbuf | tt, slow, fast | 0.8, 0.8, 1.0 | under 1 each |
-| logic | none | not sampled (no ngspice) | about 1 |
+| tuning | tt, −40 / 125 °C | not printed | 6 / 4 |
+| tuning | slow, −40 / 125 °C | not printed | 5 / 6 |
+| tuning | fast, −40 / 125 °C | not printed | 4 / 4 |
+| blocks | tt | 81.2 | 40 |
+| loop | tt | about 145 (operating point 7.7, ring fit 30.0, probes 0.6 and 9.7, run A 56.1, run B 39.1) | 81 |
+| spur | tt | 64.4 (tune 6.9, steps 13.0 and 15.8, model decks 28.7) | 43 |
+| spur | slow, fast | 34.3, 47.3 | 31, 38 |
+| outbuf | tt, slow, fast | about 1 each (clean-clone run of b8be6a5) | under 2 each |
+| logic | none | no ngspice | about 1 |
 
 The blocks and loop benches at slow and fast and the spur bench's eight mismatch samples refuse
-at once with their pending reasons. The whole `.ci/run` took 111 minutes (build and tests 7.5),
-over the aim of 100 and under CI's limit of 120. The loop bench sets it. signoff started it 7.5
-minutes after the blocks, tuning and spur runs, and its chain took 96 minutes: operating point
-4, ring fit 19.5 under a load of 12 to 14, run A's probe 4, run A to the step 18, run B's probe
-11.5 and run B 39, with run A 54 beside the last three. The spur bench's model read every block
-deck from the blocks bench's runs. After that run the spur bench's step runs went to nice 10 and
-its block decks after its step runs, to leave the loop's start-up its cores; a whole run has not
-measured that yet (Design failures, "Run time").
+at once with their pending reasons. The whole `.ci/run` took 93 minutes (build and tests about
+6), under the limit of 100 and over the aim of 30; it ended SIGNOFF OPEN with 13 of 40
+specification items passed and the fault caught. The loop bench sets it: signoff started it 5
+minutes after the run began, and its chain took 81 minutes, with run A alone at 56 CPU minutes
+against 27 in the fourth review's run of 7565861. Summed over the table, the run took about 380
+CPU minutes with two of the five benches at tt alone, against section 9's budget of about 510 at
+three corners; the loop's chain is over its 35 wall minutes a corner (pending key
+loop-chain-budget).
+
+In that run the loop bench's model half refused its first V-to-I point, because it read the slow
+filters in a form that the merged start code had changed, so agree_peak and agree_settle printed
+no figure; the fix (722e9f8) came after the run and has not been in a whole run.
 
 Benches now share no deck and keep no cache (review U4). Each bench runs the decks of its own
-command's key list: the blocks bench the rows list (about 83 CPU minutes at tt, at nice 10), the
-spur bench's model half at tt the spur list with its step runs' edge delays given (the pulse,
-detector, pump, regulator, window, filter and 27 °C tune decks), and the loop bench's model half
-the step list beside run A. The loop bench no longer runs run A again to the step. Every bench's
-time-out is under 100 minutes. Section 9 of the architecture budgets about 510 CPU minutes at
-three corners, with the loop's chain under 35 wall minutes a corner; the loop's chain is over it
-(pending key loop-chain-budget).
+command's key list: the blocks bench the rows list at nice 10, the spur bench's model half at tt
+the spur list with its step runs' edge delays given (the pulse, detector, pump, regulator,
+window, filter and 27 °C tune decks), and the loop bench's model half the step list beside run
+A. The loop bench no longer runs run A again to the step. Every bench's time-out is under 100
+minutes.
 
 
 ## Swap series
