@@ -356,7 +356,7 @@ echo "ring_fit_a1_$tag = $&a1"
 echo "ring_fit_a2_$tag = $&a2"
 echo "dac_fine_lsb_$tag = $&lsb"
 echo "v2i_gm_$tag = $&gmv"
-* measured ranges: the transients' tune currents, the DC sweep's ends of Vctrl
+* measured ranges: the transients' tune currents, and Vctrl's ends as bctl clamps them
 let ilow = vecmin(ti)
 let ihigh = vecmax(ti)
 let vlow = 1.4 - 0.5

@@ -1100,6 +1100,14 @@ run t2 unless named otherwise. CPU minutes are ngspice's own.
   at the handover (T5, still open). The machine ran about twice as slowly as the quiet one of
   the clean-clone run: run A took 60.4 CPU minutes (27 there), run B 41.8 (19 there).
 
+- **The loop's model half refused its first V-to-I point in the clean-clone run of fe2173d.** Its
+  DC points read the slow filters as {output: input}, while the merged start code had turned them
+  into opstart's named pairs ({label: (output, input)}), so no filter node was found and the half
+  failed; agree_peak and agree_settle printed nothing, and the bench ended with run A's and run
+  B's figures as it is built to. Cause: two branches changed the same table's form at once. Fix
+  (722e9f8): the points read the filters through opstart's own offsets and refusal; checked on
+  that run's v2i_low log (band DAC −0.0172 mV, V-to-I −0.0118 mV), not yet in a whole run.
+
 ## 18. Divider-step decks on the IP's own references (fourth review's repairs, U2 and U13)
 
 This work is kept on branch steps of this repository (commits cfbb876 to 2b64b68) and is not
