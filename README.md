@@ -93,7 +93,7 @@ The results at tt are listed in the following table.
 | output buffer, worst edge into 100 fF at 2.0, 2.6 and 3.2 GHz (outbuf_edge_ps) | 36.2 ps (slow 81.0 ps, not met; fast 22.7 ps) | outbuf | schematic |
 | output buffer duty (outbuf_duty_min_pct, outbuf_duty_max_pct) | 48.7 to 49.5% (slow 42.2 to 48.6%, not met; fast 49.1 to 49.8%) | outbuf | schematic |
 | worst fractional spur, systematic phase errors (frac_spur_dbc) | −42.4 dBc at N.F = 25.0078 | spur | model, edge delays from the step runs |
-| reference spur, phase-switched / fallback (ref_spur_dbc) | −48.6 / −85.0 dBc | spur | model, pump pulses from transistors |
+| reference spur, phase-switched (ref_spur_dbc) | −48.6 dBc (fallback: no figure, see below) | spur | model, pump pulses from transistors |
 | output frequency error, last 64 reference cycles (freq_err_ppm) | 2.11 ppm (run of fe2173d) | loop, run A | schematic, oscillator and dividers behavioural |
 | drift of the detector error, last two windows of 32 cycles (phase_drift_ps) | 0.71 ps | loop, run A | same |
 | detector error at lock, at the end of the run (locked_error_ps) | 251 ps | loop, run A | same |
@@ -104,6 +104,12 @@ The results at tt are listed in the following table.
 | corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop, run B | same |
 | power from VDDA and VDDD, last eight cycles (power_mw) | 77.98 mW | loop, run B | same |
 | mean detector error, last ten cycles (locked_err_ps) | 2216 ps (start 251 ps) | loop, run B | same |
+
+The model gives no reference spur in fallback that the IP holds. It takes the pump's pulses at
+zero detector error, but in fallback the loop locks where the pump's net charge per cycle is
+zero, away from zero error. A detector, pump and filter lock run on the IP's bias and regulator
+read 0.187 mV of ripple on vctrl in fallback at tt (hand run, schematic, branch spur-pfd, not
+landed), against 3.080 mV phase-switched in the same run. The row's limit is met in both modes.
 
 The jitter estimate at the worst N.F (16.755 phase-switched, 16.2 in fallback) is split by source
 in the following table (blocks bench of the `.ci/run` above, model on schematic parameters). The

@@ -123,8 +123,11 @@ The sequencer states read in STATUS.state are given in the following table.
 The band search holds vctrl at vmid, holds the pointer at 0, clears the modulator and divides by
 26. It sets one code bit per step from the top coarse bit, starting from coarse 16 and fine 8. Each
 step waits 32 REFCLK cycles, counts DIVCLK edges over the next 256 and clears the trial bit when
-the count times 26 exceeds 256·N.F. The code found is the highest whose frequency at vmid lies at
-or below N.F times the reference.
+the count times 26 exceeds 256·N.F. The coarse bits are decided with the fine code at 8, so the
+fine code found is 8 to 15, and a frequency in the lower half of a coarse step ends at fine code 15
+of the coarse code below, up to eight codes under the highest code whose frequency at vmid lies at
+or below N.F times the reference. Drift tracking therefore starts with at most seven fine steps
+up.
 
 LOCK is set after pe_ok in 64 consecutive REFCLK cycles. Loss of lock is pe_ok false in 8
 consecutive cycles, or no REFCLK edge in 8 DIVCLK cycles while locked. Either sets STATUS.lol,
