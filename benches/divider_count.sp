@@ -14,9 +14,10 @@
 * Power the clock path and the divider up from zero at t = 0 on pins of their own: the solve
 * then holds the bias block at its point and the divider's latches unpowered, since their
 * balanced DC states and the kit's self-heating npn13G2 stall it (Design failures, section 7).
+* Ramp over 5 ns: over 1 ns the prescaler's npn13G2 stalled the step at fast, -40 C.
 vdda  vdda  0 {vdd}
-vddad vddad 0 pwl(0 0 1n {vdd})
-vddd  vddd  0 pwl(0 0 1n {vddd})
+vddad vddad 0 pwl(0 0 5n {vdd})
+vddd  vddd  0 pwl(0 0 5n {vddd})
 vss   vss   0 0
 
 * ---- bias

@@ -22,8 +22,7 @@ xo q qb vddd vss sg13g2_inv_2
 xwq q vss cparasitic c=2f
 .ends counters_tspc
 
-* stronger second and last stages for ld, tc and mc: mc drives the prescaler's 20 fF hv gate and
-* 10 fF of wire on the modulus loop
+* stronger second and last stages for ld and tc
 .subckt counters_tspc4 vddd vss d ck q
 xm1 n1 d vddd vddd sg13_lv_pmos w=1u l=0.13u
 xm2 x ck n1 vddd sg13_lv_pmos w=1u l=0.13u
@@ -37,6 +36,28 @@ xm9 n3 y vss vss sg13_lv_nmos w=2u l=0.13u
 xo q qb vddd vss sg13g2_inv_4
 xwq q vss cparasitic c=3f
 .ends counters_tspc4
+
+* inverting flop for mc
+* Take mc from qb with no inverter after it (D comes inverted): mc falls one stage after ck and
+* rises two, which keeps mb 124 ps ahead of the retiming flop's clock at slow, -40 C (bench
+* divider). qb floats while ck is low; mc is high for one period at a time, so it never holds
+* high through a precharge.
+* pull-up 12u, pull-downs 6u: qb carries the prescaler's 20 fF hv gate and 10 fF of wire
+* (lv pmos 0.17, lv nmos 0.38 mA/um at 1.2 V, tables gmid_lvp, gmid_lvn); wider gates load ck
+* more than they gain (Design failures, section 6)
+* first two stages scaled to y's 18u of gate
+.subckt counters_tspc_inverting vddd vss d ck qb
+xm1 n1 d vddd vddd sg13_lv_pmos w=3u l=0.13u
+xm2 x ck n1 vddd sg13_lv_pmos w=3u l=0.13u
+xm3 x d vss vss sg13_lv_nmos w=1.5u l=0.13u
+xm4 y ck vddd vddd sg13_lv_pmos w=4u l=0.13u
+xm5 y x n2 vss sg13_lv_nmos w=8u l=0.13u
+xm6 n2 ck vss vss sg13_lv_nmos w=8u l=0.13u
+xm7 qb y vddd vddd sg13_lv_pmos w=12u l=0.13u
+xm8 qb ck n3 vss sg13_lv_nmos w=6u l=0.13u
+xm9 n3 y vss vss sg13_lv_nmos w=6u l=0.13u
+xwq qb vss cparasitic c=3f
+.ends counters_tspc_inverting
 
 * ==========================================================================================
 * counters
@@ -98,8 +119,9 @@ xd7 dl pre zer vddd vss sg13g2_or2_1
 xfl vddd vss dl ck ld counters_tspc4
 
 * swallow, mc = c0 after the reload
-xs1 dm ld c0 vddd vss sg13g2_and2_1
-xfm vddd vss dm ck mc counters_tspc4
+* nand2: the mc flop inverts
+xs1 dmb ld c0 vddd vss sg13g2_nand2_1
+xfm vddd vss dmb ck mc counters_tspc_inverting
 
 * tc out, a copy of the ld flop with no buffer after it
 xft vddd vss dl ck tc counters_tspc4
