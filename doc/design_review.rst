@@ -10,7 +10,8 @@ Design review
 
 The plan had four reviews, the first before any circuit (R1 to R10), the second after the first
 loop had landed (S1 to S7), the third on the landed circuits, logic and model (T1 to T17), and the
-fourth on the benches after the frequency plan's first corner runs (U1 to U13).
+fourth on the benches after the frequency plan's first corner runs (U1 to U13). One finding came
+from an issue (I24).
 Each finding below gives the case that failed, its severity, the fix or
 the reason for none, and the test or run of the project that covers it. A finding is covered only
 where that test exists and runs in ``signoff run``. Where it does not yet, the row names the key of
@@ -405,3 +406,9 @@ The table below lists every finding.
      - Not landed: the reload every 14 ring periods and the select-settling row are built on
        branch steps. Pending keys select-settling and spur-steps-references; row divider_steps at
        slow (pending).
+   * - I24
+     - Slow, −40 °C, 3.2 GHz, 20 µA ideal references: mb reached the retiming flop late, so odd C
+       counted C + 1.
+     - high
+     - The mc flop drives mc from its inverting node.
+     - Rows divider_counts and modulus_margin (divider bench, slow).

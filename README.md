@@ -184,6 +184,21 @@ pairs of opposite sign, so divider_steps stays open there. The same deck held ev
 at slow with the ring at 3.1698 GHz. At tt the model's spurs take the step runs' edge delays
 over the shared block decks' parameters.
 
+The divider bench (benches/divider_count.sp) runs the prescaler and the counters as the IP wires
+them, clocked at 3.2 GHz through a stand-in of phmux's phase buffer (its 2.33 kΩ loads on a pair
+whose tail is mirrored from ib_phmux), on the bias block solved through the supply ramp, with C changed each
+cycle over 22 to 29 and the ratios 25 to 27 of N.F = 25.6. Its rows hold at slow, where the
+modulus loop is slowest: every cycle counts C, and mb crosses vref at least 80 ps ahead of the
+prescaler's retiming clock. The counters' mc flop drives mc from its inverting node, so that
+mc falls one stage after ck (review I24). The figures of its hand runs are in the following
+table (signoff sim of commit b21351d, schematic, six runs side by side).
+
+| corner, temperature | count errors of 16 (count_errors) | mb ahead of the retiming clock (mb_setup_ps) | CPU minutes |
+|---|---|---|---|
+| slow, −40 / 125 °C | 0 / 0 | 124.5 / 161.2 ps | 13.0 / 9.8 |
+| tt, −40 / 125 °C | 0 / 0 | 279.0 / 268.9 ps | 13.3 / 10.3 |
+| fast, −40 / 125 °C | 0 / 0 | 360.8 / 336.9 ps | 12.7 / 14.8 |
+
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
 A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,
 125 °C, where the top band at vmid read 4.018 and 3.336 GHz (hand runs, schematic), but it
@@ -208,6 +223,7 @@ tuning bench prints no CPU minutes, so its wall minutes stand alone.
 | spur | tt | 64.4 (tune 6.9, steps 13.0 and 15.8, model decks 28.7) | 43 |
 | spur | slow, fast | 34.3, 47.3 | 31, 38 |
 | outbuf | tt, slow, fast | about 1 each (clean-clone run of b8be6a5) | under 2 each |
+| divider | slow, −40 / 125 °C | 13.0 / 9.8 (hand runs of b21351d, not yet in a whole run) | about 15 / 11 |
 | logic | none | no ngspice | about 1 |
 
 The blocks and loop benches at slow and fast and the spur bench's eight mismatch samples refuse

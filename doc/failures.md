@@ -189,6 +189,27 @@ end of each part.
   understood. All reverted.
 - Benches: ideal current-source tails in stand-ins made operating points go NaN through the
   kit's HBT self-heating model. Fix: rppd tails or kit mirrors in stand-ins.
+- **The modulus loop counted C + 1 for odd C at 3.2 GHz, slow, −40 °C, with ib_presc and
+  ib_cnt from 20 µA sources** (the case filed as issue 24; hand runs of benches/divider_count.sp
+  at slow, −40 °C, schematic, its supplies ramped over 1 ns). With 20 µA sources and phmux's
+  buffer as a 2.33 kΩ Norton source, all 8 cycles at C = 25 counted 26, and with C changed each
+  cycle 11 of 16 cycles were wrong: mb crossed vref 46.7 ps before the retiming flop's clock,
+  against a setup of about 40 ps, after 342.8 ps in the counters' converter and 233.0 ps from ck
+  to mc falling. On the bias block's own currents, which track the level shift's rppd, the same
+  bench counted every cycle with mb 103.9 ps ahead (converter 284.1 ps, mc rising 128.2 ps and
+  falling 231.6 ps after ck). Cause: mc's falling edge passed three stages of the TSPC flop (y,
+  qb and the inverter after it) on top of the converter. Fix: the mc flop drives mc from qb with
+  its D inverted by a nand2, so mc falls one stage after ck and rises two
+  (counters_tspc_inverting). Tried at slow, −40 °C on the bias block: pull-up 8 µm (mb 106.9 ps
+  ahead, mc now rising in 166.8 ps), 12 µm with 6 µm pull-downs (124.5 ps, kept), 16 µm with
+  8 µm (119.7 ps: the wider gates load ck, and the converter took 296.6 ps), 20 µm with 5 µm
+  (89.5 ps). The converter's comparator tails at 24 units in place of 16 gained 7.6 ps alone and
+  were dropped. With the 20 µA sources the kept flop counted all 16 cycles, with mb 65.6 ps
+  ahead.
+- **The divider bench stalled at fast, −40 °C** (time step 7.8e-24 s at 2.87 ns, in the
+  prescaler's npn13G2 xqd1, as the divider's supplies ramped over 1 ns). Fix: a 5 ns ramp,
+  which ran through (a hand run of that deck at fast, −40 °C: every cycle counted C, mb 360.8 ps
+  ahead).
 
 ## 7. Detector, pump, filter
 
