@@ -99,7 +99,7 @@ The results at tt are listed in the following table.
 | detector error at lock, at the end of the run (locked_error_ps) | 251 ps | loop, run A | same |
 | 300 ps step: overshoot beyond the settled error (step_peak_ps) | 45.96 ps | loop, run A | same |
 | 300 ps step: settling time to within 30 ps of the settled error (step_settle_ns) | 600.1 ns | loop, run A | same |
-| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | not printed in the run of fe2173d (model half refused its V-to-I point); 52.9 ps and 488 ns in the run of b8be6a5 | loop | model |
+| 300 ps step in run A's configuration: overshoot and settling (model_step_peak_ps, model_step_settle_ns) | 50.4 ps and 496 ns (run of 26bf5ec) | loop | model |
 | count errors, last ten reference cycles (count_errors) | 0 | loop, run B | schematic, every block on transistors, C and P from the whole logic |
 | corrections of the wrong sign, last ten cycles (sign_errors) | 0 | loop, run B | same |
 | power from VDDA and VDDD, last eight cycles (power_mw) | 77.98 mW | loop, run B | same |
@@ -144,8 +144,8 @@ to 1.9 V (pulse deck in hand runs, schematic), against the plan's 2% (T4, one at
 Phase-switched mode now runs bleed code 2 (T15). The output buffer's bench meets its plan figures
 at tt and fast and misses them at slow after four attempts (Design failures, section 6).
 
-The model's overshoot lay within 20% of run A's in the run of b8be6a5, and its settling time
-did not. Run A's drift came from its start (review T17): ngspice's transient fallback left the
+In the run of 26bf5ec the model's overshoot and settling time lay within 20% of run A's at tt
+(9.70% and 17.35%); in the run of b8be6a5 the settling time did not. Run A's drift came from its start (review T17): ngspice's transient fallback left the
 band DAC's 27 µs reference filter about 23 mV off its input. The loop's operating point now comes
 through the supply ramp (`optran 1 1 1 10n 400u 20u`) with the pump's hold asserted, which leaves
 both reference filters within 0.005 mV and the UP latch in its dump state, and runs A and B start
@@ -209,36 +209,32 @@ corner figures are therefore not yet the IP's own.
 ## Run time
 
 The following table gives each bench's CPU minutes a corner in the clean-clone `.ci/run` of
-fe2173d (every bench side by side on 8 cores, empty HOME), as the benches print them from
+26bf5ec (every bench side by side on 8 cores, empty HOME), as the benches print them from
 ngspice's own process times. Wall minutes run from the bench's start to its last line. The
-tuning bench prints no CPU minutes, so its wall minutes stand alone.
+tuning and output buffer benches print no CPU minutes, so their wall minutes stand alone.
 
 | bench | corner | CPU minutes | wall minutes |
 |---|---|---|---|
-| tuning | tt, −40 / 125 °C | not printed | 6 / 4 |
-| tuning | slow, −40 / 125 °C | not printed | 5 / 6 |
-| tuning | fast, −40 / 125 °C | not printed | 4 / 4 |
-| blocks | tt | 81.2 | 40 |
-| loop | tt | about 145 (operating point 7.7, ring fit 30.0, probes 0.6 and 9.7, run A 56.1, run B 39.1) | 81 |
-| spur | tt | 64.4 (tune 6.9, steps 13.0 and 15.8, model decks 28.7) | 43 |
-| spur | slow, fast | 34.3, 47.3 | 31, 38 |
-| outbuf | tt, slow, fast | about 1 each (clean-clone run of b8be6a5) | under 2 each |
-| divider | slow, −40 / 125 °C | 13.0 / 9.8 (hand runs of b21351d, not yet in a whole run) | about 15 / 11 |
-| logic | none | no ngspice | about 1 |
+| tuning | tt, slow, fast, −40 / 125 °C | not printed | 1 to 2 each |
+| blocks | tt | 38.6 | 24 |
+| loop | tt | about 78 (operating point 2.9, ring fit 12.1, probes 0.3 and 5.5, run A 26.7, run B 18.8, model decks 11.7) | 39 |
+| spur | tt | 29.9 (tune 2.8, steps 6.3 and 7.4, model decks 13.4) | 24 |
+| spur | slow, fast | 15.8, 21.7 | 19, 23 |
+| divider | slow, −40 / 125 °C | 14.4 / 10.6 | 14 / 10 |
+| outbuf | tt, slow, fast | not printed | under 2 each |
+| logic | none | no ngspice | under 1 |
 
 The blocks and loop benches at slow and fast and the spur bench's eight mismatch samples refuse
-at once with their pending reasons. The whole `.ci/run` took 93 minutes (build and tests about
-6), under the limit of 100 and over the aim of 30; it ended SIGNOFF OPEN with 13 of 40
-specification items passed and the fault caught. The loop bench sets it: signoff started it 5
-minutes after the run began, and its chain took 81 minutes, with run A alone at 56 CPU minutes
-against 27 in the fourth review's run of 7565861. Summed over the table, the run took about 380
-CPU minutes with two of the five benches at tt alone, against section 9's budget of about 510 at
-three corners; the loop's chain is over its 35 wall minutes a corner (pending key
-loop-chain-budget).
-
-In that run the loop bench's model half refused its first V-to-I point, because it read the slow
-filters in a form that the merged start code had changed, so agree_peak and agree_settle printed
-no figure; the fix (722e9f8) came after the run and has not been in a whole run.
+at once with their pending reasons. The whole `.ci/run` took 44 minutes, under the limit of 100
+and over the aim of 30; it ended SIGNOFF OPEN with 15 of 42 specification items passed (the
+divider bench's two rows among them) and the fault caught. The loop bench sets it, its chain
+39 wall minutes, still over section 9's 35 (pending key loop-chain-budget). The earlier run of
+fe2173d took 93 minutes with nearly the same benches on a more loaded machine, so these minutes
+depend on the machine's load. In the run of 26bf5ec the loop bench's model half ran through at
+tt for the first time since its start moved to the supply ramp: agree_peak 9.70% and
+agree_settle 17.35% (model 50.4 ps and 496 ns against run A's 45.96 ps and 600.1 ns). Both rows
+stay open, since the loop bench runs at tt alone. Run B read 0 count and 0 sign errors and
+77.96 mW.
 
 Benches now share no deck and keep no cache (review U4). Each bench runs the decks of its own
 command's key list: the blocks bench the rows list at nice 10, the spur bench's model half at tt
