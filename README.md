@@ -231,10 +231,8 @@ divider bench's two rows among them) and the fault caught. The loop bench sets i
 39 wall minutes, still over section 9's 35 (pending key loop-chain-budget). The earlier run of
 fe2173d took 93 minutes with nearly the same benches on a more loaded machine, so these minutes
 depend on the machine's load. In the run of 26bf5ec the loop bench's model half ran through at
-tt for the first time since its start moved to the supply ramp: agree_peak 9.70% and
-agree_settle 17.35% (model 50.4 ps and 496 ns against run A's 45.96 ps and 600.1 ns). Both rows
-stay open, since the loop bench runs at tt alone. Run B read 0 count and 0 sign errors and
-77.96 mW.
+tt for the first time since its start moved to the supply ramp; agree_peak and agree_settle stay
+open, since the loop bench runs at tt alone. Run B read 0 count and 0 sign errors and 77.96 mW.
 
 Benches now share no deck and keep no cache (review U4). Each bench runs the decks of its own
 command's key list: the blocks bench the rows list at nice 10, the spur bench's model half at tt
