@@ -44,12 +44,12 @@ xrl2   vddad ck0_p vss rppd w=1u l=8.81u
 xmtd   ib_phmux ib_phmux vss vss sg13_hv_nmos w=4u l=1u m=2
 xmt    tb       ib_phmux vss vss sg13_hv_nmos w=4u l=1u m=15
 
-* phmux's wire and follower loads on ck0
-* 5 fF of wire, two follower inputs of 1.88 fF (t_cin)
+* phmux's loads on ck0: its wire, the ladder clock follower and the dummy follower
+* A follower's input holds whatever its output drives (t_cin), so their outputs stay bare.
 xcw_p  ck0_p vss cparasitic c=5f
 xcw_n  ck0_n vss cparasitic c=5f
-xcf_p  ck0_p vss cparasitic c=3.8f
-xcf_n  ck0_n vss cparasitic c=3.8f
+xefc0  vddad vss ck0_p ck0_n c0_p c0_n phmux_ef lr=31.9u
+xd0b   vddad vss ck0_p ck0_n d0b_p d0b_n phmux_efs lr=37.7u
 
 * ---- divider, as top/fracn_top.sp
 xpresc vddad vddd vss ck0_p ck0_n mc ib_presc pck_p pck_n presc
@@ -62,17 +62,12 @@ xcps2  ps2   vss cparasitic c=10f
 xcps1  ps1   vss cparasitic c=10f
 xcps0  ps0   vss cparasitic c=10f
 
-* ---- phmux's inputs on pck and tc
-* pck: its follower pair into 150 uA (rppd tails)
-* tc: its level shifter's hv gate, about 8 fF
-xl1    vddad pck_p lp1 vss npn13G2 Nx=1
-xl2    vddad pck_n ln1 vss npn13G2 Nx=1
-xrl3   lp1 vss vss rppd w=1u l=47u
-xrl4   ln1 vss vss rppd w=1u l=47u
-xctcl  tc  vss cparasitic c=8f
-xcpsl2 ps2 vss cparasitic c=5f
-xcpsl1 ps1 vss cparasitic c=5f
-xcpsl0 ps0 vss cparasitic c=5f
+* ---- phmux's inputs on pck, tc and ps, its own cells as in blocks/phmux.sp
+xefp   vddad vss pck_p pck_n pk_p pk_n phmux_ef lr=31.9u
+xlstc  vddad vddd vss tc  tcl_p tcl_n phmux_ls lrl=6.54u lrs=1.5u wn=6u
+xls0   vddad vddd vss ps0 pl0_p pl0_n phmux_ls lrl=26.98u lrs=12u wn=4u
+xls1   vddad vddd vss ps1 pl1_p pl1_n phmux_ls lrl=26.98u lrs=12u wn=4u
+xls2   vddad vddd vss ps2 pl2_p pl2_n phmux_ls lrl=26.98u lrs=12u wn=4u
 
 * ---- C and P
 * the logic's register through kit buffers, as its bridges drive them; P held at 0
@@ -195,6 +190,9 @@ print count_cycles count_errors count_dev_max
 * From a pck rise (pins) to mb crossing vref, and from there to the next rise of rk, the
 * clock of the prescaler's retiming flop: mb_setup_ps, least of both mc edges over five
 * swallows.
+* Find the launching edges one hop back at a time, the ck rise within a pck period before the
+* mc edge and the pck rise within one before that: each hop is shorter than a period, where
+* the whole loop may not be, and a loop over a period then reads as a negative margin.
 let vdp = v(pck_p) - v(pck_n)
 let vrk = v(xpresc.rk_p) - v(xpresc.rk_n)
 let vmb = v(xpresc.mb) - v(xpresc.vref)
@@ -209,8 +207,12 @@ let j = 2
 while j < 7
   meas tran tm when v(mc)=$&vhalf rise=$&j td=40n
   meas tran tm2 when v(mc)=$&vhalf fall=$&j td=40n
-  let td1 = tm - 2*t + 1e-12
-  let td2 = tm2 - 2*t + 1e-12
+  let tdq1 = tm - 2*t + 1e-12
+  let tdq2 = tm2 - 2*t + 1e-12
+  meas tran tq1 when v(xcnt.ck)=$&vhalf rise=1 td=$&tdq1
+  meas tran tq2 when v(xcnt.ck)=$&vhalf rise=1 td=$&tdq2
+  let td1 = tq1 - 2*t + 1e-12
+  let td2 = tq2 - 2*t + 1e-12
   meas tran tp when vdp=0 rise=1 td=$&td1
   meas tran tp2 when vdp=0 rise=1 td=$&td2
   meas tran tb1 when vmb=0 fall=1 td=$&tm
@@ -219,8 +221,6 @@ while j < 7
   let tdk2 = tp2 + t
   meas tran tk when vrk=0 rise=1 td=$&tdk1
   meas tran tk2 when vrk=0 rise=1 td=$&tdk2
-  meas tran tq1 when v(xcnt.ck)=$&vhalf rise=1 td=$&tp
-  meas tran tq2 when v(xcnt.ck)=$&vhalf rise=1 td=$&tp2
   let b1 = tb1 - tp
   let b2 = tb2 - tp2
   if tq1 - tp > convmax

@@ -39,13 +39,17 @@ xwq q vss cparasitic c=3f
 
 * inverting flop for mc
 * Take mc from qb with no inverter after it (D comes inverted): mc falls one stage after ck and
-* rises two, which keeps mb 124 ps ahead of the retiming flop's clock at slow, -40 C (bench
-* divider). qb floats while ck is low; mc is high for one period at a time, so it never holds
-* high through a precharge.
-* pull-up 12u, pull-downs 6u: qb carries the prescaler's 20 fF hv gate and 10 fF of wire
-* (lv pmos 0.17, lv nmos 0.38 mA/um at 1.2 V, tables gmid_lvp, gmid_lvn); wider gates load ck
-* more than they gain (Design failures, section 6)
-* first two stages scaled to y's 18u of gate
+* rises two, which keeps mb 124.5 ps ahead of the retiming flop's clock at slow, -40 C (bench
+* divider, schematic, clean-clone run of 26bf5ec).
+* qb floats for the half period that ck is low, high or low. mc is never high in two periods
+* running, so qb never has to stay high through a rising ck, where y's precharge would pull it
+* down for a moment.
+* pull-up 12u, pull-downs 6u: qb carries the prescaler's hv switch gate, 20 to 38 fF over mc's
+* swing (gmid_hvn L=0.45u: 1.0 to 1.9 fF/um), and 10 fF of wire; lv pmos 0.17 and lv nmos
+* 0.38 mA/um at 1.2 V (gmid_lvp, gmid_lvn). Wider output devices load ck more than they gain
+* (Design failures, section 6).
+* second stage 8u into y's 26 fF (12u pmos, 6u nmos at 1.4 and 1.6 fF/um, gmid_lvp, gmid_lvn),
+* the ratio of counters_tspc4's 3u into 6u of gate; first stage 3u / 1.5u into m5's 8u
 .subckt counters_tspc_inverting vddd vss d ck qb
 xm1 n1 d vddd vddd sg13_lv_pmos w=3u l=0.13u
 xm2 x ck n1 vddd sg13_lv_pmos w=3u l=0.13u
