@@ -186,18 +186,18 @@ over the shared block decks' parameters.
 
 The divider bench (benches/divider_count.sp) runs the prescaler and the counters as the IP wires
 them, clocked at 3.2 GHz through a stand-in of phmux's phase buffer (its 2.33 kΩ loads on a pair
-whose tail is mirrored from ib_phmux), on the bias block solved through the supply ramp, with C changed each
+whose tail is mirrored from ib_phmux), phmux's own input cells as its loads, on the bias block solved through the supply ramp, with C changed each
 cycle over 22 to 29 and the ratios 25 to 27 of N.F = 25.6. Its rows hold at slow, where the
 modulus loop is slowest: every cycle counts C, and mb crosses vref at least 80 ps ahead of the
 prescaler's retiming clock. The counters' mc flop drives mc from its inverting node, so that
 mc falls one stage after ck (review I24). The figures of its hand runs are in the following
-table (signoff sim of commit b21351d, schematic, six runs side by side).
+table (signoff sim of commit 276c7f1, schematic, six runs side by side).
 
 | corner, temperature | count errors of 16 (count_errors) | mb ahead of the retiming clock (mb_setup_ps) | CPU minutes |
 |---|---|---|---|
-| slow, −40 / 125 °C | 0 / 0 | 124.5 / 161.2 ps | 13.0 / 9.8 |
-| tt, −40 / 125 °C | 0 / 0 | 279.0 / 268.9 ps | 13.3 / 10.3 |
-| fast, −40 / 125 °C | 0 / 0 | 360.8 / 336.9 ps | 12.7 / 14.8 |
+| slow, −40 / 125 °C | 0 / 0 | 124.5 / 161.2 ps | 12.9 / 10.0 |
+| tt, −40 / 125 °C | 0 / 0 | 279.0 / 269.0 ps | 13.0 / 10.7 |
+| fast, −40 / 125 °C | 0 / 0 | 360.8 / 336.9 ps | 12.8 / 15.1 |
 
 The tuning bench still feeds VREG and the 20 µA references from stand-in sources (review T2).
 A fourth attempt ran the deck on the bias and the regulator on transistors at tt and slow,
