@@ -191,9 +191,9 @@ end of each part.
   kit's HBT self-heating model. Fix: rppd tails or kit mirrors in stand-ins.
 - **The modulus loop counted C + 1 for odd C at 3.2 GHz, slow, −40 °C, with ib_presc and
   ib_cnt from 20 µA sources** (the case filed as issue 24; hand runs of benches/divider_count.sp
-  at slow, −40 °C, schematic, its supplies ramped over 1 ns and phmux's inputs as capacitors). With 20 µA sources and phmux's
-  buffer as a 2.33 kΩ Norton source, all 8 cycles at C = 25 counted 26, and with C changed each
-  cycle 11 of 16 cycles were wrong: mb crossed vref 46.7 ps before the retiming flop's clock,
+  at slow, −40 °C, schematic, its supplies ramped over 1 ns and phmux's inputs as capacitors).
+  With 20 µA sources and phmux's buffer as a 2.33 kΩ Norton source, all 8 cycles at C = 25
+  counted 26, and with C changed each cycle 11 of 16 cycles were wrong: mb crossed vref 46.7 ps before the retiming flop's clock,
   against a setup of about 40 ps, after 342.8 ps in the counters' converter and 233.0 ps from ck
   to mc falling. On the bias block's own currents, which track the level shift's rppd, the same
   bench counted every cycle with mb 103.9 ps ahead (converter 284.1 ps, mc rising 128.2 ps and
